@@ -1,0 +1,60 @@
+# =============================================================================
+# Makefile    Lair-rx build, tests and sign-off
+# =============================================================================
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: all venv channel pytest lane ctle dfe signoff test pending clean
+
+all: channel
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+# -----------------------------------------------------------------------------
+# Channel, regenerated and held to the committed copy
+# -----------------------------------------------------------------------------
+channel: venv
+	$(PY) channel/channel.py
+	git diff --exit-code --stat channel/channel.spice
+
+# -----------------------------------------------------------------------------
+# Project tests and single benches
+# -----------------------------------------------------------------------------
+pytest: venv
+	$(PY) -m pytest -q tests
+
+lane: channel
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+ctle dfe: venv
+	signoff sim signoff/lane.toml $@ --corner $(CORNER)
+
+# -----------------------------------------------------------------------------
+# Sign-off, whole, on every configuration
+# -----------------------------------------------------------------------------
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+signoff: channel
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: channel pytest signoff pending
+
+clean:
+	rm -rf build

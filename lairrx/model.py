@@ -1,0 +1,219 @@
+# =============================================================================
+# model.py    pulse-response link model and statistical eye
+# =============================================================================
+#
+# Cursors are the response to one symbol d = +1 of a stream whose levels are
+# +-amplitude about the mid level, so the summer output is sum c_j d[k - j]
+# with d in {-1, +1}. The eye functions take cursors, DAC levels and noise in
+# mV, and an opening is the full height (top less bottom) as inner_eye_height
+# measures it on the transistors.
+
+import numpy as np
+from scipy.special import erfcinv
+
+PRE = 2
+POST = 20
+DAC_CODES = 64
+
+
+def q_factor(ber):
+    """Q with 0.5 erfc(Q / sqrt 2) = ber (7.03 at 1e-12)."""
+    return np.sqrt(2.0) * erfcinv(2.0 * ber)
+
+
+# -----------------------------------------------------------------------------
+# pulse response
+# -----------------------------------------------------------------------------
+
+def pulse_response(freq_hz, h, ui_s, samples_per_ui, n_ui, rise_s, amplitude=1.0):
+    """Response of the chain h to one bit of height amplitude, by inverse FFT.
+
+    The bit ramps linearly (0 to 100 % in rise_s) from t = 0 and falls from
+    ui_s, as an ngspice PULSE does. The record is circular and n_ui long.
+    Returns (t, p) with p in the unit of amplitude times h.
+    """
+    dt = ui_s / samples_per_ui
+    n = samples_per_ui * n_ui
+    f = np.fft.rfftfreq(n, dt)
+    if np.max(freq_hz) < 1.0 / ui_s:
+        raise ValueError(f"response ends at {np.max(freq_hz):.3g} Hz, below the bit rate {1 / ui_s:.3g}")
+
+    bit = amplitude * ui_s * np.sinc(f * ui_s) * np.sinc(f * rise_s) * np.exp(-1j * np.pi * f * (ui_s + rise_s))
+    p = np.fft.irfft(response_on_grid(freq_hz, h, f) * bit, n) / dt
+    return np.arange(n) * dt, p
+
+
+def response_on_grid(freq_hz, h, f):
+    """h on the FFT frequencies f, interpolated in magnitude and unwrapped phase, zero above its band.
+
+    A value at 0 Hz is not used. The coupling capacitors put a zero at DC far
+    below the FFT step, and taking it would spread a false baseline shift over
+    the whole record. The DC bin takes |h| at the lowest frequency above 0, with
+    the phase of the two lowest points extrapolated to 0 Hz and rounded to 0 or pi.
+    """
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq_hz.ndim != 1 or freq_hz.shape != h.shape:
+        raise ValueError("frequency and response must be equal 1-D arrays")
+    if np.any(np.diff(freq_hz) <= 0):
+        raise ValueError("frequency does not increase")
+    above = freq_hz > 0
+    if np.count_nonzero(above) < 2:
+        raise ValueError("response needs two frequencies above 0 Hz")
+    f_data, h_data = freq_hz[above], h[above]
+
+    # DC anchor
+    magnitude = np.abs(h_data)
+    phase = np.unwrap(np.angle(h_data))
+    slope = (phase[1] - phase[0]) / (f_data[1] - f_data[0])
+    phase_dc = np.pi * np.round((phase[0] - slope * f_data[0]) / np.pi)
+
+    f_data = np.concatenate(([0.0], f_data))
+    magnitude = np.concatenate(([magnitude[0]], magnitude))
+    phase = np.concatenate(([phase_dc], phase))
+
+    grid = np.zeros(f.shape, dtype=complex)
+    inside = f <= f_data[-1]
+    grid[inside] = np.interp(f[inside], f_data, magnitude) * np.exp(1j * np.interp(f[inside], f_data, phase))
+    return grid
+
+
+# -----------------------------------------------------------------------------
+# cursors and sampling phase
+# -----------------------------------------------------------------------------
+
+def cursors(t, p, ui_s, phase_s, pre=PRE, post=POST):
+    """p at phase_s + k ui_s for k = -pre..post. Returns (values, main_index)."""
+    k = np.arange(-pre, post + 1)
+    return _circular(t, p, phase_s + k * ui_s), pre
+
+
+def best_phase(t, p, ui_s, pre=PRE, post=POST):
+    """Sampling phase, on the record's grid, that maximises p0 - sum |p_k| for k other than 0 and 1."""
+    t = np.asarray(t, dtype=float)
+    k = np.arange(-pre, post + 1)
+    table = _circular(t, p, t[:, None] + k * ui_s)
+    isi = np.abs(table).sum(axis=1) - np.abs(table[:, pre]) - np.abs(table[:, pre + 1])
+    return t[np.argmax(table[:, pre] - isi)]
+
+
+def jitter_slope(t, p, ui_s, phase_s, pre=PRE, post=POST):
+    """rms slope of the summer output at the sampling instant over random data, per ps.
+
+    With d in {-1, +1} the slope is sum d_k p'(t0 + k UI), whose rms is the
+    root sum of squares of the pulse slopes at the cursor instants.
+    """
+    p = np.asarray(p, dtype=float)
+    dt = t[1] - t[0]
+    derivative = (np.roll(p, -1) - np.roll(p, 1)) / (2.0 * dt)
+    values, _ = cursors(t, derivative, ui_s, phase_s, pre, post)
+    return np.sqrt(np.sum(values**2)) * 1e-12
+
+
+def h1_ratio(cursors, main_index):
+    return cursors[main_index + 1] / cursors[main_index]
+
+
+# -----------------------------------------------------------------------------
+# DFE and eye
+# -----------------------------------------------------------------------------
+
+def dfe_output(bits, cursors, h1_mv, settled_frac, main_index=PRE):
+    """Summer output at every bit of a repeating pattern, in mV.
+
+    y[k] = sum_j c_j d[k - j] - h1 (f d[k - 1] + (1 - f) d[k - 3]), d = 2 bits - 1.
+    Each half's h1 DAC follows the other half's flop, which holds a decision
+    for two UI, so at bit k it is still moving from d[k - 3] to d[k - 1].
+    The pattern wraps around, so a whole number of PRBS periods gives the
+    steady state.
+    """
+    d = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    y = np.zeros(d.size)
+    for index, value in enumerate(cursors):
+        y += value * np.roll(d, index - main_index)
+    return y - h1_mv * (settled_frac * np.roll(d, 1) + (1.0 - settled_frac) * np.roll(d, 3))
+
+
+def residual_cursors(cursors, main_index, h1_mv, settled_frac):
+    """Cursors left after the h1 DAC, with the unsettled part moved to d[k - 3]."""
+    residual = np.zeros(max(len(cursors), main_index + 4))
+    residual[: len(cursors)] = cursors
+    residual[main_index + 1] -= settled_frac * h1_mv
+    residual[main_index + 3] -= (1.0 - settled_frac) * h1_mv
+    return residual
+
+
+def statistical_eye(cursors, main_index, h1_mv, settled_frac, noise_rms_mv=1.5, rj_rms_ps=0.5,
+                    ber=1e-12, slope_mv_per_ps=None):
+    """Vertical opening in mV at the BER, negative when closed.
+
+    The worst-case eye after the DFE, 2 (c0 - sum |r_j|) over the residual
+    cursors, less 2 Q(ber) sigma. The random jitter becomes voltage noise
+    through slope_mv_per_ps (from jitter_slope) and adds to the noise in
+    quadrature.
+    """
+    if rj_rms_ps and slope_mv_per_ps is None:
+        raise ValueError("random jitter needs the slope at the sampling point (jitter_slope)")
+    residual = residual_cursors(cursors, main_index, h1_mv, settled_frac)
+    main = residual[main_index]
+    isi = np.abs(residual).sum() - abs(main)
+    sigma = np.hypot(noise_rms_mv, (slope_mv_per_ps or 0.0) * rj_rms_ps)
+    return 2.0 * (main - isi) - 2.0 * q_factor(ber) * sigma
+
+
+# -----------------------------------------------------------------------------
+# code choice
+# -----------------------------------------------------------------------------
+
+def choose_codes(cursors_by_code, main_index, h1_dac_mv, dlev_dac_mv, settled_frac,
+                 slopes_mv_per_ps=None, **eye):
+    """CTLE code of the widest statistical opening, then the h1 and DLEV codes nearest its cursors.
+
+    cursors_by_code maps each candidate CTLE code to its cursors in mV, and
+    slopes_mv_per_ps maps it to its jitter slope. A DAC is given as its step in
+    mV per code (64 codes from 0 mV) or as the measured level of every code.
+    The first code wins a tie.
+    """
+    if not cursors_by_code:
+        raise ValueError("no CTLE code to choose from")
+    h1_levels = _dac_levels(h1_dac_mv)
+    dlev_levels = _dac_levels(dlev_dac_mv)
+
+    best = None
+    for code, values in cursors_by_code.items():
+        values = np.asarray(values, dtype=float)
+        h1_code = _nearest(h1_levels, values[main_index + 1])
+        dlev_code = _nearest(dlev_levels, values[main_index])
+        slope = None if slopes_mv_per_ps is None else slopes_mv_per_ps[code]
+        opening = statistical_eye(values, main_index, h1_levels[h1_code], settled_frac,
+                                  slope_mv_per_ps=slope, **eye)
+        if best is None or opening > best["opening_mv"]:
+            best = {
+                "ctle": code,
+                "h1": h1_code,
+                "dlev": dlev_code,
+                "h1_mv": h1_levels[h1_code],
+                "dlev_mv": dlev_levels[dlev_code],
+                "opening_mv": opening,
+                "h1_ratio": h1_ratio(values, main_index),
+            }
+    return best
+
+
+# -----------------------------------------------------------------------------
+# helpers
+# -----------------------------------------------------------------------------
+
+def _circular(t, p, instants):
+    t = np.asarray(t, dtype=float)
+    period = t.size * (t[1] - t[0])
+    return np.interp(instants, t, np.asarray(p, dtype=float), period=period)
+
+
+def _dac_levels(dac_mv):
+    levels = np.asarray(dac_mv, dtype=float)
+    return levels * np.arange(DAC_CODES) if levels.ndim == 0 else levels
+
+
+def _nearest(levels, target):
+    return int(np.argmin(np.abs(levels - target)))
