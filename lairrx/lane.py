@@ -131,7 +131,7 @@ def measure_trim(corner):
 
 
 def measure_ac(corner, codes, ghf_codes):
-    """Pad, CTLE and summer AC responses at each GHF code, with the h1 DAC step."""
+    """Pad, CTLE and summer AC responses at each GHF code."""
     lines = deck_head(corner, f"* lane block AC at {corner.name}")
     lines += code_sources(codes)
     lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0",
@@ -154,17 +154,9 @@ def measure_ac(corner, codes, ghf_codes):
                     f"wrdata {out}/ac_{code}.txt real(hpad) imag(hpad) real(hctle) "
                     "imag(hctle) real(hsum) imag(hsum)",
                     "destroy all"]
-    # h1 DAC full scale at the even summer, clock held low at the operating point
-    for code in (0, 63):
-        for bit in range(CODE_BITS["H1"]):
-            level = corner.vdd_cmos if (code >> bit) & 1 else 0.0
-            control.append(f"alter vh1{bit} dc = {level}")
-        control += ["op",
-                    "let h1off = v(xlane.xdfe.sep) - v(xlane.xdfe.sen)",
-                    f"echo \"h1_offset_{code} = $&h1off\"", "destroy all"]
     control += [".endc", ".end"]
     out.mkdir(parents=True, exist_ok=True)
-    log = spice.run("\n".join(lines + control) + "\n", out, "ac")
+    spice.run("\n".join(lines + control) + "\n", out, "ac")
     responses = {}
     for code in ghf_codes:
         data = waveform.read_wrdata(out / f"ac_{code}.txt",
@@ -177,9 +169,7 @@ def measure_ac(corner, codes, ghf_codes):
             "ctle": data["real(hctle)"] + 1j * data["imag(hctle)"],
             "summer": data["real(hsum)"] + 1j * data["imag(hsum)"],
         }
-    values = waveform.read_ngspice_values(log)
-    h1_full_mv = abs(values["h1_offset_63"] - values["h1_offset_0"]) * 1e3
-    return responses, h1_full_mv / 63
+    return responses
 
 
 def measure_clock_path(corner, codes):
@@ -408,15 +398,16 @@ def lane_figures(corner, data, bits, log):
 
 
 def measure_dfe(corner):
-    """h1 settled fraction at the other half's sampling instant, from the dfe deck."""
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck."""
     body = (ROOT / "benches" / "dfe.sp").read_text().splitlines()[1:]
     deck = "\n".join([f"* lane h1 settling at {corner.name}",
                       f".include {corner.header}",
                       f".include {corner.netlist}"] + body) + "\n"
     log = spice.run(deck, corner.folder / "dfe", "dfe")
     values = waveform.read_ngspice_values(log)
-    if "settled_frac" not in values:
-        raise SpiceError("the dfe deck printed no settled_frac")
+    for name in ("settled_frac", "h1_step_mv", "dlev_mv"):
+        if name not in values:
+            raise SpiceError(f"the dfe deck printed no {name}")
     return values
 
 
@@ -436,9 +427,11 @@ def main():
     dfe_values = measure_dfe(corner)
     settled = dfe_values["settled_frac"]
     ghf_candidates = (3, 7, 11, 15)
-    responses, h1_mv_per_code = measure_ac(corner, codes, ghf_candidates)
+    responses = measure_ac(corner, codes, ghf_candidates)
 
-    dlev_mv_per_code = dfe_values["dlev_step_mv"]
+    # full-scale DAC figures taken as linear; code 63 sits about 7% under 63 unit steps
+    h1_mv_per_code = dfe_values["h1_step_mv"] / 63
+    dlev_mv_per_code = dfe_values["dlev_mv"] / 63
     candidates, choice = build_model(responses, h1_mv_per_code, dlev_mv_per_code, settled)
     codes.ghf, codes.h1, codes.dlev = choice["ctle"], choice["h1"], choice["dlev"]
     codes.phase_s = candidates[codes.ghf]["phase"]

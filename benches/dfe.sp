@@ -1,0 +1,245 @@
+Lair-rx dfe_core testbench: h1 loop settling, data latch offset, DAC steps
+*==============================================================================
+* dfe.sp    dfe_core testbench, h1 settling and latch offset
+*==============================================================================
+.include circuits/dfe_core.spice
+
+*------------------------------------------------------------------------------
+* Supplies and bias
+*------------------------------------------------------------------------------
+VCC   vcc   0     {vdd}
+VCCD  vcc   vccd  0
+VDD   vdd   0     {vdd_cmos}
+IIB   vcc   ib    100u
+
+*------------------------------------------------------------------------------
+* Data input behind the CTLE's collector load
+*------------------------------------------------------------------------------
+* VOP and VON each carry half of a DC differential offset, VSP and VSN half of a
+* ramp. All four are zero unless the control section sets them.
+VCM   cm    0     {vdd-0.5}
+VOP   pos   cm    DC 0  AC 0.5
+VON   cm    neg   DC 0  AC 0.5
+VSP   ps    pos   DC 0  PWL(0 0 1n 0)
+VSN   neg   ns    DC 0  PWL(0 0 1n 0)
+XRSP  ps    inp   0  rppd  w=4u  l=2.062u  b=0         $ 150 ohm
+XRSN  ns    inn   0  rppd  w=4u  l=2.062u  b=0
+XWIP  inp   0     cparasitic  c=10f
+XWIN  inn   0     cparasitic  c=10f
+
+*------------------------------------------------------------------------------
+* CK8 at clock level, 8 GHz, 20 ps edges, first edge rising at 100 ps
+*------------------------------------------------------------------------------
+VCKP  ckps  0     PULSE({vdd-1.15} {vdd-0.85} 90p 20p 20p 42.5p 125p)
+VCKN  ckns  0     PULSE({vdd-0.85} {vdd-1.15} 90p 20p 20p 42.5p 125p)
+XRCP  ckps  ck8p  0  rppd  w=8u  l=1.284u  b=0         $ 50 ohm
+XRCN  ckns  ck8n  0  rppd  w=8u  l=1.284u  b=0
+XWCP  ck8p  0     cparasitic  c=30f
+XWCN  ck8n  0     cparasitic  c=30f
+
+*------------------------------------------------------------------------------
+* Codes, all zero until the control section sets them
+*------------------------------------------------------------------------------
+VH0   h10   0     0
+VH1   h11   0     0
+VH2   h12   0     0
+VH3   h13   0     0
+VH4   h14   0     0
+VH5   h15   0     0
+VL0   dl0   0     0
+VL1   dl1   0     0
+VL2   dl2   0     0
+VL3   dl3   0     0
+VL4   dl4   0     0
+VL5   dl5   0     0
+
+*------------------------------------------------------------------------------
+* Device under test
+*------------------------------------------------------------------------------
+XDFE  inp inn ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
++     dep den dop don ep en ib vccd vdd 0  dfe_core
+
+*------------------------------------------------------------------------------
+* Loads: demux_1to4 first-stage data pairs and wiring
+*------------------------------------------------------------------------------
+.subckt demux_input DP DN VCC VSS
+XQA   CAN   DP    EA   VSS  npn13G2  Nx=1
+XQB   CAP   DN    EA   VSS  npn13G2  Nx=1
+XRAP  VCC   CAP   VSS  rppd  w=1u  l=3.62u   b=0       $ 1 kohm, 0.3 mA pair
+XRAN  VCC   CAN   VSS  rppd  w=1u  l=3.62u   b=0
+XREA  EA    VSS   VSS  rppd  w=1u  l=19.2u   b=0       $ 5 kohm tail
+XQC   CCN   DP    EC   VSS  npn13G2  Nx=1
+XQD   CCP   DN    EC   VSS  npn13G2  Nx=1
+XRCP  VCC   CCP   VSS  rppd  w=1u  l=3.62u   b=0
+XRCN  VCC   CCN   VSS  rppd  w=1u  l=3.62u   b=0
+XREC  EC    VSS   VSS  rppd  w=1u  l=19.2u   b=0
+.ends demux_input
+XLDE  dep   den   vcc  0  demux_input
+XLDO  dop   don   vcc  0  demux_input
+XLER  ep    en    vcc  0  demux_input
+XWDEP dep   0     cparasitic  c=15f
+XWDEN den   0     cparasitic  c=15f
+XWDOP dop   0     cparasitic  c=15f
+XWDON don   0     cparasitic  c=15f
+XWEP  ep    0     cparasitic  c=15f
+XWEN  en    0     cparasitic  c=15f
+
+* A 1 Gohm shunt on every node lets the operating point converge with several
+* latches held at their balance point.
+.option rshunt=1e9
+
+* The h1 step starts from both flops holding a 1 and the even sampler holding
+* it too. Only the last run sets these, because a forced state on a tracking
+* sampler heats its devices unevenly and biases the offset search.
+.param icm=0
+.if (icm == 1)
+.ic v(xdfe.emp)={vdd} v(xdfe.emn)={vdd-0.3} v(dep)={vdd} v(den)={vdd-0.3}
++   v(dop)={vdd} v(don)={vdd-0.3}
+.endif
+
+.control
+
+*------------------------------------------------------------------------------
+* Operating point, zero input and zero codes
+*------------------------------------------------------------------------------
+op
+let vhi = v(vdd)
+let ckh = v(vcc) - 0.85
+let ckl = v(vcc) - 1.15
+set vhi = "$&vhi"
+set ckh = "$&ckh"
+set ckl = "$&ckl"
+let ys = v(xdfe.sep) - v(xdfe.sen)
+set ysum = "$&ys"
+let icc = 1000 * vccd#branch
+echo "icc_ma = $&icc"
+
+*------------------------------------------------------------------------------
+* Summer gain at 1 GHz, input pins to summer output
+*------------------------------------------------------------------------------
+ac lin 1 1g 1g
+let g = mag((v(xdfe.sep) - v(xdfe.sen)) / (v(inp) - v(inn)))
+echo "summer_gain = $&g"
+
+*------------------------------------------------------------------------------
+* DLEV at code 63: summer output where the error preamp crosses
+*------------------------------------------------------------------------------
+* The input ramps up and back down over 10 ns with the clock held low, and the
+* two crossings are averaged to cancel the preamp's delay.
+alter vl0 dc = $vhi
+alter vl1 dc = $vhi
+alter vl2 dc = $vhi
+alter vl3 dc = $vhi
+alter vl4 dc = $vhi
+alter vl5 dc = $vhi
+alter @vckp[pulse] = [ $ckl $ckl 0 20p 20p 1n 2n ]
+alter @vckn[pulse] = [ $ckh $ckh 0 20p 20p 1n 2n ]
+alter @vsp[pwl] = [ 0 0 0.1n 0 5.1n 0.225 10.1n 0 ]
+alter @vsn[pwl] = [ 0 0 0.1n 0 5.1n 0.225 10.1n 0 ]
+tran 5p 10.1n
+let z = v(xdfe.zp) - v(xdfe.zn)
+let y = v(xdfe.sep) - v(xdfe.sen)
+meas tran tzr when z=0 rise=1
+meas tran tzf when z=0 fall=1
+meas tran yzr find y at=tzr
+meas tran yzf find y at=tzf
+let dlev = 500 * (yzr + yzf)
+echo "dlev_mv = $&dlev"
+destroy $curplot
+alter vl0 dc = 0
+alter vl1 dc = 0
+alter vl2 dc = 0
+alter vl3 dc = 0
+alter vl4 dc = 0
+alter vl5 dc = 0
+alter @vsp[pwl] = [ 0 0 1n 0 ]
+alter @vsn[pwl] = [ 0 0 1n 0 ]
+alter @vckp[pulse] = [ $ckl $ckh 90p 20p 20p 42.5p 125p ]
+alter @vckn[pulse] = [ $ckh $ckl 90p 20p 20p 42.5p 125p ]
+
+*------------------------------------------------------------------------------
+* Even data latch offset
+*------------------------------------------------------------------------------
+* Bisection of a DC input, 13 steps over +-60 mV. Each run starts with the even
+* sampler tracking, so it decides once, on the first rising edge, and the even
+* flop is read before the next falling edge. The figure is the summer output,
+* which is the latch input, at the boundary found.
+set lo = -0.06
+set hi = 0.06
+set k = 0
+while $k < 13
+  let xm = ($lo + $hi) / 2
+  set xm = "$&xm"
+  let xh = $xm / 2
+  alter vop dc = $&xh
+  alter von dc = $&xh
+  tran 1p 155p
+  let dd = v(dep) - v(den)
+  meas tran dec find dd at=150p
+  if dec > 0
+    set hi = "$xm"
+  else
+    set lo = "$xm"
+  end
+  destroy $curplot
+  let kn = $k + 1
+  set k = "$&kn"
+end
+let xm = ($lo + $hi) / 2
+let xh = xm / 2
+alter vop dc = $&xh
+alter von dc = $&xh
+op
+let yl = v(xdfe.sep) - v(xdfe.sen)
+let off = 1000 * yl
+let offs = 1000 * $ysum
+let offt = off - offs
+echo "offset_mv = $&off"
+echo "summer_offset_mv = $&offs"
+echo "offset_total_mv = $&offt"
+
+*------------------------------------------------------------------------------
+* h1 step at code 63
+*------------------------------------------------------------------------------
+* The input holds 60 mV, which is below h1, and the run starts from both flops
+* at 1 with the first edge falling. The odd flop then decides 0 on that edge and
+* holds it, and the even summer output moves by twice h1 with a steady input.
+alterparam icm = 1
+reset
+alter vh0 dc = $vhi
+alter vh1 dc = $vhi
+alter vh2 dc = $vhi
+alter vh3 dc = $vhi
+alter vh4 dc = $vhi
+alter vh5 dc = $vhi
+alter @vckp[pulse] = [ $ckh $ckl 90p 20p 20p 42.5p 125p ]
+alter @vckn[pulse] = [ $ckl $ckh 90p 20p 20p 42.5p 125p ]
+alter vop dc = 0.03
+alter von dc = 0.03
+tran 0.2p 320p
+let ckd = v(ck8p) - v(ck8n)
+let dod = v(dop) - v(don)
+let ye = v(xdfe.sep) - v(xdfe.sen)
+meas tran tl when ckd=0 fall=1
+meas tran tq when dod=0 td=$&tl cross=1
+let t1 = tl - 60p
+let t2 = tl - 20p
+let t3 = tl + 75p
+let t4 = tl + 115p
+let ts = tl + 62.5p
+meas tran ya avg ye from=$&t1 to=$&t2
+meas tran yb avg ye from=$&t3 to=$&t4
+meas tran ysi find ye at=$&ts
+let y90 = ya + 0.9 * (yb - ya)
+meas tran t90 when ye=$&y90 td=$&tl cross=1
+let settle = 1e12 * (t90 - tl)
+let frac = (ysi - ya) / (yb - ya)
+let h1 = 500 * (yb - ya)
+let cq = 1e12 * (tq - tl)
+echo "settle_ps = $&settle"
+echo "settled_frac = $&frac"
+echo "h1_step_mv = $&h1"
+echo "clk_q_ps = $&cq"
+
+.endc
+.end

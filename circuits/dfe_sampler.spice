@@ -1,0 +1,79 @@
+*==============================================================================
+* dfe_sampler.spice    data sampling latch, arrayed and neutralized input
+*==============================================================================
+.subckt dfe_sampler DP DN CKP CKN QP QN VB VCC VSS
+
+*------------------------------------------------------------------------------
+* Loads
+*------------------------------------------------------------------------------
+XRP   VCC   QP    VSS  rppd  w=6u  l=3.23u   b=0     $ 150 ohm, wide for 0.3% matching
+XRN   VCC   QN    VSS  rppd  w=6u  l=3.23u   b=0
+
+*------------------------------------------------------------------------------
+* Data pair, transparent while CKP is high
+*------------------------------------------------------------------------------
+* Each side is eight separate Nx=1 devices. The kit draws one area mismatch per
+* instance whatever its Nx, so the offset falls only with the instance count.
+XQDA0 QN    DP    ED   VSS  npn13G2  Nx=1         $ 0.125 mA each
+XQDA1 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA2 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA3 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA4 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA5 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA6 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDA7 QN    DP    ED   VSS  npn13G2  Nx=1
+XQDB0 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB1 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB2 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB3 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB4 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB5 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB6 QP    DN    ED   VSS  npn13G2  Nx=1
+XQDB7 QP    DN    ED   VSS  npn13G2  Nx=1
+
+*------------------------------------------------------------------------------
+* Neutralization
+*------------------------------------------------------------------------------
+* Base-emitter-shorted copies cross-couple the data pair's collector-base
+* capacitance. This removes its Miller load from the summer and the kick of the
+* regenerating outputs back into the summer at the sampling edge.
+XQNA0 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA1 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA2 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA3 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA4 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA5 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA6 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNA7 QP    DP    DP   VSS  npn13G2  Nx=1
+XQNB0 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB1 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB2 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB3 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB4 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB5 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB6 QN    DN    DN   VSS  npn13G2  Nx=1
+XQNB7 QN    DN    DN   VSS  npn13G2  Nx=1
+
+*------------------------------------------------------------------------------
+* Hold pair
+*------------------------------------------------------------------------------
+* Four devices a side. A single hold pair runs 2 mA near high injection, where
+* its area mismatch reaches the input almost one to one.
+XQXA0 QN    QP    EX   VSS  npn13G2  Nx=1
+XQXA1 QN    QP    EX   VSS  npn13G2  Nx=1
+XQXA2 QN    QP    EX   VSS  npn13G2  Nx=1
+XQXA3 QN    QP    EX   VSS  npn13G2  Nx=1
+XQXB0 QP    QN    EX   VSS  npn13G2  Nx=1
+XQXB1 QP    QN    EX   VSS  npn13G2  Nx=1
+XQXB2 QP    QN    EX   VSS  npn13G2  Nx=1
+XQXB3 QP    QN    EX   VSS  npn13G2  Nx=1
+
+*------------------------------------------------------------------------------
+* Clock pair and tail
+*------------------------------------------------------------------------------
+XQCT  ED    CKP   ET   VSS  npn13G2  Nx=1            $ 2 mA, near peak fT
+XQCH  EX    CKN   ET   VSS  npn13G2  Nx=1
+XMT   ET    VB    VSS  VSS  sg13_lv_nmos  w=152u  l=1u  ng=19
++     as=30.08p  ad=30.08p  ps=167.5u  pd=167.5u       $ 19 bias units, 2 mA
+
+.ends dfe_sampler
