@@ -50,6 +50,72 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - ctle bench
      - A peak found at the edge of the sweep would give a false figure.
      - The deck computes its figures from vectors and withholds them with an error line when the peak lands at either end of the sweep.
+   * - term
+     - The npn13G2 mismatch model gives each instance 10% emitter-area sigma whatever its Nx (3.3 mV of Vbe sigma), so a preamp of large Nx devices did not meet the 1.5 mV comparator offset.
+     - The preamp pair and the level diodes are built of 64 separate instances each. Eight tt samples gave 0.39 mV sigma.
+   * - term
+     - At 4 mA the replica's switches sit 0.1 V into triode, so the replica read 0.4% (ff_cold) to 2% (ss_hot) above the legs.
+     - The replica's fixed resistor is 0.6 ohm longer than the legs'. The residual is within 0.8%.
+   * - term
+     - The follower's base current put VTR 16 mV off VTERM.
+     - The base resistor was cut to 840 ohm, leaving 4 mV.
+   * - term
+     - With the preamp off, the follower outputs floated to 2.1 V on thin-oxide latch inputs.
+     - The latch input pair is thick-oxide NMOS.
+   * - term
+     - The output set-reset latch sat metastable at the operating point and drew 117 uA from VDD.
+     - TRIMEN resets it, which also holds CMP at 0 when idle.
+   * - term
+     - RREF tied to VSS gives a ground-referenced drop that an npn pair cannot compare with the replica's drop at VTERM.
+     - RREF is tied from its pin to VCC and feeds a diode stack identical to the replica's.
+   * - bias
+     - Copies ran 4 to 7% high from channel-length modulation in a 1 um reference mirror.
+     - Mirror length raised to 4 um. Copies hold within 1.8% from 0.4 to 1.0 V at the IB pins.
+   * - dfe_core
+     - Ten summer devices a side put 110 fF on each input, and the input took 24 ps to settle.
+     - Three a side, about 31 fF.
+   * - dfe_core
+     - The sampler's 8-device input kicked 28 mV into the summer and slowed it through Miller capacitance.
+     - Base-emitter-shorted neutralization copies cut the kick to 9 mV and the settling from 29 to 25.5 ps.
+   * - dfe_core
+     - The latch offset moved with the starting state by 4.5 mV, from slave kick-back and the model's 5 ns self-heating memory.
+     - The slave is neutralized and the bench decides once from a tracking start.
+   * - dfe_core
+     - A single hold pair at 2 mA gave 8.8 mV offset on one mismatch seed.
+     - Four devices a side bring the sigma from 3.0 to 1.2 mV.
+   * - dfe_core
+     - Tails ran 10 to 20% high with L = 0.5 um and unequal fingers.
+     - L = 1 um fingers equal to the bias device.
+   * - dfe_core
+     - The error preamp's tail NMOS reached 1.38 V Vds at ff_cold.
+     - Series tail resistors (400 ohm, and 50 ohm in the summer) hold it at or below 0.99 V.
+   * - dfe_core
+     - With the DLEV current on a preamp load, the thick-oxide drain capacitance made EP wrong at ss_hot.
+     - The DLEV current is drawn at the preamp emitter.
+   * - dfe_core
+     - A thin-oxide DAC cascode would see up to 1.8 V on an off cell.
+     - A thick-oxide cascode biased at 0.68 VCC by an rhigh divider.
+   * - cml2cmos
+     - Resistor fold loads took half the signal current, so the mirror node moved 60 mV and the delay was 400 ps.
+     - Thin PMOS current sources as fold loads.
+   * - cml2cmos
+     - A thick-oxide PMOS cascode left a 50 fF fold node that took 250 ps to settle.
+     - Two stacked thin PMOS cascodes.
+   * - cml2cmos
+     - A push-pull output node slewed as a triangle at 2 GHz, with 55 ps of clock-to-data delay mismatch.
+     - The cascode current feeds a self-biased transimpedance inverter.
+   * - cml2cmos
+     - The transimpedance inverter had a loop gain of about 1.6, and the ss_cold clock came out at 16% duty.
+     - Larger inverter (2/4 um) with 12 kohm feedback and a larger second stage.
+   * - phase_div8
+     - Unequal loads on the state nodes gave 40 ps of phase skew.
+     - A fan-out inverter on every state node, now 2 ps.
+   * - phase_div8
+     - With the counter on the rising CK edge and the slow PH path, the worst capture margin was 104 to 136 ps.
+     - The counter moved to the falling edge, and capture8 delays D by about 0.8 of the PH path, so the sampling point sits within 35 ps of mid-bit at every corner.
+   * - capture8
+     - Clocked keepers let inner nodes undershoot to -0.27 V.
+     - Weak unclocked keepers.
 
 2 Attempts on unmet rows
 ========================

@@ -53,7 +53,7 @@ def deck_head(corner, title, channel=False):
     lines += ["VCC vcc 0 {vdd}",
               "VDD vdd 0 {vdd_cmos}",
               "IREF vcc iref 100u",
-              "RREF rref 0 50.0"]
+              "RREF rref vcc 50.0"]
     return lines
 
 
@@ -114,6 +114,39 @@ def driver_sources(bits):
     return lines
 
 
+def front_deck(corner, title, codes):
+    """Pads, term, CTLE, DFE core and clock buffer with the lane's loads.
+
+    The operating point of the whole lane does not converge in ngspice (its 45
+    demux latches and the CMOS back end), so the AC and clock-path runs use the
+    blocks that set those responses, each loaded as in the lane.
+    """
+    codes_lines = code_sources(codes)
+    lines = deck_head(corner, title) + codes_lines + ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0"]
+    lines += clock_source(0.0)
+    trim = " ".join(f"trim{bit}" for bit in range(6))
+    ghf = " ".join(f"ghf{bit}" for bit in range(4))
+    glf = " ".join(f"glf{bit}" for bit in range(3))
+    h1 = " ".join(f"h1{bit}" for bit in range(6))
+    dlev = " ".join(f"dlev{bit}" for bit in range(6))
+    spare = [f"ibs{index}" for index in range(14)]
+    lines += [f"XBIAS iref ibterm ibctle ibdfe ibclk {' '.join(spare)} ibl vcc 0 bias",
+              "XPADP padp vcc 0 rx_pad", "XPADN padn vcc 0 rx_pad",
+              f"XTERM padp padn {trim} trimen ibterm rref cmpclk cmp vcc vdd 0 term",
+              f"XCTLE padp padn ctlep ctlen {ghf} {glf} ibctle vcc vdd 0 ctle",
+              f"XDFE ctlep ctlen ck8p ck8n {h1} {dlev} dep den dop don ep en ibdfe vcc vdd 0 dfe_core",
+              "XCLK ckinp ckinn ck8p ck8n ckdp ckdn ibclk vcc 0 clkbuf"]
+    for net, farads in (("padp", 15), ("padn", 15), ("ctlep", 10), ("ctlen", 10), ("ck8p", 30),
+                        ("ck8n", 30), ("dep", 15), ("den", 15), ("dop", 15), ("don", 15),
+                        ("ep", 15), ("en", 15)):
+        lines.append(f"XW{net} {net} 0 cparasitic c={farads}f")
+    # stand-ins for the bias loads of the blocks left out
+    for net in spare + ["ibl"]:
+        lines.append(f"XD{net} {net} {net} 0 0 sg13_hv_nmos w=60u l=1u ng=6 "
+                     "as=14.4p ad=11.4p ps=82.88u pd=62.28u")
+    return lines
+
+
 # -----------------------------------------------------------------------------
 # Block measurements at this corner
 # -----------------------------------------------------------------------------
@@ -132,14 +165,10 @@ def measure_trim(corner):
 
 def measure_ac(corner, codes, ghf_codes):
     """Pad, CTLE and summer AC responses at each GHF code."""
-    lines = deck_head(corner, f"* lane block AC at {corner.name}")
-    lines += code_sources(codes)
-    lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0",
-              "VACP acsp 0 dc 0 ac 0.5", "VACN acsn 0 dc 0 ac -0.5",
+    lines = front_deck(corner, f"* lane block AC at {corner.name}", codes)
+    lines += ["VACP acsp 0 dc 0 ac 0.5", "VACN acsn 0 dc 0 ac -0.5",
               "RACP acsp acp 50", "RACN acsn acn 50",
               "CACP acp padp 100n", "CACN acn padn 100n"]
-    lines += clock_source(0.0)
-    lines.append(lane_instance())
     out = corner.folder / "ac"
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     for code in ghf_codes:
@@ -148,9 +177,8 @@ def measure_ac(corner, codes, ghf_codes):
             control.append(f"alter vghf{bit} dc = {level}")
         control += ["ac dec 40 1e6 80e9",
                     "let hpad = (v(padp) - v(padn)) / 0.5",
-                    "let hctle = (v(xlane.ctlep) - v(xlane.ctlen)) / (v(padp) - v(padn))",
-                    "let hsum = (v(xlane.xdfe.sep) - v(xlane.xdfe.sen)) "
-                    "/ (v(xlane.ctlep) - v(xlane.ctlen))",
+                    "let hctle = (v(ctlep) - v(ctlen)) / (v(padp) - v(padn))",
+                    "let hsum = (v(xdfe.sep) - v(xdfe.sen)) / (v(ctlep) - v(ctlen))",
                     f"wrdata {out}/ac_{code}.txt real(hpad) imag(hpad) real(hctle) "
                     "imag(hctle) real(hsum) imag(hsum)",
                     "destroy all"]
@@ -174,29 +202,60 @@ def measure_ac(corner, codes, ghf_codes):
 
 def measure_clock_path(corner, codes):
     """Delay from a rising bench clock crossing to the rising CK8 crossing at the DFE."""
-    lines = deck_head(corner, f"* lane clock path at {corner.name}")
-    lines += code_sources(codes)
-    lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0",
-              "RPADP padp 0 1g", "RPADN padn 0 1g"]
-    lines += clock_source(0.0)
-    lines.append(lane_instance())
+    lines = front_deck(corner, f"* lane clock path at {corner.name}", codes)
+    lines += ["RPADP padp 0 1g", "RPADN padn 0 1g"]
     out = corner.folder / "clock"
     out.mkdir(parents=True, exist_ok=True)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "tran 0.5p 1.2n 0 1p",
-              f"wrdata {out}/clock.txt v(cksp) v(cksn) v(xlane.ck8p) v(xlane.ck8n)",
+              f"wrdata {out}/clock.txt v(cksp) v(cksn) v(ck8p) v(ck8n)",
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", out, "clock")
-    data = waveform.read_wrdata(out / "clock.txt",
-                                ["v(cksp)", "v(cksn)", "v(xlane.ck8p)", "v(xlane.ck8n)"])
+    data = waveform.read_wrdata(out / "clock.txt", ["v(cksp)", "v(cksn)", "v(ck8p)", "v(ck8n)"])
     t = data["time"]
     source = measure.crossings(t, data["v(cksp)"] - data["v(cksn)"], 0.0, +1)
-    ck8 = measure.crossings(t, data["v(xlane.ck8p)"] - data["v(xlane.ck8n)"], 0.0, +1)
+    ck8 = measure.crossings(t, data["v(ck8p)"] - data["v(ck8n)"], 0.0, +1)
     ck8 = ck8[ck8 > 0.6e-9]
     if len(source) == 0 or len(ck8) == 0:
         raise SpiceError("clock path run shows no clock at CK8")
     return float(np.mod(ck8[0] - source[0], 2 * UI))
 
+
+# ngspice falls back to a transient operating point over 10 us by default, which
+# takes hours on the whole lane; two 1 ns steps bound it, and the levels below
+# tell a converged point from that fallback's partial one.
+OPERATING_POINT_FALLBACK = "optran 1 1 1 1n 2n 0"
+OPERATING_POINT_WINDOWS = {
+    "xlane.xterm.vterm": (-1.05, -0.75),
+    "xlane.ctlep": (-0.75, -0.30),
+    "xlane.ctlen": (-0.75, -0.30),
+    "xlane.xdfe.sep": (-0.45, 0.0),
+    "xlane.xdfe.sen": (-0.45, 0.0),
+}
+
+
+def check_operating_point(corner, codes):
+    """Whole-lane operating point, held to the level plan before any long run."""
+    lines = deck_head(corner, f"* lane operating point at {corner.name}")
+    lines += code_sources(codes)
+    lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0",
+              "RPADP padp 0 1g", "RPADN padn 0 1g"]
+    lines += clock_source(0.0)
+    lines.append(lane_instance())
+    lines += [".control", OPERATING_POINT_FALLBACK, "op"]
+    lines += [f"print v({net})" for net in OPERATING_POINT_WINDOWS]
+    lines += [".endc", ".end"]
+    try:
+        log = spice.run("\n".join(lines) + "\n", corner.folder / "op", "op")
+    except SpiceError as error:
+        raise SpiceError(f"the whole-lane operating point did not converge: {error}") from error
+    values = waveform.read_ngspice_values(log)
+    for net, (low, high) in OPERATING_POINT_WINDOWS.items():
+        level = values.get(f"v({net})")
+        if level is None or not corner.vdd + low <= level <= corner.vdd + high:
+            raise SpiceError(f"the whole-lane operating point did not converge: v({net}) = {level}, "
+                             f"outside VCC{low:+.2f} to VCC{high:+.2f} V")
+    return values
 
 # -----------------------------------------------------------------------------
 # First-cut pulse-response model
@@ -237,7 +296,8 @@ def build_model(responses, h1_mv_per_code, dlev_mv_per_code, settled_frac):
 # Transistor lane
 # -----------------------------------------------------------------------------
 PH_NETS = ["ph0"] + [f"xlane.ph{p}" for p in range(1, 8)]
-LINE_NETS = [f"xlane.line{l}" for l in range(8)]
+# capture8 samples its delayed input DS, so its margins are taken there
+SAMPLED_NETS = [f"xlane.xcap{l}.ds" for l in range(8)]
 SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe.son"]
 CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
@@ -245,7 +305,7 @@ FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xl
 
 
 def lane_vectors():
-    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + LINE_NETS + PH_NETS
+    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + PH_NETS
             + [f"data{i}" for i in range(64)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
@@ -385,7 +445,7 @@ def lane_figures(corner, data, bits, log):
     sampling = np.sort(np.concatenate([inside(measure.crossings(t, data[f"v({net})"], threshold, +1))
                                        for net in PH_NETS]))
     worst_setup, worst_hold = np.inf, np.inf
-    for net in LINE_NETS:
+    for net in SAMPLED_NETS:
         line_edges = inside(measure.crossings(t, data[f"v({net})"], threshold, 0))
         setup, hold = measure.setup_hold_margins(line_edges, sampling)
         worst_setup, worst_hold = min(worst_setup, setup), min(worst_hold, hold)
@@ -420,6 +480,7 @@ def sampling_delay(phase_s, clock_delay_s):
 def main():
     corner = spice.Corner.from_environment()
     codes = Codes()
+    check_operating_point(corner, codes)
 
     codes.trim, _ = measure_trim(corner)
     codes.source["trim"] = "replica comparator decisions at every TRIM code"
