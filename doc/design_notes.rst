@@ -116,6 +116,9 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - capture8
      - Clocked keepers let inner nodes undershoot to -0.27 V.
      - Weak unclocked keepers.
+   * - lane
+     - The operating point of the whole lane does not converge in ngspice at tt. Dynamic and true gmin stepping and source stepping fail, and the transient fallback (by default 10 us in 100 ns steps) does not finish in 7 minutes of CPU. The kit's npn13G2 reports a NaN in its self-heating limiter during the first Newton steps. Without the three demuxes and the CMOS back end, the same deck converges by dynamic gmin stepping in seconds, and one demux added is enough to break it. With the CK8 clock held, both dividers rest at their balanced point (12 mV apart), so every demux latch sees a nearly balanced clock and sits near its metastable point.
+     - Not fixed yet. The lane bench checks the whole-lane operating point first, bounds the transient fallback to two 1 ns steps, holds the result to the level plan and stops with a message when it fails, so the rows stay pending at a cost of minutes rather than hours.
 
 2 Attempts on unmet rows
 ========================
@@ -130,3 +133,19 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - Attempt
      - Change
      - Figure (run)
+   * - prbs_tt
+     - 1
+     - Plain operating point of the whole lane at tt, then with rshunt = 1 Gohm, with 50 to 100 gmin and source steps, with KLU, and with noopiter.
+     - No operating point (gmin and source stepping fail; KLU exits with an error). Schematic, tt, ngspice 45.
+   * - prbs_tt
+     - 2
+     - Nodesets for every node: the front end, DFE and dividers from their own converged operating point, and the demuxes and CMOS back end from a 4 ns transient that settled them with those inputs held.
+     - No operating point within 7 minutes. Schematic, tt.
+   * - prbs_tt
+     - 3
+     - Start from the supplies instead (uic, supplies ramped over 1 ns), then initial conditions on every node, internal device nodes included.
+     - The ramp runs, but the bias block's large 4 um mirrors, charged from 100 uA, leave the block tails off after 3.5 ns. With initial conditions the first time point fails at the VTERM follower. Schematic, tt.
+   * - prbs_tt
+     - 4
+     - Transient operating point by optran with supply ramps of 5 to 50 ns and steps of 0.2 to 2 ns, with the bench clock running and held.
+     - None finished within 7 minutes of CPU. Schematic, tt.

@@ -150,16 +150,23 @@ def front_deck(corner, title, codes):
 # -----------------------------------------------------------------------------
 # Block measurements at this corner
 # -----------------------------------------------------------------------------
-def measure_trim(corner):
-    """Replica comparator decision at every TRIM code, from the term deck."""
-    body = (ROOT / "benches" / "term.sp").read_text().splitlines()[1:]
-    deck = "\n".join([f"* lane trim search at {corner.name}",
+def run_bench_deck(corner, bench, names):
+    """A committed block deck run at this corner in the lane's own folder."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
+    deck = "\n".join([f"* lane copy of the {bench} bench at {corner.name}",
                       f".include {corner.header}",
                       f".include {corner.netlist}"] + body) + "\n"
-    log = spice.run(deck, corner.folder / "trim", "trim")
+    log = spice.run(deck, corner.folder / bench, bench)
     values = waveform.read_ngspice_values(log)
-    if "trim_code" not in values:
-        raise SpiceError("trim search printed no trim_code")
+    for name in names:
+        if name not in values:
+            raise SpiceError(f"the {bench} deck printed no {name}")
+    return values
+
+
+def measure_trim(corner):
+    """Replica comparator decision at every TRIM code, from the term deck."""
+    values = run_bench_deck(corner, "term", ("trim_code",))
     return int(round(values["trim_code"])), values
 
 
@@ -222,9 +229,10 @@ def measure_clock_path(corner, codes):
 
 
 # ngspice falls back to a transient operating point over 10 us by default, which
-# takes hours on the whole lane; two 1 ns steps bound it, and the levels below
-# tell a converged point from that fallback's partial one.
-OPERATING_POINT_FALLBACK = "optran 1 1 1 1n 2n 0"
+# does not finish on the whole lane. The fallback is cut to one 1 ps step, so a
+# failed gmin and source stepping ends the run, and the levels below tell a
+# converged point from the fallback's unsettled one.
+OPERATING_POINT_FALLBACK = "optran 1 1 1 1p 1p 0"
 OPERATING_POINT_WINDOWS = {
     "xlane.xterm.vterm": (-1.05, -0.75),
     "xlane.ctlep": (-0.75, -0.30),
@@ -459,16 +467,7 @@ def lane_figures(corner, data, bits, log):
 
 def measure_dfe(corner):
     """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck."""
-    body = (ROOT / "benches" / "dfe.sp").read_text().splitlines()[1:]
-    deck = "\n".join([f"* lane h1 settling at {corner.name}",
-                      f".include {corner.header}",
-                      f".include {corner.netlist}"] + body) + "\n"
-    log = spice.run(deck, corner.folder / "dfe", "dfe")
-    values = waveform.read_ngspice_values(log)
-    for name in ("settled_frac", "h1_step_mv", "dlev_mv"):
-        if name not in values:
-            raise SpiceError(f"the dfe deck printed no {name}")
-    return values
+    return run_bench_deck(corner, "dfe", ("settled_frac", "h1_step_mv", "dlev_mv"))
 
 
 def sampling_delay(phase_s, clock_delay_s):

@@ -19,7 +19,28 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout, and no row is judged on the model yet. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner.
+
+The locked rows met so far are given in the following table.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| CTLE boost at maximum codes (dB) | at least 11 | 13.04 | 12.22 | 12.66 | 13.65 | ctle bench |
+| CTLE peak at maximum codes (GHz) | 4.5 to 7.5 | 5.90 | 5.26 | 6.25 | 6.62 | ctle bench |
+| h1 settled to 90% from the launching edge (ps) | at most 62.5 | 28.6 | 36.7 | 30.2 | 22.7 | dfe bench |
+| data latch offset, mean plus and minus 3 sigma (mV) | within 6 | -2.72 to 4.39 | | | | dfe bench, 12 mismatch samples |
+
+The following figures belong to rows whose bench is not built yet, so they are not signed off and the rows stay on the pending list.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| termination at the trimmed code (ohm) | 46 to 54 | 50.09 | 49.80 | 49.84 | 50.04 | term deck |
+| trimmed code | | 26 | 46 | 17 | 12 | term deck |
+| differential return loss, 50 MHz to 8 GHz (dB) | at least 8 | 9.46 | 8.93 | 8.91 | 10.01 | term deck, 35 fF CTLE input stand-in |
+
+The lane rows (PRBS7 errors, bits compared, eye height, model agreement, energy and largest Vce) have no figure yet. The operating point of the whole lane does not converge in ngspice, so the lane bench stops before its transient and says so. The design notes record the attempts. The sum of the block benches' supply currents at tt is about 70 mA at VCC and 3.2 mA at VDD, or about 11 pJ/bit. That sum is an estimate from separate block runs, not a lane figure, and the energy row stays pending.
+
+The lane's CPU time a bit is not measured yet, because the lane transient has not run. CI_TIME_LINE
 
 ## 3 Set-up
 
