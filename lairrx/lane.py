@@ -229,10 +229,11 @@ def measure_clock_path(corner, codes):
 
 
 # ngspice falls back to a transient operating point over 10 us by default, which
-# does not finish on the whole lane. The fallback is cut to one 1 ps step, so a
-# failed gmin and source stepping ends the run, and the levels below tell a
-# converged point from the fallback's unsettled one.
-OPERATING_POINT_FALLBACK = "optran 1 1 1 1p 1p 0"
+# does not finish on the whole lane, even cut to one 1 ps step. A zero run time
+# leaves that fallback out (ngspice rejects the line but keeps its first three
+# fields), so a failed gmin and source stepping ends the run with an unsettled
+# point, which the levels below refuse.
+OPERATING_POINT_FALLBACK = "optran 1 1 1 1n 0 0"
 OPERATING_POINT_WINDOWS = {
     "xlane.xterm.vterm": (-1.05, -0.75),
     "xlane.ctlep": (-0.75, -0.30),
