@@ -234,6 +234,7 @@ def measure_clock_path(corner, codes):
 # fields), so a failed gmin and source stepping ends the run with an unsettled
 # point, which the levels below refuse.
 OPERATING_POINT_FALLBACK = "optran 1 1 1 1n 0 0"
+OPERATING_POINT_NOTICES = ("Optran step size larger than final time", "Error in command 'optran'")
 OPERATING_POINT_WINDOWS = {
     "xlane.xterm.vterm": (-1.05, -0.75),
     "xlane.ctlep": (-0.75, -0.30),
@@ -255,7 +256,8 @@ def check_operating_point(corner, codes):
     lines += [f"print v({net})" for net in OPERATING_POINT_WINDOWS]
     lines += [".endc", ".end"]
     try:
-        log = spice.run("\n".join(lines) + "\n", corner.folder / "op", "op")
+        log = spice.run("\n".join(lines) + "\n", corner.folder / "op", "op",
+                        expected=OPERATING_POINT_NOTICES)
     except SpiceError as error:
         raise SpiceError(f"the whole-lane operating point did not converge: {error}") from error
     values = waveform.read_ngspice_values(log)

@@ -67,8 +67,11 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name, timeout_steps=None):
-    """Run one deck in its own folder; return the log text."""
+def run(deck, folder, name, expected=()):
+    """Run one deck in its own folder; return the log text.
+
+    Lines containing one of the expected strings are left out of the error scan.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -83,9 +86,11 @@ def run(deck, folder, name, timeout_steps=None):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    scanned = "\n".join(line for line in log.splitlines()
+                        if not any(text in line for text in expected))
     for pattern in FATAL_PATTERNS:
-        match = pattern.search(log)
+        match = pattern.search(scanned)
         if match:
-            line = log[match.start():log.find("\n", match.start())].strip()
+            line = scanned[match.start():scanned.find("\n", match.start())].strip()
             raise SpiceError(f"ngspice failed on {deck_path}: {line}; see {log_path}")
     return log
