@@ -229,12 +229,10 @@ def measure_clock_path(corner, codes):
 
 
 # ngspice falls back to a transient operating point over 10 us by default, which
-# does not finish on the whole lane, even cut to one 1 ps step. A zero run time
-# leaves that fallback out (ngspice rejects the line but keeps its first three
-# fields), so a failed gmin and source stepping ends the run with an unsettled
-# point, which the levels below refuse.
-OPERATING_POINT_FALLBACK = "optran 1 1 1 1n 0 0"
-OPERATING_POINT_NOTICES = ("Optran step size larger than final time", "Error in command 'optran'")
+# does not finish on the whole lane. The fallback is cut to ten 10 ps steps after
+# the usual gmin and source stepping, and the levels below tell a converged point
+# from the fallback's unsettled one.
+OPERATING_POINT_FALLBACK = "optran 1 1 1 10p 100p 0"
 OPERATING_POINT_WINDOWS = {
     "xlane.xterm.vterm": (-1.05, -0.75),
     "xlane.ctlep": (-0.75, -0.30),
@@ -256,11 +254,10 @@ def check_operating_point(corner, codes):
     lines += [f"print v({net})" for net in OPERATING_POINT_WINDOWS]
     lines += [".endc", ".end"]
     try:
-        log = spice.run("\n".join(lines) + "\n", corner.folder / "op", "op",
-                        expected=OPERATING_POINT_NOTICES)
-    except SpiceError as error:
+        log = spice.run("\n".join(lines) + "\n", corner.folder / "op", "op")
+        values = waveform.read_ngspice_values(log)
+    except (SpiceError, ValueError) as error:
         raise SpiceError(f"the whole-lane operating point did not converge: {error}") from error
-    values = waveform.read_ngspice_values(log)
     for net, (low, high) in OPERATING_POINT_WINDOWS.items():
         level = values.get(f"v({net})")
         if level is None or not corner.vdd + low <= level <= corner.vdd + high:

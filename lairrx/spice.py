@@ -67,11 +67,8 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name, expected=()):
-    """Run one deck in its own folder; return the log text.
-
-    Lines containing one of the expected strings are left out of the error scan.
-    """
+def run(deck, folder, name):
+    """Run one deck in its own folder; return the log text."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -86,11 +83,9 @@ def run(deck, folder, name, expected=()):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    scanned = "\n".join(line for line in log.splitlines()
-                        if not any(text in line for text in expected))
     for pattern in FATAL_PATTERNS:
-        match = pattern.search(scanned)
+        match = pattern.search(log)
         if match:
-            line = scanned[match.start():scanned.find("\n", match.start())].strip()
+            line = log[match.start():log.find("\n", match.start())].strip()
             raise SpiceError(f"ngspice failed on {deck_path}: {line}; see {log_path}")
     return log

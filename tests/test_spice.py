@@ -29,12 +29,6 @@ def test_error_line_fails_the_run(tmp_path):
         spice.run(DIVIDER.format(extra="echo Error: planted"), tmp_path, "divider")
 
 
-def test_expected_notice_is_left_out_of_the_scan(tmp_path):
-    deck = DIVIDER.format(extra="echo Error: planted notice")
-    log = spice.run(deck, tmp_path, "divider", expected=("planted notice",))
-    assert "planted notice" in log
-
-
 def test_bad_element_fails(tmp_path):
     with pytest.raises(SpiceError):
         spice.run(DIVIDER.replace("R2 out 0 1k", "D2 out 0 nomodel"), tmp_path, "divider")
