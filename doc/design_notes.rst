@@ -117,7 +117,7 @@ Each failure met while the first lane was built is listed with its cause and fix
      - Clocked keepers let inner nodes undershoot to -0.27 V.
      - Weak unclocked keepers.
    * - lane
-     - The operating point of the whole lane does not converge in ngspice at tt. Dynamic and true gmin stepping and source stepping fail, and the transient fallback (by default 10 us in 100 ns steps) does not finish in 7 minutes of CPU. The kit's npn13G2 reports a NaN in its self-heating limiter during the first Newton steps. Without the three demuxes and the CMOS back end, the same deck converges by dynamic gmin stepping in seconds, and one demux added is enough to break it. With the CK8 clock held, both dividers rest at their balanced point (12 mV apart), so every demux latch sees a nearly balanced clock and sits near its metastable point.
+     - The operating point of the whole lane does not converge in ngspice at tt. Dynamic and true gmin stepping and source stepping fail, and the transient fallback (by default 10 us in 100 ns steps) does not finish in 7 minutes of CPU. The kit's npn13G2 reports a NaN in its self-heating limiter during the first Newton steps. Without the three demuxes and the CMOS back end, the same deck converges by dynamic gmin stepping in seconds, and one demux added is enough to break it. Driving every demux clock from static, fully unbalanced sources does not help, so the dividers' balanced rest point is not the cause.
      - Not fixed yet. The lane bench checks the whole-lane operating point first, with ngspice's gmin and source stepping and the transient fallback cut to ten 10 ps steps, holds the result to the level plan and stops with a message when it fails. The bench's 20-minute limit in the sign-off configuration stops a run that still hangs. A later bisection found that dynamic gmin stepping stalls on any series-gated latch in its hold state (a demux alone on ideal sources converges only by true gmin stepping), while the rest of the lane converges only by dynamic stepping, so together both methods fail.
 
 2 Attempts on unmet rows

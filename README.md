@@ -40,7 +40,7 @@ The following figures belong to rows whose bench is not built yet, so they are n
 
 The lane rows (PRBS7 errors, bits compared, eye height, model agreement, energy and largest Vce) have no figure yet. The operating point of the whole lane does not converge in ngspice, so the lane bench stops before its transient and says so. The design notes record the attempts. The sum of the block benches' supply currents at tt is about 70 mA at VCC and 3.2 mA at VDD, or about 11 pJ/bit. That sum is an estimate from separate block runs, not a lane figure, and the energy row stays pending.
 
-The lane's CPU time a bit is not measured yet, because the lane transient has not run. The whole of CI (`.ci/run` on a fresh clone, 8 cores) took 964 s on 2026-12-19.
+The lane's CPU time a bit is not measured yet, because the lane transient has not run. The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-19) took 1,215 s, most of it the lane bench's failed operating-point attempt at ss_cold.
 
 ## 3 Set-up
 
