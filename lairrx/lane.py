@@ -58,6 +58,7 @@ def deck_head(corner, title, channel=False):
 
 
 def code_sources(codes):
+    """Static codes, with TRIMEN and CMPCLK held low outside trim."""
     values = {"TRIM": codes.trim, "GHF": codes.ghf, "GLF": codes.glf,
               "H1": codes.h1, "DLEV": codes.dlev}
     lines = []
@@ -65,14 +66,14 @@ def code_sources(codes):
         for bit in range(width):
             level = "{vdd_cmos}" if (values[bus] >> bit) & 1 else "0"
             lines.append(f"V{bus}{bit} {bus.lower()}{bit} 0 {level}")
-    return lines
+    return lines + ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0"]
 
 
-def lane_instance(data_nets="data", err_nets="err"):
+def lane_instance():
     codes = " ".join(f"{bus.lower()}{bit}" for bus, width in CODE_BITS.items()
                      for bit in range(width))
-    data = " ".join(f"{data_nets}{i}" for i in range(64))
-    err = " ".join(f"{err_nets}{i}" for i in range(8))
+    data = " ".join(f"data{i}" for i in range(64))
+    err = " ".join(f"err{i}" for i in range(8))
     return (f"Xlane padp padn ckinp ckinn iref rref {codes} trimen cmpclk cmp "
             f"{data} {err} ph0 vcc vdd 0 lane")
 
@@ -121,8 +122,7 @@ def front_deck(corner, title, codes):
     demux latches and the CMOS back end), so the AC and clock-path runs use the
     blocks that set those responses, each loaded as in the lane.
     """
-    codes_lines = code_sources(codes)
-    lines = deck_head(corner, title) + codes_lines + ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0"]
+    lines = deck_head(corner, title) + code_sources(codes)
     lines += clock_source(0.0)
     trim = " ".join(f"trim{bit}" for bit in range(6))
     ghf = " ".join(f"ghf{bit}" for bit in range(4))
@@ -190,7 +190,6 @@ def measure_ac(corner, codes, ghf_codes):
                     "imag(hctle) real(hsum) imag(hsum)",
                     "destroy all"]
     control += [".endc", ".end"]
-    out.mkdir(parents=True, exist_ok=True)
     spice.run("\n".join(lines + control) + "\n", out, "ac")
     responses = {}
     for code in ghf_codes:
@@ -212,7 +211,6 @@ def measure_clock_path(corner, codes):
     lines = front_deck(corner, f"* lane clock path at {corner.name}", codes)
     lines += ["RPADP padp 0 1g", "RPADN padn 0 1g"]
     out = corner.folder / "clock"
-    out.mkdir(parents=True, exist_ok=True)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "tran 0.5p 1.2n 0 1p",
               f"wrdata {out}/clock.txt v(cksp) v(cksn) v(ck8p) v(ck8n)",
@@ -246,8 +244,7 @@ def check_operating_point(corner, codes):
     """Whole-lane operating point, held to the level plan before any long run."""
     lines = deck_head(corner, f"* lane operating point at {corner.name}")
     lines += code_sources(codes)
-    lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0",
-              "RPADP padp 0 1g", "RPADN padn 0 1g"]
+    lines += ["RPADP padp 0 1g", "RPADN padn 0 1g"]
     lines += clock_source(0.0)
     lines.append(lane_instance())
     lines += [".control", OPERATING_POINT_FALLBACK, "op"]
@@ -321,14 +318,12 @@ def lane_vectors():
 def run_lane(corner, codes, bits, clock_delay_s, stop_s):
     lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=True)
     lines += code_sources(codes)
-    lines += ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0"]
     lines += driver_sources(bits)
     lines.append("XCH drvp drvn padp padn channel")
     lines += clock_source(clock_delay_s)
     lines.append(lane_instance())
     vectors = lane_vectors()
     out = corner.folder / "lane"
-    out.mkdir(parents=True, exist_ok=True)
     lines.append(".save " + " ".join(vectors))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               "op", "show q : vbe vbc", "destroy all",
