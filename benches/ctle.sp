@@ -7,7 +7,7 @@ ctle peaking and gain at maximum codes
 * Supplies and bias
 *------------------------------------------------------------------------------
 VCC  vcc  0   {vdd}
-VDD  vdd  0   {vdd_cmos}
+VDD  vcmos 0  {vdd_cmos}
 VCCL vccl 0   {vdd}
 IIB  vcc  ib  100u
 
@@ -34,7 +34,7 @@ RSN sn inn 50
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
-XDUT inp inn outp outn ghf0 ghf1 ghf2 ghf3 glf0 glf1 glf2 ib vcc vdd 0 ctle
+XDUT inp inn outp outn ghf0 ghf1 ghf2 ghf3 glf0 glf1 glf2 ib vcc vcmos 0 ctle
 
 *------------------------------------------------------------------------------
 * Load: wiring to dfe_core and the input pairs of its two summers

@@ -9,7 +9,7 @@ Lair-rx dfe_core testbench: h1 loop settling, data latch offset, DAC steps
 *------------------------------------------------------------------------------
 VCC   vcc   0     {vdd}
 VCCD  vcc   vccd  0
-VDD   vdd   0     {vdd_cmos}
+VDD   vcmos 0     {vdd_cmos}
 IIB   vcc   ib    100u
 
 *------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ VL5   dl5   0     0
 * Device under test
 *------------------------------------------------------------------------------
 XDFE  inp inn ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
-+     dep den dop don ep en ib vccd vdd 0  dfe_core
++     dep den dop don ep en ib vccd vcmos 0  dfe_core
 
 *------------------------------------------------------------------------------
 * Loads: demux_1to4 first-stage data pairs and wiring
@@ -103,7 +103,7 @@ XWEN  en    0     cparasitic  c=15f
 * Operating point, zero input and zero codes
 *------------------------------------------------------------------------------
 op
-let vhi = v(vdd)
+let vhi = v(vcmos)
 let ckh = v(vcc) - 0.85
 let ckl = v(vcc) - 1.15
 set vhi = "$&vhi"

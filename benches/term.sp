@@ -7,7 +7,7 @@
 * Supplies and reference
 *------------------------------------------------------------------------------
 VCC      VCC    0      {vdd}
-VDD      VDD    0      {vdd_cmos}
+VDD      VCMOS  0      {vdd_cmos}
 IREF     VCC    IREFN  100u
 RREF     VCC    RREFN  50                                    $ 50.0 ohm 0.1%, from RREF to VCC
 
@@ -39,7 +39,7 @@ XBIAS    IREFN  IBTERM IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13
 XPADP    PADP   VCC    0      rx_pad
 XPADN    PADN   VCC    0      rx_pad
 XTERM    PADP   PADN   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMEN IBTERM RREFN
-+        CMPCLK CMP    VCC    VDD    0      term
++        CMPCLK CMP    VCC    VCMOS  0      term
 
 *------------------------------------------------------------------------------
 * Loads: CTLE input, trim engine input, other blocks' IB diodes
@@ -47,7 +47,7 @@ XTERM    PADP   PADN   TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMEN IBTERM RREFN
 XCTP     PADP   0      cparasitic c=35f
 XCTN     PADN   0      cparasitic c=35f
 XMCN     CMPL   CMP    0      0      sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP     CMPL   CMP    VDD    VDD    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP     CMPL   CMP    VCMOS  VCMOS    sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD1      IB1    IB1    0      0      sg13_hv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XD2      IB2    IB2    0      0      sg13_hv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XD3      IB3    IB3    0      0      sg13_hv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
@@ -77,7 +77,7 @@ set num_threads=1
 * plot after each run. The legs are read from the transient's operating point
 * with 100 uA through both in series. One mismatch draw holds for the whole run.
 op
-let vlogic = v(vdd)
+let vlogic = v(vcmos)
 set run = $curplot
 setplot const
 let vhigh = {$run}.vlogic
