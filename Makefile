@@ -7,7 +7,7 @@ PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all venv channel pytest lane ctle dfe signoff test pending clean
+.PHONY: all venv channel pytest lane eye ctle dfe signoff test pending clean
 
 all: channel
 
@@ -36,6 +36,11 @@ pytest: venv
 
 lane: channel
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# summer-output eye of the last lane run at CORNER
+eye: venv
+	$(PY) -m lairrx.eyeplot build/signoff/lane.sim.lane/spec/lane/$(CORNER)/lane/lane.txt \
+	    doc/eye_$(CORNER).png --title "lane at $(CORNER), transistors, PRBS7 through the channel"
 
 ctle dfe: venv
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)

@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -89,3 +90,9 @@ def run(deck, folder, name):
             line = log[match.start():log.find("\n", match.start())].strip()
             raise SpiceError(f"ngspice failed on {deck_path}: {line}; see {log_path}")
     return log
+
+
+def child_cpu_seconds():
+    """CPU seconds of every finished ngspice run of this process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

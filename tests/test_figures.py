@@ -1,11 +1,15 @@
 # =============================================================================
-# test_lane.py    lane bench measurements on known inputs
+# test_figures.py    lane figures on known inputs
 # =============================================================================
 import numpy as np
 import pytest
 
-from lairrx import lane, prbs
+from lairrx import decks, figures, lane, measure, prbs
+from lairrx.decks import PATTERN_START, UI
+from lairrx.figures import WORD_BITS
 from lairrx.spice import SpiceError
+
+VDD_CMOS = 1.2
 
 SHOW_TABLE = """\
  VBIC: Vertical Bipolar Inter-Company Model
@@ -13,6 +17,7 @@ SHOW_TABLE = """\
       model xlane.xctle.xq1:npn xlane.xdfe.xq2:npn xdrv.xq1:npn
         vbe              0.850000              0.900000              0.800000
         vbc             -0.300000             -0.200000             -2.000000
+
  VBIC: Vertical Bipolar Inter-Company Model
      device q.xlane.xclk.xq3.qnpn13g2
       model xlane.xclk.xq3:npn
@@ -20,65 +25,317 @@ SHOW_TABLE = """\
         vbc             -0.400000
 """
 
+MESSAGES = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+            "Warning: vbic: vbc forward biased, check the bias",
+            "",
+            "Note: Starting dynamic gmin stepping"]
+
+
+def with_messages(table):
+    """The table with ngspice messages after every one of its rows."""
+    lines = []
+    for line in table.splitlines():
+        lines += [line] + MESSAGES
+    return "\n".join(lines) + "\n"
+
+
+def show_table(devices):
+    """A 'show q : vbe vbc' table in ngspice's layout, three devices a group."""
+    groups = []
+    for start in range(0, len(devices), 3):
+        names, vbe, vbc = zip(*devices[start:start + 3])
+        groups.append("\n".join([
+            " VBIC: Vertical Bipolar Inter-Company Model",
+            "     device " + " ".join(f"{name:>21.21}" for name in names),
+            "      model " + " ".join(f"{'npn13g2':>21}" for _ in names),
+            "        vbe " + " ".join(f"{value:21.6g}" for value in vbe),
+            "        vbc " + " ".join(f"{value:21.6g}" for value in vbc),
+            ""]))
+    return "\n".join(groups) + "\n"
+
+
+def snapshot_log(snapshots):
+    """A lane log with one table a snapshot; each snapshot is (time, [(device, vbe, vbc)])."""
+    text = "Circuit: * Lair-rx lane, PRBS7 at tt\nDoing analysis at TEMP = 27.000000\n"
+    for instant, devices in snapshots:
+        text += f"snapshot at {instant:.4e}\n" + show_table(devices)
+    return text
+
+
+def lane_devices(worst_name, worst_vce):
+    """Three lane devices and a bench device; worst_name has worst_vce, the other lane devices less."""
+    devices = [("q.xlane.xctle.xq1.qnpn13g2", 0.85, -0.25),
+               ("q.xlane.xdfe.xse.xq1.qnpn13g2", 0.86, -0.20),
+               ("q.xlane.xclk.xq3.qnpn13g2", 0.84, -0.15),
+               ("q.xdrvpadp.xq1.qnpn13g2", 0.80, -2.00)]
+    devices = [(name, be, bc) for name, be, bc in devices if name[:21] != worst_name[:21]]
+    return devices[:2] + [(worst_name, 0.85, 0.85 - worst_vce)] + devices[2:]
+
 
 # -----------------------------------------------------------------------------
 # Largest Vce
 # -----------------------------------------------------------------------------
 def test_max_vce_picks_the_largest_lane_device():
-    vce, device = lane.max_vce(SHOW_TABLE)
+    vce, device = figures.max_vce(SHOW_TABLE)
     assert vce == pytest.approx(1.28)
     assert device == "q.xlane.xclk.xq3.qnpn13g2"
 
 
 def test_max_vce_ignores_devices_outside_the_lane():
     # the bench device has 2.8 V but is not part of the lane
-    vce, _ = lane.max_vce(SHOW_TABLE)
+    vce, _ = figures.max_vce(SHOW_TABLE)
     assert vce < 2.0
 
 
 def test_max_vce_in_either_order():
     swapped = SHOW_TABLE.replace("-0.300000", "-0.900000").replace("-0.400000", "-0.100000")
-    vce, device = lane.max_vce(swapped)
+    vce, device = figures.max_vce(swapped)
     assert vce == pytest.approx(1.75)
     assert device == "q.xlane.xctle.xq1.qnpn13g2"
 
 
-def test_max_vce_garbled_table_fails():
-    garbled = SHOW_TABLE.replace("0.900000", "")
-    with pytest.raises(SpiceError):
-        lane.max_vce(garbled)
+def test_max_vce_skips_messages_inside_the_table():
+    vce, device = figures.max_vce(with_messages(SHOW_TABLE))
+    assert vce == pytest.approx(1.28)
+    assert device == "q.xlane.xclk.xq3.qnpn13g2"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0.900000", "", "2 vbe values for 3 devices"),
+    ("0.900000", "0.9OO000", "is not a number"),
+    ("0.900000", "nan", "is not a number"),
+    ("0.880000", "<<NAN, error = 1>>", "4 vbe values for 1 devices"),
+    (" xlane.xdfe.xq2:npn", "", "2 model values"),
+    ("        vbc             -0.400000\n", "", "no vbc row"),
+    ("        vbe              0.880000\n", "", "a vbc row after the model row"),
+    ("     device q.xlane.xclk.xq3.qnpn13g2\n", "", "a model row after the vbc row"),
+])
+def test_max_vce_garbled_table_fails(old, new, message):
+    garbled = SHOW_TABLE.replace(old, new)
+    assert garbled != SHOW_TABLE
+    with pytest.raises(SpiceError, match=message):
+        figures.max_vce(with_messages(garbled))
 
 
 def test_max_vce_without_lane_devices_fails():
-    with pytest.raises(SpiceError):
-        lane.max_vce("no table here\n")
+    with pytest.raises(SpiceError, match="no npn13G2 of the lane"):
+        figures.max_vce("no table here\n")
+
+
+# -----------------------------------------------------------------------------
+# Vce snapshots
+# -----------------------------------------------------------------------------
+def test_vce_snapshots_in_log_order():
+    log = snapshot_log([(7e-9, lane_devices("q.xlane.xctle.xq1.qnpn13g2", 1.31)),
+                        (12e-9, lane_devices("q.xlane.xclk.xq3.qnpn13g2", 1.44)),
+                        (20e-9, lane_devices("q.xlane.xdfe.xse.xq1.qnpn13g2", 1.22))])
+    snapshots = figures.vce_snapshots(with_messages(log))
+    assert [instant for instant, _, _ in snapshots] == pytest.approx([7e-9, 12e-9, 20e-9])
+    assert [vce for _, vce, _ in snapshots] == pytest.approx([1.31, 1.44, 1.22])
+    # ngspice prints the first 21 characters of a name
+    assert [device for _, _, device in snapshots] == ["q.xlane.xctle.xq1.qnp", "q.xlane.xclk.xq3.qnpn",
+                                                      "q.xlane.xdfe.xse.xq1."]
+
+
+@pytest.mark.parametrize("settled, later, window", [
+    (1.31, (1.22, 1.44, 1.27), 1.44),
+    (1.44, (1.27, 1.22, 1.31), 1.31),
+])
+def test_vce_figures_judge_the_settled_lane_first(settled, later, window):
+    names = ["q.xlane.xctle.xq1.qnpn13g2", "q.xlane.xclk.xq3.qnpn13g2", "q.xlane.xdfe.xse.xq1.qnpn13g2"]
+    log = snapshot_log([(7e-9, lane_devices(names[0], settled))]
+                       + [(instant, lane_devices(name, vce))
+                          for instant, name, vce in zip((9e-9, 18e-9, 27e-9), names, later)])
+    values, device = figures.vce_figures(log)
+    assert values["vce_max_v"] == pytest.approx(settled)
+    assert values["vce_window_max_v"] == pytest.approx(window)
+    assert device == "q.xlane.xctle.xq1.qnp"
+
+
+def test_log_without_snapshot_fails():
+    with pytest.raises(SpiceError, match="no 'snapshot at' line"):
+        figures.vce_snapshots(SHOW_TABLE)
+
+
+def test_snapshot_without_lane_device_fails():
+    bench_only = [("q.xdrvpadp.xq1.qnpn13g2", 0.80, -2.00)]
+    log = snapshot_log([(7e-9, lane_devices("q.xlane.xctle.xq1.qnpn13g2", 1.31)), (12e-9, bench_only)])
+    with pytest.raises(SpiceError, match="snapshot at 1.2000e-08 s: no npn13G2 of the lane"):
+        figures.vce_snapshots(log)
+
+
+def test_garbled_snapshot_is_named():
+    second = show_table(lane_devices("q.xlane.xclk.xq3.qnpn13g2", 1.44))
+    log = (snapshot_log([(7e-9, lane_devices("q.xlane.xctle.xq1.qnpn13g2", 1.31))])
+           + "snapshot at 1.2000e-08\n" + second.replace("vbc ", "vbc 0.1 ", 1))
+    with pytest.raises(SpiceError, match="snapshot at 1.2000e-08 s: npn13G2 table garbled, 4 vbc values"):
+        figures.vce_snapshots(log)
+
+
+def test_settled_snapshot_alone_fails():
+    log = snapshot_log([(7e-9, lane_devices("q.xlane.xctle.xq1.qnpn13g2", 1.31))])
+    with pytest.raises(SpiceError, match="none from the compared window"):
+        figures.vce_figures(log)
+
+
+# -----------------------------------------------------------------------------
+# Shift range
+# -----------------------------------------------------------------------------
+def test_shift_range_of_summer_samples():
+    # taken 4.03 ns after launch at shift 0, one UI apart
+    instants = PATTERN_START + 4.03e-9 + np.arange(200) * UI
+    assert figures.shift_range(instants) == (-16, 103)
+
+
+def test_shift_range_of_words():
+    # newest bit of word 0 taken 5.01 ns after bit 63 left the driver, at shift 0
+    reads = PATTERN_START + 5.01e-9 + 63 * UI + np.arange(6) * WORD_BITS * UI
+    assert figures.shift_range(reads, WORD_BITS) == (-32, 87)
+
+
+def test_shift_range_follows_a_stray_early_edge():
+    instants = PATTERN_START + 4.03e-9 + np.arange(200) * UI
+    assert figures.shift_range(np.r_[1e-9, instants]) == (-15, 104)
 
 
 # -----------------------------------------------------------------------------
 # Bit alignment
 # -----------------------------------------------------------------------------
-def test_aligned_compare_finds_latency_and_errors():
-    sent = prbs.prbs7(300)
-    latency = 37
-    received = np.concatenate([np.ones(latency, dtype=np.uint8), sent])[:280].copy()
-    received[100] ^= 1
-    received[200] ^= 1
-    shift, errors, compared, _ = lane.aligned_compare(received, sent, 16, 100)
-    assert shift == latency
-    assert errors == 2
-    assert compared == 280 - latency - 16
+def junk(count, seed=7):
+    return np.random.default_rng(seed).integers(0, 2, count).astype(np.uint8)
+
+
+def test_aligned_compare_on_a_stream_begun_before_the_pattern():
+    sent = prbs.prbs7(473)
+    received = np.r_[junk(33), sent][:384]
+    shift, errors, compared, kept = figures.aligned_compare(received, sent, 16, (-9, 111), 127)
+    assert (shift, errors, compared) == (33, 0, 384 - 33 - 16)
+    assert kept[0] == 33 + 16 and kept[-1] == 383
+
+
+def test_aligned_compare_on_a_stream_begun_inside_the_pattern():
+    sent = prbs.prbs7(473)
+    received = sent[31:351].copy()
+    shift, errors, compared, _ = figures.aligned_compare(received, sent, 16, (-72, 47), 127)
+    assert (shift, errors, compared) == (-31, 0, 320)
+
+
+def test_aligned_compare_counts_errors_over_every_bit_lined_up():
+    sent = prbs.prbs7(473)
+    received = np.r_[junk(33), sent][:384]
+    # bit 60 lies before the search window, bit 300 inside it, bit 40 before the settled bits
+    for index in (40, 60, 300):
+        received[index] ^= 1
+    shift, errors, compared, _ = figures.aligned_compare(received, sent, 16, (-9, 111), 127)
+    assert (shift, errors, compared) == (33, 2, 335)
+
+
+def test_aligned_compare_never_reports_a_clean_tail():
+    sent = prbs.prbs7(473)
+    received = junk(384)
+    received[-20:] = sent[16:36]
+    with pytest.raises(SpiceError, match="no clear alignment"):
+        figures.aligned_compare(received, sent, 16, (-9, 111), 127)
+    with pytest.raises(SpiceError, match="line up at every shift"):
+        figures.aligned_compare(received, sent, 16, (0, 383), 127)
+
+
+def test_aligned_compare_refuses_a_span_of_a_prbs7_period():
+    sent = prbs.prbs7(600)
+    received = np.r_[junk(33), sent][:384]
+    # shifts -94 and 33 lie a period apart
+    with pytest.raises(SpiceError, match="no clear alignment, 0 errors in 335 at shift 33 against 0"):
+        figures.aligned_compare(received, sent, 16, (-94, 33), 127)
+    assert figures.aligned_compare(received, sent, 16, (-93, 33), 127)[:3] == (33, 0, 335)
 
 
 def test_aligned_compare_never_matches_an_inverted_stream():
-    sent = prbs.prbs7(300)
-    received = 1 - sent[:250]
-    _, errors, compared, _ = lane.aligned_compare(received, sent, 16, 0)
-    assert errors == compared
+    sent = prbs.prbs7(473)
+    received = 1 - np.r_[junk(33), sent][:384]
+    with pytest.raises(SpiceError, match="no clear alignment"):
+        figures.aligned_compare(received, sent, 16, (-9, 111), 127)
 
 
-def test_aligned_compare_with_nothing_to_compare_fails():
-    with pytest.raises(SpiceError):
-        lane.aligned_compare(np.zeros(10, dtype=np.uint8), prbs.prbs7(20), 30, 5)
+def test_aligned_compare_with_too_few_bits_fails():
+    with pytest.raises(SpiceError, match="only 0 line up"):
+        figures.aligned_compare(np.zeros(10, dtype=np.uint8), prbs.prbs7(20), 30, (0, 5), 1)
+    sent = prbs.prbs7(473)
+    with pytest.raises(SpiceError, match="only 126 line up at every shift from -9 to 111, 127 needed"):
+        figures.aligned_compare(np.r_[junk(33), sent][:253], sent, 16, (-9, 111), 127)
+
+
+# -----------------------------------------------------------------------------
+# Words and summer samples from waveforms
+# -----------------------------------------------------------------------------
+def word_run(first_ph4, received, stop=33e-9):
+    """PH0, PH4 and DATA waves of capture flops that hold received, one word per PH4 from first_ph4."""
+    t = np.arange(0.0, stop, 5e-12)
+    period = WORD_BITS * UI
+    phase = np.mod(t - first_ph4, period)
+    running = t >= first_ph4 - period / 2
+    data = {"time": t,
+            "v(xlane.ph4)": VDD_CMOS * (running & (phase < period / 2)),
+            "v(ph0)": VDD_CMOS * (running & (phase >= period / 2))}
+    words = np.reshape(received, (-1, WORD_BITS))
+    for index in range(WORD_BITS):
+        # flops 0-3 change after PH0, flops 4-7 after PH4
+        settle = first_ph4 + 0.1e-9 - (period / 2 if index < WORD_BITS // 2 else 0.0)
+        word = np.floor((t - settle) / period).astype(int)
+        valid = (word >= 0) & (word < len(words))
+        held = words[np.clip(word, 0, len(words) - 1), index]
+        data[f"v(data{index})"] = VDD_CMOS * np.where(valid, held, 0)
+    return t, data
+
+
+@pytest.mark.parametrize("first_ph4, latency, count, compared", [
+    (13e-9, -31, 5, 320),
+    (9e-9, 33, 6, 335),
+])
+def test_words_from_waveforms_line_up(first_ph4, latency, count, compared):
+    sent = prbs.prbs7(473)
+    index = np.arange(count * WORD_BITS) - latency
+    received = np.where(index >= 0, sent[np.clip(index, 0, None)], junk(count * WORD_BITS))
+    t, data = word_run(first_ph4, received)
+
+    bits, reads = figures.read_words(t, data, VDD_CMOS)
+    assert np.array_equal(bits, received)
+    assert reads == pytest.approx(first_ph4 + (np.arange(count) + 0.5) * WORD_BITS * UI - 20e-12, abs=3e-12)
+    shift, errors, bits_compared, _ = figures.aligned_compare(
+        bits, sent, figures.SETTLE_BITS, figures.shift_range(reads, WORD_BITS), figures.ALIGN_BITS)
+    assert (shift, errors, bits_compared) == (latency, 0, compared)
+
+
+def test_failing_words_from_waveforms_are_no_alignment():
+    sent = prbs.prbs7(473)
+    received = junk(5 * WORD_BITS)
+    received[-20:] = sent[16:36]
+    t, data = word_run(13e-9, received)
+    bits, reads = figures.read_words(t, data, VDD_CMOS)
+    with pytest.raises(SpiceError, match="word bits: no clear alignment"):
+        figures.aligned_compare(bits, sent, figures.SETTLE_BITS, figures.shift_range(reads, WORD_BITS),
+                                figures.ALIGN_BITS, "word bits")
+
+
+def test_summer_samples_line_up_with_a_known_eye():
+    # CK8 from 11 ns; the sample taken at 11 ns + n UI holds sent bit n + 60
+    start, latency = 11e-9, -60
+    sent = prbs.prbs7(473)
+    t = np.arange(0.0, 33e-9, 1e-12)
+    clock = np.where(t < start - UI / 2, -0.3, 0.3 * np.sin(np.pi * (t - start) / UI))
+    index = np.clip(np.rint((t - start) / UI).astype(int) - latency, 0, len(sent) - 1)
+    summer = np.where(t < start, 0.0, 0.1 * (2.0 * sent[index] - 1.0))
+    data = {"time": t, "v(xlane.ck8p)": clock, "v(xlane.ck8n)": np.zeros_like(t),
+            "v(xlane.xdfe.sep)": summer, "v(xlane.xdfe.sen)": np.zeros_like(t),
+            "v(xlane.xdfe.sop)": summer, "v(xlane.xdfe.son)": np.zeros_like(t)}
+
+    instants, values = figures.summer_samples(t, data)
+    assert instants[:3] == pytest.approx(start + np.arange(3) * UI, abs=0.1e-12)
+    decided = (values > 0).astype(np.uint8)
+    shift, errors, _, kept = figures.aligned_compare(decided, sent, figures.SETTLE_BITS,
+                                                     figures.shift_range(instants), figures.ALIGN_BITS)
+    assert (shift, errors) == (latency, 0)
+    eye = measure.inner_eye_height(values[kept] * 1e3, sent[kept - shift])
+    assert eye == pytest.approx(200.0)
 
 
 # -----------------------------------------------------------------------------
@@ -90,4 +347,4 @@ def test_sampling_delay_puts_the_ck8_edge_on_the_phase():
     edge = delay + lane.CLOCK_EDGE / 2 + clock_path
     offset = np.mod(edge - (lane.PATTERN_START + phase), 2 * lane.UI)
     assert min(offset, 2 * lane.UI - offset) == pytest.approx(0.0, abs=1e-15)
-    assert 0.0 <= delay < 2 * lane.UI
+    assert decks.CLOCK_START <= delay < decks.CLOCK_START + 2 * lane.UI

@@ -1,0 +1,246 @@
+# =============================================================================
+# decks.py    deck writers of the lane bench: sources, start and lane
+# =============================================================================
+from dataclasses import dataclass, field
+
+from lairrx import netlist
+from lairrx.spice import ROOT
+
+BIT_RATE = 16e9
+UI = 1.0 / BIT_RATE
+
+# -----------------------------------------------------------------------------
+# Bench sources
+# -----------------------------------------------------------------------------
+DRIVER_SWING = 0.8          # V peak-to-peak differential into a matched load
+DRIVER_EDGE = 25e-12
+DRIVER_IMPEDANCE = 50.0
+CLOCK_EDGE = 20e-12
+CLOCK_SWING = 0.6           # V single-ended behind 50 ohm, half of it at the pins
+CLOCK_OFFSET = 0.4          # V below VCC
+
+# -----------------------------------------------------------------------------
+# Start of a transient from zero
+# -----------------------------------------------------------------------------
+SUPPLY_RAMP = 2e-9
+KICK_START, KICK_STOP = 0.5e-9, 4.5e-9
+HOLD_RELEASE, HOLD_OPEN = 4.5e-9, 5.5e-9
+CLOCK_START = 5.5e-9
+PATTERN_START = 3.5e-9      # at the driver; the channel adds about 3.6 ns
+SETTLED = 7.0e-9            # lane settled, data not yet at the pads
+HOLD_GATE = 1.3             # V above VCC on the hold switches' gates
+
+# Current drawn from one output of each latch while the clock is still, so that
+# no bistable node starts balanced
+KICKS = {"cml_latch": 0.2e-3, "dfe_sampler": 1.0e-3, "dfe_latch": 1.0e-3}
+COUNTER_KICK = 20e-6
+COUNTER_NODES = ["m0", "m1", "m2", "m3", "q0", "q1", "q2", "q3"]
+
+CODE_BITS = {"TRIM": 6, "GHF": 4, "GLF": 3, "H1": 6, "DLEV": 6}
+PARENTS = ("dfe_core", "cml_div2", "demux_1to4", "lane")
+
+
+@dataclass
+class Codes:
+    trim: int = 32
+    ghf: int = 15
+    glf: int = 7
+    h1: int = 0
+    dlev: int = 32
+    phase_s: float = 0.0
+    source: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Deck pieces
+# -----------------------------------------------------------------------------
+def deck_head(corner, title, channel=False, ramp=False):
+    """Title, models, cells and the bench supplies (ramped over SUPPLY_RAMP for a start from zero)."""
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
+    if channel:
+        lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
+    if ramp:
+        lines += [f"VCC vcc 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+                  f"VDD vcmos 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd_cmos}})",
+                  f"IREF vcc iref PWL(0 0 {SUPPLY_RAMP:.3e} 100u)"]
+    else:
+        lines += ["VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IREF vcc iref 100u"]
+    return lines + ["RREF rref vcc 50.0"]
+
+
+def finish(lines):
+    """The deck's text, refused when a net is named after a parameter."""
+    return "\n".join(netlist.check_net_names(lines)) + "\n"
+
+
+def code_sources(codes):
+    """Static codes, with TRIMEN and CMPCLK held low outside trim."""
+    values = {"TRIM": codes.trim, "GHF": codes.ghf, "GLF": codes.glf,
+              "H1": codes.h1, "DLEV": codes.dlev}
+    lines = []
+    for bus, width in CODE_BITS.items():
+        for bit in range(width):
+            level = "{vdd_cmos}" if (values[bus] >> bit) & 1 else "0"
+            lines.append(f"V{bus}{bit} {bus.lower()}{bit} 0 {level}")
+    return lines + ["VTRIMEN trimen 0 0", "VCMPCLK cmpclk 0 0"]
+
+
+def code_nets(bus):
+    return " ".join(f"{bus.lower()}{bit}" for bit in range(CODE_BITS[bus]))
+
+
+def lane_instance():
+    codes = " ".join(code_nets(bus) for bus in CODE_BITS)
+    data = " ".join(f"data{i}" for i in range(64))
+    err = " ".join(f"err{i}" for i in range(8))
+    return (f"Xlane padp padn ckinp ckinn iref rref {codes} trimen cmpclk cmp "
+            f"{data} {err} ph0 vcc vcmos 0 lane")
+
+
+def clock_source(delay_s, ramp=False):
+    """8 GHz CML clock through 50 ohm a side, from delay_s, its common level ramped with VCC."""
+    period = 2 * UI
+    high = period / 2 - CLOCK_EDGE
+    swing = CLOCK_SWING / 2
+    if ramp:
+        common = f"VCKCM ckcm 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd-{CLOCK_OFFSET}}})"
+    else:
+        common = f"VCKCM ckcm 0 {{vdd-{CLOCK_OFFSET}}}"
+    lines = [common]
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"VCK{side} cks{side} ckcm PULSE({-sign * swing} {sign * swing} {delay_s:.4e} "
+                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {period:.4e})")
+        lines.append(f"RCK{side} cks{side} ckin{side} 50")
+    return lines
+
+
+def driver_sources(bits, common, start=PATTERN_START):
+    """Differential PWL driver at its mid level until start; its common level ramps with VCC."""
+    amplitude = DRIVER_SWING / 2          # open-circuit, each side
+    points = [(0.0, 0.0, 0.0), (SUPPLY_RAMP, common, 0.0)]
+    level = 0.0
+    for k, bit in enumerate(bits):
+        target = amplitude if bit else -amplitude
+        begin = start + k * UI
+        if target != level:
+            points.append((begin, common, level))
+            points.append((begin + DRIVER_EDGE, common, target))
+            level = target
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        pairs = " ".join(f"{t:.5e} {c + sign * v:.5f}" for t, c, v in points)
+        lines.append(f"VDRV{side} drvs{side} 0 PWL({pairs})")
+        lines.append(f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}")
+        lines.append(f"XDRVPAD{side} drv{side} vbench 0 rx_pad")
+    lines.append("VBENCH vbench 0 {vdd}")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Start aids
+# -----------------------------------------------------------------------------
+# A cold start needs about 130 ns, because 100 uA charges the bias block's
+# mirror gates. The lane starts from zero with these bench elements instead,
+# and every one of them is off before data reaches the pads:
+#   - the bias nodes held at their operating point through kit NMOS switches
+#     that open between HOLD_RELEASE and HOLD_OPEN,
+#   - a current kick on one side of every latch while the clock is still,
+#   - the clock from CLOCK_START and the pattern from PATTERN_START.
+def top_nets(nets):
+    """Lane port nets as the top of a deck names them: VSS is ground, VDD is vcmos."""
+    return [{"vss": "0", "vdd": "vcmos"}.get(net, net) for net in nets]
+
+
+def bias_operating_point_deck(corner, subcircuits):
+    """The bias block with the lane's term block and the other blocks' IB input diodes."""
+    lane = subcircuits["lane"]
+    bias = next(i for i in lane.instances if i.cell == "bias")
+    term = next(i for i in lane.instances if i.cell == "term")
+    lines = deck_head(corner, f"* bias operating point at {corner.name}")
+    lines.append(f"Xbias {' '.join(top_nets(bias.nets))} bias")
+    lines.append(f"Xterm {' '.join(top_nets(term.nets))} term")
+    lines += [f"V{net} {net} 0 0" for net in term.nets if net.startswith("trim") or net == "cmpclk"]
+    count = 0
+    for net in bias.nets[1:-2]:
+        for block, device in netlist.diode_loads(subcircuits, "lane", net):
+            if block in ("term", "bias"):
+                continue
+            nodes = [net if node == device.nets[0] else "0" for node in device.nets]
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"XD{count} {' '.join(nodes)} {device.cell} {params}")
+            count += 1
+    held = held_nets(bias)
+    lines += [".control", "op"] + [f"print v({net})" for net in held.values()]
+    lines += ["print v(xterm.vterm)", ".endc", ".end"]
+    return lines, held
+
+
+def held_nets(bias):
+    """Lane nets held through the start, keyed by their name in the bias deck."""
+    held = {f"xlane.{net}": net for net in bias.nets[:-2]}
+    held["xlane.xbias.pg"] = "xbias.pg"
+    held["xlane.xbias.pc"] = "xbias.pc"
+    held["iref"] = held.pop("xlane.iref")
+    return held
+
+
+def hold_sources(levels):
+    """Each lane net behind a kit NMOS switch to its operating-point level, opened by HOLD_OPEN.
+
+    Each gate falls only to its own net's level, so that little of its swing
+    couples into the net after the switch is off.
+    """
+    lines = []
+    for index, (net, volts) in enumerate(levels.items()):
+        lines.append(f"VHOLD{index} hold{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {volts:.6f})")
+        lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd+{HOLD_GATE}}} "
+                     f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
+        lines.append(f"XSW{index} {net} holdg{index} hold{index} 0 sg13_hv_nmos w=50u l=0.45u ng=5")
+    return lines
+
+
+def kick_sources(subcircuits):
+    """Current kicks on one output of every latch and the phase counter's state nodes."""
+    ramp = f"0 0 {KICK_START:.3e} 0 {KICK_START + 0.1e-9:.3e} {{a}} {KICK_STOP - 0.1e-9:.3e} {{a}} {KICK_STOP:.3e} 0"
+    targets = []
+    for cell, amps in KICKS.items():
+        targets += [(net, amps) for net in netlist.pins(subcircuits, "lane", "xlane", {}, {cell}, "qp")]
+    counter = next(path for path, instance, _ in netlist.walk(subcircuits, "lane", "xlane", {})
+                   if instance.cell == "phase_div8")
+    targets += [(f"{counter}.{node}", COUNTER_KICK) for node in COUNTER_NODES]
+    return [f"IKICK{index} {net} 0 PWL({ramp.replace('{a}', f'{amps:.3e}')})"
+            for index, (net, amps) in enumerate(targets)]
+
+
+# -----------------------------------------------------------------------------
+# Whole lane
+# -----------------------------------------------------------------------------
+def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common,
+              vectors, wave_file, snapshots):
+    """The corner's whole transistor lane, PRBS7 through the channel, started from zero.
+
+    levels are the bias deck's operating point of every held net, common the
+    driver's common level. A `show` table of every npn13G2 is printed at each
+    snapshot instant.
+    """
+    lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=True, ramp=True)
+    lines += code_sources(codes)
+    lines += driver_sources(bits, common)
+    lines.append("XCH drvp drvn padp padn channel")
+    lines += clock_source(clock_delay_s, ramp=True)
+    lines.append(lane_instance())
+    lines += hold_sources(levels)
+    lines += kick_sources(subcircuits)
+    lines += [".option klu", ".save " + " ".join(vectors), ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=8"]
+    # one breakpoint at a time, because a met condition stops every later step
+    lines.append(f"stop when time > {snapshots[0]:.4e}")
+    lines.append(f"tran 1p {stop_s:.4e} 0 5p uic")
+    for index, instant in enumerate(snapshots):
+        lines += [f"echo snapshot at {instant:.4e}", "show q : vbe vbc", "delete all"]
+        if index + 1 < len(snapshots):
+            lines.append(f"stop when time > {snapshots[index + 1]:.4e}")
+        lines.append("resume")
+    lines += [f"wrdata {wave_file} " + " ".join(vectors), ".endc", ".end"]
+    return lines

@@ -1,0 +1,265 @@
+# =============================================================================
+# figures.py    lane figures from the transistor run
+# =============================================================================
+import re
+
+import numpy as np
+
+from lairrx import measure
+from lairrx.decks import BIT_RATE, PATTERN_START, UI
+from lairrx.spice import SpiceError
+
+SETTLE_BITS = 16            # ISI memory left out of the comparison
+WORD_BITS   = 64
+ALIGN_BITS  = 127           # compared at every shift of the search, one PRBS7 period
+
+# Delay from the driver launching a bit to the instant it is taken, the
+# channel's 3.6 ns included. The span holds fewer than 127 shifts, because
+# PRBS7 shifts a period apart tie exactly.
+TAKEN_DELAY = (3.0e-9, 10.5e-9)
+
+PH_NETS = ["ph0"] + [f"xlane.ph{p}" for p in range(1, 8)]
+# capture8 samples its delayed input DS, so its margins are taken there
+SAMPLED_NETS = [f"xlane.xcap{l}.ds" for l in range(8)] + ["xlane.xcape.ds"]
+SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe.son"]
+CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
+              "xlane.ck4op", "xlane.ck4on"]
+FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xlane.en"]
+
+SNAPSHOT    = re.compile(r"^\s*snapshot at\s+(\S+)\s*$")
+TABLE_ROWS  = ("device", "model", "vbe", "vbc")
+ROW_AFTER   = {None: ("device",), "device": ("model", "vbe"), "model": ("vbe",),
+               "vbe": ("vbc",), "vbc": ("device",)}
+# ngspice cuts device names to 21 characters in these tables, so a device is
+# known by the start of its name only
+LANE_DEVICE = "q.xlane."
+
+
+def lane_vectors():
+    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + PH_NETS
+            + [f"data{i}" for i in range(64)])
+    return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
+
+
+# -----------------------------------------------------------------------------
+# npn13G2 Vce
+# -----------------------------------------------------------------------------
+def max_vce(text):
+    """(volts, device) of the largest Vce of the lane's npn13G2 in 'show q : vbe vbc' tables."""
+    worst = (-np.inf, "")
+    last, group = None, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in TABLE_ROWS:
+            continue
+        row, values = words[0], words[1:]
+        if row not in ROW_AFTER[last]:
+            after = f"the {last} row" if last else "no device row"
+            raise SpiceError(f"npn13G2 table garbled, a {row} row after {after}: {_quote(line)}")
+        if row == "device":
+            group = {"device": values}
+        elif len(values) != len(group["device"]):
+            raise SpiceError(f"npn13G2 table garbled, {len(values)} {row} values for "
+                             f"{len(group['device'])} devices: {_quote(line)}")
+        elif row in ("vbe", "vbc"):
+            group[row] = [_volts(value, line) for value in values]
+        last = row
+
+        if row == "vbc":
+            for name, be, bc in zip(group["device"], group["vbe"], group["vbc"]):
+                if name.startswith(LANE_DEVICE) and be - bc > worst[0]:
+                    worst = (be - bc, name)
+    if last not in (None, "vbc"):
+        raise SpiceError(f"npn13G2 table ends after its {last} row, with no vbc row")
+    if not worst[1]:
+        raise SpiceError("no npn13G2 of the lane in the 'show' table")
+    return worst
+
+
+def _volts(word, line):
+    try:
+        value = float(word)
+    except ValueError:
+        value = np.nan
+    if not np.isfinite(value):
+        raise SpiceError(f"npn13G2 table garbled, {word!r} is not a number: {_quote(line)}")
+    return value
+
+
+def _quote(line):
+    text = " ".join(line.split())
+    return text if len(text) <= 70 else text[:67] + "..."
+
+
+def vce_snapshots(log):
+    """(time, largest Vce, device) of the lane's npn13G2 at each 'snapshot at' line, in log order."""
+    lines = log.splitlines()
+    marks = [(number, match) for number, line in enumerate(lines)
+             if (match := SNAPSHOT.match(line))]
+    if not marks:
+        raise SpiceError("no 'snapshot at' line in the lane log, so no npn13G2 table to judge")
+
+    snapshots = []
+    ends = [number for number, _ in marks[1:]] + [len(lines)]
+    for (number, match), end in zip(marks, ends):
+        try:
+            instant = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"snapshot line with no time: {lines[number].strip()}") from None
+        try:
+            snapshots.append((instant, *max_vce("\n".join(lines[number + 1:end]))))
+        except SpiceError as error:
+            raise SpiceError(f"snapshot at {instant:.4e} s: {error}") from None
+    return snapshots
+
+
+def vce_figures(log):
+    """Vce of the settled lane (first snapshot), the largest over the later ones, and the first's device."""
+    snapshots = vce_snapshots(log)
+    if len(snapshots) < 2:
+        raise SpiceError("the lane log holds the settled lane's npn13G2 table only, none from the "
+                         "compared window")
+    _, settled, device = snapshots[0]
+    window = max(volts for _, volts, _ in snapshots[1:])
+    return {"vce_max_v": settled, "vce_window_max_v": window}, device
+
+
+# -----------------------------------------------------------------------------
+# Bits and alignment
+# -----------------------------------------------------------------------------
+def read_words(t, data, vdd_cmos):
+    """64-bit words as word_retime takes them: flops 0-3 on PH4, flops 4-7 on the next PH0.
+
+    Returns the bits and each word's second read, which takes its newest bit.
+    """
+    threshold = vdd_cmos / 2
+    ph4 = measure.crossings(t, data["v(xlane.ph4)"], threshold, +1)
+    ph0 = measure.crossings(t, data["v(ph0)"], threshold, +1)
+    words, reads = [], []
+    for edge4 in ph4:
+        later = ph0[ph0 > edge4]
+        if len(later) == 0:
+            break
+        early_read, late_read = edge4 - 20e-12, later[0] - 20e-12
+        word = np.zeros(WORD_BITS, dtype=np.uint8)
+        for index in range(WORD_BITS):
+            instant = early_read if index < WORD_BITS // 2 else late_read
+            value = measure.sample_at(t, data[f"v(data{index})"], [instant])[0]
+            word[index] = value > threshold
+        words.append(word)
+        reads.append(late_read)
+    if not words:
+        raise SpiceError("no whole word was captured; PH0 or PH4 never toggled")
+    return np.concatenate(words), np.array(reads)
+
+
+def shift_range(instants, stride=1, delay=TAKEN_DELAY):
+    """(lowest, highest) shift s, received[i] against sent[i - s], that fits the delay range.
+
+    instants[n] takes received bit n * stride + stride - 1, the newest bit of
+    that read, and its delay counts from that bit leaving the driver. The
+    median keeps a stray edge early in the run from moving the range.
+    """
+    newest = np.arange(len(instants)) * stride + stride - 1
+    anchor = float(np.median(np.asarray(instants, dtype=float) - newest * UI))
+    lowest = int(np.ceil((delay[0] - anchor + PATTERN_START) / UI))
+    highest = int(np.floor((delay[1] - anchor + PATTERN_START) / UI))
+    return lowest, highest
+
+
+def aligned_compare(received, sent, first, shifts, minimum, label="received bits"):
+    """Latency s in shifts with received[i] against sent[i - s], sent index from first on.
+
+    The shift is chosen on the received bits that every shift in the range
+    compares, and must beat the runner-up clearly. The errors and the count are
+    then those of every bit that the chosen shift lines up. Returns (shift,
+    errors, compared, received indices compared).
+    """
+    received, sent = np.asarray(received), np.asarray(sent)
+    lowest, highest = shifts
+    start = max(first + highest, 0)
+    stop = min(len(received), len(sent) + lowest)
+    if highest < lowest or stop - start < max(minimum, 1):
+        raise SpiceError(f"{label}: only {max(stop - start, 0)} line up at every shift from {lowest} "
+                         f"to {highest}, {minimum} needed to align")
+
+    window = received[start:stop]
+    offset, best, _ = measure.align_bits(window, sent[start - highest:stop - lowest], highest - lowest)
+    shift = highest - offset
+    others = [measure.count_errors(window, sent[start - s:stop - s])
+              for s in range(lowest, highest + 1) if s != shift]
+    if others and 2 * best >= min(others):
+        raise SpiceError(f"{label}: no clear alignment, {best} errors in {stop - start} at shift {shift} "
+                         f"against {min(others)} at the next best")
+
+    index = np.arange(len(received)) - shift
+    kept = np.nonzero((index >= first) & (index < len(sent)))[0]
+    return shift, measure.count_errors(received[kept], sent[index[kept]]), len(kept), kept
+
+
+def summer_samples(t, data):
+    even_edges = measure.crossings(t, data["v(xlane.ck8p)"] - data["v(xlane.ck8n)"], 0.0, +1)
+    odd_edges = measure.crossings(t, data["v(xlane.ck8p)"] - data["v(xlane.ck8n)"], 0.0, -1)
+    even = measure.sample_at(t, data["v(xlane.xdfe.sep)"] - data["v(xlane.xdfe.sen)"], even_edges)
+    odd = measure.sample_at(t, data["v(xlane.xdfe.sop)"] - data["v(xlane.xdfe.son)"], odd_edges)
+    instants = np.concatenate([even_edges, odd_edges])
+    values = np.concatenate([even, odd])
+    order = np.argsort(instants)
+    return instants[order], values[order]
+
+
+# -----------------------------------------------------------------------------
+# Lane figures
+# -----------------------------------------------------------------------------
+def lane_figures(corner, data, bits, log):
+    t = data["time"]
+    figures = {}
+
+    received, reads = read_words(t, data, corner.vdd_cmos)
+    shift, errors, compared, _ = aligned_compare(received, bits, SETTLE_BITS,
+                                                 shift_range(reads, WORD_BITS), ALIGN_BITS,
+                                                 "word bits")
+    figures["errors"] = errors
+    figures["bits"] = compared
+    figures["word_latency_bits"] = shift
+
+    instants, values = summer_samples(t, data)
+    decided = (values > 0).astype(np.uint8)
+    sample_shift, _, _, kept = aligned_compare(decided, bits, SETTLE_BITS, shift_range(instants),
+                                               ALIGN_BITS, "summer decisions")
+    sent_index = kept - sample_shift
+    eye_values = values[kept] * 1e3
+    figures["eye_height_mv"] = measure.inner_eye_height(eye_values, bits[sent_index])
+    window = (instants[kept][0], instants[kept][-1])
+
+    currents = {"vcc": -data["i(vcc)"], "vdd": -data["i(vdd)"]}
+    volts = {"vcc": corner.vdd, "vdd": corner.vdd_cmos}
+    figures["energy_pj"] = measure.energy_per_bit_pj(t, currents, volts, window[0], window[1],
+                                                     BIT_RATE)
+    figures["pad_mean_mv"] = 1e3 * measure.mean_level(t, data["v(padp)"] - data["v(padn)"],
+                                                      window[0], window[1])
+
+    inside = lambda edges: edges[(edges > window[0]) & (edges < window[1])]
+    for name, pair, clock in (("even", "de", "ck4e"), ("odd", "do", "ck4o"), ("error", "e", "ck4e")):
+        flop = data[f"v(xlane.{pair}p)"] - data[f"v(xlane.{pair}n)"]
+        data_edges = inside(measure.crossings(t, flop, 0.0, 0))
+        clock_edges = inside(measure.crossings(
+            t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0, 0))
+        setup, hold = measure.setup_hold_margins(data_edges, clock_edges)
+        figures[f"demux_{name}_setup_ps"] = setup * 1e12
+        figures[f"demux_{name}_hold_ps"] = hold * 1e12
+
+    threshold = corner.vdd_cmos / 2
+    sampling = np.sort(np.concatenate([inside(measure.crossings(t, data[f"v({net})"], threshold, +1))
+                                       for net in PH_NETS]))
+    worst_setup, worst_hold = np.inf, np.inf
+    for net in SAMPLED_NETS:
+        line_edges = inside(measure.crossings(t, data[f"v({net})"], threshold, 0))
+        setup, hold = measure.setup_hold_margins(line_edges, sampling)
+        worst_setup, worst_hold = min(worst_setup, setup), min(worst_hold, hold)
+    figures["capture_setup_ps"] = worst_setup * 1e12
+    figures["capture_hold_ps"] = worst_hold * 1e12
+
+    vce, device = vce_figures(log)
+    figures.update(vce)
+    return figures, device, (sent_index, eye_values)

@@ -1,0 +1,144 @@
+# =============================================================================
+# test_decks.py    lane deck sources on known values
+# =============================================================================
+import numpy as np
+import pytest
+
+from lairrx import decks, measure, netlist
+from lairrx.decks import (CLOCK_EDGE, DRIVER_EDGE, HOLD_OPEN, HOLD_RELEASE, KICK_START, KICK_STOP,
+                          PATTERN_START, SETTLED, SUPPLY_RAMP, UI)
+
+PS = 1e-12
+
+
+def source(lines, name):
+    return next(line for line in lines if line.split()[0] == name)
+
+
+def arguments(line, kind):
+    """Words inside KIND(...) of a source line."""
+    start = line.index(f"{kind}(") + len(kind) + 1
+    return line[start:line.index(")", start)].split()
+
+
+def pwl(line):
+    """Times and values of a PWL source with plain numbers."""
+    words = [float(word) for word in arguments(line, "PWL")]
+    return np.array(words[0::2]), np.array(words[1::2])
+
+
+def pulse(line, t):
+    v1, v2, delay, rise, fall, width, period = (float(word) for word in arguments(line, "PULSE"))
+    phase = np.mod(t - delay, period)
+    value = np.interp(phase, [0, rise, rise + width, rise + width + fall, period], [v1, v2, v2, v1, v1])
+    return np.where(t < delay, v1, value)
+
+
+@pytest.fixture(scope="module")
+def subcircuits():
+    return netlist.read_circuits()
+
+
+# -----------------------------------------------------------------------------
+# Lane instance
+# -----------------------------------------------------------------------------
+def test_lane_instance_names_no_net_vdd(subcircuits):
+    words = decks.lane_instance().split()
+    ports = subcircuits["lane"].ports
+    assert words[-1] == "lane" and len(words) == len(ports) + 2
+    nets = dict(zip(ports, words[1:-1]))
+    assert (nets["vcc"], nets["vdd"], nets["vss"]) == ("vcc", "vcmos", "0")
+    assert (nets["data0"], nets["data63"], nets["ph0"], nets["h15"]) == ("data0", "data63", "ph0", "h15")
+    assert "vdd" not in [word.lower() for word in words]
+    netlist.check_net_names([decks.lane_instance()])
+
+
+# -----------------------------------------------------------------------------
+# Driver
+# -----------------------------------------------------------------------------
+def test_driver_holds_the_mid_level_until_the_pattern():
+    common = 1.1
+    lines = decks.driver_sources([1, 0, 0, 1, 1, 0], common)
+    p, n = pwl(source(lines, "VDRVp")), pwl(source(lines, "VDRVn"))
+    before = [SUPPLY_RAMP / 2, SUPPLY_RAMP, PATTERN_START - 1 * PS]
+    assert np.interp(before, *p) == pytest.approx([common / 2, common, common])
+    assert np.interp(before, *n) == pytest.approx([common / 2, common, common])
+
+
+def test_driver_swings_about_its_common_level():
+    common = 1.1
+    lines = decks.driver_sources([1, 0, 0, 1, 1, 0], common)
+    p, n = pwl(source(lines, "VDRVp")), pwl(source(lines, "VDRVn"))
+    middle = PATTERN_START + (np.arange(6) + 0.5) * UI
+    assert np.interp(middle, *p) == pytest.approx([1.5, 0.7, 0.7, 1.5, 1.5, 0.7])
+    assert np.interp(middle, *n) == pytest.approx([0.7, 1.5, 1.5, 0.7, 0.7, 1.5])
+
+    # halfway through the first and second edges, then held after the last bit
+    edges = [PATTERN_START + DRIVER_EDGE / 2, PATTERN_START + UI + DRIVER_EDGE / 2, 1e-6]
+    assert np.interp(edges, *p) == pytest.approx([1.3, 1.1, 0.7])
+    assert source(lines, "RDRVp").split()[1:] == ["drvsp", "drvp", "50.0"]
+
+
+# -----------------------------------------------------------------------------
+# Clock
+# -----------------------------------------------------------------------------
+def test_clock_rises_first_at_its_delay():
+    delay = 5.53e-9
+    lines = decks.clock_source(delay)
+    t = np.arange(0.0, delay + 0.3e-9, 0.1 * PS)
+    p, n = pulse(source(lines, "VCKp"), t), pulse(source(lines, "VCKn"), t)
+    around = np.array([delay - PS, delay + CLOCK_EDGE + PS])
+    assert pulse(source(lines, "VCKp"), around) == pytest.approx([-0.3, 0.3])
+    assert pulse(source(lines, "VCKn"), around) == pytest.approx([0.3, -0.3])
+
+    rising = measure.crossings(t, p - n, 0.0, +1)
+    falling = measure.crossings(t, p - n, 0.0, -1)
+    assert rising[:2] == pytest.approx([delay + 10 * PS, delay + 135 * PS], abs=0.1 * PS)
+    assert falling[0] == pytest.approx(delay + 72.5 * PS, abs=0.1 * PS)
+    assert source(lines, "VCKCM").split()[3] == "{vdd-0.4}"
+    assert source(lines, "RCKp").split()[1:] == ["cksp", "ckinp", "50"]
+
+
+# -----------------------------------------------------------------------------
+# Start aids
+# -----------------------------------------------------------------------------
+def test_start_aids_are_released_before_the_lane_settles():
+    assert KICK_STOP <= HOLD_RELEASE < HOLD_OPEN <= decks.CLOCK_START < SETTLED
+
+
+def test_hold_switches_open_by_hold_open():
+    levels = {"xlane.ibterm": 0.812345, "xlane.ibctle": 0.79, "iref": 1.9}
+    lines = decks.hold_sources(levels)
+    for index, volts in enumerate(levels.values()):
+        gate = arguments(source(lines, f"VHOLDG{index}"), "PWL")
+        assert [float(word) for word in gate[0::2]] == pytest.approx([0.0, SUPPLY_RAMP, HOLD_RELEASE, HOLD_OPEN])
+        assert gate[1:7:2] == ["0", "{vdd+1.3}", "{vdd+1.3}"]
+        assert float(gate[7]) == pytest.approx(volts)
+
+    switches = [line.split() for line in lines if line.startswith("XSW")]
+    assert [words[1:5] for words in switches] == [["xlane.ibterm", "holdg0", "hold0", "0"],
+                                                  ["xlane.ibctle", "holdg1", "hold1", "0"],
+                                                  ["iref", "holdg2", "hold2", "0"]]
+    assert {words[5] for words in switches} == {"sg13_hv_nmos"}
+    assert pwl(source(lines, "VHOLD0"))[1][-1] == pytest.approx(0.812345)
+    assert pwl(source(lines, "VHOLD2"))[1][-1] == pytest.approx(1.9)
+
+
+def test_kicks_on_every_latch_and_the_counter(subcircuits):
+    lines = decks.kick_sources(subcircuits)
+    nets = [line.split()[1] for line in lines]
+    peaks = [pwl(line)[1].max() for line in lines]
+
+    # dfe_core: 2 samplers and 4 latches; two cml_div2 of 2 latches; three demux_1to4 of 15
+    assert len(lines) == 2 + 4 + 2 * 2 + 3 * 15 + 8
+    assert len(set(nets)) == len(nets)
+    assert peaks.count(1.0e-3) == 6 and peaks.count(0.2e-3) == 49 and peaks.count(20e-6) == 8
+    assert {"xlane.xdfe.emp", "xlane.dep", "xlane.xdiv1.op", "xlane.qe0p", "xlane.xph.q3"} <= set(nets)
+
+
+def test_every_kick_ends_by_kick_stop(subcircuits):
+    for line in decks.kick_sources(subcircuits):
+        times, amps = pwl(line)
+        assert times[-1] == pytest.approx(KICK_STOP)
+        assert np.interp([0.0, KICK_START, KICK_STOP, KICK_STOP + 1e-9], times, amps) == pytest.approx(0.0)
+        assert np.interp((KICK_START + KICK_STOP) / 2, times, amps) > 0
