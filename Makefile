@@ -40,7 +40,7 @@ lane: channel
 # summer-output eye of the last lane run at CORNER
 eye: venv
 	$(PY) -m lairrx.eyeplot build/signoff/lane.sim.lane/spec/lane/$(CORNER)/lane/lane.txt \
-	    doc/eye_$(CORNER).png --title "lane at $(CORNER), transistors, PRBS7 through the channel"
+	    doc/eye_$(CORNER).png --title "lane at $(CORNER), schematic, PRBS7 through the channel, signoff sim lane run"
 
 ctle dfe: venv
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)

@@ -123,8 +123,13 @@ def check_operating_point(log, deck):
 # Committed block decks
 # -----------------------------------------------------------------------------
 def run_bench_deck(corner, bench, names):
-    """A committed block deck run at this corner in the lane's own folder."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
+    """A committed block deck run at this corner in the lane's own folder.
+
+    The deck's includes name paths from the project's root, so they are made
+    absolute for a run in another folder.
+    """
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    body = text.replace(".include circuits/", f".include {ROOT}/circuits/").splitlines()[1:]
     deck = "\n".join([f"* lane copy of the {bench} bench at {corner.name}",
                       f".include {corner.header}",
                       f".include {corner.netlist}"] + body) + "\n"

@@ -20,7 +20,8 @@ TAKEN_DELAY = (3.0e-9, 10.5e-9)
 
 PH_NETS = ["ph0"] + [f"xlane.ph{p}" for p in range(1, 8)]
 # capture8 samples its delayed input DS, so its margins are taken there
-SAMPLED_NETS = [f"xlane.xcap{l}.ds" for l in range(8)] + ["xlane.xcape.ds"]
+SAMPLED_NETS = [f"xlane.xcap{l}.ds" for l in range(8)]
+ERROR_NET = "xlane.xcape.ds"
 SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe.son"]
 CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
@@ -36,7 +37,7 @@ LANE_DEVICE = "q.xlane."
 
 
 def lane_vectors():
-    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + PH_NETS
+    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
             + [f"data{i}" for i in range(64)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
@@ -253,8 +254,13 @@ def lane_figures(corner, data, bits, log):
     sampling = np.sort(np.concatenate([inside(measure.crossings(t, data[f"v({net})"], threshold, +1))
                                        for net in PH_NETS]))
     worst_setup, worst_hold = np.inf, np.inf
-    for net in SAMPLED_NETS:
+    for net in SAMPLED_NETS + [ERROR_NET]:
         line_edges = inside(measure.crossings(t, data[f"v({net})"], threshold, 0))
+        # the error line may hold still for a whole window; it then sets no margin
+        if net == ERROR_NET:
+            figures["error_line_edges"] = line_edges.size
+            if line_edges.size == 0:
+                continue
         setup, hold = measure.setup_hold_margins(line_edges, sampling)
         worst_setup, worst_hold = min(worst_setup, setup), min(worst_hold, hold)
     figures["capture_setup_ps"] = worst_setup * 1e12
