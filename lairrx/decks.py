@@ -12,28 +12,30 @@ UI = 1.0 / BIT_RATE
 # -----------------------------------------------------------------------------
 # Bench sources
 # -----------------------------------------------------------------------------
-DRIVER_SWING = 0.8          # V peak-to-peak differential into a matched load
-DRIVER_EDGE = 25e-12
+DRIVER_SWING     = 0.8        # V peak-to-peak differential into a matched load
+DRIVER_EDGE      = 25e-12
 DRIVER_IMPEDANCE = 50.0
-CLOCK_EDGE = 20e-12
-CLOCK_SWING = 0.6           # V single-ended behind 50 ohm, half of it at the pins
-CLOCK_OFFSET = 0.4          # V below VCC
+CLOCK_EDGE       = 20e-12
+CLOCK_SWING      = 0.6        # V single-ended behind 50 ohm, half of it at the pins
+CLOCK_OFFSET     = 0.4        # V below VCC
 
 # -----------------------------------------------------------------------------
 # Start of a transient from zero
 # -----------------------------------------------------------------------------
-SUPPLY_RAMP = 2e-9
-KICK_START, KICK_STOP = 0.5e-9, 4.5e-9
-HOLD_RELEASE, HOLD_OPEN = 4.5e-9, 5.5e-9
-CLOCK_START = 5.5e-9
-PATTERN_START = 3.5e-9      # at the driver; the channel adds about 3.6 ns
-SETTLED = 7.0e-9            # lane settled, data not yet at the pads
-HOLD_GATE = 1.3             # V above VCC on the hold switches' gates
+SUPPLY_RAMP      = 2e-9
+KICK_START       = 0.5e-9
+KICK_STOP        = 4.5e-9
+HOLD_RELEASE     = 4.5e-9
+HOLD_OPEN        = 5.5e-9
+CLOCK_START      = 5.5e-9
+PATTERN_START    = 3.5e-9     # at the driver; the channel adds about 3.6 ns
+SETTLED          = 7.0e-9     # lane settled, data not yet at the pads
+HOLD_GATE        = 1.3        # V above VCC on the hold switches' gates
 
 # Current drawn from one output of each latch while the clock is still, so that
 # no bistable node starts balanced
-KICKS = {"cml_latch": 0.2e-3, "dfe_sampler": 1.0e-3, "dfe_latch": 1.0e-3}
-COUNTER_KICK = 20e-6
+KICKS         = {"cml_latch": 0.2e-3, "dfe_sampler": 1.0e-3, "dfe_latch": 1.0e-3}
+COUNTER_KICK  = 20e-6
 COUNTER_NODES = ["m0", "m1", "m2", "m3", "q0", "q1", "q2", "q3"]
 
 CODE_BITS = {"TRIM": 6, "GHF": 4, "GLF": 3, "H1": 6, "DLEV": 6}
@@ -72,6 +74,11 @@ def deck_head(corner, title, channel=False, ramp=False):
 def finish(lines):
     """The deck's text, refused when a net is named after a parameter."""
     return "\n".join(netlist.check_net_names(lines)) + "\n"
+
+
+def top_nets(nets):
+    """Lane port nets as the top of a deck names them: VSS is ground, VDD is vcmos."""
+    return [{"vss": "0", "vdd": "vcmos"}.get(net, net) for net in nets]
 
 
 def code_sources(codes):
@@ -147,11 +154,6 @@ def driver_sources(bits, common, start=PATTERN_START):
 #     that open between HOLD_RELEASE and HOLD_OPEN,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
-def top_nets(nets):
-    """Lane port nets as the top of a deck names them: VSS is ground, VDD is vcmos."""
-    return [{"vss": "0", "vdd": "vcmos"}.get(net, net) for net in nets]
-
-
 def bias_operating_point_deck(corner, subcircuits):
     """The bias block with the lane's term block and the other blocks' IB input diodes."""
     lane = subcircuits["lane"]
