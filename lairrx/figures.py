@@ -246,6 +246,11 @@ def lane_figures(corner, data, bits, log):
         data_edges = inside(measure.crossings(t, flop, 0.0, 0))
         clock_edges = inside(measure.crossings(
             t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0, 0))
+        # the error flop may hold still for a whole window; it then sets no margin
+        if name == "error":
+            figures["error_flop_edges"] = data_edges.size
+            if data_edges.size == 0:
+                continue
         setup, hold = measure.setup_hold_margins(data_edges, clock_edges)
         figures[f"demux_{name}_setup_ps"] = setup * 1e12
         figures[f"demux_{name}_hold_ps"] = hold * 1e12
