@@ -118,7 +118,25 @@ Each failure met while the first lane was built is listed with its cause and fix
      - Weak unclocked keepers.
    * - lane
      - The operating point of the whole lane does not converge in ngspice at tt. Dynamic and true gmin stepping and source stepping fail, and the transient fallback (by default 10 us in 100 ns steps) does not finish in 7 minutes of CPU. The kit's npn13G2 reports a NaN in its self-heating limiter during the first Newton steps. Without the three demuxes and the CMOS back end, the same deck converges by dynamic gmin stepping in seconds, and one demux added is enough to break it. Driving every demux clock from static, fully unbalanced sources does not help, so the dividers' balanced rest point is not the cause.
-     - Not fixed yet. The lane bench checks the whole-lane operating point first, with ngspice's gmin and source stepping and the transient fallback cut to ten 10 ps steps, holds the result to the level plan and stops with a message when it fails. The bench's 20-minute limit in the sign-off configuration stops a run that still hangs. A later bisection found that dynamic gmin stepping stalls on any series-gated latch in its hold state (a demux alone on ideal sources converges only by true gmin stepping), while the rest of the lane converges only by dynamic stepping, so together both methods fail.
+     - The lane no longer asks for an operating point. It starts from zero with bench start aids that are all released before data reaches the pads (design review record, section 3, L2). The first whole run at tt carried PRBS7 error-free (attempt 5 below).
+   * - lane
+     - The 1.2 V net was named vdd, a parameter name, and on the long lane instance line ngspice 45 left the whole CMOS domain undriven.
+     - The net is vcmos in every deck and bench, and the deck writer refuses a net named after a parameter.
+   * - lane
+     - Bias hold switches of 10 um could not hold the 20 pF mirror nodes. IBDFE was 50 mV low when the hold opened, and the bias block took over 100 ns to recover.
+     - Larger switches, 50 um.
+   * - lane
+     - Hold switches of 200 um, whose gates fell to 0 V in 0.5 ns, put 37 mV into IREF and 130 mV into the CTLE's IB node as they opened, and IREF was still 6 mV low 15 ns later.
+     - 50 um switches whose gates fall over 1 ns to their own net's level. IREF now moves by 11 mV at the release and is within 2 mV of its operating point 15 ns later.
+   * - lane
+     - The bench clock's start time was added twice to the sampling delay, so the clock started near 11 ns and fewer words were compared. A deck test caught it before any lane run.
+     - The deck writer takes the clock delay as it is given.
+   * - lane
+     - With a still clock the AC and clock-path decks of the front end found no operating point by nodesets and plain Newton, because Newton's first step forward-biases the DFE latches' base-emitter-shorted neutralization devices, and idle parts of term and the self-heating model give NaN at ss_hot.
+     - Each latch that holds at the still clock has its QN tied to its resolved level through a kit NMOS switch, which carries almost nothing in that state, and gmin steps of a third. The switches open in the first 50 ps of the clock-path transient.
+   * - lane
+     - The first whole tt run ended in a crash of its own measurement after 24 minutes of transient, because the error line held still and a capture margin needs edges.
+     - The error line sets no capture margin while it holds still, and the lane prints its edge count. The still error line is on the pending list.
 
 2 Attempts on unmet rows
 ========================
@@ -149,3 +167,12 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 4
      - Transient operating point by optran with supply ramps of 5 to 50 ns and steps of 0.2 to 2 ns, with the bench clock running and held.
      - None finished within 7 minutes of CPU. Schematic, tt.
+   * - prbs_tt
+     - 5
+     - Start from zero with bench start aids released before data reaches the pads: supplies and IREF ramped over 2 ns, the bias nets held at the bias block's own operating point through kit NMOS switches opened between 4.5 and 5.5 ns, current kicks on every latch and the phase counter until 4.5 ns, the clock from 5.5 ns and the pattern from 3.5 ns. Codes and sampling phase from the first-cut model (GHF 11, H1 42, DLEV 49, TRIM 26 from the term deck).
+     - Met: 0 errors in 334 word bits, inner eye 371 mV at the summer output, 11.4 pJ/bit. Schematic, tt, `signoff sim signoff/lane.toml lane --corner tt`, 2026-12-20.
+   * - model_agreement
+     - 1
+     - First-cut model: pulse response at the summer output from the channel's S21 and the lane's own pad, CTLE and summer AC runs, h1 applied as f d[k-1] + (1 - f) d[k-3], codes and phase chosen on it.
+     - Model eye against the transistors' 11.0% (tt), 30.6% (ss_hot, 352 against 270 mV), 8.1% (ss_cold), 4.5% (ff_cold). Missed at ss_hot. Model and schematic, lane bench, 2026-12-20.
+

@@ -86,3 +86,63 @@ The table gives each failing case, its severity, the fix taken (or the reason th
      - moderate
      - The model applies h1 as f d[k-1] + (1 - f) d[k-3].
      - tests/test_model.py, a partly settled step that tells d[k-3] from d[k-2].
+
+3 Review of the first lane
+==========================
+
+The first lane was read netlist by netlist, and its channel, CTLE, termination and start were rerun with decks of the review's own. The findings and their status are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane decks named the 1.2 V net vdd, a parameter name. On the long lane instance line ngspice 45 made it a literal node that nothing drives, so the whole CMOS domain floated in every lane run.
+     - serious
+     - The 1.2 V net is vcmos in every deck, benches included. The deck writer refuses a deck whose element line names a net after a parameter.
+     - tests/test_netlist.py (a colliding name is refused, the renamed deck passes), and the lane at every corner.
+   * - L2
+     - Every CML latch holding at DC is bistable, and gmin stepping stalls on it, so neither the whole lane nor the front end reaches an operating point.
+     - serious
+     - The lane starts from zero with bench start aids, all released before data reaches the pads: supplies and IREF ramped over 2 ns, the bias nets held at the bias block's own operating point through kit NMOS switches that open by 5.5 ns, a current kick on one output of every latch and on the phase counter's state nodes until 4.5 ns, and the clock from 5.5 ns.
+     - tests/test_decks.py (every latch gets a kick, every aid is off in time), and the lane at every corner.
+   * - L3
+     - CI fails on a clean clone on another host, because the regenerated channel ladder is compared byte for byte.
+     - serious
+     - Not repaired yet.
+     - On the pending list.
+   * - L4
+     - The CTLE bench loads the CTLE with stand-in pairs heavier than the lane's summers. With dfe_core and the lane's wire as the load the peak reaches 8.15 to 8.26 GHz at ff_cold.
+     - serious
+     - Not repaired yet.
+     - On the pending list.
+   * - L5
+     - latch_offset covers only the even sampler from a tracking start, and the error preamp's gain of 0.56 magnifies the error latch's offset.
+     - serious
+     - Not repaired yet.
+     - On the pending list.
+   * - L6
+     - Seven of the error demux's latches and the second divider's CK2X followers drive nothing.
+     - moderate
+     - Not repaired yet.
+     - On the pending list.
+   * - L7
+     - The clock path, dividers, demux and CMOS back end have no bench of their own.
+     - moderate
+     - Not repaired yet. The lane prints the demux setup and hold margins and the capture margins of all nine lines at each corner.
+     - On the pending list.
+   * - L8
+     - A lane run costs about 3.4 CPU s a bit, and a cold start needs about 130 ns for the bias block to settle.
+     - serious
+     - The start described under L2 replaces the cold start, the step is held to 5 ps and the lane prints its CPU seconds a bit. The 2 s a bit that a 2-core CI machine needs is not reached yet.
+     - The lane's cpu_s_per_bit figure and the CI time in the README.
+   * - L9
+     - The bit alignment searches every shift and keeps the fewest errors, so a failing lane can report a short tail as clean. The Vce reader breaks when ngspice messages fall inside its tables.
+     - moderate
+     - The shift search is bounded by the pad-to-word delay (3.0 to 10.5 ns, less than one PRBS7 period), must beat the runner-up clearly and is judged with the bits compared. The Vce reader skips every line that is not a table row and fails on a garbled table. hbt_vce is taken from the settled lane before data, and the largest over eight snapshots in the compared window is printed beside it.
+     - tests/test_figures.py, known-answer tests of both.

@@ -19,16 +19,24 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout, and no row is judged on the model yet. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner.
+Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner, and the lane figures by the lane bench on 2026-12-20 (`signoff sim signoff/lane.toml lane --corner tt`, and the same with `--corner ss_hot,ss_cold,ff_cold`). At tt and ff_cold the bench's own measurement stopped on an error line that held still, and their lane figures were taken from the same runs' waveforms by the mended measurement code.
 
-The locked rows met so far are given in the following table.
+The locked rows and their figures are given in the following table. A row is met only where every corner shown meets its limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
+| PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | lane bench |
+| bits compared | at least 254 | 334 | 334 | 334 | 326 | lane bench |
+| inner eye at the summer output (mV) | at least 60 | 371 | 270 | 295 | 428 | lane bench |
+| model eye against the transistors' (%) | at most 20 | 11.0 | 30.6 (missed) | 8.1 | 4.5 | lane bench, first-cut model against the schematic |
+| energy, pad to word (pJ/bit) | at most 16 | 11.4 | | | | lane bench |
+| largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.14 | 1.23 | 1.20 | lane bench, at 7.0 ns |
 | CTLE boost at maximum codes (dB) | at least 11 | 13.04 | 12.22 | 12.66 | 13.65 | ctle bench |
 | CTLE peak at maximum codes (GHz) | 4.5 to 7.5 | 5.90 | 5.26 | 6.25 | 6.62 | ctle bench |
 | h1 settled to 90% from the launching edge (ps) | at most 62.5 | 28.6 | 36.7 | 30.2 | 22.7 | dfe bench |
 | data latch offset, mean plus and minus 3 sigma (mV) | within 6 | -2.72 to 4.39 | | | | dfe bench, 12 mismatch samples |
+
+The lane's codes and sampling phase come from its first-cut pulse-response model, built at each corner from the lane's own block runs (CTLE and summer AC in the lane's wiring, the h1 and DLEV DAC steps, the settled fraction of the h1 step, the clock path), and TRIM from the term deck's replica decisions. At tt they were GHF 11, GLF 7, H1 42, DLEV 49 and TRIM 26. The lane also prints the largest Vce over eight snapshots in the compared window (1.45 V at tt), the demux setup and hold margins (at least 74 and 45 ps at tt) and the capture margins (295 ps setup, 195 ps hold at tt). The tt eye at the summer output is plotted in `doc/eye_tt.png`.
 
 The following figures belong to rows whose bench is not built yet, so they are not signed off and the rows stay on the pending list.
 
@@ -38,9 +46,18 @@ The following figures belong to rows whose bench is not built yet, so they are n
 | trimmed code | | 26 | 46 | 17 | 12 | term deck |
 | differential return loss, 50 MHz to 8 GHz (dB) | at least 8 | 9.46 | 8.93 | 8.91 | 10.01 | term deck, 35 fF CTLE input stand-in |
 
-The lane rows (PRBS7 errors, bits compared, eye height, model agreement, energy and largest Vce) have no figure yet. The operating point of the whole lane does not converge in ngspice, so the lane bench stops before its transient and says so. The design notes record the attempts. The sum of the block benches' supply currents at tt is about 70 mA at VCC and 3.2 mA at VDD, or about 11 pJ/bit. That sum is an estimate from separate block runs, not a lane figure, and the energy row stays pending.
+### 2.1 Lane bench
 
-The lane's CPU time a bit is not measured yet, because the lane transient has not run. The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-19) took 1,215 s, most of it the lane bench's failed operating-point attempt at ss_cold.
+The lane bench runs the corner's whole transistor lane with PRBS7 from the bench driver through the emitted channel for 33 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
+
+- the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
+- the bias block's IREF, PG and PC nodes and its 19 IB outputs are held at the bias block's own operating point through kit NMOS switches, which open between 4.5 and 5.5 ns,
+- a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
+- the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
+
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The lane cost 3.3 CPU s a bit at ss_cold (29 minutes for 33 ns), and its block runs 8 minutes more, most of them in the term deck's scan of every TRIM code.
+
+The whole of CI (`.ci/run` on a fresh clone, 8 cores) was last timed on 2026-12-19 at 1,215 s, before the lane transient ran at all. The four lane corners now run in parallel and dominate it.
 
 ## 3 Set-up
 
@@ -54,7 +71,7 @@ and the project's tests followed by the whole sign-off on every configuration by
 
     make test
 
-`make ctle` and `make dfe` run one block bench at `CORNER=tt` (or another locked corner). The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
+`make ctle` and `make dfe` run one block bench at `CORNER=tt` (or another locked corner), and `make eye` plots the summer-output eye of the last lane run at that corner into `doc/`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
 
 ## 4 Repository
 
