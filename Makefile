@@ -7,7 +7,7 @@ PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all venv channel pytest lane eye ctle dfe signoff test pending clean
+.PHONY: all venv channel channel-fit pytest lane eye ctle dfe signoff test pending clean
 
 all: channel
 
@@ -22,11 +22,15 @@ $(VENV)/.installed: requirements.txt
 venv: $(VENV)/.installed
 
 # -----------------------------------------------------------------------------
-# Channel, regenerated and held to the committed copy
+# Channel
 # -----------------------------------------------------------------------------
+# The committed ladder is held to the scikit-rf model by its figures. A refit
+# differs in its last digits from host to host, so it is never compared as text.
 channel: venv
+	$(PY) channel/channel.py --check
+
+channel-fit: venv
 	$(PY) channel/channel.py
-	git diff --exit-code --stat channel/channel.spice
 
 # -----------------------------------------------------------------------------
 # Project tests and single benches

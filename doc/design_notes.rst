@@ -32,6 +32,9 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - channel
      - The FFT reference pulse shifted by about 2%, because its DC bin is 0 behind the coupling capacitors.
      - That bin takes the magnitude of S21 at 1 MHz.
+   * - channel
+     - CI on a clean clone of this host refitted the connector's delay as 44.45 ps against the committed 44.38 ps, and the byte-for-byte comparison of the ladder failed (287 lines).
+     - make channel checks the committed ladder by its figures, and make channel-fit refits it.
    * - ctle
      - The first pass peaked at 4.4 GHz, because Nx=4 devices loaded both stage outputs with collector and Miller capacitance.
      - Nx=2 in both stages and Nx=1 in the low-frequency pair.

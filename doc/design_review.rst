@@ -114,8 +114,8 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L3
      - CI fails on a clean clone on another host, because the regenerated channel ladder is compared byte for byte.
      - serious
-     - Not repaired yet.
-     - On the pending list.
+     - make channel checks the committed ladder by its figures against the scikit-rf model (AC error by band and the pulse against the FFT of S21). Refitting is make channel-fit.
+     - tests/test_channel.py: the committed ladder passes, and a copy with every series resistance doubled fails. Met on this host too, where a clean CI clone refitted the connector at 44.45 ps against the committed 44.38 ps.
    * - L4
      - The CTLE bench loads the CTLE with stand-in pairs heavier than the lane's summers. With dfe_core and the lane's wire as the load the peak reaches 8.15 to 8.26 GHz at ff_cold.
      - serious

@@ -71,7 +71,7 @@ and the project's tests followed by the whole sign-off on every configuration by
 
     make test
 
-`make ctle` and `make dfe` run one block bench at `CORNER=tt` (or another locked corner), and `make eye` plots the summer-output eye of the last lane run at that corner into `doc/`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
+`make ctle` and `make dfe` run one block bench at `CORNER=tt` (or another locked corner), `make channel-fit` refits the channel ladder (CI only checks the committed one by its figures), and `make eye` plots the summer-output eye of the last lane run at that corner into `doc/`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
 
 ## 4 Repository
 
