@@ -19,7 +19,7 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner, and the lane figures by the lane bench on 2026-12-20 (`signoff sim signoff/lane.toml lane --corner tt`, and the same with `--corner ss_hot,ss_cold,ff_cold`). At tt and ff_cold the bench's own measurement stopped on an error line that held still, and their lane figures were taken from the same runs' waveforms by the mended measurement code.
+Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner, and the lane figures by the lane bench in the CI run of 2026-12-20 (`.ci/run` on a fresh clone, 8 cores), which repeated to the last digit the figures of the working runs (`signoff sim signoff/lane.toml lane --corner tt`, and the same with `--corner ss_hot,ss_cold,ff_cold`).
 
 The locked rows and their figures are given in the following table. A row is met only where every corner shown meets its limit.
 
@@ -55,9 +55,9 @@ The lane bench runs the corner's whole transistor lane with PRBS7 from the bench
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
-The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The lane cost 3.3 CPU s a bit at ss_cold (29 minutes for 33 ns), and its block runs 8 minutes more, most of them in the term deck's scan of every TRIM code.
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In that CI run the lane cost 3.1 (tt) to 3.5 (ff_cold) CPU s a bit, or 27 to 31 minutes for 33 ns, and its block runs 9 to 16 minutes of CPU more, most of them in the term deck's scan of every TRIM code.
 
-The whole of CI (`.ci/run` on a fresh clone, 8 cores) was last timed on 2026-12-19 at 1,215 s, before the lane transient ran at all. The four lane corners now run in parallel and dominate it.
+The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 2,710 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, so CI misses the specification's aim of 30 minutes, and a 2-core machine would take about twice as long.
 
 ## 3 Set-up
 
