@@ -1,61 +1,92 @@
 ctle peaking and gain at maximum codes
 *==============================================================================
-* ctle.sp    CTLE AC response into the summer inputs
+* ctle.sp    CTLE AC response into dfe_core
 *==============================================================================
+.include circuits/dfe_core.spice
 
 *------------------------------------------------------------------------------
 * Supplies and bias
 *------------------------------------------------------------------------------
-VCC  vcc  0   {vdd}
-VDD  vcmos 0  {vdd_cmos}
-VCCL vccl 0   {vdd}
-IIB  vcc  ib  100u
+VCC   vcc   0      {vdd}
+VCT   vcc   vccct  0
+VDD   vcmos 0      {vdd_cmos}
+IIB   vccct ib     100u
+IIBD  vcc   ibdfe  100u
 
 *------------------------------------------------------------------------------
-* Codes at maximum
+* Codes: CTLE at maximum, h1 18, DLEV 32
 *------------------------------------------------------------------------------
-VGHF0 ghf0 0 {vdd_cmos}
-VGHF1 ghf1 0 {vdd_cmos}
-VGHF2 ghf2 0 {vdd_cmos}
-VGHF3 ghf3 0 {vdd_cmos}
-VGLF0 glf0 0 {vdd_cmos}
-VGLF1 glf1 0 {vdd_cmos}
-VGLF2 glf2 0 {vdd_cmos}
+VGHF0 ghf0  0  {vdd_cmos}
+VGHF1 ghf1  0  {vdd_cmos}
+VGHF2 ghf2  0  {vdd_cmos}
+VGHF3 ghf3  0  {vdd_cmos}
+VGLF0 glf0  0  {vdd_cmos}
+VGLF1 glf1  0  {vdd_cmos}
+VGLF2 glf2  0  {vdd_cmos}
+
+VH0   h10   0  0
+VH1   h11   0  {vdd_cmos}
+VH2   h12   0  0
+VH3   h13   0  0
+VH4   h14   0  {vdd_cmos}
+VH5   h15   0  0
+VL0   dl0   0  0
+VL1   dl1   0  0
+VL2   dl2   0  0
+VL3   dl3   0  0
+VL4   dl4   0  0
+VL5   dl5   0  {vdd_cmos}
 
 *------------------------------------------------------------------------------
-* Differential source at VTERM, 50 ohm a side
+* Differential source at VTERM, 50 ohm a side, into the pads
 *------------------------------------------------------------------------------
-VCM cm 0  {vdd-0.9}
-VSP sp cm dc 0 ac 0.5
-VSN sn cm dc 0 ac 0.5 180
-RSP sp inp 50
-RSN sn inn 50
+VCM   cm    0      {vdd-0.9}
+VSP   sp    cm     dc 0 ac 0.5
+VSN   sn    cm     dc 0 ac 0.5 180
+RSP   sp    padp   50
+RSN   sn    padn   50
+
+XPADP padp  vcc 0  rx_pad
+XPADN padn  vcc 0  rx_pad
+XWPP  padp  0      cparasitic  c=15f
+XWPN  padn  0      cparasitic  c=15f
 
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
-XDUT inp inn outp outn ghf0 ghf1 ghf2 ghf3 glf0 glf1 glf2 ib vcc vcmos 0 ctle
+XDUT  padp padn ctlep ctlen ghf0 ghf1 ghf2 ghf3 glf0 glf1 glf2 ib vccct vcmos 0  ctle
+XWCP  ctlep 0      cparasitic  c=10f
+XWCN  ctlen 0      cparasitic  c=10f
 
 *------------------------------------------------------------------------------
-* Load: wiring to dfe_core and the input pairs of its two summers
+* Load: dfe_core with the lane's wiring
 *------------------------------------------------------------------------------
-XCWP outp 0 cparasitic c=20f
-XCWN outn 0 cparasitic c=20f
+XDFE  ctlep ctlen ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
++     dep den dop don ep en ibdfe vcc vcmos 0  dfe_core
 
-XQE1 sumen outp taile 0 npn13G2 Nx=2
-XQE2 sumep outn taile 0 npn13G2 Nx=2
-XQO1 sumon outp tailo 0 npn13G2 Nx=2
-XQO2 sumop outn tailo 0 npn13G2 Nx=2
+XWDEP dep   0      cparasitic  c=15f
+XWDEN den   0      cparasitic  c=15f
+XWDOP dop   0      cparasitic  c=15f
+XWDON don   0      cparasitic  c=15f
+XWEP  ep    0      cparasitic  c=15f
+XWEN  en    0      cparasitic  c=15f
 
-XRE1 vccl sumen 0 rppd w=2u l=1.1u b=0
-XRE2 vccl sumep 0 rppd w=2u l=1.1u b=0
-XRO1 vccl sumon 0 rppd w=2u l=1.1u b=0
-XRO2 vccl sumop 0 rppd w=2u l=1.1u b=0
+* CK8 still, CK8P low, through 50 ohm
+VCKP  ckps  0      {vdd-1.15}
+VCKN  ckns  0      {vdd-0.85}
+XRCP  ckps  ck8p   0  rppd  w=8u  l=1.284u  b=0        $ 50 ohm
+XRCN  ckns  ck8n   0  rppd  w=8u  l=1.284u  b=0
+XWCKP ck8p  0      cparasitic  c=30f
+XWCKN ck8n  0      cparasitic  c=30f
 
-ILB  vccl loadb 100u
-XMLB loadb loadb 0 0 sg13_lv_nmos w=2u  l=0.4u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLE taile loadb 0 0 sg13_lv_nmos w=50u l=0.4u ng=25 as=9.8p  ad=9.8p  ps=61.8u pd=61.8u
-XMLO tailo loadb 0 0 sg13_lv_nmos w=50u l=0.4u ng=25 as=9.8p  ad=9.8p  ps=61.8u pd=61.8u
+* With the clock still the even slave, odd master and error slave hold and are
+* bistable. Each QN is pulled toward its resolved level through a kit switch,
+* which gives the operating point one state and carries almost nothing there.
+VSTG  steer  0     {vdd+2}
+VSTL  steerl 0     {vdd-0.3}
+XST0  den        steer steerl 0  sg13_hv_nmos  w=40u  l=0.45u  ng=4
+XST1  xdfe.omn   steer steerl 0  sg13_hv_nmos  w=40u  l=0.45u  ng=4
+XST2  en         steer steerl 0  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 
 *------------------------------------------------------------------------------
 * Analysis
@@ -63,11 +94,19 @@ XMLO tailo loadb 0 0 sg13_lv_nmos w=50u l=0.4u ng=25 as=9.8p  ad=9.8p  ps=61.8u 
 .control
 set num_threads=1
 op
-let icc_ma = -1000*i(vcc)
+let icc_ma = 1000*i(vct)
 echo "icc_ma = $&icc_ma"
+let held = v(dep)-v(den)
+if v(xdfe.omp)-v(xdfe.omn) < held
+  let held = v(xdfe.omp)-v(xdfe.omn)
+end
+if v(ep)-v(en) < held
+  let held = v(ep)-v(en)
+end
+set held = "$&held"
 
 ac dec 200 1meg 20g
-let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+let gain = db((v(ctlep)-v(ctlen))/(v(padp)-v(padn)))
 let fhz = real(frequency)
 let dc_gain_db = gain[0]
 let peak_gain_db = vecmax(gain)
@@ -77,14 +116,19 @@ let peak_ghz = peak_hz/1e9
 let fstart = vecmin(fhz)
 let fstop = vecmax(fhz)
 
-* A peak at either end of the sweep is no peak, so no figure is printed then.
+* A peak at either end of the sweep is no peak, and a latch left near balance
+* is not the lane's load, so no figure is printed then.
 if (fstart > 1.001e6) | (peak_hz < 1.001*fstart) | (peak_hz > 0.999*fstop)
   echo "error: no interior peak, figures withheld"
 else
-  echo "dc_gain_db = $&dc_gain_db"
-  echo "peak_gain_db = $&peak_gain_db"
-  echo "boost_db = $&boost_db"
-  echo "peak_ghz = $&peak_ghz"
+  if $held < 0.15
+    echo "error: a held latch is not resolved, figures withheld"
+  else
+    echo "dc_gain_db = $&dc_gain_db"
+    echo "peak_gain_db = $&peak_gain_db"
+    echo "boost_db = $&boost_db"
+    echo "peak_ghz = $&peak_ghz"
+  end
 end
 .endc
 

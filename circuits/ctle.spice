@@ -20,6 +20,10 @@ XRL1N VCC MIDP VSS rppd w=4u l=4.21u b=0
 XMT1P E1P IB VSS VSS sg13_lv_nmos w=44u l=0.4u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  $ 2.2 mA, Vds 0.55 V at ss_cold
 XMT1N E1N IB VSS VSS sg13_lv_nmos w=44u l=0.4u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u
 
+* second pole
+XCM1P VSS MIDP VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 20 fF gate, sets it with RL1 rather than with the load
+XCM1N VSS MIDN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * degeneration, HF gain
 XRF1P E1P DEGP VSS rppd w=4u l=1.9u b=0  $ 140 ohm, never bypassed
 XRF1N E1N DEGN VSS rppd w=4u l=1.9u b=0
@@ -55,7 +59,7 @@ XMH3 HF3P GHF3L HF3N VSS sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43
 * main pair
 XQ3 OUTN MIDP E2P VSS npn13G2 Nx=2                                                            $ 1.4 mA an emitter
 XQ4 OUTP MIDN E2N VSS npn13G2 Nx=2
-XRL2P VCC OUTP VSS rppd w=4u l=1.84u b=0                                                      $ 136 ohm, 0.5 V drop, pole near 12 GHz with the summers
+XRL2P VCC OUTP VSS rppd w=4u l=1.84u b=0                                                      $ 136 ohm, 0.5 V drop, pole near 20 GHz into dfe_core
 XRL2N VCC OUTN VSS rppd w=4u l=1.84u b=0
 XRM2  E2P E2N  VSS rppd w=4u l=1.13u b=0                                                      $ 90 ohm, linear to 0.5 V differential
 XMT2P E2P IB VSS VSS sg13_lv_nmos w=56u l=0.4u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u  $ 2.8 mA
