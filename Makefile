@@ -7,9 +7,12 @@ PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all venv channel channel-fit pytest lane eye ctle dfe signoff test pending clean
+.PHONY: all venv channel channel-fit build pytest lane eye ctle dfe signoff test pending clean
 
-all: channel
+all: build
+
+include rtl/rtl.mk
+include harness/harness.mk
 
 # -----------------------------------------------------------------------------
 # Environment
@@ -31,6 +34,11 @@ channel: venv
 
 channel-fit: venv
 	$(PY) channel/channel.py
+
+# -----------------------------------------------------------------------------
+# Everything built from source
+# -----------------------------------------------------------------------------
+build: channel rtl-lint rtl-synth harness
 
 # -----------------------------------------------------------------------------
 # Project tests and single benches
@@ -56,14 +64,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-signoff: channel
+signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-test: channel pytest signoff pending
+test: build pytest signoff pending
 
 clean:
 	rm -rf build
