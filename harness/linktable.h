@@ -1,0 +1,42 @@
+// =============================================================================
+// linktable.h    link table of one corner, strict reader
+// =============================================================================
+#ifndef HARNESS_LINKTABLE_H
+#define HARNESS_LINKTABLE_H
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+constexpr int kCodes = 64;
+constexpr int kGhfCodes = 16;
+constexpr int kMaxCursors = 128;
+constexpr int kMaxWords = 64;
+
+struct CursorSet {
+    int main = 0;
+    std::vector<double> values;   // mV, c[main] the main cursor
+};
+
+struct LinkTable {
+    std::string corner;
+    std::string source;
+    double settled_frac = 0.0;
+    double noise_mv = 0.0;
+    int latency_words = 0;
+    int trim_settle_words = 0;
+    std::array<int, kCodes> cmp{};
+    std::array<double, kCodes> h1_mv{};
+    std::array<double, kCodes> dlev_mv{};
+    std::map<int, CursorSet> cursors;
+};
+
+struct LinkTableError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+LinkTable read_link_table(const std::string& path);
+
+#endif

@@ -1,0 +1,213 @@
+# =============================================================================
+# linktable.py    link table writer and strict reader
+# =============================================================================
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CODES = 64
+GHF_CODES = 16
+SOURCES = ("schematic", "extracted", "model", "cases")
+KEYWORDS = ("corner", "source", "settled_frac", "noise_mv", "latency_words",
+            "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "cursors")
+
+
+class LinkTableError(ValueError):
+    pass
+
+
+@dataclass
+class Cursors:
+    main: int
+    values: list
+
+    @property
+    def main_mv(self):
+        return self.values[self.main]
+
+
+@dataclass
+class LinkTable:
+    corner: str
+    source: str
+    settled_frac: float
+    noise_mv: float
+    latency_words: int
+    trim_settle_words: int
+    cmp: list
+    h1_mv: list
+    dlev_mv: list
+    cursors: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Writer
+# -----------------------------------------------------------------------------
+
+def write(path, table, comment=()):
+    """Write `table` to `path`, with `comment` lines on top."""
+    check(table)
+    lines = [f"# {line}".rstrip() for line in comment]
+    lines += [
+        f"corner            {table.corner}",
+        f"source            {table.source}",
+        f"settled_frac      {_number(table.settled_frac)}",
+        f"noise_mv          {_number(table.noise_mv)}",
+        f"latency_words     {table.latency_words}",
+        f"trim_settle_words {table.trim_settle_words}",
+        "cmp               " + " ".join(str(v) for v in table.cmp),
+        "h1_mv             " + " ".join(_number(v) for v in table.h1_mv),
+        "dlev_mv           " + " ".join(_number(v) for v in table.dlev_mv),
+    ]
+    for ghf in sorted(table.cursors):
+        cursors = table.cursors[ghf]
+        values = " ".join(_number(v) for v in cursors.values)
+        lines.append(f"cursors           {ghf} {cursors.main} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _number(value):
+    return repr(float(value))
+
+
+# -----------------------------------------------------------------------------
+# Reader
+# -----------------------------------------------------------------------------
+
+def read(path):
+    """Read a link table; any fault in it raises LinkTableError."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LinkTableError(f"{path}: cannot read the link table ({error.strerror})") from None
+
+    seen = {}
+    cursors = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        where = f"{path}:{number}"
+        keyword, values = line[0], line[1:]
+        if keyword not in KEYWORDS:
+            raise LinkTableError(f"{where}: unknown keyword '{keyword}'")
+        if keyword == "cursors":
+            ghf, main, levels = _cursor_line(where, values)
+            if ghf in cursors:
+                raise LinkTableError(f"{where}: cursors for GHF {ghf} given twice")
+            cursors[ghf] = Cursors(main, levels)
+            continue
+        if keyword in seen:
+            raise LinkTableError(f"{where}: '{keyword}' given twice")
+        seen[keyword] = (where, values)
+
+    missing = [k for k in KEYWORDS if k != "cursors" and k not in seen]
+    if missing:
+        raise LinkTableError(f"{path}: missing {', '.join(missing)}")
+    if not cursors:
+        raise LinkTableError(f"{path}: no cursors line")
+
+    def scalar(keyword, convert):
+        where, values = seen[keyword]
+        if len(values) != 1:
+            raise LinkTableError(f"{where}: '{keyword}' takes one value, got {len(values)}")
+        return convert(where, values[0])
+
+    def vector(keyword, convert):
+        where, values = seen[keyword]
+        if len(values) != CODES:
+            raise LinkTableError(f"{where}: '{keyword}' takes {CODES} values, got {len(values)}")
+        return [convert(where, v) for v in values]
+
+    table = LinkTable(
+        corner=scalar("corner", _word),
+        source=scalar("source", _word),
+        settled_frac=scalar("settled_frac", _float),
+        noise_mv=scalar("noise_mv", _float),
+        latency_words=scalar("latency_words", _integer),
+        trim_settle_words=scalar("trim_settle_words", _integer),
+        cmp=vector("cmp", _integer),
+        h1_mv=vector("h1_mv", _float),
+        dlev_mv=vector("dlev_mv", _float),
+        cursors=cursors,
+    )
+    try:
+        check(table)
+    except LinkTableError as error:
+        raise LinkTableError(f"{path}: {error}") from None
+    return table
+
+
+def _cursor_line(where, values):
+    if len(values) < 3:
+        raise LinkTableError(f"{where}: 'cursors' takes GHF, MAIN and at least one cursor")
+    ghf = _integer(where, values[0])
+    main = _integer(where, values[1])
+    levels = [_float(where, v) for v in values[2:]]
+    if not 0 <= ghf < GHF_CODES:
+        raise LinkTableError(f"{where}: GHF code {ghf} outside 0..{GHF_CODES - 1}")
+    if not 0 <= main < len(levels):
+        raise LinkTableError(f"{where}: MAIN {main} outside the {len(levels)} cursors given")
+    return ghf, main, levels
+
+
+def _word(where, text):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise LinkTableError(f"{where}: '{text}' is not a name")
+    return text
+
+
+def _float(where, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LinkTableError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise LinkTableError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def _integer(where, text):
+    if not re.fullmatch(r"[+-]?[0-9]+", text):
+        raise LinkTableError(f"{where}: '{text}' is not an integer")
+    return int(text)
+
+
+# -----------------------------------------------------------------------------
+# Ranges
+# -----------------------------------------------------------------------------
+
+def check(table):
+    """Raise LinkTableError for a table that the harness could not run."""
+    _word("corner", str(table.corner))
+    if table.source not in SOURCES:
+        raise LinkTableError(f"source '{table.source}' is none of {', '.join(SOURCES)}")
+    if not 0.0 <= table.settled_frac <= 1.0:
+        raise LinkTableError(f"settled_frac {table.settled_frac} outside 0..1")
+    if not table.noise_mv >= 0.0:
+        raise LinkTableError(f"noise_mv {table.noise_mv} is negative")
+    for name in ("latency_words", "trim_settle_words"):
+        value = getattr(table, name)
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 64:
+            raise LinkTableError(f"{name} {value!r} is not an integer in 0..64")
+    for name in ("cmp", "h1_mv", "dlev_mv"):
+        if len(getattr(table, name)) != CODES:
+            raise LinkTableError(f"{name} holds {len(getattr(table, name))} values, not {CODES}")
+    if any(v not in (0, 1) for v in table.cmp):
+        raise LinkTableError("cmp holds a value other than 0 and 1")
+    for name in ("h1_mv", "dlev_mv"):
+        if not all(math.isfinite(v) for v in getattr(table, name)):
+            raise LinkTableError(f"{name} holds a value that is not a finite number")
+    if not table.cursors:
+        raise LinkTableError("no cursors")
+    for ghf, cursors in table.cursors.items():
+        if not 0 <= ghf < GHF_CODES:
+            raise LinkTableError(f"GHF code {ghf} outside 0..{GHF_CODES - 1}")
+        if not cursors.values or not 0 <= cursors.main < len(cursors.values):
+            raise LinkTableError(f"GHF {ghf}: MAIN {cursors.main} outside its {len(cursors.values)} cursors")
+        if len(cursors.values) > 128:
+            raise LinkTableError(f"GHF {ghf}: {len(cursors.values)} cursors, more than 128")
+        if not all(math.isfinite(v) for v in cursors.values):
+            raise LinkTableError(f"GHF {ghf}: a cursor is not a finite number")

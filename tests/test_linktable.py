@@ -1,0 +1,152 @@
+# =============================================================================
+# test_linktable.py    link table writer and reader
+# =============================================================================
+
+import pytest
+
+from lairrx import linktable
+from lairrx.linktable import Cursors, LinkTable, LinkTableError
+
+
+def sample_table():
+    return LinkTable(
+        corner="ss_hot",
+        source="model",
+        settled_frac=0.93,
+        noise_mv=1.5,
+        latency_words=6,
+        trim_settle_words=4,
+        cmp=[1] * 26 + [0] * 38,
+        h1_mv=[120.0 * code / 63 for code in range(64)],
+        dlev_mv=[300.0 * code / 63 for code in range(64)],
+        cursors={11: Cursors(1, [-7.0, 150.0, 45.0, 5.0]), 3: Cursors(0, [130.0, 55.5])},
+    )
+
+
+@pytest.fixture
+def written(tmp_path):
+    path = tmp_path / "link.table"
+    linktable.write(path, sample_table(), comment=["generated for a test"])
+    return path
+
+
+def replace_line(path, keyword, new):
+    lines = path.read_text().splitlines()
+    lines = [new if line.split()[:1] == [keyword] else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# round trip
+# -----------------------------------------------------------------------------
+
+def test_round_trip_is_exact(written):
+    assert linktable.read(written) == sample_table()
+
+
+def test_known_values(written):
+    table = linktable.read(written)
+    assert table.cmp.index(0) == 26
+    assert table.h1_mv[63] == pytest.approx(120.0)
+    assert table.dlev_mv[1] == pytest.approx(4.7619, abs=1e-4)
+    assert table.cursors[11].main_mv == 150.0
+    assert table.cursors[11].values[2] == 45.0
+    assert table.cursors[3].values[0] == 130.0
+
+
+def test_comment_and_layout(written):
+    lines = written.read_text().splitlines()
+    assert lines[0] == "# generated for a test"
+    assert lines[-2].split()[:3] == ["cursors", "3", "0"]
+    assert lines[-1].split()[:3] == ["cursors", "11", "1"]
+
+
+def test_trailing_comments_and_blank_lines(written):
+    text = written.read_text().replace("noise_mv          1.5", "noise_mv 1.5   # rms\n\n")
+    written.write_text(text)
+    assert linktable.read(written).noise_mv == 1.5
+
+
+# -----------------------------------------------------------------------------
+# faults the reader must refuse
+# -----------------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LinkTableError, match="cannot read"):
+        linktable.read(tmp_path / "none.table")
+
+
+def test_missing_keyword(written):
+    replace_line(written, "latency_words", "")
+    with pytest.raises(LinkTableError, match="missing latency_words"):
+        linktable.read(written)
+
+
+def test_no_cursors(written):
+    replace_line(written, "cursors", "")
+    with pytest.raises(LinkTableError, match="no cursors"):
+        linktable.read(written)
+
+
+def test_repeated_keyword(written):
+    written.write_text(written.read_text() + "noise_mv 2.0\n")
+    with pytest.raises(LinkTableError, match="given twice"):
+        linktable.read(written)
+
+
+def test_repeated_cursor_code(written):
+    written.write_text(written.read_text() + "cursors 3 0 1.0\n")
+    with pytest.raises(LinkTableError, match="GHF 3 given twice"):
+        linktable.read(written)
+
+
+def test_unknown_keyword(written):
+    written.write_text(written.read_text() + "offset_mv 2.0\n")
+    with pytest.raises(LinkTableError, match="unknown keyword 'offset_mv'"):
+        linktable.read(written)
+
+
+def test_short_vector(written):
+    replace_line(written, "dlev_mv", "dlev_mv " + " ".join(["1.0"] * 63))
+    with pytest.raises(LinkTableError, match="64 values, got 63"):
+        linktable.read(written)
+
+
+def test_two_scalars(written):
+    replace_line(written, "settled_frac", "settled_frac 0.9 0.95")
+    with pytest.raises(LinkTableError, match="one value, got 2"):
+        linktable.read(written)
+
+
+@pytest.mark.parametrize("keyword, line, message", [
+    ("noise_mv", "noise_mv 1.5mV", "not a number"),
+    ("noise_mv", "noise_mv nan", "not a finite number"),
+    ("latency_words", "latency_words 6.0", "not an integer"),
+    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0 and 1"),
+    ("settled_frac", "settled_frac 1.2", "outside 0..1"),
+    ("noise_mv", "noise_mv -0.1", "negative"),
+    ("source", "source guess", "none of"),
+])
+def test_garbled_value(written, keyword, line, message):
+    replace_line(written, keyword, line)
+    with pytest.raises(LinkTableError, match=message):
+        linktable.read(written)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("cursors 16 0 1.0", "outside 0..15"),
+    ("cursors 5 3 1.0 2.0", "MAIN 3 outside"),
+    ("cursors 5 0", "at least one cursor"),
+])
+def test_bad_cursor_line(written, line, message):
+    written.write_text(written.read_text() + line + "\n")
+    with pytest.raises(LinkTableError, match=message):
+        linktable.read(written)
+
+
+def test_writer_refuses_bad_table(tmp_path):
+    table = sample_table()
+    table.cmp = table.cmp[:-1]
+    with pytest.raises(LinkTableError, match="63 values"):
+        linktable.write(tmp_path / "bad.table", table)
+    assert not (tmp_path / "bad.table").exists()

@@ -1,0 +1,243 @@
+# =============================================================================
+# test_logic_bench.py    logic bench parts that need no RTL
+# =============================================================================
+
+import subprocess
+
+import pytest
+
+from lairrx import linktable, logic_bench
+from lairrx.logic_bench import ROOT, BenchError
+
+UNIT = ROOT / "build" / "logic" / "harness_unit"
+
+REPORT = """\
+fw_status = 1
+word_clocks = 2035
+trim = 63
+trimen = 0
+ghf = 8
+glf = 4
+h1 = 32
+dlev = 32
+status = 2
+ctle_result = 8
+ctle_edge0 = 0
+ctle_edge1 = 0
+ctle_edge2 = 0
+ctle_edge3 = 0
+prbs_errors = 0
+prbs_bits = 0
+injected = 0
+cycles = 2040
+"""
+
+
+@pytest.fixture(scope="module")
+def normal():
+    return linktable.read(logic_bench.CASES / "logic_normal.table")
+
+
+@pytest.fixture(scope="module")
+def ctle():
+    return linktable.read(logic_bench.CASES / "logic_ctle.table")
+
+
+def fake_harness(tmp_path, text, code=0):
+    script = tmp_path / "harness"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}END\necho 'stopped' >&2\nexit {code}\n")
+    script.chmod(0o755)
+    return script
+
+
+# -----------------------------------------------------------------------------
+# report parsing
+# -----------------------------------------------------------------------------
+
+def test_report_values():
+    report = logic_bench.parse_report(REPORT)
+    assert report["trim"] == 63
+    assert report["status"] == logic_bench.TRIM_TIMEOUT
+    assert report.mismatches == []
+
+
+def test_register_report_keeps_mismatches():
+    text = REPORT.replace("fw_status = 1\n", "mismatch: H1 at reset read 0x00000000, expected 0x00000020\n"
+                                              "regs_checked = 197\nregs_errors = 1\n")
+    report = logic_bench.parse_report(text, "regs")
+    assert report.mismatches == ["H1 at reset read 0x00000000, expected 0x00000020"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (REPORT.replace("trim = 63", "trim = -3"), "unreadable"),
+    (REPORT.replace("trim = 63", "trim: 63"), "unreadable"),
+    (REPORT + "trim = 63\n", "twice"),
+    (REPORT.replace("prbs_bits = 0\n", ""), "no prbs_bits"),
+    ("", "no word_clocks"),
+])
+def test_garbled_report(text, message):
+    with pytest.raises(BenchError, match=message):
+        logic_bench.parse_report(text)
+
+
+def test_mismatch_count_must_agree():
+    text = REPORT.replace("fw_status = 1\n", "regs_checked = 197\nregs_errors = 2\n")
+    with pytest.raises(BenchError, match="counted 2 mismatches and listed 0"):
+        logic_bench.parse_report(text, "regs")
+
+
+# -----------------------------------------------------------------------------
+# expected codes from the committed tables
+# -----------------------------------------------------------------------------
+
+def test_normal_table_codes(normal):
+    # 44.8 mV h1 over 0.93 settled at 1.905 mV a code, 149.2 mV main at 4.762 mV a code
+    assert logic_bench.ideal_h1_code(normal, 11) == 25
+    assert logic_bench.ideal_dlev_code(normal, 11) == 31
+    assert logic_bench.inner_bottom(normal, 11, 25) == pytest.approx(134.152, abs=1e-3)
+    assert [logic_bench.known_edge(normal, g) for g in logic_bench.CANDIDATES] == [18, 24, 28, 25]
+    assert logic_bench.widest_candidate(normal) == 11
+    assert logic_bench.first_zero(normal) == 26
+
+
+def test_h1_residual_sign(normal):
+    # too much h1 or too little both close the eye
+    best = logic_bench.inner_bottom(normal, 11, 25)
+    assert logic_bench.inner_bottom(normal, 11, 35) < best - 15
+    assert logic_bench.inner_bottom(normal, 11, 15) < best - 15
+
+
+def test_ctle_table_edges(ctle):
+    assert logic_bench.widest_candidate(ctle) == 7
+    assert [logic_bench.known_edge(ctle, g) for g in logic_bench.CANDIDATES] == [23, 27, 23, 17]
+    assert ctle.latency_words == 6
+
+
+def test_close_candidates_are_refused():
+    table = linktable.read(logic_bench.CASES / "logic_normal.table")
+    table.cursors[15] = table.cursors[11]
+    with pytest.raises(BenchError, match="within a code"):
+        logic_bench.widest_candidate(table)
+
+
+def test_untrimmable_table_has_no_known_code():
+    table = linktable.read(logic_bench.CASES / "logic_untrim_high.table")
+    with pytest.raises(BenchError, match="never reads 0"):
+        logic_bench.first_zero(table)
+
+
+# -----------------------------------------------------------------------------
+# harness runs
+# -----------------------------------------------------------------------------
+
+def test_missing_harness(tmp_path):
+    with pytest.raises(BenchError, match="no harness"):
+        logic_bench.run_harness(tmp_path / "none", tmp_path, "table", 1)
+
+
+def test_failing_harness(tmp_path):
+    harness = fake_harness(tmp_path, REPORT, code=1)
+    with pytest.raises(BenchError, match="exited with 1: stopped"):
+        logic_bench.run_harness(harness, tmp_path, "table", 1)
+
+
+def test_harness_past_its_limit_is_a_failed_check(tmp_path):
+    harness = fake_harness(tmp_path, "", code=3)
+    with pytest.raises(logic_bench.NoReturn, match="did not return within 400000"):
+        logic_bench.run_harness(harness, tmp_path, "table", 1)
+    failed, _, timeout, broken = logic_bench.run_cases(harness, tmp_path)
+    assert len(failed) == 9 and broken == [] and timeout == 0
+
+
+def test_untrimmable_case_on_a_fake_harness(tmp_path):
+    harness = fake_harness(tmp_path, REPORT)
+    failed, _, timed_out = logic_bench.case_untrimmable(harness, tmp_path, "high", 63)
+    assert failed == [] and timed_out
+
+    harness = fake_harness(tmp_path, REPORT.replace("status = 2", "status = 1").replace("trim = 63", "trim = 40"))
+    failed, _, timed_out = logic_bench.case_untrimmable(harness, tmp_path, "high", 63)
+    assert not timed_out
+    assert failed == ["untrimmable_high: STATUS is 1, expected 2", "untrimmable_high: TRIM is 40, expected 63"]
+
+
+def test_case_that_cannot_run_is_counted(tmp_path):
+    failed, _, timeout, broken = logic_bench.run_cases(tmp_path / "none", tmp_path)
+    assert failed == [] and timeout == 0
+    assert len(broken) == 9
+    assert all("could not run (no harness" in line for line in broken)
+
+
+def test_build_failure_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic_bench, "BUILD", ("false",))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main() == 1
+    assert "harness build failed" in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# bit model and C++ table reader, built without the RTL
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def unit():
+    subprocess.run(["make", "-s", "-f", "harness/harness.mk", "harness-unit"], cwd=ROOT, check=True)
+    return UNIT
+
+
+def test_bit_model_known_answers(unit):
+    result = subprocess.run([str(unit)], capture_output=True, text=True)
+    assert result.stdout.strip().splitlines()[-1] == "failures = 0", result.stdout
+    assert result.returncode == 0
+
+
+def test_cpp_reader_reads_committed_table(unit):
+    result = subprocess.run([str(unit), "read", str(logic_bench.CASES / "logic_normal.table")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split() == ["cursors", "=", "16", "latency_words", "=", "6", "main_mv", "=", "120"]
+
+
+@pytest.mark.parametrize("keyword, line, message", [
+    ("noise_mv", "noise_mv 1.5mV", "not a number"),
+    ("latency_words", "latency_words 6.0", "not an integer"),
+    ("latency_words", None, "missing latency_words"),
+    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0 and 1"),
+    ("dlev_mv", "dlev_mv " + " ".join(["1.0"] * 63), "64 values, got 63"),
+    ("settled_frac", "settled_frac 0.9 0.95", "one value, got 2"),
+    ("source", "source guess", "none of"),
+])
+def test_cpp_reader_refuses_what_python_refuses(unit, tmp_path, keyword, line, message):
+    path = tmp_path / "bad.table"
+    lines = (logic_bench.CASES / "logic_normal.table").read_text().splitlines()
+    lines = [line if text.split()[:1] == [keyword] else text for text in lines]
+    path.write_text("\n".join(text for text in lines if text is not None) + "\n")
+
+    with pytest.raises(linktable.LinkTableError, match=message):
+        linktable.read(path)
+    result = subprocess.run([str(unit), "read", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stdout
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("noise_mv 2.0", "given twice"),
+    ("offset_mv 2.0", "unknown keyword"),
+    ("cursors 11 1 1.0 2.0", "GHF 11 given twice"),
+])
+def test_cpp_reader_refuses_extra_lines(unit, tmp_path, extra, message):
+    path = tmp_path / "bad.table"
+    path.write_text((logic_bench.CASES / "logic_normal.table").read_text() + extra + "\n")
+    result = subprocess.run([str(unit), "read", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# firmware against a scripted register bus
+# -----------------------------------------------------------------------------
+
+def test_firmware_error_codes():
+    subprocess.run(["make", "-s", "-f", "harness/harness.mk", "fw-unit"], cwd=ROOT, check=True)
+    result = subprocess.run([str(ROOT / "build" / "logic" / "fw_unit")], capture_output=True, text=True)
+    assert result.stdout.strip().splitlines()[-1] == "failures = 0", result.stdout
+    assert result.returncode == 0
