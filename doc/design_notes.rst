@@ -140,6 +140,9 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - lane
      - The first whole tt run ended in a crash of its own measurement after 24 minutes of transient, because the error line held still and a capture margin needs edges.
      - The error line sets no capture margin while it holds still, and the lane prints its edge count. The still error line is on the pending list.
+   * - ctle
+     - Loaded by dfe_core and the lane's wire instead of the bench's stand-in pairs, the CTLE at maximum codes peaked at 7.09 GHz at tt and 8.15 GHz at ff_cold, above the 7.5 GHz limit, because the first stage's second pole sat at 24.5 GHz in its own load and the lighter summers let the response peak late (ctle bench, schematic).
+     - Thick-oxide NMOS gate capacitors of 20 fF at the first stage's midpoints set that pole near 13.7 GHz with the stage's load resistors. Widening the peaking capacitors also met the limit but moved the zero to 2.7 GHz, and a MIM capacitor across the midpoints spread more over corners (peak ratio 1.33 from ss_hot to ff_cold, against 1.27). The peak now spans 5.26 to 6.70 GHz.
 
 2 Attempts on unmet rows
 ========================

@@ -119,8 +119,8 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L4
      - The CTLE bench loads the CTLE with stand-in pairs heavier than the lane's summers. With dfe_core and the lane's wire as the load the peak reaches 8.15 to 8.26 GHz at ff_cold.
      - serious
-     - Not repaired yet.
-     - On the pending list.
+     - The ctle bench drives dfe_core itself with the lane's wire loads, its holding latches steered to a resolved level through kit NMOS switches. Thick-oxide NMOS gate capacitors at the first stage's midpoints set its second pole, which the load set before. At maximum codes the peak spans 5.26 to 6.70 GHz over the four corners with at least 12.28 dB of boost (ctle bench, schematic).
+     - ctle_peak and ctle_boost at every corner, and the CTLE fault, which still fails ctle_boost at every corner (7.84 to 9.16 dB).
    * - L5
      - latch_offset covers only the even sampler from a tracking start, and the error preamp's gain of 0.56 magnifies the error latch's offset.
      - serious
