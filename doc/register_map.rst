@@ -296,9 +296,9 @@ Every engine starts on its CONTROL bit, whatever it is doing, and counts its tim
 4.1 Termination trim
 --------------------
 
-The trim engine asserts TRIMEN and then repeats one step until its rule ends it. A step waits 12 cycles after TRIMEN or the last TRIM change, holds CMPCLK high for 5 cycles and reads the synchronised comparator 14 cycles after the CMPCLK rising edge. The waits cover 6 words of analog latency and 4 words of replica settling with room to spare. The engine then steps TRIM by one code toward the comparator (up when cmp is 1), clamped at 0 and 63, so a step takes 27 cycles.
+The trim engine asserts TRIMEN and then repeats one step until its rule ends it. A step waits 12 cycles after the last TRIM change, holds CMPCLK high for 5 cycles and reads the synchronised comparator 14 cycles after the CMPCLK rising edge. The waits cover 6 words of analog latency and 4 words of replica settling with room to spare. The first step waits 32 cycles after TRIMEN instead, because the 4 mA copies take up to 131 ns to settle after TRIMEN rises (ss_hot, termination run of the train bench, schematic). The engine then steps TRIM by one code toward the comparator (up when cmp is 1), clamped at 0 and 63, so a step takes 27 cycles.
 
-The run is done when the comparator has changed its reading twice. TRIM is then left at the lowest code that read 0 (one code up when the last reading was 1), and TRIMEN is cleared. A replica that cannot be trimmed never changes its reading, so the engine holds at a clamp until TRIM_TIMEOUT, clears TRIMEN and sets TRIM_TIMEOUT. From mid-scale the slowest trim that ends on its rule reads 34 codes in 918 cycles, within the 1000-cycle reset time-out.
+The run is done when the comparator has changed its reading twice. TRIM is then left at the lowest code that read 0 (one code up when the last reading was 1), and TRIMEN is cleared. A replica that cannot be trimmed never changes its reading, so the engine holds at a clamp until TRIM_TIMEOUT, clears TRIMEN and sets TRIM_TIMEOUT. From mid-scale the slowest trim that ends on its rule reads 34 codes in 938 cycles, within the 1000-cycle reset time-out.
 
 4.2 LMS
 -------

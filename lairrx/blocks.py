@@ -155,7 +155,7 @@ def measure_dfe(corner):
 # -----------------------------------------------------------------------------
 # AC responses
 # -----------------------------------------------------------------------------
-def ac_deck(corner, subcircuits, codes, ghf_codes, out):
+def ac_deck(corner, subcircuits, codes, ghf_codes, out, per_decade=40, start=1e6):
     lines, held = front_deck(corner, f"* lane block AC at {corner.name}", subcircuits, codes)
     lines += [f"VACP acsp 0 dc 0 ac {AC_SOURCE}", f"VACN acsn 0 dc 0 ac {-AC_SOURCE}",
               "RACP acsp acp 50", "RACN acsn acn 50",
@@ -168,7 +168,7 @@ def ac_deck(corner, subcircuits, codes, ghf_codes, out):
         for bit in range(CODE_BITS["GHF"]):
             level = corner.vdd_cmos if (code >> bit) & 1 else 0.0
             lines.append(f"alter vghf{bit} dc = {level}")
-        lines += ["ac dec 40 1e6 80e9",
+        lines += [f"ac dec {per_decade} {start:.0e} 80e9".replace("e+0", "e"),
                   f"let hpad = (v(padp) - v(padn)) / {AC_SOURCE}",
                   "let hctle = (v(ctlep) - v(ctlen)) / (v(padp) - v(padn))",
                   "let hsum = (v(xdfe.sep) - v(xdfe.sen)) / (v(ctlep) - v(ctlen))",
@@ -184,10 +184,10 @@ def check_held(levels, held, deck):
                              f"not {RESOLVED} V or more")
 
 
-def measure_ac(corner, codes, ghf_codes):
+def measure_ac(corner, codes, ghf_codes, per_decade=40, start=1e6):
     """Pad, CTLE and summer AC responses at each GHF code."""
     out = corner.folder / "ac"
-    lines, held = ac_deck(corner, netlist.read_circuits(), codes, ghf_codes, out)
+    lines, held = ac_deck(corner, netlist.read_circuits(), codes, ghf_codes, out, per_decade, start)
     log = spice.run(finish(lines), out, "ac")
     check_operating_point(log, "AC")
     values = waveform.read_ngspice_values(log)
@@ -250,3 +250,253 @@ def clock_delay(t, source, ck8, settled=CLOCK_SETTLED, spread=CLOCK_SPREAD):
     if delays.mean() >= 2 * UI:
         raise SpiceError(f"the clock path delay {delays.mean() * 1e12:.1f} ps exceeds a clock period")
     return float(np.mean(delays))
+
+
+# -----------------------------------------------------------------------------
+# h1 and DLEV DAC levels at the summer output
+# -----------------------------------------------------------------------------
+DAC_CODES      = 64
+DAC_INPUT      = ("XRSP pos inp 0 rppd w=4u l=2.062u b=0",      # 150 ohm, the CTLE's load
+                  "XRSN cm inn 0 rppd w=4u l=2.062u b=0")
+DLEV_INPUTS    = (-0.02, 0.12, 0.26, 0.40)    # V at the summer input
+PATH_STEP      = 0.5        # of a code, in the DLEV sweep
+H1_STEP        = 0.1        # of a code, in the h1 sweep
+PATH_MOVE      = 4          # path units for each move of the input
+SETTLE_HOLD    = 24e-9      # each step of the settling run
+SETTLE_DLEV    = (16, 48)
+SETTLE_EDGE    = 20e-12
+CORE_NETS      = (["inp", "inn", "ck8p", "ck8n"] + [f"h1{bit}" for bit in range(6)]
+                  + [f"dl{bit}" for bit in range(6)]
+                  + ["dep", "den", "dop", "don", "ep", "en", "ib", "vcc", "vcmos", "0"])
+
+
+def dac_path():
+    """Breakpoints (parameter, h1, DLEV, input) of the DLEV sweep's path, h1 held at 0.
+
+    ngspice starts every op afresh and often needs gmin stepping here, so one
+    DC sweep walks a continuous path instead: DLEV up and down through every
+    code, at one input after another.
+    """
+    top = DAC_CODES - 1
+    points = [(0.0, 0, 0, DLEV_INPUTS[0])]
+    for index, level in enumerate(DLEV_INPUTS):
+        if index:
+            points.append((points[-1][0] + PATH_MOVE, 0, points[-1][2], level))
+        points.append((points[-1][0] + top, 0, 0 if index % 2 else top, level))
+    return points
+
+
+def path_sources(points, vdd_cmos):
+    """The swept parameter, the input and the code pins, each a function of the parameter.
+
+    A code between two integers moves each of its pins linearly between their
+    two levels, so that the sweep changes nothing abruptly.
+    """
+    def table(column):
+        pairs = ", ".join(f"{point[0]:g}, {point[column]:g}" for point in points)
+        return f"pwl(v(path), {pairs})"
+
+    lines = ["VPATH path 0 dc 0", f"BIN pos cm V = {table(3)}", "VHC hcode 0 dc 0",
+             f"BLC lcode 0 V = {table(2)}"]
+    for net, prefix in (("hcode", "h1"), ("lcode", "dl")):
+        whole, part = f"floor(v({net}) + 0.001)", f"(v({net}) - floor(v({net}) + 0.001))"
+        for bit in range(6):
+            def level(code):
+                return f"(floor(({code}) / {2 ** bit}) - 2 * floor(({code}) / {2 ** (bit + 1)}))"
+            lines.append(f"B{prefix.upper()}{bit} {prefix}{bit} 0 V = {vdd_cmos} * "
+                         f"((1 - {part}) * {level(whole)} + {part} * {level(whole + ' + 1')})")
+    return lines
+
+
+def core_lines(corner, title, subcircuits):
+    """dfe_core without its latches, with both flops' outputs held at a decided 1.
+
+    The summers, DACs, error preamp and the core's bias and wire loads are the
+    core's own instances. A still latch is bistable, and ngspice's DC sweeps
+    stall on the steered latches within a few code steps, so the flop outputs
+    are bench sources at the latch levels (VCC and 0.3 V below, as the steered
+    latches hold them). Each summer then subtracts its h1 DAC's whole current.
+    """
+    core = subcircuits["dfe_core"]
+    ports = dict(zip(core.ports, CORE_NETS))
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}",
+             "VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IIB vcc ib 100u",
+             "VCM cm 0 {vdd-0.5}", *DAC_INPUT]
+    lines += [f"VFLOP{side} {net} 0 {{vdd{level}}}"
+              for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
+                                                   ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
+    kept = [instance for instance in core.instances
+            if instance.cell not in LATCH_CELLS and instance.cell != "cparasitic"]
+    nets = {net for instance in kept for net in instance.nets}
+    kept += [instance for instance in core.instances
+             if instance.cell == "cparasitic" and instance.nets[0] in nets]
+    for instance in kept:
+        names = [ports.get(net, f"xdfe.{net}") for net in instance.nets]
+        lines.append(instance_line(netlist.Instance(f"{instance.name}_core", names, instance.cell,
+                                                    instance.params)))
+    # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
+    return lines + [".option rshunt=1e9"]
+
+
+def dac_deck(corner, subcircuits, out):
+    lines = core_lines(corner, f"* lane DAC levels at {corner.name}", subcircuits)
+    points = dac_path()
+    lines += path_sources(points, corner.vdd_cmos)
+    lines += control_head()
+    # a stop just past code 63, which the sweep's sum of steps can miss
+    lines += [f"dc vhc 0 {DAC_CODES - 1 + H1_STEP / 10:g} {H1_STEP}",
+              "let yd = v(xdfe.sep) - v(xdfe.sen)", f"wrdata {out}/h1.txt yd", "destroy all"]
+    lines += [f"dc vpath 0 {points[-1][0]:g} {PATH_STEP}",
+              "let yd = v(xdfe.sep) - v(xdfe.sen)", "let zd = v(xdfe.zp) - v(xdfe.zn)",
+              f"wrdata {out}/dlev.txt yd zd", ".endc", ".end"]
+    return lines
+
+
+def on_path(points, parameter):
+    """(h1, dlev, input) at each parameter value, as the deck's tables give them."""
+    table = np.array(points, dtype=float)
+    return [np.interp(parameter, table[:, 0], table[:, column]) for column in (1, 2, 3)]
+
+
+def dlev_level(y, z):
+    """Summer output at which z crosses zero, and the slope of z there.
+
+    y and z hold one code's points at the inputs of the sweep, y increasing,
+    and the crossing is read off a polynomial through all of them (a cubic for
+    four inputs), because the preamp bends a little towards its rails.
+    """
+    y, z = np.asarray(y, dtype=float), np.asarray(z, dtype=float)
+    rising = np.nonzero((z[:-1] <= 0) & (z[1:] > 0))[0]
+    falling = np.nonzero((z[:-1] > 0) & (z[1:] <= 0))[0]
+    if len(rising) != 1 or len(falling) or np.any(np.diff(y) <= 0):
+        raise SpiceError(f"the error preamp does not cross once upward over {len(y)} inputs")
+    i = rising[0]
+    fit = np.polyfit(y, z, min(len(y) - 1, 3))
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and y[i] <= r.real <= y[i + 1]]
+    if len(roots) != 1:
+        raise SpiceError(f"no single crossing between {y[i]:.4f} and {y[i + 1]:.4f} V")
+    return roots[0], float(np.polyval(np.polyder(fit), roots[0]))
+
+
+def dac_levels(h1_sweep, h1_y, parameter, y, z, points):
+    """h1 and DLEV levels in mV at every code, and the error preamp's median gain at its crossings."""
+    h1_mv = np.zeros(DAC_CODES)
+    for code in range(DAC_CODES):
+        at = np.nonzero(np.abs(h1_sweep - code) < 1e-4)[0]
+        if len(at) != 1:
+            raise SpiceError(f"the h1 sweep holds {len(at)} points at code {code}")
+        h1_mv[code] = h1_y[at[0]]
+    h1_mv = 1e3 * (h1_mv[0] - h1_mv)
+
+    _, dlev, inputs = on_path(points, parameter)
+    dlev_mv, gains = np.zeros(DAC_CODES), np.zeros(DAC_CODES)
+    for code in range(DAC_CODES):
+        at = [np.nonzero((np.abs(dlev - code) < 1e-4) & (np.abs(inputs - level) < 1e-9))[0]
+              for level in DLEV_INPUTS]
+        if any(len(index) != 1 for index in at):
+            raise SpiceError(f"the DLEV sweep misses code {code} at an input")
+        at = np.array([index[0] for index in at])
+        at = at[np.argsort(y[at])]
+        try:
+            level, gains[code] = dlev_level(y[at], z[at])
+        except SpiceError as error:
+            raise SpiceError(f"DLEV code {code}: {error}") from error
+        dlev_mv[code] = 1e3 * level
+    return h1_mv, dlev_mv, float(np.median(gains))
+
+
+# -----------------------------------------------------------------------------
+# DAC settling after a code change
+# -----------------------------------------------------------------------------
+def settle_steps(dlev_mv):
+    """Code steps of training: a DLEV jump of 32 codes up and back, as the CTLE search's
+    bisection makes them, with the input at the new code's crossing (summer gain taken
+    as 1), then the h1 DAC's major carry both ways, as an LMS step can make it.
+
+    Returns (h1, dlev, input) before the first step and after each step.
+    """
+    low, high = SETTLE_DLEV
+    carry = DAC_CODES // 2
+    return [(carry, low, dlev_mv[low] / 1e3), (carry, high, dlev_mv[high] / 1e3),
+            (carry, low, dlev_mv[low] / 1e3), (carry - 1, low, 0.0), (carry, low, 0.0)]
+
+
+def settle_deck(corner, subcircuits, steps, out):
+    lines = core_lines(corner, f"* lane DAC settling at {corner.name}", subcircuits)
+
+    def source(column):
+        points, level = [(0.0, steps[0][column])], steps[0][column]
+        for index, step in enumerate(steps[1:]):
+            at = (index + 1) * SETTLE_HOLD
+            points += [(at, level), (at + SETTLE_EDGE, step[column])]
+            level = step[column]
+        return "PWL(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+    lines += [f"VIN pos cm {source(2)}", f"VHC hcode 0 {source(0)}", f"VLC lcode 0 {source(1)}"]
+    for net, prefix in (("hcode", "h1"), ("lcode", "dl")):
+        for bit in range(6):
+            lines.append(f"B{prefix.upper()}{bit} {prefix}{bit} 0 V = {corner.vdd_cmos} * "
+                         f"(floor(v({net}) / {2 ** bit} + 0.001) - 2 * floor(v({net}) / {2 ** (bit + 1)} + 0.001))")
+    stop = len(steps) * SETTLE_HOLD
+    lines += control_head() + [f"tran 1p {stop:.4e} 0 50p",
+                               "let yd = v(xdfe.sep) - v(xdfe.sen)", "let zd = v(xdfe.zp) - v(xdfe.zn)",
+                               f"wrdata {out}/settle.txt yd zd", ".endc", ".end"]
+    return lines
+
+
+def settling_time(t, v, start, stop, tolerance):
+    """Time from start until v stays within tolerance of its level at stop."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t[-1] < stop:
+        raise SpiceError(f"the settling run ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    inside = (t >= start) & (t <= stop)
+    final = np.interp(stop, t, v)
+    outside = np.nonzero(inside & (np.abs(v - final) > tolerance))[0]
+    return float(t[outside[-1]] - start) if len(outside) else 0.0
+
+
+def dac_settling(t, y, z, steps, h1_mv, dlev_mv, preamp_gain):
+    """Slowest settling of the steps to half a code, DLEV read at the preamp and h1 at the summer."""
+    top = DAC_CODES - 1
+    half_h1 = abs(h1_mv[top] - h1_mv[0]) / 1e3 / top / 2
+    half_dlev = abs(dlev_mv[top] - dlev_mv[0]) / 1e3 / top / 2 * preamp_gain
+    slowest = 0.0
+    for index, (h1, dlev, _) in enumerate(steps[1:]):
+        start = (index + 1) * SETTLE_HOLD
+        trace, tolerance = (z, half_dlev) if index < 2 else (y, half_h1)
+        stop = start + SETTLE_HOLD - 2 * SETTLE_EDGE
+        time = settling_time(t, trace, start, stop, tolerance)
+        if time > 0.75 * SETTLE_HOLD:
+            raise SpiceError(f"settling step {index} (h1 {h1}, DLEV {dlev}) is still outside half a code "
+                             f"{time * 1e9:.1f} ns after it, too near the end of its {SETTLE_HOLD * 1e9:.0f} ns")
+        slowest = max(slowest, time)
+    return slowest
+
+
+# -----------------------------------------------------------------------------
+# DAC measurement
+# -----------------------------------------------------------------------------
+def measure_dacs(corner):
+    """h1 and DLEV levels (mV at the summer output) at every code, and the slowest code settling (s)."""
+    subcircuits = netlist.read_circuits()
+    out = corner.folder / "dac"
+    log = spice.run(finish(dac_deck(corner, subcircuits, out)), out, "dac")
+    check_operating_point(log, "DAC")
+    try:
+        h1 = waveform.read_wrdata(out / "h1.txt", ["yd"])
+        data = waveform.read_wrdata(out / "dlev.txt", ["yd", "zd"])
+    except waveform.WaveformError as error:
+        raise SpiceError(f"the DAC run left no sweep: {error}") from error
+    h1_mv, dlev_mv, gain = dac_levels(h1[next(iter(h1))], h1["yd"], data[next(iter(data))],
+                                      data["yd"], data["zd"], dac_path())
+    if not gain > 0:
+        raise SpiceError(f"the error preamp's gain at its crossings is {gain:.3g}, not positive")
+
+    steps = settle_steps(dlev_mv)
+    spice.run(finish(settle_deck(corner, subcircuits, steps, out)), out, "settle")
+    try:
+        wave = waveform.read_wrdata(out / "settle.txt", ["yd", "zd"])
+    except waveform.WaveformError as error:
+        raise SpiceError(f"the DAC settling run left no waveform: {error}") from error
+    settle = dac_settling(wave["time"], wave["yd"], wave["zd"], steps, h1_mv, dlev_mv, gain)
+    return {"h1_mv": h1_mv, "dlev_mv": dlev_mv, "settle_s": settle, "preamp_gain": gain}

@@ -9,7 +9,7 @@
 # measures it on the transistors.
 
 import numpy as np
-from scipy.special import erfcinv
+from scipy.special import erfcinv, ndtr
 
 PRE = 2
 POST = 20
@@ -159,6 +159,64 @@ def statistical_eye(cursors, main_index, h1_mv, settled_frac, noise_rms_mv=1.5, 
     isi = np.abs(residual).sum() - abs(main)
     sigma = np.hypot(noise_rms_mv, (slope_mv_per_ps or 0.0) * rj_rms_ps)
     return 2.0 * (main - isi) - 2.0 * q_factor(ber) * sigma
+
+
+def isi_distribution(values, step_mv):
+    """Probabilities of sum r_j d_j over independent d_j = +-1, on a grid of step_mv.
+
+    Each value is split between its two nearest grid points, which keeps the
+    mean exact. Returns (levels in mV, probabilities).
+    """
+    values = np.asarray(values, dtype=float)
+    # one bin more for each value, so that no split wraps around the record
+    half = int(np.ceil(np.abs(values).sum() / step_mv)) + values.size + 2
+    probability = np.zeros(2 * half + 1)
+    probability[half] = 1.0
+    for value in values:
+        shift = value / step_mv
+        whole = int(np.floor(shift))
+        part = shift - whole
+        moved = np.zeros_like(probability)
+        for offset, weight in ((whole, 1.0 - part), (whole + 1, part),
+                               (-whole, 1.0 - part), (-whole - 1, part)):
+            if weight:
+                moved += 0.5 * weight * np.roll(probability, offset)
+        probability = moved
+    return (np.arange(probability.size) - half) * step_mv, probability
+
+
+def statistical_opening(cursors, main_index, h1_mv, settled_frac, noise_rms_mv=1.5, rj_rms_ps=0.5,
+                        ber=1e-12, slope_mv_per_ps=None, step_mv=0.01):
+    """Vertical opening in mV at the BER from the distribution of the residual ISI, negative when closed.
+
+    Every residual cursor after the h1 DAC is an independent +-r term, and the
+    noise (with the random jitter through slope_mv_per_ps) is Gaussian. The
+    lower edge of a decided 1 is the level below which a fraction ber of its
+    samples falls; the 0s mirror it, so the opening is twice that level.
+    """
+    if rj_rms_ps and slope_mv_per_ps is None:
+        raise ValueError("random jitter needs the slope at the sampling point (jitter_slope)")
+    sigma = np.hypot(noise_rms_mv, (slope_mv_per_ps or 0.0) * rj_rms_ps)
+    if not sigma > 0:
+        raise ValueError("the statistical eye needs noise or jitter above zero")
+    residual = residual_cursors(cursors, main_index, h1_mv, settled_frac)
+    main = residual[main_index]
+    levels, probability = isi_distribution(np.delete(residual, main_index), step_mv)
+    kept = probability > 0
+    levels, probability = main + levels[kept], probability[kept]
+
+    def below(edge):
+        return np.sum(probability * ndtr((edge - levels) / sigma))
+
+    low = levels.min() - 20.0 * sigma
+    high = levels.max() + 20.0 * sigma
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if below(middle) < ber:
+            low = middle
+        else:
+            high = middle
+    return low + high
 
 
 # -----------------------------------------------------------------------------

@@ -22,10 +22,13 @@ module trim_engine (
 
     // The wait after a code change covers 6 words of analog latency and
     // 4 words of replica settling with room to spare; the read after the
-    // cmpclk edge covers the same latency and the cmp synchroniser.
-    localparam logic [4:0] SETTLE_CYCLES = 5'd12;
-    localparam logic [4:0] CLOCK_CYCLES  = 5'd4;
-    localparam logic [4:0] READ_CYCLES   = 5'd8;
+    // cmpclk edge covers the same latency and the cmp synchroniser. The
+    // 4 mA copies take up to 131 ns to settle after TRIMEN rises (ss_hot),
+    // so the first decision waits twice that.
+    localparam logic [5:0] ENABLE_CYCLES = 6'd32;
+    localparam logic [5:0] SETTLE_CYCLES = 6'd12;
+    localparam logic [5:0] CLOCK_CYCLES  = 6'd4;
+    localparam logic [5:0] READ_CYCLES   = 6'd8;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -35,7 +38,7 @@ module trim_engine (
     } state_t;
 
     state_t      state;
-    logic [4:0]  wait_count;
+    logic [5:0]  wait_count;
     logic [15:0] elapsed;
     logic [1:0]  changes;
     logic        last_cmp;
@@ -81,7 +84,7 @@ module trim_engine (
 
             if (start) begin
                 state      <= SETTLE;
-                wait_count <= SETTLE_CYCLES;
+                wait_count <= ENABLE_CYCLES;
                 elapsed    <= '0;
                 changes    <= '0;
                 have_cmp   <= 1'b0;
@@ -106,7 +109,7 @@ module trim_engine (
                             wait_count <= CLOCK_CYCLES;
                             cmpclk     <= 1'b1;
                         end else begin
-                            wait_count <= wait_count - 5'd1;
+                            wait_count <= wait_count - 6'd1;
                         end
 
                     CLOCK:
@@ -115,12 +118,12 @@ module trim_engine (
                             wait_count <= READ_CYCLES;
                             cmpclk     <= 1'b0;
                         end else begin
-                            wait_count <= wait_count - 5'd1;
+                            wait_count <= wait_count - 6'd1;
                         end
 
                     READ:
                         if (wait_count != 0) begin
-                            wait_count <= wait_count - 5'd1;
+                            wait_count <= wait_count - 6'd1;
                         end else if (changed && changes == 2'd1) begin
                             // end on the lowest code read as 0
                             state      <= IDLE;

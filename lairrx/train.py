@@ -1,0 +1,271 @@
+# =============================================================================
+# train.py    block measurements, link model and training at one corner
+# =============================================================================
+import math
+import re
+import subprocess
+import sys
+import time
+import traceback
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from lairrx import blocks, decks, linkmodel, linktable, model, spice, termination, waveform
+from lairrx.decks import UI
+from lairrx.spice import ROOT, SpiceError
+
+GHF_CODES      = tuple(range(16))
+GLF_TRAINED    = 7          # the cursors are measured with GLF at its maximum
+AC_PER_DECADE  = 20         # agrees with 40 a decade within 0.1 mV on every cursor
+AC_START       = 10e6
+WORD           = 64 * UI
+HARNESS        = ROOT / "build" / "logic" / "harness"
+HARNESS_SEED   = 1
+HARNESS_LIMIT  = 1_000_000  # word clocks, ten times the specification's training limit
+TABLE_SOURCE   = "schematic"
+TRIM_RESET     = 32
+
+# -----------------------------------------------------------------------------
+# Code-to-data delay, analog part
+# -----------------------------------------------------------------------------
+# From a code change at the logic's pins to the first word whose every bit was
+# decided with the new code:
+#   DAC settling            measured at the corner (blocks.measure_dacs)
+#   DEMUX_RETIME            demux_1to4 holds each group of four 125 ps bits
+#                           until the rising CK2 edge, one 500 ps period
+#   CAPTURE_SAMPLE          capture8 samples mid-bit of the 500 ps line behind
+#                           the PH tree, 250 ps planned at ss_hot (Lair-rx
+#                           architecture, section 6.5)
+#   RETIME_READ             word_retime reads flops 4 to 7 on the next PH0
+#   WORD                    the word's oldest bit leads its newest by 64 UI
+DEMUX_RETIME   = 500e-12
+CAPTURE_SAMPLE = 250e-12 + 250e-12
+RETIME_READ    = 500e-12
+
+HARNESS_LINE   = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+HARNESS_NAMES  = ("fw_status", "word_clocks", "trim", "ghf", "glf", "h1", "dlev")
+FW_STATUS      = {0: "trained", 1: "trim time-out", 2: "CTLE time-out",
+                  3: "CTLE eye closed at every candidate", 4: "LMS time-out",
+                  5: "PRBS time-out (no lock)", 6: "PRBS errors"}
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrainResult:
+    corner: str
+    codes: decks.Codes
+    cursors: np.ndarray
+    main: int
+    opening_mv: float
+    h1_mv: float
+    h1_ratio: float
+    settled_frac: float
+    clock_path_s: float
+    word_clocks: int
+    figures: dict = field(default_factory=dict)
+
+
+# -----------------------------------------------------------------------------
+# Block measurements
+# -----------------------------------------------------------------------------
+def falling_code(cmp, otherwise=TRIM_RESET):
+    """First TRIM code at which the comparator falls from 1 to 0, where the trim engine ends.
+
+    An untrimmable replica has none; the AC run then takes the register's reset
+    value and the harness reports the trim time-out.
+    """
+    for code in range(1, len(cmp)):
+        if cmp[code - 1] and not cmp[code]:
+            return code
+    return otherwise
+
+
+def measure_blocks(corner, clock_path=True):
+    """Every block figure of the model and the link table, on transistors at this corner."""
+    measured = {"term": termination.measure_termination(corner)}
+    for key in ("cmp", "term_p_ohm", "term_n_ohm", "rl_min_db"):
+        if len(measured["term"].get(key, ())) != linktable.CODES:
+            raise SpiceError(f"the termination run gave no {key} at every TRIM code")
+
+    codes = decks.Codes(trim=falling_code(measured["term"]["cmp"]), glf=GLF_TRAINED, h1=0)
+    measured["ac_codes"] = codes
+    measured["responses"] = blocks.measure_ac(corner, codes, GHF_CODES, AC_PER_DECADE, AC_START)
+    measured["dac"] = blocks.measure_dacs(corner)
+    measured["dfe"] = blocks.measure_dfe(corner)
+    if clock_path:
+        measured["clock_path_s"] = blocks.measure_clock_path(corner, codes)
+    return measured
+
+
+# -----------------------------------------------------------------------------
+# Link table
+# -----------------------------------------------------------------------------
+def latency_words(dac_settle_s):
+    """Words from a code change to the first word decided wholly with it, rounded up."""
+    delay = dac_settle_s + DEMUX_RETIME + CAPTURE_SAMPLE + RETIME_READ + WORD
+    return math.ceil(delay / WORD - 1e-9)
+
+
+def trim_settle_words(term):
+    """Words after a TRIM or TRIMEN change before the replica settles, from the comparator run."""
+    return math.ceil(term["settle_ns"] * 1e-9 / WORD - 1e-9)
+
+
+def link_table(corner, measured, pulses):
+    table = linktable.LinkTable(
+        corner=corner.name, source=TABLE_SOURCE,
+        settled_frac=min(max(float(measured["dfe"]["settled_frac"]), 0.0), 1.0),
+        noise_mv=linkmodel.NOISE_RMS_MV,
+        latency_words=latency_words(measured["dac"]["settle_s"]),
+        trim_settle_words=trim_settle_words(measured["term"]),
+        cmp=[int(value) for value in measured["term"]["cmp"]],
+        h1_mv=[float(value) for value in measured["dac"]["h1_mv"]],
+        dlev_mv=[float(value) for value in measured["dac"]["dlev_mv"]])
+    for code, pulse in pulses.items():
+        table.cursors[code] = linktable.Cursors(pulse["main"], [float(c) for c in pulse["cursors"]])
+    return table
+
+
+# -----------------------------------------------------------------------------
+# Harness
+# -----------------------------------------------------------------------------
+def read_harness(text):
+    """The harness's name = value lines; each required name must be there once, as an integer."""
+    values = {}
+    for line in text.splitlines():
+        match = HARNESS_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in values:
+            raise TrainingError(f"the harness printed {name} twice")
+        values[name] = value
+    result = {}
+    for name in HARNESS_NAMES:
+        if name not in values:
+            raise TrainingError(f"the harness printed no {name}")
+        if not re.fullmatch(r"[+-]?\d+", values[name]):
+            raise TrainingError(f"the harness printed {name} = {values[name]}, not an integer")
+        result[name] = int(values[name])
+    return result
+
+
+def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limit=HARNESS_LIMIT):
+    """RTL and firmware on the link table, from reset until the firmware returns."""
+    if not harness.is_file():
+        raise TrainingError(f"{harness} is missing; build it with make harness")
+    command = [str(harness), "--table", str(table_path), "--seed", str(seed),
+               "--trace", str(trace_path), "--limit", str(limit), "--run", "train"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (table_path.parent / "harness.log").write_text(log)
+    if result.returncode != 0:
+        last = log.strip().splitlines()[-1] if log.strip() else "no output"
+        raise TrainingError(f"the harness exited {result.returncode}: {last}")
+    return read_harness(result.stdout)
+
+
+def check_trained(values):
+    status = values["fw_status"]
+    if status != 0:
+        raise TrainingError(f"training failed: fw_status {status} "
+                            f"({FW_STATUS.get(status, 'unknown code')})")
+    if values["glf"] != GLF_TRAINED:
+        raise TrainingError(f"training left GLF at {values['glf']}; the model holds cursors "
+                            f"at GLF {GLF_TRAINED} only")
+    for name, top in (("trim", 63), ("ghf", 15), ("h1", 63), ("dlev", 63)):
+        if not 0 <= values[name] <= top:
+            raise TrainingError(f"the harness gave {name} {values[name]}, outside 0 to {top}")
+
+
+# -----------------------------------------------------------------------------
+# Training at one corner
+# -----------------------------------------------------------------------------
+def trained_term(term, trim):
+    """Both legs and the return loss at the trained TRIM code, from the same comparator run."""
+    return {key: float(term[key][trim]) for key in ("term_p_ohm", "term_n_ohm", "rl_min_db")}
+
+
+def train(corner, clock_path=True):
+    """Blocks, model, link table and training at this corner; returns the trained result."""
+    cpu_start = time.process_time()
+    measured = measure_blocks(corner, clock_path)
+    pulses = linkmodel.code_pulses(measured["responses"])
+    table = link_table(corner, measured, pulses)
+    table_path = corner.folder / "link.table"
+    linktable.write(table_path, table, comment=[
+        f"{corner.name}, {TABLE_SOURCE} block measurements and the channel's S21, lairrx.train"])
+    blocks_cpu = spice.child_cpu_seconds()
+
+    values = run_harness(table_path, corner.folder / "trace.csv")
+    check_trained(values)
+
+    codes = decks.Codes(trim=values["trim"], ghf=values["ghf"], glf=values["glf"],
+                        h1=values["h1"], dlev=values["dlev"])
+    chosen = pulses[codes.ghf]
+    codes.phase_s = chosen["phase"]
+    for key in ("trim", "ctle", "h1", "dlev"):
+        codes.source[key] = "RTL and firmware on the model (train bench)"
+    h1_mv = table.h1_mv[codes.h1]
+    opening = linkmodel.opening(chosen, h1_mv, table.settled_frac)
+
+    figures = {"opening_mv": opening, "word_clocks": values["word_clocks"],
+               "h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
+               "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
+               "h1_code": codes.h1, "dlev_code": codes.dlev}
+    figures.update(trained_term(measured["term"], codes.trim))
+    figures.update({
+        "fw_status": values["fw_status"],
+        "main_cursor_mv": chosen["cursors"][chosen["main"]],
+        "h1_cursor_mv": chosen["cursors"][chosen["main"] + 1],
+        "h1_dac_mv": h1_mv,
+        "dlev_dac_mv": table.dlev_mv[codes.dlev],
+        "settled_frac": table.settled_frac,
+        "sampling_phase_ps": codes.phase_s * 1e12,
+        "dac_settle_ns": measured["dac"]["settle_s"] * 1e9,
+        "latency_words": table.latency_words,
+        "trim_settle_words": table.trim_settle_words,
+        "ac_trim_code": measured["ac_codes"].trim,
+        "block_cpu_s": blocks_cpu,
+        "cpu_s": spice.child_cpu_seconds() + time.process_time() - cpu_start,
+    })
+    if clock_path:
+        figures["clock_path_ps"] = measured["clock_path_s"] * 1e12
+    return TrainResult(corner=corner.name, codes=codes, cursors=chosen["cursors"],
+                       main=chosen["main"], opening_mv=opening, h1_mv=h1_mv,
+                       h1_ratio=figures["h1_ratio"], settled_frac=table.settled_frac,
+                       clock_path_s=measured.get("clock_path_s", float("nan")),
+                       word_clocks=values["word_clocks"], figures=figures)
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    # the clock path sets only the lane's bench clock, so the train bench leaves it out
+    result = train(corner, clock_path=False)
+    print(f"train at {corner.name}: blocks on transistors ({TABLE_SOURCE}), link model from their "
+          f"responses and the channel's S21, RTL and firmware under Verilator on the model")
+    print("opening_mv and h1_ratio are model estimates: statistical eye at the summer output at 1e-12 "
+          f"with {linkmodel.NOISE_RMS_MV} mV rms noise and {linkmodel.RJ_RMS_PS} ps rms random jitter, "
+          "at the trained codes")
+    print("term_p_ohm, term_n_ohm and rl_min_db are transistor figures at the trained TRIM code, "
+          "from the comparator's own run; word_clocks and the codes come from the harness")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TrainingError as error:
+        print(f"train failed, no trained figures: {error}")
+        sys.exit(1)
+    except (SpiceError, linktable.LinkTableError, waveform.WaveformError,
+            OSError, KeyError, ValueError) as error:
+        traceback.print_exc()
+        print(f"train failed: {error}", file=sys.stderr)
+        sys.exit(1)
