@@ -62,7 +62,7 @@ XWCKDP  CKDP VSS  cparasitic c=10f
 XWCKDN  CKDN VSS  cparasitic c=10f
 
 XDIV1   CKDP CKDN CK4EP CK4EN CK4OP CK4ON IBDIV1 VCC VSS  cml_div2
-XDIV2   CK4EP CK4EN CK2P CK2N CK2XP CK2XN IBDIV2 VCC VSS  cml_div2
+XDIV2   CK4EP CK4EN CK2P CK2N IBDIV2 VCC VSS  cml_div2_single
 XWCK4EP CK4EP VSS  cparasitic c=30f       $ even and error demux, second divider
 XWCK4EN CK4EN VSS  cparasitic c=30f
 XWCK4OP CK4OP VSS  cparasitic c=15f
@@ -71,14 +71,13 @@ XWCK2P  CK2P  VSS  cparasitic c=40f       $ three demuxes and the clock shifter
 XWCK2N  CK2N  VSS  cparasitic c=40f
 
 *------------------------------------------------------------------------------
-* Demux, even, odd and error
+* Demux, even and odd, and the error line's retiming chain
 *------------------------------------------------------------------------------
 XDMXE   DEP DEN CK4EP CK4EN CK2P CK2N QE0P QE0N QE1P QE1N QE2P QE2N QE3P QE3N
 +       IBDMXE VCC VSS  demux_1to4
 XDMXO   DOP DON CK4OP CK4ON CK2P CK2N QO0P QO0N QO1P QO1N QO2P QO2N QO3P QO3N
 +       IBDMXO VCC VSS  demux_1to4
-XDMXR   EP EN CK4EP CK4EN CK2P CK2N QR0P QR0N QR1P QR1N QR2P QR2N QR3P QR3N
-+       IBDMXR VCC VSS  demux_1to4
+XDMXR   EP EN CK4EP CK4EN CK2P CK2N QRP QRN IBDMXR VCC VSS  demux_err
 
 *------------------------------------------------------------------------------
 * Level shifters, line l = 2m + h
@@ -91,7 +90,7 @@ XL4     QE2P QE2N LINE4  IBL4  VCC VDD VSS  cml2cmos
 XL5     QO2P QO2N LINE5  IBL5  VCC VDD VSS  cml2cmos
 XL6     QE3P QE3N LINE6  IBL6  VCC VDD VSS  cml2cmos
 XL7     QO3P QO3N LINE7  IBL7  VCC VDD VSS  cml2cmos
-XLE     QR0P QR0N LINEE  IBLE  VCC VDD VSS  cml2cmos
+XLE     QRP  QRN  LINEE  IBLE  VCC VDD VSS  cml2cmos
 XLCK    CK2P CK2N CK2C   IBLCK VCC VDD VSS  cml2cmos
 
 XWL0    LINE0 VSS  cparasitic c=20f       $ shifter to capture row, 80 um

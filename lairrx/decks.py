@@ -39,7 +39,7 @@ COUNTER_KICK  = 20e-6
 COUNTER_NODES = ["m0", "m1", "m2", "m3", "q0", "q1", "q2", "q3"]
 
 CODE_BITS = {"TRIM": 6, "GHF": 4, "GLF": 3, "H1": 6, "DLEV": 6}
-PARENTS = ("dfe_core", "cml_div2", "demux_1to4", "lane")
+PARENTS = ("dfe_core", "cml_div2", "demux_1to4", "demux_err", "lane")
 
 
 @dataclass

@@ -129,10 +129,10 @@ def test_kicks_on_every_latch_and_the_counter(subcircuits):
     nets = [line.split()[1] for line in lines]
     peaks = [pwl(line)[1].max() for line in lines]
 
-    # dfe_core: 2 samplers and 4 latches; two cml_div2 of 2 latches; three demux_1to4 of 15
-    assert len(lines) == 2 + 4 + 2 * 2 + 3 * 15 + 8
+    # dfe_core: six flop latches; two dividers of 2 latches; two demux_1to4 of 15; demux_err of 6
+    assert len(lines) == 6 + 2 * 2 + 2 * 15 + 6 + 8
     assert len(set(nets)) == len(nets)
-    assert peaks.count(1.0e-3) == 6 and peaks.count(0.2e-3) == 49 and peaks.count(20e-6) == 8
+    assert peaks.count(1.0e-3) == 6 and peaks.count(0.2e-3) == 40 and peaks.count(20e-6) == 8
     assert {"xlane.xdfe.emp", "xlane.dep", "xlane.xdiv1.op", "xlane.qe0p", "xlane.xph.q3"} <= set(nets)
 
 
