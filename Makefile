@@ -7,7 +7,7 @@ PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all venv channel channel-fit build pytest lane eye ctle dfe signoff test pending clean
+.PHONY: all venv channel channel-fit build pytest lane eye trace ctle dfe clock train logic reset signoff test pending clean
 
 all: build
 
@@ -54,7 +54,12 @@ eye: venv
 	$(PY) -m lairrx.eyeplot build/signoff/lane.sim.lane/spec/lane/$(CORNER)/lane/lane.txt \
 	    doc/eye_$(CORNER).png --title "lane at $(CORNER), schematic, PRBS7 through the channel, signoff sim lane run"
 
-ctle dfe: venv
+# codes against word clocks of the last train run at CORNER
+trace: venv
+	$(PY) -m lairrx.traceplot build/signoff/lane.sim.train/spec/train/$(CORNER)/trace.csv \
+	    doc/training_trace.png --title "train bench at $(CORNER): RTL and firmware under Verilator on the model (schematic blocks), seed 1"
+
+ctle dfe clock train logic reset: venv
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)
 
 # -----------------------------------------------------------------------------

@@ -143,6 +143,27 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - ctle
      - Loaded by dfe_core and the lane's wire instead of the bench's stand-in pairs, the CTLE at maximum codes peaked at 7.09 GHz at tt and 8.15 GHz at ff_cold, above the 7.5 GHz limit, because the first stage's second pole sat at 24.5 GHz in its own load and the lighter summers let the response peak late (ctle bench, schematic).
      - Thick-oxide NMOS gate capacitors of 20 fF at the first stage's midpoints set that pole near 13.7 GHz with the stage's load resistors. Widening the peaking capacitors also met the limit but moved the zero to 2.7 GHz, and a MIM capacitor across the midpoints spread more over corners (peak ratio 1.33 from ss_hot to ff_cold, against 1.27). The peak now spans 5.26 to 6.70 GHz.
+   * - demux_err
+     - The error line used a whole demux_1to4, of whose 15 latches nine drove nothing, and the second divider's CK2X followers drove nothing. An unloaded last latch had stopped a lane transient at a 10 ps step.
+     - demux_err holds only the retiming chain of output 0 (six latches and the bias diode), and the second divider is cml_div2_single, without the followers. VCC falls from 71.80 to 68.26 mA at tt (lane bench, schematic, same codes), and the clock deck shows the error line within 0.1 ps of data line 0 at every corner.
+   * - clock deck
+     - The clock-and-demux deck found no operating point at ss_hot (gmin and source stepping fail), and the PH delay (477 to 824 ps) is longer than a CK2 period, so a search back from each PH edge found the wrong CK2 edge.
+     - The deck starts from zero with its supplies ramped and a kick on the phase counter that ends before the clock starts at 4 ns. The PH delay is traced back through the counter's state node and CK2C.
+   * - train bench
+     - An operating point of dfe_core at each DAC code failed from code 2 on, because ngspice restarts gmin stepping at each op, and a transient staircase of codes read wrong levels, because the DACs settle slowly through the shared bias line.
+     - The DAC levels are swept along one continuous DC path on dfe_core with its six latches left out and the flop outputs held at the latch levels by bench sources; the settling is a separate transient of the code steps that training makes.
+   * - train bench
+     - The replica comparator's decisions in one transient of all 64 codes alternated at ss_hot at the default tolerance, because a code whose latch input was 18.5 mV past the trip point was decided the wrong way, and KLU found no operating point at some codes at ss_cold and ss_hot.
+     - The decision transient runs at reltol 3e-4 (decisions then match 1e-4 under both integration methods), with gminfactor 3 and a 1 Tohm shunt for the AC operating points.
+   * - trim_engine
+     - The 4 mA copies take up to 131 ns to settle after TRIMEN rises (ss_hot, train bench termination run, schematic), but the trim engine read its first decision after 96 ns.
+     - The first decision waits 32 cycles of the 125 MHz clock (256 ns) after TRIMEN. Later steps keep their 12-cycle wait, because a code change settles within 3 ns.
+   * - dfe_core
+     - A bench of all three decisions found that the error latch, behind the error preamp's gain of 0.52, never decided a 1 even 15 mV above its threshold after holding a 0. This is why the lane's error line held still.
+     - Not repaired in the landed design. A reworked error path (four DLEV DACs in parallel, 120 ohm degeneration and 160 ohm loads for a gain of 1.17, an idle copy of the DAC drains on the other emitter, a data sampler as the error master) decided correctly, but the reworked DFE core lost its operating point in the ctle bench and in the train bench's AC run (attempts under latch_offset below).
+   * - train bench
+     - Training timed out in the trim step at ss_cold and ff_cold (train bench, schematic), because the link table's one settle count took the copies' settling after TRIMEN (98 ns, 25 words) and the harness then held the comparator at every step, which the engine clocks 24 words after a code change.
+     - The count is taken from a code change's settling (3 ns at most). The settling after TRIMEN is met by the engine's 64-word first wait against 131 ns at ss_hot, which the harness does not simulate. With the count at 1 word the ss_cold and ff_cold tables train to TRIM 17 and 12 in 32,257 and 32,035 word clocks.
 
 2 Attempts on unmet rows
 ========================
@@ -181,4 +202,15 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 1
      - First-cut model: pulse response at the summer output from the channel's S21 and the lane's own pad, CTLE and summer AC runs, h1 applied as f d[k-1] + (1 - f) d[k-3], codes and phase chosen on it.
      - Model eye against the transistors' 11.0% (tt), 30.6% (ss_hot, 352 against 270 mV), 8.1% (ss_cold), 4.5% (ff_cold). Missed at ss_hot. Model and schematic, lane bench, 2026-12-20.
-
+   * - latch_offset (all three decisions)
+     - 1
+     - A dfe bench that bisects all six thresholds (even, odd and error, each after a held 1 and a held 0) at the summer inputs and refers them to the summer output through the summer's own DC transfer in the same run, the flops loaded by the first demux latches. Circuit changes with it: twelve Nx=1 input devices a side in the summer with a cascode at VCC, the error path of the failure row above, and sampler loads of 100 instead of 150 ohm so the held state clears in one track phase.
+     - Mean -1.05 mV, 3 sigma 15.3 mV over 12 samples at tt (even 9.0, odd 12.9, error 8.4 mV at 3 sigma), against the specification's 6 mV. The summer's own offset fell from 3.19 to 1.30 mV sigma. h1_settle met at tt, ss_hot and ff_cold (38.6, 47.9 and 31.8 ps). Schematic, dfe bench, 2026-12-20.
+   * - latch_offset (all three decisions)
+     - 2
+     - As attempt 1, with the matched idle drains on the error preamp's other emitter and the faster preamp.
+     - Error decision at zero mismatch from +2.04 and +3.32 to +0.24 and +1.53 mV, error 3 sigma 8.4 mV (the first error design gave about 20 mV). Schematic, dfe bench at tt.
+   * - latch_offset (all three decisions)
+     - 3
+     - Sampler hold pair 4 to 10 devices a side and data pair 8 to 12 a side.
+     - The memory split grew to 7.9 mV (even -1.57 and +6.33 mV on two seeds) and settle_ps rose to 44 ps at tt. Reverted. The remaining offset is the data sampler's own (2.5 to 4 mV sigma). None of the three attempts is in the landed design: with the reworked core the operating point of the ctle bench and of the train bench's AC run failed gmin and source stepping at tt, and the dfe bench's own failed at ss_cold.

@@ -74,8 +74,8 @@ The table gives each failing case, its severity, the fix taken (or the reason th
    * - R2-1
      - After each DLEV write in the CTLE search, words already in the demux, capture and retime stages were sampled against the previous DLEV, so every step can end as a false hit and the eye is reported near code 0. An RTL harness with no analog latency hides it.
      - serious
-     - Each DLEV write must be followed by a blanking count of words that covers DAC settling and the whole analog and RTL latency at the worst corner, and the harness must carry the analog part of that delay.
-     - Not built yet. The rule stands in the pending row of the logic.
+     - The CTLE search discards 12 cycles of the 125 MHz clock (24 words) after every DLEV or GHF write before it judges a word. The latency it covers is at most 7 cycles: DAC settling (12.2 ns at ss_hot, train bench DAC run, schematic), the demux, capture and PH0 read, the PH4 half-word, the retime and the compare. The harness delays every code it hands the bit model by the link table's latency_words, which the train bench sets at each corner from the same figures (5 words at ss_hot).
+     - The logic bench's CTLE case (known edges 23, 27, 23 and 17 with 6 words of latency) finds every edge exactly. On a copy of the tree with the blanking set to 0 or 2 cycles, every edge came out at 7 or 15 and the case failed, and it passed again with the latency taken out of the table, so the case catches the fault only because the harness carries the latency.
    * - R2-2
      - No planned run puts the extracted DFE core in the lane, so a 15% layout slow-down (62.7 ps against 62.5 ps) would pass every schematic row.
      - serious
@@ -129,13 +129,13 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L6
      - Seven of the error demux's latches and the second divider's CK2X followers drive nothing.
      - moderate
-     - Not repaired yet.
-     - On the pending list.
+     - The error line is demux_err, the retiming chain of demux_1to4's output 0 alone (nine unused latches, not seven, went with the rest of the demux), and the second divider is cml_div2_single without the CK2X followers. Every output in the lane drives its next stage. VCC falls by 3.55 mA at tt.
+     - The lane at every corner (0 errors in 334 bits, 10.9 pJ/bit at tt with the codes of the first lane, lane bench, schematic) and the clock deck, in which the error line follows data line 0 within 0.1 ps at every corner.
    * - L7
      - The clock path, dividers, demux and CMOS back end have no bench of their own.
      - moderate
-     - Not repaired yet. The lane prints the demux setup and hold margins and the capture margins of all nine lines at each corner.
-     - On the pending list.
+     - The clock bench runs clkbuf, both dividers, all three demuxes, the ten level shifters, phase_div8 and the capture row of line 0, the other rows' PH load as kit gate loads, fed from a real DFE flop on an 8 GHz clock through 50 ohm with 20 ps edges. It prints each demux stage's setup and hold margins, the capture margins and the PH delay. The worst figures over the four corners are 71.6 ps setup and 39.5 ps hold at the first demux stage and 283.1 ps setup and 163.5 ps hold at capture (clock bench, schematic). The dfe bench still loads its flops with a stand-in pair.
+     - The clock bench at every corner (its figures gate no locked row and are printed for the datasheet).
    * - L8
      - A lane run costs about 3.4 CPU s a bit, and a cold start needs about 130 ns for the bias block to settle.
      - serious

@@ -111,8 +111,14 @@ def latency_words(dac_settle_s):
 
 
 def trim_settle_words(term):
-    """Words after a TRIM or TRIMEN change before the replica settles, from the comparator run."""
-    return math.ceil(term["settle_ns"] * 1e-9 / WORD - 1e-9)
+    """Words after a TRIM change before the replica settles, from the comparator run.
+
+    The harness holds one count for TRIM and TRIMEN changes. It takes the code's
+    settling (3 ns at most), because the copies' settling after TRIMEN (up to
+    131 ns) would hold every decision of an engine that steps every 24 words;
+    the engine waits 64 words after TRIMEN for that.
+    """
+    return math.ceil(term["code_settle_ns"] * 1e-9 / WORD - 1e-9)
 
 
 def link_table(corner, measured, pulses):

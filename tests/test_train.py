@@ -41,7 +41,7 @@ def measured(settled=0.93):
     levels = np.arange(64, dtype=float)
     term = {"cmp": [1] * 30 + [0] * 34,
             "term_p_ohm": list(40.0 + 0.5 * levels), "term_n_ohm": list(60.0 - 0.25 * levels),
-            "rl_min_db": list(5.0 + 0.1 * levels), "settle_ns": 7.0}
+            "rl_min_db": list(5.0 + 0.1 * levels), "settle_ns": 131.0, "code_settle_ns": 7.0}
     return {"term": term, "dfe": {"settled_frac": settled},
             "dac": {"h1_mv": 1.9 * levels, "dlev_mv": 4.7 * levels, "settle_s": 7e-9}}
 
@@ -73,9 +73,9 @@ def test_latency_counts_the_word_and_rounds_up():
 
 
 def test_trim_settle_words_from_the_comparator_run():
-    assert train.trim_settle_words({"settle_ns": 7.0}) == 2
-    assert train.trim_settle_words({"settle_ns": 8.0}) == 2
-    assert train.trim_settle_words({"settle_ns": 8.5}) == 3
+    assert train.trim_settle_words({"code_settle_ns": 7.0, "settle_ns": 131.0}) == 2
+    assert train.trim_settle_words({"code_settle_ns": 8.0, "settle_ns": 131.0}) == 2
+    assert train.trim_settle_words({"code_settle_ns": 8.5, "settle_ns": 8.5}) == 3
     with pytest.raises(KeyError):
         train.trim_settle_words({"cmp": [1] * 64})
 
