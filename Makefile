@@ -46,7 +46,7 @@ build: channel rtl-lint rtl-synth harness
 pytest: venv
 	$(PY) -m pytest -q tests
 
-lane: channel
+lane: channel harness
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # summer-output eye of the last lane run at CORNER
@@ -58,6 +58,8 @@ eye: venv
 trace: venv
 	$(PY) -m lairrx.traceplot build/signoff/lane.sim.train/spec/train/$(CORNER)/trace.csv \
 	    doc/training_trace.png --title "train bench at $(CORNER): RTL and firmware under Verilator on the model (schematic blocks), seed 1"
+
+train logic: harness
 
 ctle dfe clock train logic reset: venv
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)

@@ -214,3 +214,43 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 3
      - Sampler hold pair 4 to 10 devices a side and data pair 8 to 12 a side.
      - The memory split grew to 7.9 mV (even -1.57 and +6.33 mV on two seeds) and settle_ps rose to 44 ps at tt. Reverted. The remaining offset is the data sampler's own (2.5 to 4 mV sigma). None of the three attempts is in the landed design: with the reworked core the operating point of the ctle bench and of the train bench's AC run failed gmin and source stepping at tt, and the dfe bench's own failed at ss_cold.
+
+3 Crossed corners
+=================
+
+The short block benches were run once at corners that cross the locked ones within the specification's ranges (supplies 5% either way, -10 to 105 C junction, and the kit's process, resistor, capacitor and HBT corners set against each other). These runs are outside CI and use a scratch configuration that adds the six corners below to the sign-off configuration (`signoff sim CONFIG BENCH --corner X`, schematic, 2026-12-20). The lane, train and clock benches were not run at these corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 22 22
+
+   * - Corner
+     - Settings
+     - ctle: peak (GHz), boost (dB)
+     - dfe: h1 settling (ps)
+   * - x_ss_cold_high
+     - ss, -10 C, 2.625 and 1.26 V, resistors, capacitors and HBT wcs
+     - 5.44, 12.98
+     - 33.5
+   * - x_ff_hot_low
+     - ff, 105 C, 2.375 and 1.14 V, all bcs
+     - 6.47, 13.21
+     - 24.9
+   * - x_ss_fast_passives
+     - ss, 105 C, 2.375 and 1.14 V, resistors and capacitors bcs, HBT wcs
+     - 6.25, 12.57
+     - 32.8
+   * - x_ff_slow_passives
+     - ff, -10 C, 2.625 and 1.26 V, resistors and capacitors wcs, HBT bcs
+     - 5.57, 13.38
+     - no figure: the dfe deck's operating point failed (gmin, source stepping and the transient op)
+   * - x_sf_hot_low
+     - sf, 105 C, 2.375 and 1.14 V, all wcs
+     - 5.14, 12.32
+     - 36.8
+   * - x_fs_cold_high
+     - fs, -10 C, 2.625 and 1.26 V, all bcs
+     - 6.85, 13.66
+     - 22.7
+
+Every figure obtained meets its row. The dfe deck's failure at x_ff_slow_passives is a failure of the bench's operating point, not a measured miss, and stays open with the crossed corners.

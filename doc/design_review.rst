@@ -124,8 +124,8 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L5
      - latch_offset covers only the even sampler from a tracking start, and the error preamp's gain of 0.56 magnifies the error latch's offset.
      - serious
-     - Not repaired yet.
-     - On the pending list.
+     - Not repaired in the landed design. A dfe bench of all six thresholds referred to the summer output showed that the error latch never decides a 1 after holding a 0. A reworked core (arrayed and cascoded summer, error preamp gain 1.17, a sampler as error master) gave 15.3 mV at 3 sigma over 12 tt samples against 6 mV, and lost its operating point in the ctle and train benches, so neither the bench nor the core is landed. Three attempts are recorded in the design notes.
+     - On the pending list (latch_offset_all_decisions, error_line_still, summer_offset).
    * - L6
      - Seven of the error demux's latches and the second divider's CK2X followers drive nothing.
      - moderate
@@ -139,7 +139,7 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L8
      - A lane run costs about 3.4 CPU s a bit, and a cold start needs about 130 ns for the bias block to settle.
      - serious
-     - The start described under L2 replaces the cold start, the step is held to 5 ps and the lane prints its CPU seconds a bit. The 2 s a bit that a 2-core CI machine needs is not reached yet.
+     - The start described under L2 replaces the cold start, the step is held to 5 ps and the lane prints its CPU seconds a bit. The run is cut from 33 to 31 ns, which still compares 334 bits at tt, and the nine unused latches of the error demux are gone, so the lane costs 2.81 CPU s a bit at tt (lane bench on the trained codes, schematic) against 3.1 before. The 2 s a bit that a 2-core CI machine needs is not reached yet.
      - The lane's cpu_s_per_bit figure and the CI time in the README.
    * - L9
      - The bit alignment searches every shift and keeps the fewest errors, so a failing lane can report a short tail as clean. The Vce reader breaks when ngspice messages fall inside its tables.

@@ -11,7 +11,7 @@ from lairrx import decks, figures, measure, model, netlist, prbs, spice, train, 
 from lairrx.decks import CLOCK_EDGE, PATTERN_START, UI
 from lairrx.spice import SpiceError
 
-LANE_STOP = 31e-9           # 32 bits short of the 33 ns runs (326 to 334 compared), 254 needed
+LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 
 

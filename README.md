@@ -4,17 +4,21 @@ Lair-rx is a 16 Gb/s NRZ receiver slice in IHP SG13G2, from pad to 64-bit word, 
 
 ## 1 Block diagram
 
-The lane is built from the blocks below, one subcircuit a file in `circuits/`, joined in `circuits/lane.spice`.
+The lane is built from the blocks below, one subcircuit a file in `circuits/`, joined in `circuits/lane.spice`. The logic in `rtl/` retimes the word, runs the training engines and holds the registers of `doc/register_map.rst`, and the C code in `fw/` sequences the training through those registers.
 
 ```
  PADP/PADN --[rx_pad]--[term]--[ctle]--[dfe_core: summers, h1 DACs, flops, error latch]
                          |                   | DE          | DO          | E
-                    trim, replica,      [demux_1to4]  [demux_1to4]  [demux_1to4]
+                    trim, replica,      [demux_1to4]  [demux_1to4]  [demux_err]
                     comparator               | 4 lines      | 4 lines      | 1 line
                                         [cml2cmos] x 9 --> [capture8] x 9 --> DATA[63:0], ERR[7:0]
  CKIN 8 GHz --[clkbuf]-- CK8 --> dfe_core
-                    \--- CKD --[cml_div2]-- CK4E, CK4O --[cml_div2]-- CK2 --[cml2cmos]--[phase_div8]-- PH[7:0]
+                    \--- CKD --[cml_div2]-- CK4E, CK4O --[cml_div2_single]-- CK2 --[cml2cmos]--[phase_div8]-- PH[7:0]
  IREF --[bias]-- 100 uA to every block
+
+ DATA, ERR, PH0, PH4 --[rx_logic: word_retime, PRBS, trim, CTLE search, LMS, registers]-- codes, 128-bit word
+                                   ^ register bus
+                          fw/ training code (lairrx_train)
 ```
 
 ## 2 Results
@@ -61,7 +65,7 @@ The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 2,710 s, 
 
 ## 3 Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with read_slang, a C and C++ compiler and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 The typical-corner lane, the main job, is run by
 
@@ -71,7 +75,7 @@ and the project's tests followed by the whole sign-off on every configuration by
 
     make test
 
-`make ctle` and `make dfe` run one block bench at `CORNER=tt` (or another locked corner), `make channel-fit` refits the channel ladder (CI only checks the committed one by its figures), and `make eye` plots the summer-output eye of the last lane run at that corner into `doc/`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
+`make build` checks the channel ladder, lints and synthesises the RTL and builds the Verilator harness. `make ctle`, `make dfe`, `make clock` and `make train` run one bench at `CORNER=tt` (or another locked corner), and `make logic` and `make reset` run the logic bench and the reset test. `make channel-fit` refits the channel ladder (CI only checks the committed one by its figures), `make eye` plots the summer-output eye of the last lane run at that corner and `make trace` the codes of the last train run against word clocks, both into `doc/`. The Python packages are pinned in `requirements.txt` and installed into `.venv` by the first make call.
 
 ## 4 Repository
 
@@ -80,9 +84,12 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file, and the lane top level |
-| `benches/` | ngspice decks of the block benches |
+| `benches/` | ngspice decks of the block benches (ctle, dfe, clock, term) and the Icarus reset testbench |
+| `rtl/` | SystemVerilog of rx_logic and its make fragment (lint, synthesis, reset test) |
+| `fw/` | C training code and the register header |
+| `harness/` | Verilator harness that runs rx_logic and the training code on a link table |
 | `channel/` | the channel model and its emitted SPICE ladder (generated, do not edit) |
-| `lairrx/` | link model, measurement code and the lane bench command |
+| `lairrx/` | link model, block measurements and the train, lane, logic and reset bench commands |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review record, design notes and plots |
+| `doc/` | design review record, design notes, register map and plots |
