@@ -202,6 +202,10 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 1
      - First-cut model: pulse response at the summer output from the channel's S21 and the lane's own pad, CTLE and summer AC runs, h1 applied as f d[k-1] + (1 - f) d[k-3], codes and phase chosen on it.
      - Model eye against the transistors' 11.0% (tt), 30.6% (ss_hot, 352 against 270 mV), 8.1% (ss_cold), 4.5% (ff_cold). Missed at ss_hot. Model and schematic, lane bench, 2026-12-20.
+   * - model_agreement
+     - 2
+     - The link model of the train bench: CTLE and summer AC at every GHF code with GLF at maximum, the h1 and DLEV DAC levels at every code, the settled fraction, with the CTLE retuned for the lane's load (peak 5.26 to 6.70 GHz) and the codes trained by the RTL and firmware on that model.
+     - 8.7% (tt), 29.4% (ss_hot, 322 against 249 mV), 15.0% (ss_cold), 4.1% (ff_cold). Still missed at ss_hot, where the model's eye stays above the transistors' by about as much as before. Model and schematic, CI run of 2026-12-20.
    * - latch_offset (all three decisions)
      - 1
      - A dfe bench that bisects all six thresholds (even, odd and error, each after a held 1 and a held 0) at the summer inputs and refers them to the summer output through the summer's own DC transfer in the same run, the flops loaded by the first demux latches. Circuit changes with it: twelve Nx=1 input devices a side in the summer with a cascode at VCC, the error path of the failure row above, and sampler loads of 100 instead of 150 ohm so the held state clears in one track phase.

@@ -135,11 +135,11 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
      - The clock path, dividers, demux and CMOS back end have no bench of their own.
      - moderate
      - The clock bench runs clkbuf, both dividers, all three demuxes, the ten level shifters, phase_div8 and the capture row of line 0, the other rows' PH load as kit gate loads, fed from a real DFE flop on an 8 GHz clock through 50 ohm with 20 ps edges. It prints each demux stage's setup and hold margins, the capture margins and the PH delay. The worst figures over the four corners are 71.6 ps setup and 39.5 ps hold at the first demux stage and 283.1 ps setup and 163.5 ps hold at capture (clock bench, schematic). The dfe bench still loads its flops with a stand-in pair.
-     - The clock bench at every corner (its figures gate no locked row and are printed for the datasheet).
+     - The clock bench at every corner, run by make clock (schematic, 2026-12-20). Its figures gate no locked row, so signoff run does not run it, and CI does not either.
    * - L8
      - A lane run costs about 3.4 CPU s a bit, and a cold start needs about 130 ns for the bias block to settle.
      - serious
-     - The start described under L2 replaces the cold start, the step is held to 5 ps and the lane prints its CPU seconds a bit. The run is cut from 33 to 31 ns, which still compares 334 bits at tt, and the nine unused latches of the error demux are gone, so the lane costs 2.81 CPU s a bit at tt (lane bench on the trained codes, schematic) against 3.1 before. The 2 s a bit that a 2-core CI machine needs is not reached yet.
+     - The start described under L2 replaces the cold start, the step is held to 5 ps and the lane prints its CPU seconds a bit. The run is cut from 33 to 31 ns, which still compares 334 bits at tt, and the nine unused latches of the error demux are gone, so the lane costs 2.73 to 3.33 CPU s a bit over the four corners (CI run of 2026-12-20, trained codes, schematic) against 3.1 to 3.5 before. The 2 s a bit that a 2-core CI machine needs is not reached yet.
      - The lane's cpu_s_per_bit figure and the CI time in the README.
    * - L9
      - The bit alignment searches every shift and keeps the fewest errors, so a failing lane can report a short tail as clean. The Vce reader breaks when ngspice messages fall inside its tables.

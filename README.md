@@ -23,45 +23,52 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-Every figure below comes from the schematic: hand-written transistor subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. The block figures were printed by the sign-off benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) on 2026-12-19, the termination figures by the term deck (`benches/term.sp`) at each corner, and the lane figures by the lane bench in the CI run of 2026-12-20 (`.ci/run` on a fresh clone, 8 cores), which repeated to the last digit the figures of the working runs (`signoff sim signoff/lane.toml lane --corner tt`, and the same with `--corner ss_hot,ss_cold,ff_cold`).
+The figures below were printed by the CI run of 2026-12-20 (`.ci/run` on a fresh clone of main at commit b773aff, 8 cores, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
 
-The locked rows and their figures are given in the following table. A row is met only where every corner shown meets its limit.
+Every locked row at every corner is given in the following table. A row is met only where every corner shown meets its limit.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | lane bench |
-| bits compared | at least 254 | 334 | 334 | 334 | 326 | lane bench |
-| inner eye at the summer output (mV) | at least 60 | 371 | 270 | 295 | 428 | lane bench |
-| model eye against the transistors' (%) | at most 20 | 11.0 | 30.6 (missed) | 8.1 | 4.5 | lane bench, first-cut model against the schematic |
-| energy, pad to word (pJ/bit) | at most 16 | 11.4 | | | | lane bench |
-| largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.14 | 1.23 | 1.20 | lane bench, at 7.0 ns |
-| CTLE boost at maximum codes (dB) | at least 11 | 13.04 | 12.22 | 12.66 | 13.65 | ctle bench |
-| CTLE peak at maximum codes (GHz) | 4.5 to 7.5 | 5.90 | 5.26 | 6.25 | 6.62 | ctle bench |
-| h1 settled to 90% from the launching edge (ps) | at most 62.5 | 28.6 | 36.7 | 30.2 | 22.7 | dfe bench |
-| data latch offset, mean plus and minus 3 sigma (mV) | within 6 | -2.72 to 4.39 | | | | dfe bench, 12 mismatch samples |
+| prbs_tt, prbs: PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| prbs_bits: bits compared | at least 254 | 334 | 334 | 334 | 326 | schematic, lane |
+| eye_height: inner eye at the summer output (mV) | at least 60 | 350.0 | 249.2 | 261.5 | 405.3 | schematic, lane |
+| model_agreement: model eye against the transistors' (%) | at most 20 | 8.7 | 29.4 (missed) | 15.0 | 4.1 | model and schematic, lane |
+| energy: pad to 64-bit word (pJ/bit) | at most 16 | 10.90 | | | | schematic, lane |
+| hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.16 | 1.23 | 1.20 | schematic, lane, at 7.0 ns |
+| vertical_opening: at 1e-12, 1.5 mV and 0.5 ps rms (mV) | at least 24 | 316.0 | 270.5 | 236.8 | 350.9 | model estimate, train |
+| training: word clocks from reset | at most 100,000 | 29,319 | 30,643 | 32,257 | 32,035 | RTL and firmware on the model, train |
+| h1_ratio: h1 over the main cursor | stretch, no limit | 0.387 | 0.416 | 0.403 | 0.343 | model, train |
+| term_p, term_n: legs at the trained TRIM code (ohm) | 46 to 54 | 49.70 | 49.47 | 49.82 | 50.03 | schematic, train |
+| term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | see below | | | | schematic, train, 8 samples |
+| return_loss: 50 MHz to 8 GHz (dB) | at least 8 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
+| return_loss_stretch (dB) | stretch, 10 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
+| ctle_boost: at maximum codes (dB) | at least 11 | 13.11 | 12.28 | 12.72 | 13.70 | schematic, ctle |
+| ctle_peak: at maximum codes (GHz) | 4.5 to 7.5 | 5.97 | 5.26 | 6.32 | 6.70 | schematic, ctle |
+| h1_settle: 90% from the launching edge (ps) | at most 62.5 | 28.6 | 36.7 | 30.2 | 22.7 | schematic, dfe |
+| latch_offset: even sampler, mean and 3 sigma (mV) | within 6 | -2.72 to 4.39 | | | | schematic, dfe, 12 samples |
+| logic_bench: failed checks | 0 | 0 | | | | RTL under Verilator, logic |
+| trim_timeout: untrimmable replica status | 1 | 1 | | | | RTL under Verilator, logic |
+| reset_known: unknown outputs after reset | 0 | 0 | | | | RTL under Icarus, reset |
+| setup_slack, hold_slack, route_clean | | not built | | | | flow script not written |
 
-The lane's codes and sampling phase come from its first-cut pulse-response model, built at each corner from the lane's own block runs (CTLE and summer AC in the lane's wiring, the h1 and DLEV DAC steps, the settled fraction of the h1 step, the clock path), and TRIM from the term deck's replica decisions. At tt they were GHF 11, GLF 7, H1 42, DLEV 49 and TRIM 26. The lane also prints the largest Vce over eight snapshots in the compared window (1.45 V at tt), the demux setup and hold margins (at least 74 and 45 ps at tt) and the capture margins (295 ps setup, 195 ps hold at tt). The tt eye at the summer output is plotted in `doc/eye_tt.png`.
+Three rows are open. model_agreement misses at ss_hot, where the model's eye is 322 mV against the transistors' 249 mV. Under eight mismatch samples at tt the trimmed legs were 49.65 to 50.38 ohm (positive) and 49.51 to 50.12 ohm (negative) in five samples, but in three samples the termination run lost its AC operating point at one TRIM code and gave no figure, so term_p_mismatch and term_n_mismatch are not measured. The flow rows have no bench yet. latch_offset covers the even sampler only, and the odd and error decisions are not yet measured at the summer output. Every open item is on the pending list.
 
-The following figures belong to rows whose bench is not built yet, so they are not signed off and the rows stay on the pending list.
+The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 40, 46 and 45 and DLEV 47, 38, 49 and 53 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 9.94 to 11.92 pJ/bit at the other corners. The largest Vce over the compared window was 1.29 to 1.40 V. The lane's demux margins were at least 73.0 ps setup and 41.6 ps hold, and its capture margins at least 281.9 ps setup and 164.7 ps hold over the four corners. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| termination at the trimmed code (ohm) | 46 to 54 | 50.09 | 49.80 | 49.84 | 50.04 | term deck |
-| trimmed code | | 26 | 46 | 17 | 12 | term deck |
-| differential return loss, 50 MHz to 8 GHz (dB) | at least 8 | 9.46 | 8.93 | 8.91 | 10.01 | term deck, 35 fF CTLE input stand-in |
+The clock bench (`make clock`) prints the demux, capture and PH delay figures of the clock path, dividers, demuxes and CMOS back end on their own. Its figures gate no locked row, so `signoff run` does not run it. The working runs at the four corners (`signoff sim` with the clock bench, schematic, 2026-12-20) gave at least 71.6 ps setup and 39.5 ps hold at the first demux stages, at least 283.1 ps setup and 163.5 ps hold at capture, and a PH delay of 477 to 824 ps from the CK2 edge.
 
 ### 2.1 Lane bench
 
-The lane bench runs the corner's whole transistor lane with PRBS7 from the bench driver through the emitted channel for 33 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
+The lane bench first runs everything that the train bench runs at its corner and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 31 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
 
 - the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
 - the bias block's IREF, PG and PC nodes and its 19 IB outputs are held at the bias block's own operating point through kit NMOS switches, which open between 4.5 and 5.5 ns,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
-The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In that CI run the lane cost 3.1 (tt) to 3.5 (ff_cold) CPU s a bit, or 27 to 31 minutes for 33 ns, and its block runs 9 to 16 minutes of CPU more, most of them in the term deck's scan of every TRIM code.
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In the CI run the lane cost 2.73 (ss_hot) to 3.33 (ss_cold) CPU s a bit, 23 to 28 minutes a corner, and the training and block runs before it 9 to 13 minutes of CPU more.
 
-The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 2,710 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, so CI misses the specification's aim of 30 minutes, and a 2-core machine would take about twice as long.
+The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 2,414 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, so CI misses the specification's aim of 30 minutes. A 2-core machine would need about two hours, estimated from the CPU time of the benches in that run.
 
 ## 3 Set-up
 
