@@ -141,12 +141,6 @@ def run_bench_deck(corner, bench, names):
     return values
 
 
-def measure_trim(corner):
-    """Replica comparator decision at every TRIM code, from the term deck."""
-    values = run_bench_deck(corner, "term", ("trim_code",))
-    return int(round(values["trim_code"])), values
-
-
 def measure_dfe(corner):
     """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck."""
     return run_bench_deck(corner, "dfe", ("settled_frac", "h1_step_mv", "dlev_mv"))

@@ -58,8 +58,6 @@ def main():
 
     trained = train.train(corner)
     codes = trained.codes
-    for key in codes.source:
-        codes.source[key] = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
     measured = spice.child_cpu_seconds()
 
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)

@@ -215,7 +215,7 @@ def train(corner, clock_path=True):
     chosen = pulses[codes.ghf]
     codes.phase_s = chosen["phase"]
     for key in ("trim", "ctle", "h1", "dlev"):
-        codes.source[key] = "RTL and firmware on the model (train bench)"
+        codes.source[key] = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
     h1_mv = table.h1_mv[codes.h1]
     opening = linkmodel.opening(chosen, h1_mv, table.settled_frac)
 
