@@ -174,16 +174,20 @@ def termination_deck(corner, subcircuits, wave_file):
     lines += ["XMCN cmpl cmp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
               "XMCP cmpl cmp vcmos vcmos sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               "ID padn padp dc 0 ac 1"]
-    # Under KLU some codes found no operating point at ss_cold and ss_hot. Gmin
-    # steps of a third and a 1 Tohm shunt on every node found all of them.
-    # Trap stopped with too small a step just after a CMPCLK edge next to the
-    # trip point at ss_hot, and gear did so in a tt mismatch sample. Trap with
-    # xmu 0.4, a little damped, ran through both.
-    lines += [".option klu gminfactor=3 gshunt=1e-12 xmu=0.4", ".control", blocks.OP_FALLBACK,
+    # Gmin steps of a third and a 1 Tohm shunt on every node found the codes
+    # that KLU lost at ss_cold and ss_hot. Trap stopped with too small a step
+    # just after a CMPCLK edge next to the trip point at ss_hot, and gear did
+    # so in a tt mismatch sample. Trap with xmu 0.4, a little damped, ran
+    # through both.
+    lines += [".option sparse gminfactor=3 gshunt=1e-12 xmu=0.4", ".control", blocks.OP_FALLBACK,
               "save v(padp) v(padn) v(xterm.vterm) " + " ".join(WAVE_VECTORS),
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
 
     # legs and return loss at every code, TRIMEN low
+    # With TRIMEN low the replica, its diodes and the preamp tail are off and
+    # float on leakage, so the matrix is close to singular. KLU called it
+    # singular and gmin stepping then lost one code in three of eight tt
+    # mismatch samples, so the loop runs on Sparse 1.3 and the transient on KLU.
     lines += ["let code = 0", "while code < 64"]
     lines += ["  " + line for line in set_code("code", corner.vdd_cmos)]
     lines += [f"  ac dec {RL_POINTS} {RL_START:.6e} {RL_TOP * 1.0001:.6e}",
@@ -205,7 +209,7 @@ def termination_deck(corner, subcircuits, wave_file):
     # the trip point the wrong way. At TRAN_RELTOL the decisions match those
     # found at 1e-4.
     lines += [f"let start = {START_CODE}"] + set_code("start", corner.vdd_cmos)
-    lines += [f"option reltol={TRAN_RELTOL:g}",
+    lines += ["option klu", f"option reltol={TRAN_RELTOL:g}",
               f"tran {TRAN_STEP:.3e} {stop_time():.6e} 0 {TRAN_MAX_STEP:.3e}",
               f"wrdata {wave_file} " + " ".join(WAVE_VECTORS)]
     for code in range(CODES):

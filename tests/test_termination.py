@@ -80,6 +80,12 @@ def test_garbled_lines_fail():
         termination.parse_lines(run_log(replace=(leg_line(9), leg_line(9).replace("58.4000", "nan"))))
 
 
+def test_code_without_an_operating_point_fails():
+    # ngspice leaves the echo's values empty when the AC operating point is lost
+    with pytest.raises(SpiceError, match="garbled line: leg 45"):
+        termination.parse_lines(run_log(replace=(leg_line(45), "leg 45     ")))
+
+
 def test_repeated_line_fails():
     text = run_log() + decision_line(3) + "\n"
     with pytest.raises(SpiceError, match="out of turn"):
@@ -206,3 +212,13 @@ def test_trim_pins_follow_the_sweep(corner):
         assert value == code
     before = sum(int(points[f"VTRIM{bit}"][1][0] > VDD_CMOS / 2) << bit for bit in range(6))
     assert before == termination.START_CODE
+
+
+def test_ac_loop_on_sparse_and_transient_on_klu(corner):
+    lines = termination.termination_deck(corner, netlist.read_circuits(), "wave.txt")
+    options = next(line for line in lines if line.startswith(".option")).split()
+    assert "sparse" in options and "klu" not in options
+    ac = next(index for index, line in enumerate(lines) if line.strip().startswith("ac dec"))
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.count("option klu") == 1
+    assert ac < lines.index("option klu") < tran
