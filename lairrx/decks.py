@@ -150,8 +150,9 @@ def driver_sources(bits, common, start=PATTERN_START):
 # A cold start needs about 130 ns, because 100 uA charges the bias block's
 # mirror gates. The lane starts from zero with these bench elements instead,
 # and every one of them is off before data reaches the pads:
-#   - the bias nodes held at their operating point through kit NMOS switches
-#     that open between HOLD_RELEASE and HOLD_OPEN,
+#   - the bias nodes and the DFE core's DAC cascode divider held at their
+#     operating points through kit NMOS switches that open between
+#     HOLD_RELEASE and HOLD_OPEN,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
 def bias_operating_point_deck(corner, subcircuits):

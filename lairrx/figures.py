@@ -12,6 +12,9 @@ from lairrx.spice import SpiceError
 SETTLE_BITS = 16            # ISI memory left out of the comparison
 WORD_BITS   = 64
 ALIGN_BITS  = 127           # compared at every shift of the search, one PRBS7 period
+FIT_PRE     = 2             # cursors fitted to the summer samples
+FIT_POST    = 12
+START_BITS  = 64            # first compared samples, whose h1 feedback is checked
 
 # Delay from the driver launching a bit to the instant it is taken, the
 # channel's 3.6 ns included. The span holds fewer than 127 shifts, because
@@ -207,6 +210,59 @@ def summer_samples(t, data):
     values = np.concatenate([even, odd])
     order = np.argsort(instants)
     return instants[order], values[order]
+
+
+# -----------------------------------------------------------------------------
+# Cursors of the summer samples
+# -----------------------------------------------------------------------------
+def symbol_matrix(bits, sent_index, pre, post):
+    """Columns d[sent_index - j] for j = -pre..post (d = 2 bit - 1), then a column of ones."""
+    bits, sent_index = np.asarray(bits), np.asarray(sent_index, dtype=int)
+    if sent_index.size and (sent_index.min() - post < 0 or sent_index.max() + pre >= bits.size):
+        raise ValueError(f"sent bits {sent_index.min()} to {sent_index.max()} leave no room for "
+                         f"{pre} pre- and {post} post-cursors in {bits.size} bits")
+    d = 2.0 * bits.astype(float) - 1.0
+    return np.column_stack([d[sent_index - j] for j in range(-pre, post + 1)]
+                           + [np.ones(sent_index.size)])
+
+
+def fitted_cursors(values, bits, sent_index, pre=FIT_PRE, post=FIT_POST):
+    """Cursors of the transistor summer samples, by least squares on the symbols sent.
+
+    values[n] is the sample of sent bit sent_index[n], and the fit is
+    y[n] = sum_j c_j d[sent_index[n] - j] + offset. The h1 DAC's subtraction
+    sits inside c_1, which is therefore the h1 residue. Returns (cursors, main
+    index, offset, rms of what the fit leaves).
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape != np.shape(sent_index):
+        raise ValueError(f"{values.size} samples against {np.size(sent_index)} sent bits")
+    columns = pre + post + 2
+    if values.size < 4 * columns:
+        raise ValueError(f"{values.size} samples are too few to fit {columns - 1} cursors")
+    matrix = symbol_matrix(bits, sent_index, pre, post)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < columns:
+        raise ValueError("the bits sent do not tell every cursor apart")
+    left = values - matrix @ solution
+    return solution[:-1], pre, float(solution[-1]), float(np.sqrt(np.mean(left**2)))
+
+
+def h1_start_mv(values, bits, sent_index, count=START_BITS, pre=FIT_PRE, post=FIT_POST):
+    """h1 residue of the first count samples above that of the whole run.
+
+    The cursors are fitted on the whole run, and what they leave in the first
+    samples is projected on d[k - 1]. A DAC still short after the start shows
+    as a positive value.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 * count:
+        raise ValueError(f"{values.size} samples are too few to judge the first {count}")
+    cursors, main, offset, _ = fitted_cursors(values, bits, sent_index, pre, post)
+    matrix = symbol_matrix(bits, sent_index[:count], pre, post)
+    left = values[:count] - matrix @ np.append(cursors, offset)
+    previous = matrix[:, main + 1]
+    return float(left @ previous / (previous @ previous))
 
 
 # -----------------------------------------------------------------------------

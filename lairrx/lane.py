@@ -14,6 +14,13 @@ from lairrx.spice import SpiceError
 LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 
+# DFE core nets set by kit resistor dividers alone. They are held with the bias
+# nets through the start, because the DAC cascode divider (about 56 kohm) charges
+# its gates with an 8 ns time constant. Left free, it held the h1 DAC 45 mV short
+# of its level at the first compared bits at ss_hot.
+DIVIDER_NETS   = ("vc",)
+RESISTOR_CELLS = ("rhigh", "rppd", "rsil")
+
 
 def sampling_delay(phase_s, clock_delay_s, earliest=decks.CLOCK_START):
     """Bench clock delay, from earliest on, that puts a rising CK8 crossing at the model's sampling phase."""
@@ -38,8 +45,48 @@ def start_levels(corner, subcircuits):
     return levels, values["v(xterm.vterm)"]
 
 
+def divider_deck(corner, subcircuits):
+    """The DFE core's divider resistors alone; their loads are MOS gates, which draw no current.
+
+    Returns the deck lines and each divider net's lane name.
+    """
+    core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
+    if core is None:
+        raise SpiceError("the lane holds no dfe_core")
+    lines = [line for line in decks.deck_head(corner, f"* DFE core dividers at {corner.name}")
+             if not line.startswith("IREF ")]
+    for net in DIVIDER_NETS:
+        resistors = [i for i in subcircuits["dfe_core"].instances
+                     if i.cell in RESISTOR_CELLS and net in i.nets]
+        if len(resistors) < 2:
+            raise SpiceError(f"dfe_core net {net} is not a resistor divider "
+                             f"({len(resistors)} kit resistor on it)")
+        for resistor in resistors:
+            nodes = [{"vcc": "vcc", "vss": "0"}.get(node, node) for node in resistor.nets]
+            if set(nodes) - {"vcc", "0", net}:
+                raise SpiceError(f"dfe_core {resistor.name} on {net} reaches {nodes}, not only VCC and VSS")
+            params = " ".join(f"{key}={value}" for key, value in resistor.params.items())
+            lines.append(f"{resistor.name}_{net} {' '.join(nodes)} {resistor.cell} {params}")
+    lines += [".control", "op"] + [f"print v({net})" for net in DIVIDER_NETS] + [".endc", ".end"]
+    return lines, {net: f"xlane.{core.name}.{net}" for net in DIVIDER_NETS}
+
+
+def divider_levels(corner, subcircuits):
+    """Operating point of each divider net of the DFE core, keyed by its lane name."""
+    lines, names = divider_deck(corner, subcircuits)
+    log = spice.run(decks.finish(lines), corner.folder / "divider", "divider")
+    values = waveform.read_ngspice_values(log)
+    levels = {}
+    for net, name in names.items():
+        if f"v({net})" not in values:
+            raise SpiceError(f"the divider operating point printed no v({net})")
+        levels[name] = values[f"v({net})"]
+    return levels
+
+
 def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
     levels, common = start_levels(corner, subcircuits)
+    levels.update(divider_levels(corner, subcircuits))
     vectors = figures.lane_vectors()
     out = corner.folder / "lane"
     out.mkdir(parents=True, exist_ok=True)
@@ -52,11 +99,27 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
     return log, waveform.read_wrdata(out / "lane.txt", vectors), common, cpu
 
 
+def cursor_figures(trained, eye_values, bits, sent_index):
+    """Main cursor, first pre-cursor and h1 residue of the transistor samples beside the model's."""
+    fitted, main, _, rms = figures.fitted_cursors(eye_values, bits, sent_index)
+    modelled = np.asarray(trained.cursors, dtype=float)
+    return {
+        "lane_main_mv": fitted[main],
+        "model_main_mv": modelled[trained.main],
+        "lane_pre_mv": fitted[main - 1],
+        "model_pre_mv": modelled[trained.main - 1],
+        "lane_h1_residue_mv": fitted[main + 1],
+        "model_h1_residue_mv": modelled[trained.main + 1] - trained.settled_frac * trained.h1_mv,
+        "lane_fit_rms_mv": rms,
+        "lane_h1_start_mv": figures.h1_start_mv(eye_values, bits, sent_index),
+    }
+
+
 def main():
     corner = spice.Corner.from_environment()
     subcircuits = netlist.read_circuits()
 
-    trained = train.train(corner)
+    trained = train.require_trained(train.train(corner))
     codes = trained.codes
     measured = spice.child_cpu_seconds()
 
@@ -73,6 +136,7 @@ def main():
     figures_["model_eye_mv"] = model_eye
     figures_["model_error_pct"] = (abs(model_eye - figures_["eye_height_mv"])
                                    / abs(figures_["eye_height_mv"]) * 100)
+    figures_.update(cursor_figures(trained, eye_values, bits, sent_index))
     figures_["model_opening_mv"] = trained.opening_mv
     figures_["h1_ratio"] = trained.h1_ratio
     figures_["settled_frac"] = trained.settled_frac
@@ -92,14 +156,15 @@ def main():
     print(f"lane at {corner.name}: transistors, PRBS7 through the emitted channel, "
           f"{simulated} bits driven, {LANE_STOP * 1e9:.1f} ns simulated")
     print("start aids (bench elements, all released before data reaches the pads): supplies and "
-          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets held through kit NMOS "
-          f"switches opened {decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "
+          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets and the DFE core's "
+          f"{', '.join(DIVIDER_NETS)} divider held through kit NMOS switches opened "
+          f"{decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "
           f"latch kicks {decks.KICK_START * 1e9:.1f} to {decks.KICK_STOP * 1e9:.1f} ns, clock from "
           f"{decks.CLOCK_START * 1e9:.1f} ns, pattern from {PATTERN_START * 1e9:.1f} ns at the driver")
     for key, text in codes.source.items():
         print(f"{key} code source: {text}")
-    print("model_eye_mv, model_opening_mv and h1_ratio come from the model; every other figure "
-          "from the transistor lane (schematic)")
+    print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
+          "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     for name, value in figures_.items():
         print(f"{name} = {value:.6g}")

@@ -1,13 +1,16 @@
 # =============================================================================
 # test_figures.py    lane figures on known inputs
 # =============================================================================
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from lairrx import decks, figures, lane, measure, prbs
+from lairrx import decks, figures, lane, measure, netlist, prbs
 from lairrx.decks import PATTERN_START, UI
 from lairrx.figures import WORD_BITS
-from lairrx.spice import SpiceError
+from lairrx.spice import Corner, SpiceError
 
 VDD_CMOS = 1.2
 
@@ -348,3 +351,105 @@ def test_sampling_delay_puts_the_ck8_edge_on_the_phase():
     offset = np.mod(edge - (lane.PATTERN_START + phase), 2 * lane.UI)
     assert min(offset, 2 * lane.UI - offset) == pytest.approx(0.0, abs=1e-15)
     assert decks.CLOCK_START <= delay < decks.CLOCK_START + 2 * lane.UI
+
+
+# -----------------------------------------------------------------------------
+# Cursors fitted to the summer samples
+# -----------------------------------------------------------------------------
+KNOWN_CURSORS = np.array([0.4, 11.0, 195.0, -2.5, 4.0, -1.5, 2.0, 1.0, 0.5, 0.3, 0.2, 0.1, 0.0, 0.0, 0.0])
+
+
+def known_samples(count=360, first=20, noise_mv=3.0, short_mv=0.0, short_count=0):
+    """Summer samples of PRBS7 from the known cursors, the h1 DAC short by short_mv at the start."""
+    sent = prbs.prbs7(first + count + figures.FIT_PRE + 1)
+    sent_index = np.arange(first, first + count)
+    d = 2.0 * sent - 1.0
+    values = sum(c * d[sent_index - j] for j, c in zip(range(-2, 13), KNOWN_CURSORS)) + 1.5
+    values[:short_count] += short_mv * d[sent_index[:short_count] - 1]
+    values += np.random.default_rng(7).normal(0.0, noise_mv, count)
+    return values, sent, sent_index
+
+
+def test_fitted_cursors_recover_the_known_pulse():
+    values, sent, sent_index = known_samples()
+    cursors, main, offset, rms = figures.fitted_cursors(values, sent, sent_index)
+    assert main == 2
+    assert cursors == pytest.approx(KNOWN_CURSORS, abs=0.6)
+    assert offset == pytest.approx(1.5, abs=0.4)
+    assert rms == pytest.approx(3.0, rel=0.15)
+
+
+def test_fitted_cursors_see_an_inverted_lane():
+    values, sent, sent_index = known_samples()
+    cursors, main, _, _ = figures.fitted_cursors(-values, sent, sent_index)
+    assert cursors[main] == pytest.approx(-195.0, abs=0.6)
+    assert cursors[main - 1] == pytest.approx(-11.0, abs=0.6)
+
+
+@pytest.mark.parametrize("cut, message", [
+    (lambda v, s, i: (v[:-1], s, i), "samples against"),
+    (lambda v, s, i: (v[:40], s, i[:40]), "too few to fit"),
+    (lambda v, s, i: (v, s, i - 15), "leave no room"),
+    (lambda v, s, i: (v, s[:100], i), "leave no room"),
+])
+def test_fitted_cursors_refuse_a_garbled_input(cut, message):
+    with pytest.raises(ValueError, match=message):
+        figures.fitted_cursors(*cut(*known_samples()))
+
+
+def test_h1_start_finds_a_dac_short_at_the_start():
+    values, sent, sent_index = known_samples(short_mv=30.0, short_count=figures.START_BITS)
+    assert figures.h1_start_mv(values, sent, sent_index) == pytest.approx(30.0 * 296 / 360, abs=2.0)
+    values, sent, sent_index = known_samples()
+    assert figures.h1_start_mv(values, sent, sent_index) == pytest.approx(0.0, abs=1.5)
+
+
+def test_h1_start_needs_twice_its_window():
+    values, sent, sent_index = known_samples(count=100)
+    with pytest.raises(ValueError, match="too few to judge the first 64"):
+        figures.h1_start_mv(values, sent, sent_index)
+
+
+def test_cursor_figures_set_the_model_beside_the_lane():
+    values, sent, sent_index = known_samples()
+    trained = SimpleNamespace(cursors=np.r_[0.0, 12.0, 200.0, 85.0, 3.0], main=2, h1_mv=86.0,
+                              settled_frac=0.99)
+    result = lane.cursor_figures(trained, values, sent, sent_index)
+    assert result["lane_main_mv"] == pytest.approx(195.0, abs=0.6)
+    assert result["lane_pre_mv"] == pytest.approx(11.0, abs=0.6)
+    assert result["lane_h1_residue_mv"] == pytest.approx(-2.5, abs=0.6)
+    assert result["model_main_mv"] == 200.0
+    assert result["model_pre_mv"] == 12.0
+    assert result["model_h1_residue_mv"] == pytest.approx(85.0 - 0.99 * 86.0)
+
+
+# -----------------------------------------------------------------------------
+# DFE core divider held through the start
+# -----------------------------------------------------------------------------
+def divider_corner():
+    return Corner(name="ss_hot", header=Path("/kit/header.spice"), netlist=Path("/kit/cells.spice"),
+                  vdd=2.375, vdd_cmos=1.14, temp=105.0, folder=Path("/tmp/unused"))
+
+
+def test_divider_deck_holds_the_dac_cascode_divider():
+    lines, names = lane.divider_deck(divider_corner(), netlist.read_circuits())
+    assert names == {"vc": "xlane.xdfe.vc"}
+    resistors = [line.split() for line in lines if line.lower().startswith("xrc")]
+    assert [words[1:4] for words in resistors] == [["vcc", "vc", "0"], ["vc", "0", "0"]]
+    assert all(words[4] == "rhigh" for words in resistors)
+    assert not any(line.startswith("IREF ") for line in lines)
+    assert "print v(vc)" in lines
+
+
+def test_divider_deck_refuses_a_net_that_is_no_divider():
+    circuits = netlist.read_circuits()
+    core = circuits["dfe_core"]
+    core.instances = [i for i in core.instances if i.name != "xrc2"]
+    with pytest.raises(SpiceError, match="not a resistor divider"):
+        lane.divider_deck(divider_corner(), circuits)
+    circuits = netlist.read_circuits()
+    for instance in circuits["dfe_core"].instances:
+        if instance.name == "xrc2":
+            instance.nets = ["vc", "ib", "vss"]
+    with pytest.raises(SpiceError, match="not only VCC and VSS"):
+        lane.divider_deck(divider_corner(), circuits)
