@@ -362,3 +362,40 @@ rst_n clears a two-flop synchroniser on clk_slow at once, and its output resets 
 In reset the codes are at mid-scale (TRIM 32, GHF 8, GLF 4, H1 32, DLEV 32), TRIMEN and CMPCLK are low, word, word_errors and reg_rdata are 0, every engine is idle with its status bits clear, and the registers hold the reset values of section 3. CYCLES starts counting at the release.
 
 The reset test (``make reset-test``) runs rx_logic in Icarus with every input held at a known value and the three clocks in their real relation. It asserts rst_n between clock edges, releases it, and counts every output bit that is X or Z during reset, after the release and in reg_rdata after a read of each address from 0x00 to 0x50. The specification's limit on that count is 0.
+
+7 Training code
+===============
+
+The C training code (``fw/train.c``) runs the termination trim, the coarse CTLE search, the final LMS and a PRBS7 check of 2,048 clk_slow cycles, in that order. It writes the engines' time-outs first and stops at the first step that fails. ``lairrx_train()`` returns one of the following codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - Code
+     - Name
+     - Meaning
+   * - 0
+     - LAIRRX_OK
+     - every step done, the PRBS7 check error-free
+   * - 1
+     - LAIRRX_ERR_TRIM_TIMEOUT
+     - the trim engine timed out or never answered, as with an untrimmable replica
+   * - 2
+     - LAIRRX_ERR_CTLE_TIMEOUT
+     - the CTLE search timed out
+   * - 3
+     - LAIRRX_ERR_CTLE_CLOSED
+     - the CTLE search found the eye closed at every candidate
+   * - 4
+     - LAIRRX_ERR_LMS_TIMEOUT
+     - the LMS engine timed out
+   * - 5
+     - LAIRRX_ERR_PRBS_TIMEOUT
+     - the PRBS check timed out, did not lock or counted no bits
+   * - 6
+     - LAIRRX_ERR_PRBS_ERRORS
+     - the PRBS check counted errors
+   * - 7
+     - LAIRRX_ERR_LMS_RAIL
+     - the LMS left the h1 or DLEV code at its top (63), so the DAC cannot reach the cursor it tracks

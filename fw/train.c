@@ -71,6 +71,13 @@ int lairrx_lms(void)
     if (run_engine(LAIRRX_LMS_START, LAIRRX_LMS_DONE, LAIRRX_LMS_TIMEDOUT,
                    hal_read(LAIRRX_LMS_TIMEOUT)) != 0)
         return LAIRRX_ERR_LMS_TIMEOUT;
+
+    // A code left at its top means the DAC could not reach the cursor it
+    // tracks. The PRBS check that follows is too short to see the eye that
+    // remains, so the rail is reported here.
+    if ((hal_read(LAIRRX_H1) & LAIRRX_CODE_MASK) == LAIRRX_CODE_MASK ||
+        (hal_read(LAIRRX_DLEV) & LAIRRX_CODE_MASK) == LAIRRX_CODE_MASK)
+        return LAIRRX_ERR_LMS_RAIL;
     return LAIRRX_OK;
 }
 

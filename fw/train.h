@@ -17,7 +17,8 @@ enum lairrx_error {
     LAIRRX_ERR_CTLE_CLOSED  = 3,
     LAIRRX_ERR_LMS_TIMEOUT  = 4,
     LAIRRX_ERR_PRBS_TIMEOUT = 5,
-    LAIRRX_ERR_PRBS_ERRORS  = 6
+    LAIRRX_ERR_PRBS_ERRORS  = 6,
+    LAIRRX_ERR_LMS_RAIL     = 7
 };
 
 // Time-outs and check length in clk_slow cycles. Their worst cases add up to

@@ -122,13 +122,18 @@ def check_operating_point(log, deck):
 # -----------------------------------------------------------------------------
 # Committed block decks
 # -----------------------------------------------------------------------------
-def run_bench_deck(corner, bench, names):
+def run_bench_deck(corner, bench, names, edits=()):
     """A committed block deck run at this corner in the lane's own folder.
 
     The deck's includes name paths from the project's root, so they are made
-    absolute for a run in another folder.
+    absolute for a run in another folder. Each edit (old, new) must match the
+    deck's text exactly once.
     """
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise SpiceError(f"the {bench} deck holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
     body = text.replace(".include circuits/", f".include {ROOT}/circuits/").splitlines()[1:]
     deck = "\n".join([f"* lane copy of the {bench} bench at {corner.name}",
                       f".include {corner.header}",
@@ -141,9 +146,17 @@ def run_bench_deck(corner, bench, names):
     return values
 
 
-def measure_dfe(corner):
+# The dfe deck's h1 step starts from both flops at 1, and a reversed h1 DAC
+# would then hold the odd flop still. With the DAC's measured sign negative the
+# even flop and its sampler start at 0 instead, so the step is still launched.
+EVEN_AT_ONE    = "v(xdfe.emp)={vdd} v(xdfe.emn)={vdd-0.3} v(dep)={vdd} v(den)={vdd-0.3}"
+EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den)={vdd}"
+
+
+def measure_dfe(corner, h1_sign=1.0):
     """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck."""
-    return run_bench_deck(corner, "dfe", ("settled_frac", "h1_step_mv", "dlev_mv"))
+    edits = [(EVEN_AT_ONE, EVEN_AT_ZERO)] if h1_sign < 0 else []
+    return run_bench_deck(corner, "dfe", ("settled_frac", "h1_step_mv", "dlev_mv"), edits)
 
 
 # -----------------------------------------------------------------------------
@@ -336,7 +349,9 @@ def dac_deck(corner, subcircuits, out):
     lines = core_lines(corner, f"* lane DAC levels at {corner.name}", subcircuits)
     points = dac_path()
     lines += path_sources(points, corner.vdd_cmos)
-    lines += control_head()
+    # 200 Newton steps a sweep point: with the default 50 the DLEV path stopped
+    # at its second point at ss, -10 C and high supplies
+    lines += control_head() + ["option itl2=200"]
     # a stop just past code 63, which the sweep's sum of steps can miss
     lines += [f"dc vhc 0 {DAC_CODES - 1 + H1_STEP / 10:g} {H1_STEP}",
               "let yd = v(xdfe.sep) - v(xdfe.sen)", f"wrdata {out}/h1.txt yd", "destroy all"]

@@ -47,7 +47,8 @@ HARNESS_LINE   = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HARNESS_NAMES  = ("fw_status", "word_clocks", "trim", "ghf", "glf", "h1", "dlev")
 FW_STATUS      = {0: "trained", 1: "trim time-out", 2: "CTLE time-out",
                   3: "CTLE eye closed at every candidate", 4: "LMS time-out",
-                  5: "PRBS time-out (no lock)", 6: "PRBS errors"}
+                  5: "PRBS time-out (no lock)", 6: "PRBS errors",
+                  7: "LMS code left at its top"}
 
 
 class TrainingError(RuntimeError):
@@ -67,6 +68,7 @@ class TrainResult:
     clock_path_s: float
     word_clocks: int
     figures: dict = field(default_factory=dict)
+    fw_status: int = 0
 
 
 # -----------------------------------------------------------------------------
@@ -95,7 +97,7 @@ def measure_blocks(corner, clock_path=True):
     measured["ac_codes"] = codes
     measured["responses"] = blocks.measure_ac(corner, codes, GHF_CODES, AC_PER_DECADE, AC_START)
     measured["dac"] = blocks.measure_dacs(corner)
-    measured["dfe"] = blocks.measure_dfe(corner)
+    measured["dfe"] = blocks.measure_dfe(corner, h1_sign=measured["dac"]["h1_mv"][-1])
     if clock_path:
         measured["clock_path_s"] = blocks.measure_clock_path(corner, codes)
     return measured
@@ -124,6 +126,7 @@ def trim_settle_words(term):
 def link_table(corner, measured, pulses):
     table = linktable.LinkTable(
         corner=corner.name, source=TABLE_SOURCE,
+        # an overshooting step reads a little above 1; the model takes it as settled
         settled_frac=min(max(float(measured["dfe"]["settled_frac"]), 0.0), 1.0),
         noise_mv=linkmodel.NOISE_RMS_MV,
         latency_words=latency_words(measured["dac"]["settle_s"]),
@@ -175,11 +178,12 @@ def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limi
     return read_harness(result.stdout)
 
 
-def check_trained(values):
-    status = values["fw_status"]
-    if status != 0:
-        raise TrainingError(f"training failed: fw_status {status} "
-                            f"({FW_STATUS.get(status, 'unknown code')})")
+def firmware_verdict(status):
+    return f"fw_status {status} ({FW_STATUS.get(status, 'unknown code')})"
+
+
+def check_codes(values):
+    """The codes the logic left must lie where the model holds cursors and levels."""
     if values["glf"] != GLF_TRAINED:
         raise TrainingError(f"training left GLF at {values['glf']}; the model holds cursors "
                             f"at GLF {GLF_TRAINED} only")
@@ -207,22 +211,30 @@ def train(corner, clock_path=True):
         f"{corner.name}, {TABLE_SOURCE} block measurements and the channel's S21, lairrx.train"])
     blocks_cpu = spice.child_cpu_seconds()
 
+    # A firmware error is a result, not a failed simulation: the figures are
+    # then taken at the codes the logic left, and word_clocks is not given.
     values = run_harness(table_path, corner.folder / "trace.csv")
-    check_trained(values)
+    check_codes(values)
+    trained = values["fw_status"] == 0
 
     codes = decks.Codes(trim=values["trim"], ghf=values["ghf"], glf=values["glf"],
                         h1=values["h1"], dlev=values["dlev"])
     chosen = pulses[codes.ghf]
     codes.phase_s = chosen["phase"]
+    source = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
+    if not trained:
+        source = f"left by the logic on the model after {firmware_verdict(values['fw_status'])}"
     for key in ("trim", "ctle", "h1", "dlev"):
-        codes.source[key] = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
+        codes.source[key] = source
     h1_mv = table.h1_mv[codes.h1]
     opening = linkmodel.opening(chosen, h1_mv, table.settled_frac)
 
-    figures = {"opening_mv": opening, "word_clocks": values["word_clocks"],
-               "h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
+    figures = {"opening_mv": opening}
+    if trained:
+        figures["word_clocks"] = values["word_clocks"]
+    figures.update({"h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
                "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
-               "h1_code": codes.h1, "dlev_code": codes.dlev}
+               "h1_code": codes.h1, "dlev_code": codes.dlev})
     figures.update(trained_term(measured["term"], codes.trim))
     figures.update({
         "fw_status": values["fw_status"],
@@ -231,6 +243,7 @@ def train(corner, clock_path=True):
         "h1_dac_mv": h1_mv,
         "dlev_dac_mv": table.dlev_mv[codes.dlev],
         "settled_frac": table.settled_frac,
+        "settled_frac_measured": float(measured["dfe"]["settled_frac"]),
         "sampling_phase_ps": codes.phase_s * 1e12,
         "dac_settle_ns": measured["dac"]["settle_s"] * 1e9,
         "latency_words": table.latency_words,
@@ -245,7 +258,14 @@ def train(corner, clock_path=True):
                        main=chosen["main"], opening_mv=opening, h1_mv=h1_mv,
                        h1_ratio=figures["h1_ratio"], settled_frac=table.settled_frac,
                        clock_path_s=measured.get("clock_path_s", float("nan")),
-                       word_clocks=values["word_clocks"], figures=figures)
+                       word_clocks=values["word_clocks"], figures=figures,
+                       fw_status=values["fw_status"])
+
+
+def require_trained(result):
+    if result.fw_status != 0:
+        raise TrainingError(f"training failed at {result.corner}: {firmware_verdict(result.fw_status)}")
+    return result
 
 
 def main():
@@ -259,6 +279,9 @@ def main():
           "at the trained codes")
     print("term_p_ohm, term_n_ohm and rl_min_db are transistor figures at the trained TRIM code, "
           "from the comparator's own run; word_clocks and the codes come from the harness")
+    if result.fw_status != 0:
+        print(f"training failed: {firmware_verdict(result.fw_status)}; word_clocks is not given, "
+              "and the other figures are taken at the codes the logic left")
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -127,6 +127,19 @@ int main(void)
     expect(lairrx_train(), LAIRRX_ERR_LMS_TIMEOUT, "LMS engine never answers");
 
     healthy();
+    bus.registers[LAIRRX_H1 / 4] = 63u;
+    expect(lairrx_train(), LAIRRX_ERR_LMS_RAIL, "h1 code left at its top");
+
+    healthy();
+    bus.registers[LAIRRX_DLEV / 4] = 63u;
+    expect(lairrx_train(), LAIRRX_ERR_LMS_RAIL, "DLEV code left at its top");
+
+    healthy();
+    bus.registers[LAIRRX_H1 / 4] = 62u;
+    bus.registers[LAIRRX_DLEV / 4] = 62u;
+    expect(lairrx_train(), LAIRRX_OK, "codes one below the top");
+
+    healthy();
     bus.prbs = TIMES_OUT;
     expect(lairrx_train(), LAIRRX_ERR_PRBS_TIMEOUT, "PRBS time-out");
 

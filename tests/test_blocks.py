@@ -168,3 +168,36 @@ def test_clock_delay_without_ck8_fails():
     t = np.arange(0, 1.2e-9, 0.5 * PS)
     with pytest.raises(SpiceError, match="0 rising CK8"):
         blocks.clock_delay(t, square(t, 0.1e-9), np.full_like(t, -0.3))
+
+
+# -----------------------------------------------------------------------------
+# dfe deck as the train bench runs it
+# -----------------------------------------------------------------------------
+def captured_dfe_deck(corner, monkeypatch, sign):
+    decks_run = []
+
+    def run(deck, folder, name):
+        decks_run.append(deck)
+        return "settled_frac = 0.98\nh1_step_mv = 118\ndlev_mv = 298\n"
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    values = blocks.measure_dfe(corner, h1_sign=sign)
+    assert values["settled_frac"] == pytest.approx(0.98)
+    return decks_run[0]
+
+
+def test_the_h1_step_starts_from_the_committed_state(corner, monkeypatch):
+    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
+    assert blocks.EVEN_AT_ONE in deck and blocks.EVEN_AT_ZERO not in deck
+
+
+def test_a_reversed_h1_dac_starts_the_even_flop_at_zero(corner, monkeypatch):
+    deck = captured_dfe_deck(corner, monkeypatch, -118.0)
+    assert blocks.EVEN_AT_ZERO in deck and blocks.EVEN_AT_ONE not in deck
+    assert "v(dop)={vdd} v(don)={vdd-0.3}" in deck
+
+
+def test_an_edit_the_deck_does_not_hold_fails(corner, monkeypatch):
+    monkeypatch.setattr(blocks, "EVEN_AT_ONE", "v(xdfe.absent)={vdd}")
+    with pytest.raises(SpiceError, match="0 times"):
+        blocks.measure_dfe(corner, h1_sign=-1.0)

@@ -128,16 +128,16 @@ def test_a_missing_harness_fails(tmp_path):
         train.run_harness(tmp_path / "link.table", tmp_path / "trace.csv", harness=tmp_path / "none")
 
 
-def test_a_firmware_error_code_fails():
-    values = train.read_harness(HARNESS_OUTPUT.replace("fw_status = 0", "fw_status = 3"))
-    with pytest.raises(train.TrainingError, match="fw_status 3 .CTLE eye closed"):
-        train.check_trained(values)
-
-
 def test_training_off_the_measured_glf_fails():
     values = train.read_harness(HARNESS_OUTPUT.replace("glf = 7", "glf = 4"))
     with pytest.raises(train.TrainingError, match="GLF"):
-        train.check_trained(values)
+        train.check_codes(values)
+
+
+def test_a_code_outside_its_range_fails():
+    values = train.read_harness(HARNESS_OUTPUT.replace("dlev = 41", "dlev = 64"))
+    with pytest.raises(train.TrainingError, match="dlev 64"):
+        train.check_codes(values)
 
 
 # -----------------------------------------------------------------------------
@@ -182,10 +182,21 @@ def test_a_failing_harness_fails_the_bench(corner, monkeypatch, tmp_path):
         train.train(corner)
 
 
-def test_a_firmware_error_fails_the_bench(corner, monkeypatch, tmp_path):
-    bench(monkeypatch, tmp_path, HARNESS_OUTPUT.replace("fw_status = 0", "fw_status = 1"))
-    with pytest.raises(train.TrainingError, match="trim time-out"):
-        train.train(corner)
+def test_a_firmware_error_gives_figures_at_the_codes_left(corner, monkeypatch, tmp_path):
+    bench(monkeypatch, tmp_path, HARNESS_OUTPUT.replace("fw_status = 0", "fw_status = 3"))
+    result = train.train(corner)
+    assert result.fw_status == 3 and result.figures["fw_status"] == 3
+    assert "word_clocks" not in result.figures
+    assert result.codes.h1 == 19 and "CTLE eye closed" in result.codes.source["h1"]
+    assert 248.2 < result.figures["opening_mv"] < 252.0
+    with pytest.raises(train.TrainingError, match="fw_status 3 .CTLE eye closed"):
+        train.require_trained(result)
+
+
+def test_a_trained_result_is_required_by_the_lane(corner, monkeypatch, tmp_path):
+    bench(monkeypatch, tmp_path, HARNESS_OUTPUT)
+    result = train.train(corner)
+    assert train.require_trained(result) is result
 
 
 # -----------------------------------------------------------------------------
