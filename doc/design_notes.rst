@@ -160,10 +160,40 @@ Each failure met while the first lane was built is listed with its cause and fix
      - The first decision waits 32 cycles of the 125 MHz clock (256 ns) after TRIMEN. Later steps keep their 12-cycle wait, because a code change settles within 3 ns.
    * - dfe_core
      - A bench of all three decisions found that the error latch, behind the error preamp's gain of 0.52, never decided a 1 even 15 mV above its threshold after holding a 0. This is why the lane's error line held still.
-     - Not repaired in the landed design. A reworked error path (four DLEV DACs in parallel, 120 ohm degeneration and 160 ohm loads for a gain of 1.17, an idle copy of the DAC drains on the other emitter, a data sampler as the error master) decided correctly, but the reworked DFE core lost its operating point in the ctle bench and in the train bench's AC run (attempts under latch_offset below).
+     - Not repaired in the landed design. A reworked error path (four DLEV DACs in parallel, 120 ohm degeneration and 160 ohm loads for a gain of 1.14 to 1.19 over the four corners, an idle copy of the DAC drains on the other emitter, a data sampler as the error master), with the summer and data samplers as landed, decided both ways, and the tt lane on it ran error-free with its error line toggling (8 edges on the line, 34 at the error flop, 0 errors in 334 bits, lane bench, schematic, 2026-12-20). A first rework that also cascoded the summer with twelve devices a side lost its operating point in the ctle bench and the train bench's AC run. The rework is not landed, for the DAC sweep failure below.
    * - train bench
      - Training timed out in the trim step at ss_cold and ff_cold (train bench, schematic), because the link table's one settle count took the copies' settling after TRIMEN (98 ns, 25 words) and the harness then held the comparator at every step, which the engine clocks 24 words after a code change.
      - The count is taken from a code change's settling (3 ns at most). The settling after TRIMEN is met by the engine's 64-word first wait against 131 ns at ss_hot, which the harness does not simulate. With the count at 1 word the ss_cold and ff_cold tables train to TRIM 17 and 12 in 32,257 and 32,035 word clocks.
+   * - train bench
+     - With the h1 DAC's steering pair reversed (the planted fault of the h1 DAC), the dfe deck's h1 step, which starts from both flops at 1 with a 60 mV input below h1, left the odd flop at 1, so its measure found no crossing and the train bench stopped on a failed run. A firmware error code also stopped the bench with no figure at all.
+     - The train bench takes the DAC's sign from its own level sweep and, when it is negative, starts the even flop and its sampler at 0, which launches the same step. A firmware error is printed with the figures at the codes the logic left, and word_clocks is then not given. With the fault, tt gave fw_status 3 and an opening of -329.7 mV, and ff_cold fw_status 0 and -42.7 mV (train bench on a patched copy, schematic, 2026-12-20).
+   * - firmware
+     - In that ff_cold run the firmware returned success with the h1 code at its top (63), although the model's opening at 1e-12 was -42.7 mV, because the final PRBS7 check of 262,144 bits does not reach that tail.
+     - The LMS step returns error 7 when the h1 or DLEV code is left at its top. On the link table of that run the firmware now returns 7. The four corner tables of the last CI run still train, to the same codes in 4 more word clocks.
+   * - termination run
+     - In three of eight tt mismatch samples the AC operating point of one TRIM code was lost (samples 2, 4 and 7 at codes 45, 49 and 5), so term_p_mismatch and term_n_mismatch gave no figure. With TRIMEN low the replica copies and the preamp tail are off, so the replica leg, its level diodes and the preamp emitters float on a few pA of leakage. KLU takes that nearly singular matrix as singular, and whether gmin stepping then gets through depended on the mismatch draw.
+     - The 64-code AC loop runs on Sparse 1.3 and the comparator transient stays on KLU. All 768 operating points of the 8 samples and the four corners are found, every leg figure that KLU found is unchanged, and the decisions are the same to the byte (train bench, schematic, 2026-12-20).
+   * - termination run
+     - Under mismatch at ss_hot, where no row is judged, the comparator transient stopped with too small a time step on the VTERM follower near the trip point in all three samples tried, on either solver.
+     - Not repaired. The 8 tt samples and the four corners run through. It stands on the pending list.
+   * - lane bench
+     - The h1 DAC was 45 mV short at the first compared bit at ss_hot and reached its level only after about 16 ns, which took the transistor eye 29.4% below the model's. The DAC cascode gate VC in dfe_core is set by a divider of about 56 kohm, which the start aids did not hold, and it charges its gates with an 8 ns time constant (a dfe_core start-up transient at ss_hot gave VC 1.03 V at 8 ns against its 1.616 V operating point). A cursor fit over the compared window put the whole gap on the d[k-1] term, and compression, sampling phase and the other cursors within 5 mV.
+     - VC is held with the bias nets, at its level from an operating point of the divider's own kit resistors, through a kit NMOS switch released with the others. The lane bench now prints the cursors fitted to its summer samples beside the model's.
+   * - dfe bench
+     - The bench of all six thresholds (not landed, with the reworked error path) gave the even threshold -7.4 mV with no mismatch, because the odd summer's zero crossing fell between the first two points of its sweep, the measure failed and its stale value went into the shared search.
+     - The even master's and the odd summer's crossings are interpolated in the control section, and the run prints an error line when neither lies within 40 mV of zero input.
+   * - dfe bench
+     - With kit NMOS switches holding all six latches (three in the core, three in the demux load) the operating point failed even at tt, and with the core's three alone pulled to VCC - 0.3 V the second DC sweep failed at tt.
+     - The demux latches resolve on their own and are left free. The three core latches are pulled to VCC - 0.6 V, the switch gates fall over the first 50 ps of every transient, and gmin steps of a third are used. icc_ma leaves out the switches' current. The operating point is found at all four corners.
+   * - dfe_core
+     - In the reworked error path, with four DLEV DACs of 1 um units, a 32-code step drew enough gate charge from the shared IB line to pull it 22 mV down at tt (7 mV with one DAC), and the cascode gate dropped 110 mV, so DLEV took over 20 ns to settle to half a code. The train bench failed at tt and ss_hot. A longer settling hold of 48 ns only moved the figure to 33.2 ns at tt and 36.1 ns at ss_hot.
+     - Units of 0.3 um and a cascode-gate divider of 90 uA instead of 9 uA. DLEV settles in 7.96 ns at tt and 8.43 ns at ss_hot (0.68 um wide units, train bench, schematic, 2026-12-20).
+   * - dfe_core
+     - At 0.3 um the unit's current moves against the 1 um bias device over corners. With 0.68 um units the DLEV full scale was 174 mV at ss_cold and 346 mV at ss_hot (dfe bench, schematic), below the main cursor of about 205 mV at ss_cold, where the LMS would leave DLEV at its top.
+     - Units 0.95 um wide put the full scale at about 1.4 times those figures, and the DLEV sweep's inputs were spread to 0.62 V to reach the top code at ss_hot.
+   * - dfe_core
+     - With those units and inputs the train bench's DAC sweep fell back to a transient operating point at ss_cold and ff_cold, the sweep points of the reworked error preamp needing gmin and source stepping one after another (singular matrix at its devices). Each half of the sweep run alone converged, so the failure depends on the path the sweep takes.
+     - Not mended, and the reworked error path is not landed. The DLEV units at 0.3 um against the 1 um bias device spread the DAC range 2 to 1 over corners, so a DLEV bias device of the units' own length is the next step.
 
 2 Attempts on unmet rows
 ========================
@@ -206,6 +236,18 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 2
      - The link model of the train bench: CTLE and summer AC at every GHF code with GLF at maximum, the h1 and DLEV DAC levels at every code, the settled fraction, with the CTLE retuned for the lane's load (peak 5.26 to 6.70 GHz) and the codes trained by the RTL and firmware on that model.
      - 8.7% (tt), 29.4% (ss_hot, 322 against 249 mV), 15.0% (ss_cold), 4.1% (ff_cold). Still missed at ss_hot, where the model's eye stays above the transistors' by about as much as before. Model and schematic, CI run of 2026-12-20.
+   * - model_agreement
+     - 3
+     - The lane's start aids hold the DAC cascode gate VC of dfe_core with the bias nets (failure row of the lane bench above). The model is unchanged.
+     - Met at the corners run: 8.25% at ss_hot (297.9 against 322.5 mV), 7.22% at tt (354.9 against 380.5 mV), 12.20% at ss_cold (267.9 against 300.6 mV). Model and schematic, lane bench, 2026-12-20.
+   * - model_agreement
+     - 4
+     - As attempt 3 with the VC hold switch narrowed from 50 to 2 um, which cuts the kick on VC at the release from 172 to 15 mV.
+     - 7.64% at ss_hot (299.6 against 322.5 mV). Schematic, a scratch run of the lane deck outside signoff with the codes of attempt 3. Not landed, because the drift left after the release comes from the bias block's own recovery (IBDFE 2.7 mV low at 30 ns), not from VC.
+   * - term_p_mismatch, term_n_mismatch
+     - 1
+     - The termination run's AC loop on Sparse 1.3 instead of KLU (failure row of the termination run above).
+     - Met: 49.65 to 50.38 ohm (term_p) and 49.51 to 50.32 ohm (term_n) over the 8 tt samples, TRIM 26 to 28. Schematic, train bench, 2026-12-20.
    * - latch_offset (all three decisions)
      - 1
      - A dfe bench that bisects all six thresholds (even, odd and error, each after a held 1 and a held 0) at the summer inputs and refers them to the summer output through the summer's own DC transfer in the same run, the flops loaded by the first demux latches. Circuit changes with it: twelve Nx=1 input devices a side in the summer with a cascode at VCC, the error path of the failure row above, and sampler loads of 100 instead of 150 ohm so the held state clears in one track phase.
@@ -218,11 +260,15 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 3
      - Sampler hold pair 4 to 10 devices a side and data pair 8 to 12 a side.
      - The memory split grew to 7.9 mV (even -1.57 and +6.33 mV on two seeds) and settle_ps rose to 44 ps at tt. Reverted. The remaining offset is the data sampler's own (2.5 to 4 mV sigma). None of the three attempts is in the landed design: with the reworked core the operating point of the ctle bench and of the train bench's AC run failed gmin and source stepping at tt, and the dfe bench's own failed at ss_cold.
+   * - latch_offset (all three decisions)
+     - 4
+     - The reworked error path alone (the summer and data samplers as before), with the dfe bench of all six thresholds, the flops loaded by the first demux latches.
+     - -19.64 to +27.18 mV, mean and 3 sigma over 12 samples at tt, against the specification's 6 mV. Thresholds after a 1 and after a 0 (mean, sigma): even 0.32 and 2.66 mV (3.69, 3.84), odd -3.20 and 0.92 mV (4.70, 4.57), error 2.70 and 4.98 mV (4.61, 4.69); the summer's own offset -1.66 mV mean, 3.18 mV sigma. Most of the miss is the summer's own offset and a memory split of 2.5 to 4 mV in the data samplers, 7.5 to 11 mV at ss_hot, by which each decision leans towards the one before. Schematic, dfe bench, 2026-12-20, 0.68 um DLEV units. Not landed (failure rows of dfe_core above).
 
 3 Crossed corners
 =================
 
-The short block benches were run once at corners that cross the locked ones within the specification's ranges (supplies 5% either way, -10 to 105 C junction, and the kit's process, resistor, capacitor and HBT corners set against each other). These runs are outside CI and use a scratch configuration that adds the six corners below to the sign-off configuration (`signoff sim CONFIG BENCH --corner X`, schematic, 2026-12-20). The lane, train and clock benches were not run at these corners.
+The short block benches were run once at corners that cross the locked ones within the specification's ranges (supplies 5% either way, -10 to 105 C junction, and the kit's process, resistor, capacitor and HBT corners set against each other). These runs are outside CI and use a scratch configuration that adds the six corners below to the sign-off configuration (`signoff sim CONFIG BENCH --corner X`, schematic, 2026-12-20). The train, clock and lane runs below were made before the termination run moved its AC loop to Sparse and before the lane's start held VC.
 
 .. list-table::
    :header-rows: 1
@@ -257,4 +303,34 @@ The short block benches were run once at corners that cross the locked ones with
      - 6.85, 13.66
      - 22.7
 
-Every figure obtained meets its row. The dfe deck's failure at x_ff_slow_passives is a failure of the bench's operating point, not a measured miss, and stays open with the crossed corners.
+Every figure obtained meets its row. The dfe deck's failure at x_ff_slow_passives is a failure of the bench's operating point, not a measured miss, and stays open with the crossed corners. Its operating point converges at 2.6 V, at 0 C or with typical resistors, and with nodesets taken from the 2.6 V solution it converges at this corner too (a scratch run outside the bench).
+
+The train bench (`--samples 0`) and, where time allowed, the clock bench and the lane were run at the same corners, one run at a time. The train figures that the following table gives all meet their rows (opening from the model, the rest from the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Corner
+     - train: opening (mV), word clocks, term (ohm), return loss (dB), TRIM/GHF/GLF/H1/DLEV
+     - clock and lane
+   * - x_ss_cold_high
+     - no figure: the DAC sweep stopped at its second point (gmin, source stepping and the transient op failed, with a NaN in the npn13G2 temperature limiting). With 200 Newton steps a sweep point the whole bench ran outside signoff: 306.4, 29,967, 49.77, 9.42, 38/11/7/46/47. The DAC deck now takes 200 steps.
+     - clock: every margin positive, demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps, PH delay 660.1 ps
+   * - x_ff_hot_low
+     - 305.7, 31,317, 49.78, 10.11, 16/11/7/37/43
+     - clock stopped at 14.1 ns and the lane at 11.7 ns, both on too small a time step at the same error demux latch device after a NaN in the npn13G2 self-heating. Gear integration ran the clock bench past that point to 20 ns (stopped there).
+   * - x_ss_fast_passives
+     - 226.6, 27,473, 49.86, 9.96, 19/11/7/34/37
+     - lane: 0 errors in 334 bits, eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit, Vce 1.15 V
+   * - x_ff_slow_passives
+     - no figure: the dfe deck's operating point failed, as in the dfe bench
+     - not run
+   * - x_sf_hot_low
+     - no figure: the termination run lost the AC operating point at TRIM 56 under KLU (since mended by Sparse), and at the trip code 40 the replica comparator had not resolved 4 ns after its clock (OUTA 0.634 V against OUTB 0.619 V), which the bench refuses
+     - not run
+   * - x_fs_cold_high
+     - 337.8, 31,283, 49.90, 10.24, 14/11/7/45/53
+     - not run
+
+The comparator that does not resolve at its exact trip point is a property of the replica latch in a noiseless transient, and neither the latch nor the bench's reading of it has been changed. The error demux failure at x_ff_hot_low and the dfe operating point at x_ff_slow_passives also stay open with the crossed corners.

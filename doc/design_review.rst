@@ -109,7 +109,7 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L2
      - Every CML latch holding at DC is bistable, and gmin stepping stalls on it, so neither the whole lane nor the front end reaches an operating point.
      - serious
-     - The lane starts from zero with bench start aids, all released before data reaches the pads: supplies and IREF ramped over 2 ns, the bias nets held at the bias block's own operating point through kit NMOS switches that open by 5.5 ns, a current kick on one output of every latch and on the phase counter's state nodes until 4.5 ns, and the clock from 5.5 ns.
+     - The lane starts from zero with bench start aids, all released before data reaches the pads: supplies and IREF ramped over 2 ns, the bias nets and the DFE core's DAC cascode divider VC held at their own operating points through kit NMOS switches that open by 5.5 ns, a current kick on one output of every latch and on the phase counter's state nodes until 4.5 ns, and the clock from 5.5 ns.
      - tests/test_decks.py (every latch gets a kick, every aid is off in time), and the lane at every corner.
    * - L3
      - CI fails on a clean clone on another host, because the regenerated channel ladder is compared byte for byte.
@@ -124,7 +124,7 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L5
      - latch_offset covers only the even sampler from a tracking start, and the error preamp's gain of 0.56 magnifies the error latch's offset.
      - serious
-     - Not repaired in the landed design. A dfe bench of all six thresholds referred to the summer output showed that the error latch never decides a 1 after holding a 0. A reworked core (arrayed and cascoded summer, error preamp gain 1.17, a sampler as error master) gave 15.3 mV at 3 sigma over 12 tt samples against 6 mV, and lost its operating point in the ctle and train benches, so neither the bench nor the core is landed. Three attempts are recorded in the design notes.
+     - Not repaired in the landed design. A dfe bench of all six thresholds referred to the summer output showed that the error latch never decides a 1 after holding a 0. A reworked error path (four DLEV DACs in parallel behind a preamp of gain 1.14 to 1.19, a data sampler as its master), with the summer and data samplers left as landed, decided both ways, kept the ctle and train benches converging at tt and ss_hot, and carried the tt lane error-free with its error line toggling. It gave -19.64 to +27.18 mV at 3 sigma over 12 tt samples against 6 mV. It is not landed, because the train bench's DAC sweep then fell back to a transient operating point at ss_cold and ff_cold. Four attempts are recorded in the design notes.
      - On the pending list (latch_offset_all_decisions, error_line_still, summer_offset).
    * - L6
      - Seven of the error demux's latches and the second divider's CK2X followers drive nothing.
@@ -134,7 +134,7 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
    * - L7
      - The clock path, dividers, demux and CMOS back end have no bench of their own.
      - moderate
-     - The clock bench runs clkbuf, both dividers, all three demuxes, the ten level shifters, phase_div8 and the capture row of line 0, the other rows' PH load as kit gate loads, fed from a real DFE flop on an 8 GHz clock through 50 ohm with 20 ps edges. It prints each demux stage's setup and hold margins, the capture margins and the PH delay. The worst figures over the four corners are 71.6 ps setup and 39.5 ps hold at the first demux stage and 283.1 ps setup and 163.5 ps hold at capture (clock bench, schematic). The dfe bench still loads its flops with a stand-in pair.
+     - The clock bench runs clkbuf, both dividers, all three demuxes, the ten level shifters, phase_div8 and the capture row of line 0, the other rows' PH load as kit gate loads, fed from a real DFE flop on an 8 GHz clock through 50 ohm with 20 ps edges. It prints each demux stage's setup and hold margins, the capture margins and the PH delay. The worst figures over the four corners are 71.6 ps setup and 39.5 ps hold at the first demux stage and 283.1 ps setup and 163.5 ps hold at capture (clock bench, schematic). The dfe bench still loads its flops with a stand-in pair; the bench of all six thresholds, which loads them with the first demux latches, is not landed with the reworked error path (L5).
      - The clock bench at every corner, run by make clock (schematic, 2026-12-20). Its figures gate no locked row, so signoff run does not run it, and CI does not either.
    * - L8
      - A lane run costs about 3.4 CPU s a bit, and a cold start needs about 130 ns for the bias block to settle.

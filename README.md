@@ -62,7 +62,7 @@ The clock bench (`make clock`) prints the demux, capture and PH delay figures of
 The lane bench first runs everything that the train bench runs at its corner and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 31 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
 
 - the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
-- the bias block's IREF, PG and PC nodes and its 19 IB outputs are held at the bias block's own operating point through kit NMOS switches, which open between 4.5 and 5.5 ns,
+- the bias block's IREF, PG and PC nodes and its 19 IB outputs are held at the bias block's own operating point, and the DFE core's DAC cascode gate VC at the operating point of its own divider, through kit NMOS switches, which open between 4.5 and 5.5 ns,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
@@ -91,7 +91,7 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | `circuits/` | hand-written SPICE subcircuits, one block a file, and the lane top level |
-| `benches/` | ngspice decks of the block benches (ctle, dfe, clock, term) and the Icarus reset testbench |
+| `benches/` | ngspice decks of the block benches (ctle, dfe, clock) and the Icarus reset testbench |
 | `rtl/` | SystemVerilog of rx_logic and its make fragment (lint, synthesis, reset test) |
 | `fw/` | C training code and the register header |
 | `harness/` | Verilator harness that runs rx_logic and the training code on a link table |
