@@ -32,16 +32,22 @@ def sampling_delay(phase_s, clock_delay_s, earliest=decks.CLOCK_START):
 # -----------------------------------------------------------------------------
 # Transistor lane
 # -----------------------------------------------------------------------------
+def operating_levels(corner, lines, name, nodes):
+    """Each lane net's level from an operating-point deck; nodes maps the lane net to the deck's node."""
+    log = spice.run(decks.finish(lines), corner.folder / name, name)
+    values = waveform.read_ngspice_values(log)
+    levels = {}
+    for net, node in nodes.items():
+        if f"v({node})" not in values:
+            raise SpiceError(f"the {name} operating point printed no v({node})")
+        levels[net] = values[f"v({node})"]
+    return levels, values
+
+
 def start_levels(corner, subcircuits):
     """Operating point of the bias nets held through the start, and VTERM for the driver."""
     lines, held = decks.bias_operating_point_deck(corner, subcircuits)
-    log = spice.run(decks.finish(lines), corner.folder / "bias", "bias")
-    values = waveform.read_ngspice_values(log)
-    levels = {}
-    for net, name in held.items():
-        if f"v({name})" not in values:
-            raise SpiceError(f"the bias operating point printed no v({name})")
-        levels[net] = values[f"v({name})"]
+    levels, values = operating_levels(corner, lines, "bias", held)
     return levels, values["v(xterm.vterm)"]
 
 
@@ -74,13 +80,7 @@ def divider_deck(corner, subcircuits):
 def divider_levels(corner, subcircuits):
     """Operating point of each divider net of the DFE core, keyed by its lane name."""
     lines, names = divider_deck(corner, subcircuits)
-    log = spice.run(decks.finish(lines), corner.folder / "divider", "divider")
-    values = waveform.read_ngspice_values(log)
-    levels = {}
-    for net, name in names.items():
-        if f"v({net})" not in values:
-            raise SpiceError(f"the divider operating point printed no v({net})")
-        levels[name] = values[f"v({net})"]
+    levels, _ = operating_levels(corner, lines, "divider", {name: net for net, name in names.items()})
     return levels
 
 

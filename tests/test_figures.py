@@ -453,3 +453,26 @@ def test_divider_deck_refuses_a_net_that_is_no_divider():
             instance.nets = ["vc", "ib", "vss"]
     with pytest.raises(SpiceError, match="not only VCC and VSS"):
         lane.divider_deck(divider_corner(), circuits)
+
+
+def test_divider_levels_are_keyed_by_their_lane_name(monkeypatch, tmp_path):
+    corner = divider_corner()
+    corner.folder = tmp_path
+    runs = []
+
+    def run(deck, folder, name):
+        runs.append((folder.name, name))
+        return "v(vc) = 1.616000e+00\n"
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    assert lane.divider_levels(corner, netlist.read_circuits()) == {"xlane.xdfe.vc": pytest.approx(1.616)}
+    assert runs == [("divider", "divider")]
+
+
+def test_an_operating_point_without_a_held_net_fails(monkeypatch, tmp_path):
+    corner = divider_corner()
+    corner.folder = tmp_path
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: "v(xbias.pg) = 1.2\n")
+    with pytest.raises(SpiceError, match="the bias operating point printed no v.xbias.pc."):
+        lane.operating_levels(corner, ["* deck"], "bias", {"xlane.xbias.pg": "xbias.pg",
+                                                          "xlane.xbias.pc": "xbias.pc"})
