@@ -166,7 +166,7 @@ Each failure met while the first lane was built is listed with its cause and fix
      - The count is taken from a code change's settling (3 ns at most). The settling after TRIMEN is met by the engine's 64-word first wait against 131 ns at ss_hot, which the harness does not simulate. With the count at 1 word the ss_cold and ff_cold tables train to TRIM 17 and 12 in 32,257 and 32,035 word clocks.
    * - train bench
      - With the h1 DAC's steering pair reversed (the planted fault of the h1 DAC), the dfe deck's h1 step, which starts from both flops at 1 with a 60 mV input below h1, left the odd flop at 1, so its measure found no crossing and the train bench stopped on a failed run. A firmware error code also stopped the bench with no figure at all.
-     - The train bench takes the DAC's sign from its own level sweep and, when it is negative, starts the even flop and its sampler at 0, which launches the same step. A firmware error is printed with the figures at the codes the logic left, and word_clocks is then not given. With the fault, tt gave fw_status 3 and an opening of -329.7 mV, and ff_cold fw_status 0 and -42.7 mV (train bench on a patched copy, schematic, 2026-12-20).
+     - The train bench takes the DAC's sign from its own level sweep and, when it is negative, starts the even flop and its sampler at 0, which launches the same step. A firmware error is printed with the figures at the codes the logic left, and word_clocks is then not given. With the fault, tt gave fw_status 3 and an opening of -329.7 mV, and ff_cold fw_status 0 and -42.7 mV (train bench on a patched copy, schematic, 2026-12-20). In the CI run of 2026-12-20 the fault gave -329.7, -345.0, -290.5 and -42.7 mV at tt, ss_hot, ss_cold and ff_cold, with fw_status 3, 3, 3 and 7.
    * - firmware
      - In that ff_cold run the firmware returned success with the h1 code at its top (63), although the model's opening at 1e-12 was -42.7 mV, because the final PRBS7 check of 262,144 bits does not reach that tail.
      - The LMS step returns error 7 when the h1 or DLEV code is left at its top. On the link table of that run the firmware now returns 7. The four corner tables of the last CI run still train, to the same codes in 4 more word clocks.

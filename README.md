@@ -23,7 +23,7 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-The figures below were printed by the CI run of 2026-12-20 (`.ci/run` on a fresh clone of main at commit b773aff, 8 cores, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
+The figures below were printed by the CI run of 2026-12-20 (`.ci/run` on a fresh clone of main at commit b4c90b8, 8 cores, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
 
 Every locked row at every corner is given in the following table. A row is met only where every corner shown meets its limit.
 
@@ -31,15 +31,15 @@ Every locked row at every corner is given in the following table. A row is met o
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | prbs_bits: bits compared | at least 254 | 334 | 334 | 334 | 326 | schematic, lane |
-| eye_height: inner eye at the summer output (mV) | at least 60 | 350.0 | 249.2 | 261.5 | 405.3 | schematic, lane |
-| model_agreement: model eye against the transistors' (%) | at most 20 | 8.7 | 29.4 (missed) | 15.0 | 4.1 | model and schematic, lane |
-| energy: pad to 64-bit word (pJ/bit) | at most 16 | 10.90 | | | | schematic, lane |
-| hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.16 | 1.23 | 1.20 | schematic, lane, at 7.0 ns |
+| eye_height: inner eye at the summer output (mV) | at least 60 | 354.9 | 297.9 | 267.9 | 393.5 | schematic, lane |
+| model_agreement: model eye against the transistors' (%) | at most 20 | 7.2 | 8.3 | 12.2 | 7.2 | model and schematic, lane |
+| energy: pad to 64-bit word (pJ/bit) | at most 16 | 10.56 | | | | schematic, lane |
+| hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.17 | 1.23 | 1.20 | schematic, lane, at 7.0 ns |
 | vertical_opening: at 1e-12, 1.5 mV and 0.5 ps rms (mV) | at least 24 | 316.0 | 270.5 | 236.8 | 350.9 | model estimate, train |
-| training: word clocks from reset | at most 100,000 | 29,319 | 30,643 | 32,257 | 32,035 | RTL and firmware on the model, train |
+| training: word clocks from reset | at most 100,000 | 29,323 | 30,647 | 32,261 | 32,039 | RTL and firmware on the model, train |
 | h1_ratio: h1 over the main cursor | stretch, no limit | 0.387 | 0.416 | 0.403 | 0.343 | model, train |
 | term_p, term_n: legs at the trained TRIM code (ohm) | 46 to 54 | 49.70 | 49.47 | 49.82 | 50.03 | schematic, train |
-| term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | see below | | | | schematic, train, 8 samples |
+| term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | 49.65 to 50.38, 49.51 to 50.32 | | | | schematic, train, 8 samples |
 | return_loss: 50 MHz to 8 GHz (dB) | at least 8 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
 | return_loss_stretch (dB) | stretch, 10 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
 | ctle_boost: at maximum codes (dB) | at least 11 | 13.11 | 12.28 | 12.72 | 13.70 | schematic, ctle |
@@ -51,9 +51,9 @@ Every locked row at every corner is given in the following table. A row is met o
 | reset_known: unknown outputs after reset | 0 | 0 | | | | RTL under Icarus, reset |
 | setup_slack, hold_slack, route_clean | | not built | | | | flow script not written |
 
-Three rows are open. model_agreement misses at ss_hot, where the model's eye is 322 mV against the transistors' 249 mV. Under eight mismatch samples at tt the trimmed legs were 49.65 to 50.38 ohm (positive) and 49.51 to 50.12 ohm (negative) in five samples, but in three samples the termination run lost its AC operating point at one TRIM code and gave no figure, so term_p_mismatch and term_n_mismatch are not measured. The flow rows have no bench yet. latch_offset covers the even sampler only, and the odd and error decisions are not yet measured at the summer output. Every open item is on the pending list.
+Only the three flow rows are open, because the flow script is not written yet. Under eight mismatch samples at tt the trimmed legs were 49.65 to 50.38 ohm (positive) and 49.51 to 50.32 ohm (negative) at TRIM 26 to 28. latch_offset covers the even sampler only. A bench of all three decisions and a reworked error path were built but are not landed, and the error line of the landed lane still holds nearly still (0 to 2 edges over the compared window). Every open item is on the pending list.
 
-The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 40, 46 and 45 and DLEV 47, 38, 49 and 53 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 9.94 to 11.92 pJ/bit at the other corners. The largest Vce over the compared window was 1.29 to 1.40 V. The lane's demux margins were at least 73.0 ps setup and 41.6 ps hold, and its capture margins at least 281.9 ps setup and 164.7 ps hold over the four corners. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`.
+The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 40, 46 and 45 and DLEV 47, 38, 49 and 53 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 9.55 to 11.62 pJ/bit at the other corners. The largest Vce over the compared window was 1.31 to 1.41 V. The lane's demux margins were at least 63.9 ps setup and 39.8 ps hold (the error line at ss_hot), and its capture margins at least 281.9 ps setup and 164.7 ps hold over the four corners. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`.
 
 The clock bench (`make clock`) prints the demux, capture and PH delay figures of the clock path, dividers, demuxes and CMOS back end on their own. Its figures gate no locked row, so `signoff run` does not run it. The working runs at the four corners (`signoff sim` with the clock bench, schematic, 2026-12-20) gave at least 71.6 ps setup and 39.5 ps hold at the first demux stages, at least 283.1 ps setup and 163.5 ps hold at capture, and a PH delay of 477 to 824 ps from the CK2 edge.
 
@@ -66,9 +66,19 @@ The lane bench first runs everything that the train bench runs at its corner and
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
-The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In the CI run the lane cost 2.73 (ss_hot) to 3.33 (ss_cold) CPU s a bit, 23 to 28 minutes a corner, and the training and block runs before it 9 to 13 minutes of CPU more.
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In the CI run the lane cost 2.40 (ss_hot) to 2.92 (ss_cold) CPU s a bit, 20 to 24 minutes a corner, and the training and block runs before it 7 to 11 minutes of CPU more.
 
-The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 2,414 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, so CI misses the specification's aim of 30 minutes. A 2-core machine would need about two hours, estimated from the CPU time of the benches in that run.
+The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 3,091 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, and the planted fault of the h1 DAC reruns the train bench at every corner after them, so CI misses the specification's aim of 30 minutes. A 2-core machine would need about two and a half hours, estimated from the CPU time of the benches in that run.
+
+### 2.2 Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each must fail the row named in the following table. All three failed their rows in the CI run above.
+
+| Fault | Patch | Row | Figure under the fault |
+|---|---|---|---|
+| CTLE peaking capacitors' pins swapped | `tests/faults/ctle_peaking_cap_pins.patch` | ctle_boost | 7.84 to 9.16 dB over the four corners (schematic, ctle) |
+| DLEV update sign inverted in the LMS engine | `tests/faults/lms_dlev_sign.patch` | logic_bench | 7 failed checks (RTL under Verilator, logic) |
+| h1 DAC steering pair's bases swapped | `tests/faults/h1dac_steering_swapped.patch` | vertical_opening | -329.7, -345.0, -290.5 and -42.7 mV at tt, ss_hot, ss_cold and ff_cold, the h1 code at 63 and the firmware returning 3 (CTLE eye closed) or, at ff_cold, 7 (LMS code at its top) (model, train) |
 
 ## 3 Set-up
 
