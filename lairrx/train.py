@@ -233,8 +233,8 @@ def train(corner, clock_path=True):
     if trained:
         figures["word_clocks"] = values["word_clocks"]
     figures.update({"h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
-               "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
-               "h1_code": codes.h1, "dlev_code": codes.dlev})
+                    "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
+                    "h1_code": codes.h1, "dlev_code": codes.dlev})
     figures.update(trained_term(measured["term"], codes.trim))
     figures.update({
         "fw_status": values["fw_status"],
