@@ -100,7 +100,7 @@ def front_deck(corner, title, subcircuits, codes):
     kept, wires = front_instances(subcircuits)
     core = next(instance for instance in kept if instance.cell == "dfe_core")
     held = holding(latches(subcircuits, core))
-    lines = [line for line in deck_head(corner, title) if not line.startswith("IREF ")]
+    lines = deck_head(corner, title, iref=False)
     lines += code_sources(codes) + clock_source(CLOCK_DELAY)
     lines += [instance_line(instance) for instance in kept + wires]
     lines += bias_sources(subcircuits, kept)

@@ -56,8 +56,11 @@ class Codes:
 # -----------------------------------------------------------------------------
 # Deck pieces
 # -----------------------------------------------------------------------------
-def deck_head(corner, title, channel=False, ramp=False):
-    """Title, models, cells and the bench supplies (ramped over SUPPLY_RAMP for a start from zero)."""
+def deck_head(corner, title, channel=False, ramp=False, iref=True):
+    """Title, models, cells and the bench supplies (ramped over SUPPLY_RAMP for a start from zero).
+
+    Decks that feed every IB pin from its own source leave IREF out (iref=False).
+    """
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     if channel:
@@ -68,6 +71,8 @@ def deck_head(corner, title, channel=False, ramp=False):
                   f"IREF vcc iref PWL(0 0 {SUPPLY_RAMP:.3e} 100u)"]
     else:
         lines += ["VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IREF vcc iref 100u"]
+    if not iref:
+        lines = [line for line in lines if not line.startswith("IREF ")]
     return lines + ["RREF rref vcc 50.0"]
 
 

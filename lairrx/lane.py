@@ -59,8 +59,7 @@ def divider_deck(corner, subcircuits):
     core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
     if core is None:
         raise SpiceError("the lane holds no dfe_core")
-    lines = [line for line in decks.deck_head(corner, f"* DFE core dividers at {corner.name}")
-             if not line.startswith("IREF ")]
+    lines = decks.deck_head(corner, f"* DFE core dividers at {corner.name}", iref=False)
     for net in DIVIDER_NETS:
         resistors = [i for i in subcircuits["dfe_core"].instances
                      if i.cell in RESISTOR_CELLS and net in i.nets]
@@ -68,7 +67,7 @@ def divider_deck(corner, subcircuits):
             raise SpiceError(f"dfe_core net {net} is not a resistor divider "
                              f"({len(resistors)} kit resistor on it)")
         for resistor in resistors:
-            nodes = [{"vcc": "vcc", "vss": "0"}.get(node, node) for node in resistor.nets]
+            nodes = decks.top_nets(resistor.nets)
             if set(nodes) - {"vcc", "0", net}:
                 raise SpiceError(f"dfe_core {resistor.name} on {net} reaches {nodes}, not only VCC and VSS")
             params = " ".join(f"{key}={value}" for key, value in resistor.params.items())
