@@ -151,7 +151,8 @@ int Comparator::update(int trim, int trimen, int cmpclk)
     if (!trimen)
         out_ = 0;
     else if (cmpclk && !cmpclk_ && settled_words_ >= table_.trim_settle_words)
-        out_ = table_.cmp[trim & 63];
+        out_ = table_.cmp[trim & 63] == kEither ? static_cast<int>(splitmix64(draws_) >> 63)
+                                                : table_.cmp[trim & 63];
     cmpclk_ = cmpclk;
     return out_;
 }

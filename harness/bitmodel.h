@@ -86,12 +86,15 @@ private:
 // -----------------------------------------------------------------------------
 class Comparator {
 public:
-    explicit Comparator(const LinkTable& table) : table_(table) {}
+    Comparator(const LinkTable& table, uint64_t seed) : table_(table), draws_(seed ^ kDrawSalt) {}
     void word_clock();                             // one PH0 rising edge
     int update(int trim, int trimen, int cmpclk);  // after every evaluation
 
 private:
+    static constexpr uint64_t kDrawSalt = 0xC3A5C85C97CB3127ull;
+
     const LinkTable& table_;
+    uint64_t draws_;
     int trim_ = -1;
     int trimen_ = -1;
     int cmpclk_ = 0;

@@ -31,7 +31,7 @@ Lane::Lane(const LinkTable& table, const LaneOptions& options)
       context_(new VerilatedContext),
       top_(new Vrx_logic(context_.get())),
       model_(table, options.prbs_order, options.seed),
-      comparator_(table)
+      comparator_(table, options.seed)
 {
     if (!options_.trace.empty()) {
         trace_ = std::fopen(options_.trace.c_str(), "w");
@@ -143,7 +143,8 @@ void Lane::word_clock()
     const Codes& seen = history_count_ > back ? history_[(history_count_ - 1 - back) % history_.size()]
                                                : history_[0];
 
-    pending_ = model_.next_word(seen);
+    // a trim table holds no data path, so its words stay zero
+    pending_ = table_.trim_only ? Word{} : model_.next_word(seen);
     while (next_flip_ < flips_.size() && flips_[next_flip_].word_clock == word_clocks_) {
         pending_.data ^= 1ull << flips_[next_flip_].bit;
         injected_++;

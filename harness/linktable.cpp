@@ -14,8 +14,9 @@
 namespace {
 
 const std::vector<std::string> kKeywords = {
-    "corner", "source", "settled_frac", "noise_mv", "latency_words",
+    "scope", "corner", "source", "settled_frac", "noise_mv", "latency_words",
     "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "cursors"};
+const std::set<std::string> kTrimKeywords = {"scope", "corner", "source", "trim_settle_words", "cmp"};
 const std::set<std::string> kSources = {"schematic", "extracted", "model", "cases"};
 
 [[noreturn]] void fail(const std::string& where, const std::string& message)
@@ -127,10 +128,24 @@ LinkTable read_link_table(const std::string& path)
         seen[keyword] = Record{where, values};
     }
 
-    for (const auto& keyword : kKeywords)
-        if (keyword != "cursors" && !seen.count(keyword))
+    // scope
+    if (seen.count("scope")) {
+        const Record& scope = seen["scope"];
+        std::string name = to_word(scope.where, single("scope", scope));
+        if (name != "lane" && name != "trim")
+            fail(scope.where, "scope '" + name + "' is neither lane nor trim");
+        table.trim_only = name == "trim";
+    }
+    for (const auto& keyword : kKeywords) {
+        bool given = keyword == "cursors" ? !table.cursors.empty() : seen.count(keyword) > 0;
+        bool needed = keyword != "scope" && keyword != "cursors"
+                      && (!table.trim_only || kTrimKeywords.count(keyword));
+        if (needed && !given)
             throw LinkTableError(path + ": missing " + keyword);
-    if (table.cursors.empty())
+        if (table.trim_only && given && !kTrimKeywords.count(keyword))
+            throw LinkTableError(path + ": '" + keyword + "' has no place in a trim table");
+    }
+    if (!table.trim_only && table.cursors.empty())
         throw LinkTableError(path + ": no cursors line");
 
     // scalars
@@ -140,6 +155,26 @@ LinkTable read_link_table(const std::string& path)
     table.source = to_word(source.where, single("source", source));
     if (!kSources.count(table.source))
         fail(source.where, "source '" + table.source + "' is none of schematic, extracted, model, cases");
+
+    const Record& settle = seen["trim_settle_words"];
+    table.trim_settle_words = to_int(settle.where, single("trim_settle_words", settle));
+    if (table.trim_settle_words < 0 || table.trim_settle_words > kMaxWords)
+        fail(settle.where, "trim_settle_words outside 0..64");
+
+    const Record& cmp = seen["cmp"];
+    check_count("cmp", cmp);
+    for (int code = 0; code < kCodes; code++) {
+        const std::string& value = cmp.values[code];
+        if (value == "x") {
+            table.cmp[code] = kEither;
+            continue;
+        }
+        table.cmp[code] = to_int(cmp.where, value);
+        if (table.cmp[code] != 0 && table.cmp[code] != 1)
+            fail(cmp.where, "cmp holds a value other than 0, 1 and x");
+    }
+    if (table.trim_only)
+        return table;
 
     const Record& settled = seen["settled_frac"];
     table.settled_frac = to_double(settled.where, single("settled_frac", settled));
@@ -152,21 +187,10 @@ LinkTable read_link_table(const std::string& path)
 
     const Record& latency = seen["latency_words"];
     table.latency_words = to_int(latency.where, single("latency_words", latency));
-    const Record& settle = seen["trim_settle_words"];
-    table.trim_settle_words = to_int(settle.where, single("trim_settle_words", settle));
     if (table.latency_words < 0 || table.latency_words > kMaxWords)
         fail(latency.where, "latency_words outside 0..64");
-    if (table.trim_settle_words < 0 || table.trim_settle_words > kMaxWords)
-        fail(settle.where, "trim_settle_words outside 0..64");
 
     // vectors
-    const Record& cmp = seen["cmp"];
-    check_count("cmp", cmp);
-    for (int code = 0; code < kCodes; code++) {
-        table.cmp[code] = to_int(cmp.where, cmp.values[code]);
-        if (table.cmp[code] != 0 && table.cmp[code] != 1)
-            fail(cmp.where, "cmp holds a value other than 0 and 1");
-    }
     const Record& h1 = seen["h1_mv"];
     check_count("h1_mv", h1);
     const Record& dlev = seen["dlev_mv"];

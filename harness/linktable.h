@@ -15,6 +15,10 @@ constexpr int kGhfCodes = 16;
 constexpr int kMaxCursors = 128;
 constexpr int kMaxWords = 64;
 
+// A comparator left unresolved at its trip code in a noiseless transient is
+// metastable, and noise settles it on silicon, so the harness draws it.
+constexpr int kEither = 2;
+
 struct CursorSet {
     int main = 0;
     std::vector<double> values;   // mV, c[main] the main cursor
@@ -23,6 +27,7 @@ struct CursorSet {
 struct LinkTable {
     std::string corner;
     std::string source;
+    bool trim_only = false;         // scope trim: corner, source, trim_settle_words, cmp
     double settled_frac = 0.0;
     double noise_mv = 0.0;
     int latency_words = 0;

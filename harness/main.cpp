@@ -21,7 +21,7 @@ namespace {
 
 const char* kUsage =
     "usage: harness --table FILE --seed N [--pattern prbs7|prbs31] [--inject N]\n"
-    "               [--trace FILE] [--limit WORD_CLOCKS] [--run train|ctle|prbs|regs]\n";
+    "               [--trace FILE] [--limit WORD_CLOCKS] [--run train|trim|ctle|prbs|regs]\n";
 
 struct Arguments {
     std::string table;
@@ -73,8 +73,8 @@ Arguments parse(int argc, char** argv)
             if (arguments.lane.limit == 0)
                 usage_error("--limit must be above 0");
         } else if (option == "--run") {
-            if (value != "train" && value != "ctle" && value != "prbs" && value != "regs")
-                usage_error("--run is train, ctle, prbs or regs");
+            if (value != "train" && value != "trim" && value != "ctle" && value != "prbs" && value != "regs")
+                usage_error("--run is train, trim, ctle, prbs or regs");
             arguments.run = value;
         } else {
             usage_error("unknown option " + option);
@@ -100,6 +100,8 @@ int main(int argc, char** argv)
 
     try {
         LinkTable table = read_link_table(arguments.table);
+        if (table.trim_only && arguments.run != "trim")
+            throw LinkTableError(arguments.table + ": a trim table runs --run trim only");
         Lane lane(table, arguments.lane);
         hal_attach(&lane);
         lane.reset();
@@ -110,6 +112,9 @@ int main(int argc, char** argv)
         int checks = 0;
         if (arguments.run == "train") {
             status = lairrx_train();
+        } else if (arguments.run == "trim") {
+            lairrx_set_timeouts();
+            status = lairrx_trim();
         } else if (arguments.run == "ctle") {
             lairrx_search search;
             lairrx_set_timeouts();

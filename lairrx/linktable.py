@@ -8,9 +8,15 @@ from pathlib import Path
 
 CODES = 64
 GHF_CODES = 16
+SEARCH_GHF = (3, 7, 11, 15)     # CTLE_CONFIG at reset, the codes the CTLE search tries
 SOURCES = ("schematic", "extracted", "model", "cases")
-KEYWORDS = ("corner", "source", "settled_frac", "noise_mv", "latency_words",
+KEYWORDS = ("scope", "corner", "source", "settled_frac", "noise_mv", "latency_words",
             "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "cursors")
+TRIM_KEYWORDS = ("scope", "corner", "source", "trim_settle_words", "cmp")
+
+# A comparator left unresolved at its trip code in a noiseless transient is
+# metastable, and noise settles it on silicon, so the harness draws it.
+EITHER = "x"
 
 
 class LinkTableError(ValueError):
@@ -41,12 +47,31 @@ class LinkTable:
     cursors: dict = field(default_factory=dict)
 
 
+@dataclass
+class TrimTable:
+    """The replica comparator alone, for a run of the trim engine."""
+    corner: str
+    source: str
+    trim_settle_words: int
+    cmp: list
+
+
 # -----------------------------------------------------------------------------
 # Writer
 # -----------------------------------------------------------------------------
 
 def write(path, table, comment=()):
     """Write `table` to `path`, with `comment` lines on top."""
+    if isinstance(table, TrimTable):
+        check_trim(table)
+        lines = [f"# {line}".rstrip() for line in comment]
+        lines += ["scope             trim",
+                  f"corner            {table.corner}",
+                  f"source            {table.source}",
+                  f"trim_settle_words {table.trim_settle_words}",
+                  "cmp               " + " ".join(str(v) for v in table.cmp)]
+        Path(path).write_text("\n".join(lines) + "\n")
+        return
     check(table)
     lines = [f"# {line}".rstrip() for line in comment]
     lines += [
@@ -103,12 +128,6 @@ def read(path):
             raise LinkTableError(f"{where}: '{keyword}' given twice")
         seen[keyword] = (where, values)
 
-    missing = [k for k in KEYWORDS if k != "cursors" and k not in seen]
-    if missing:
-        raise LinkTableError(f"{path}: missing {', '.join(missing)}")
-    if not cursors:
-        raise LinkTableError(f"{path}: no cursors line")
-
     def scalar(keyword, convert):
         where, values = seen[keyword]
         if len(values) != 1:
@@ -121,6 +140,28 @@ def read(path):
             raise LinkTableError(f"{where}: '{keyword}' takes {CODES} values, got {len(values)}")
         return [convert(where, v) for v in values]
 
+    scope = scalar("scope", _word) if "scope" in seen else "lane"
+    if scope not in ("lane", "trim"):
+        raise LinkTableError(f"{seen['scope'][0]}: scope '{scope}' is neither lane nor trim")
+    needed = TRIM_KEYWORDS if scope == "trim" else KEYWORDS
+    missing = [k for k in needed if k not in ("scope", "cursors") and k not in seen]
+    if missing:
+        raise LinkTableError(f"{path}: missing {', '.join(missing)}")
+    if scope == "trim":
+        extra = [k for k in seen if k not in TRIM_KEYWORDS] + (["cursors"] if cursors else [])
+        if extra:
+            raise LinkTableError(f"{path}: '{extra[0]}' has no place in a trim table")
+        table = TrimTable(corner=scalar("corner", _word), source=scalar("source", _word),
+                          trim_settle_words=scalar("trim_settle_words", _integer),
+                          cmp=vector("cmp", _decision))
+        try:
+            check_trim(table)
+        except LinkTableError as error:
+            raise LinkTableError(f"{path}: {error}") from None
+        return table
+    if not cursors:
+        raise LinkTableError(f"{path}: no cursors line")
+
     table = LinkTable(
         corner=scalar("corner", _word),
         source=scalar("source", _word),
@@ -128,7 +169,7 @@ def read(path):
         noise_mv=scalar("noise_mv", _float),
         latency_words=scalar("latency_words", _integer),
         trim_settle_words=scalar("trim_settle_words", _integer),
-        cmp=vector("cmp", _integer),
+        cmp=vector("cmp", _decision),
         h1_mv=vector("h1_mv", _float),
         dlev_mv=vector("dlev_mv", _float),
         cursors=cursors,
@@ -169,6 +210,10 @@ def _float(where, text):
     return value
 
 
+def _decision(where, text):
+    return EITHER if text == EITHER else _integer(where, text)
+
+
 def _integer(where, text):
     if not re.fullmatch(r"[+-]?[0-9]+", text):
         raise LinkTableError(f"{where}: '{text}' is not an integer")
@@ -179,24 +224,33 @@ def _integer(where, text):
 # Ranges
 # -----------------------------------------------------------------------------
 
-def check(table):
-    """Raise LinkTableError for a table that the harness could not run."""
+def check_trim(table):
+    """Raise LinkTableError for a trim table that the harness could not run."""
     _word("corner", str(table.corner))
     if table.source not in SOURCES:
         raise LinkTableError(f"source '{table.source}' is none of {', '.join(SOURCES)}")
+    value = table.trim_settle_words
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 64:
+        raise LinkTableError(f"trim_settle_words {value!r} is not an integer in 0..64")
+    if len(table.cmp) != CODES:
+        raise LinkTableError(f"cmp holds {len(table.cmp)} values, not {CODES}")
+    if any(v not in (0, 1, EITHER) or isinstance(v, bool) for v in table.cmp):
+        raise LinkTableError("cmp holds a value other than 0, 1 and x")
+
+
+def check(table):
+    """Raise LinkTableError for a table that the harness could not run."""
+    check_trim(TrimTable(table.corner, table.source, table.trim_settle_words, table.cmp))
     if not 0.0 <= table.settled_frac <= 1.0:
         raise LinkTableError(f"settled_frac {table.settled_frac} outside 0..1")
     if not table.noise_mv >= 0.0:
         raise LinkTableError(f"noise_mv {table.noise_mv} is negative")
-    for name in ("latency_words", "trim_settle_words"):
-        value = getattr(table, name)
-        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 64:
-            raise LinkTableError(f"{name} {value!r} is not an integer in 0..64")
-    for name in ("cmp", "h1_mv", "dlev_mv"):
+    value = table.latency_words
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= 64:
+        raise LinkTableError(f"latency_words {value!r} is not an integer in 0..64")
+    for name in ("h1_mv", "dlev_mv"):
         if len(getattr(table, name)) != CODES:
             raise LinkTableError(f"{name} holds {len(getattr(table, name))} values, not {CODES}")
-    if any(v not in (0, 1) for v in table.cmp):
-        raise LinkTableError("cmp holds a value other than 0 and 1")
     for name in ("h1_mv", "dlev_mv"):
         if not all(math.isfinite(v) for v in getattr(table, name)):
             raise LinkTableError(f"{name} holds a value that is not a finite number")

@@ -15,7 +15,7 @@ HARNESS = ROOT / "build" / "logic" / "harness"
 CASES = ROOT / "tests" / "cases"
 BUILD = ("make", "-s", "-f", "harness/harness.mk", "harness")
 
-CANDIDATES = (3, 7, 11, 15)           # CTLE_CONFIG at reset
+CANDIDATES = linktable.SEARCH_GHF
 GLF_SEARCH = 7
 TRAINING_WORD_CLOCKS = 100_000        # the specification's training time
 HARNESS_LIMIT = 400_000

@@ -2,6 +2,7 @@
 # train.py    block measurements, link model and training at one corner
 # =============================================================================
 import math
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,7 @@ from lairrx import blocks, decks, linkmodel, linktable, model, spice, terminatio
 from lairrx.decks import UI
 from lairrx.spice import ROOT, SpiceError
 
-GHF_CODES      = tuple(range(16))
+GHF_CODES      = linktable.SEARCH_GHF
 GLF_TRAINED    = 7          # the cursors are measured with GLF at its maximum
 AC_PER_DECADE  = 20         # agrees with 40 a decade within 0.1 mV on every cursor
 AC_START       = 10e6
@@ -75,31 +76,40 @@ class TrainResult:
 # Block measurements
 # -----------------------------------------------------------------------------
 def falling_code(cmp, otherwise=TRIM_RESET):
-    """First TRIM code at which the comparator falls from 1 to 0, where the trim engine ends.
+    """First TRIM code after a 1 at which the comparator does not decide 1, where the trim engine ends.
 
     An untrimmable replica has none; the AC run then takes the register's reset
     value and the harness reports the trim time-out.
     """
     for code in range(1, len(cmp)):
-        if cmp[code - 1] and not cmp[code]:
+        if cmp[code - 1] == 1 and cmp[code] != 1:
             return code
     return otherwise
 
 
+def timed(cpu, name, measure, *args, **kwargs):
+    """Run one block measurement and book its ngspice CPU seconds under name."""
+    before = spice.child_cpu_seconds()
+    result = measure(*args, **kwargs)
+    cpu[name] = spice.child_cpu_seconds() - before
+    return result
+
+
 def measure_blocks(corner, clock_path=True):
     """Every block figure of the model and the link table, on transistors at this corner."""
-    measured = {"term": termination.measure_termination(corner)}
-    for key in ("cmp", "term_p_ohm", "term_n_ohm", "rl_min_db"):
-        if len(measured["term"].get(key, ())) != linktable.CODES:
-            raise SpiceError(f"the termination run gave no {key} at every TRIM code")
+    cpu = {}
+    measured = {"cpu": cpu, "term": timed(cpu, "term", termination.measure_termination, corner)}
+    if len(measured["term"]["cmp"]) != linktable.CODES:
+        raise SpiceError("the termination run gave no decision at every TRIM code")
 
     codes = decks.Codes(trim=falling_code(measured["term"]["cmp"]), glf=GLF_TRAINED, h1=0)
     measured["ac_codes"] = codes
-    measured["responses"] = blocks.measure_ac(corner, codes, GHF_CODES, AC_PER_DECADE, AC_START)
-    measured["dac"] = blocks.measure_dacs(corner)
-    measured["dfe"] = blocks.measure_dfe(corner, h1_sign=measured["dac"]["h1_mv"][-1])
+    measured["responses"] = timed(cpu, "ac", blocks.measure_ac, corner, codes, GHF_CODES,
+                                  AC_PER_DECADE, AC_START)
+    measured["dac"] = timed(cpu, "dac", blocks.measure_dacs, corner)
+    measured["dfe"] = timed(cpu, "dfe", blocks.measure_dfe, corner, h1_sign=measured["dac"]["h1_mv"][-1])
     if clock_path:
-        measured["clock_path_s"] = blocks.measure_clock_path(corner, codes)
+        measured["clock_path_s"] = timed(cpu, "clock", blocks.measure_clock_path, corner, codes)
     return measured
 
 
@@ -131,7 +141,7 @@ def link_table(corner, measured, pulses):
         noise_mv=linkmodel.NOISE_RMS_MV,
         latency_words=latency_words(measured["dac"]["settle_s"]),
         trim_settle_words=trim_settle_words(measured["term"]),
-        cmp=[int(value) for value in measured["term"]["cmp"]],
+        cmp=list(measured["term"]["cmp"]),
         h1_mv=[float(value) for value in measured["dac"]["h1_mv"]],
         dlev_mv=[float(value) for value in measured["dac"]["dlev_mv"]])
     for code, pulse in pulses.items():
@@ -163,12 +173,12 @@ def read_harness(text):
     return result
 
 
-def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limit=HARNESS_LIMIT):
+def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limit=HARNESS_LIMIT, run="train"):
     """RTL and firmware on the link table, from reset until the firmware returns."""
     if not harness.is_file():
         raise TrainingError(f"{harness} is missing; build it with make harness")
     command = [str(harness), "--table", str(table_path), "--seed", str(seed),
-               "--trace", str(trace_path), "--limit", str(limit), "--run", "train"]
+               "--trace", str(trace_path), "--limit", str(limit), "--run", run]
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (table_path.parent / "harness.log").write_text(log)
@@ -197,7 +207,18 @@ def check_codes(values):
 # -----------------------------------------------------------------------------
 def trained_term(term, trim):
     """Both legs and the return loss at the trained TRIM code, from the same comparator run."""
+    if trim not in term["term_p_ohm"]:
+        measured = sorted(term["term_p_ohm"])
+        raise TrainingError(f"the logic left TRIM {trim}, and the legs were measured at TRIM "
+                            f"{measured[0]} to {measured[-1]} only")
     return {key: float(term[key][trim]) for key in ("term_p_ohm", "term_n_ohm", "rl_min_db")}
+
+
+def term_figures(term):
+    """How the termination run found the trip code."""
+    return {"located_trip_code": term["located_trip"], "window_start_code": term["window_start"],
+            "metastable_codes": len(term["metastable"]), "term_settle_ns": term["settle_ns"],
+            "term_resolve_ns": term["resolve_ns"], "term_cpu_s": term["cpu_s"]}
 
 
 def train(corner, clock_path=True):
@@ -219,6 +240,9 @@ def train(corner, clock_path=True):
 
     codes = decks.Codes(trim=values["trim"], ghf=values["ghf"], glf=values["glf"],
                         h1=values["h1"], dlev=values["dlev"])
+    if codes.ghf not in pulses:
+        raise TrainingError(f"training left GHF {codes.ghf}, where no cursors were measured "
+                            f"(GHF {', '.join(str(code) for code in sorted(pulses))} only)")
     chosen = pulses[codes.ghf]
     codes.phase_s = chosen["phase"]
     source = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
@@ -249,6 +273,8 @@ def train(corner, clock_path=True):
         "latency_words": table.latency_words,
         "trim_settle_words": table.trim_settle_words,
         "ac_trim_code": measured["ac_codes"].trim,
+        **term_figures(measured["term"]),
+        **{f"{name}_cpu_s": seconds for name, seconds in measured.get("cpu", {}).items()},
         "block_cpu_s": blocks_cpu,
         "cpu_s": spice.child_cpu_seconds() + time.process_time() - cpu_start,
     })
@@ -262,6 +288,30 @@ def train(corner, clock_path=True):
                        fw_status=values["fw_status"])
 
 
+def train_trim(corner):
+    """Termination run and the RTL trim engine alone, for one mismatch sample.
+
+    A sample bears only on the trimmed legs, so the CTLE, DAC, clock-path and
+    dfe runs and the rest of training are left out. The trim engine runs
+    under Verilator on the sample's own decisions.
+    """
+    cpu_start = time.process_time()
+    term = termination.measure_termination(corner)
+    table = linktable.TrimTable(corner=corner.name, source=TABLE_SOURCE,
+                                trim_settle_words=trim_settle_words(term),
+                                cmp=list(term["cmp"]))
+    table_path = corner.folder / "trim.table"
+    linktable.write(table_path, table, comment=[
+        f"{corner.name} mismatch sample, {TABLE_SOURCE} comparator decisions, lairrx.train"])
+    values = run_harness(table_path, corner.folder / "trace.csv", run="trim")
+    figures = {"trim_code": values["trim"], "fw_status": values["fw_status"]}
+    figures.update(trained_term(term, values["trim"]))
+    figures.update(term_figures(term))
+    figures["trim_word_clocks"] = values["word_clocks"]
+    figures["cpu_s"] = spice.child_cpu_seconds() + time.process_time() - cpu_start
+    return figures
+
+
 def require_trained(result):
     if result.fw_status != 0:
         raise TrainingError(f"training failed at {result.corner}: {firmware_verdict(result.fw_status)}")
@@ -270,6 +320,20 @@ def require_trained(result):
 
 def main():
     corner = spice.Corner.from_environment()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed:
+        figures = train_trim(corner)
+        print(f"train at {corner.name}, mismatch seed {seed}: termination decisions and legs in one ngspice "
+              f"run ({TABLE_SOURCE}), the RTL trim engine under Verilator on those decisions")
+        print("a mismatch sample bears only on the trimmed legs, so the CTLE, DAC, clock-path and dfe runs "
+              "and the rest of training are skipped and their figures are not given")
+        if figures["fw_status"] != 0:
+            print(f"trim failed: {firmware_verdict(figures['fw_status'])}; the legs are taken at the code "
+                  "the trim engine left")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     # the clock path sets only the lane's bench clock, so the train bench leaves it out
     result = train(corner, clock_path=False)
     print(f"train at {corner.name}: blocks on transistors ({TABLE_SOURCE}), link model from their "

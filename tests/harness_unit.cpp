@@ -179,7 +179,7 @@ void test_nearest_code()
 void test_comparator()
 {
     LinkTable table = flat_table({100.0}, 0, 0.0, 1.0);
-    Comparator comparator(table);
+    Comparator comparator(table, 1);
     expect(comparator.update(20, 1, 0) == 0, "comparator starts at 0");
     expect(comparator.update(20, 1, 1) == 0, "comparator holds when clocked before settling");
     comparator.update(20, 1, 0);
@@ -196,6 +196,34 @@ void test_comparator()
     expect(comparator.update(30, 0, 0) == 0, "comparator reads 0 with TRIMEN off");
 }
 
+// a decision drawn at a metastable code, and the same draws from the same seed
+std::vector<int> metastable_decisions(uint64_t seed, int count)
+{
+    LinkTable table = flat_table({100.0}, 0, 0.0, 1.0);
+    table.cmp[26] = kEither;
+    Comparator comparator(table, seed);
+    std::vector<int> decided;
+    comparator.update(26, 1, 0);
+    for (int i = 0; i < 4; i++)
+        comparator.word_clock();
+    for (int i = 0; i < count; i++) {
+        decided.push_back(comparator.update(26, 1, 1));
+        comparator.update(26, 1, 0);
+    }
+    return decided;
+}
+
+void test_metastable_code()
+{
+    std::vector<int> decided = metastable_decisions(5, 64);
+    int ones = 0;
+    for (int value : decided)
+        ones += value;
+    expect(ones > 16 && ones < 48, "a metastable code is drawn either way, " + std::to_string(ones) + " ones in 64");
+    expect(metastable_decisions(5, 64) == decided, "same seed, same draws at a metastable code");
+    expect(metastable_decisions(6, 64) != decided, "another seed, other draws at a metastable code");
+}
+
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -207,8 +235,14 @@ int main(int argc, char** argv)
     if (argc == 3 && std::string(argv[1]) == "read") {
         try {
             LinkTable table = read_link_table(argv[2]);
-            std::printf("cursors = %zu\nlatency_words = %d\nmain_mv = %g\n", table.cursors.size(),
-                        table.latency_words, table.cursors.begin()->second.values[table.cursors.begin()->second.main]);
+            int either = 0;
+            for (int value : table.cmp)
+                either += value == kEither;
+            std::printf("trim_only = %d\ncmp_either = %d\ncursors = %zu\n", table.trim_only ? 1 : 0, either,
+                        table.cursors.size());
+            if (!table.trim_only)
+                std::printf("latency_words = %d\nmain_mv = %g\n", table.latency_words,
+                            table.cursors.begin()->second.values[table.cursors.begin()->second.main]);
             return 0;
         } catch (const LinkTableError& error) {
             std::printf("error: %s\n", error.what());
@@ -227,6 +261,7 @@ int main(int argc, char** argv)
     test_noise();
     test_nearest_code();
     test_comparator();
+    test_metastable_code();
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;
 }

@@ -122,7 +122,7 @@ def test_two_scalars(written):
     ("noise_mv", "noise_mv 1.5mV", "not a number"),
     ("noise_mv", "noise_mv nan", "not a finite number"),
     ("latency_words", "latency_words 6.0", "not an integer"),
-    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0 and 1"),
+    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0, 1 and x"),
     ("settled_frac", "settled_frac 1.2", "outside 0..1"),
     ("noise_mv", "noise_mv -0.1", "negative"),
     ("source", "source guess", "none of"),
@@ -150,3 +150,55 @@ def test_writer_refuses_bad_table(tmp_path):
     with pytest.raises(LinkTableError, match="63 values"):
         linktable.write(tmp_path / "bad.table", table)
     assert not (tmp_path / "bad.table").exists()
+
+
+# -----------------------------------------------------------------------------
+# metastable decisions and trim tables
+# -----------------------------------------------------------------------------
+
+def trim_table():
+    return linktable.TrimTable(corner="tt_sample_3", source="schematic", trim_settle_words=2,
+                               cmp=[1] * 26 + [linktable.EITHER] + [0] * 37)
+
+
+def test_metastable_decision_round_trip(tmp_path):
+    table = sample_table()
+    table.cmp[26] = linktable.EITHER
+    linktable.write(tmp_path / "lane.table", table)
+    assert " 1 x 0 " in (tmp_path / "lane.table").read_text()
+    assert linktable.read(tmp_path / "lane.table") == table
+
+
+def test_trim_table_round_trip(tmp_path):
+    linktable.write(tmp_path / "trim.table", trim_table(), comment=["mismatch sample"])
+    text = (tmp_path / "trim.table").read_text()
+    assert text.splitlines()[1].split() == ["scope", "trim"]
+    assert "cursors" not in text and "h1_mv" not in text
+    assert linktable.read(tmp_path / "trim.table") == trim_table()
+
+
+def test_trim_table_refuses_data_path(tmp_path):
+    linktable.write(tmp_path / "trim.table", trim_table())
+    path = tmp_path / "trim.table"
+    path.write_text(path.read_text() + "noise_mv 1.5\n")
+    with pytest.raises(LinkTableError, match="'noise_mv' has no place in a trim table"):
+        linktable.read(path)
+
+
+def test_trim_table_needs_its_decisions(tmp_path):
+    linktable.write(tmp_path / "trim.table", trim_table())
+    replace_line(tmp_path / "trim.table", "cmp", "")
+    with pytest.raises(LinkTableError, match="missing cmp"):
+        linktable.read(tmp_path / "trim.table")
+
+
+def test_unknown_scope(written):
+    written.write_text("scope data\n" + written.read_text())
+    with pytest.raises(LinkTableError, match="neither lane nor trim"):
+        linktable.read(written)
+
+
+def test_lane_table_without_scope_needs_data_path(written):
+    replace_line(written, "h1_mv", "")
+    with pytest.raises(LinkTableError, match="missing h1_mv"):
+        linktable.read(written)

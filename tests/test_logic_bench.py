@@ -194,14 +194,30 @@ def test_cpp_reader_reads_committed_table(unit):
     result = subprocess.run([str(unit), "read", str(logic_bench.CASES / "logic_normal.table")],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.split() == ["cursors", "=", "16", "latency_words", "=", "6", "main_mv", "=", "120"]
+    assert result.stdout.split() == ["trim_only", "=", "0", "cmp_either", "=", "0", "cursors", "=", "16",
+                                     "latency_words", "=", "6", "main_mv", "=", "120"]
+
+
+def test_cpp_reader_reads_trim_table(unit, tmp_path):
+    table = linktable.TrimTable(corner="tt", source="schematic", trim_settle_words=1,
+                                cmp=[1] * 20 + [linktable.EITHER] + [0] * 43)
+    linktable.write(tmp_path / "trim.table", table)
+    result = subprocess.run([str(unit), "read", str(tmp_path / "trim.table")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.split() == ["trim_only", "=", "1", "cmp_either", "=", "1", "cursors", "=", "0"]
+
+    path = tmp_path / "bad.table"
+    path.write_text((tmp_path / "trim.table").read_text() + "cursors 3 0 1.0\n")
+    result = subprocess.run([str(unit), "read", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "'cursors' has no place in a trim table" in result.stdout
 
 
 @pytest.mark.parametrize("keyword, line, message", [
     ("noise_mv", "noise_mv 1.5mV", "not a number"),
     ("latency_words", "latency_words 6.0", "not an integer"),
     ("latency_words", None, "missing latency_words"),
-    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0 and 1"),
+    ("cmp", "cmp " + " ".join(["2"] * 64), "other than 0, 1 and x"),
     ("dlev_mv", "dlev_mv " + " ".join(["1.0"] * 63), "64 values, got 63"),
     ("settled_frac", "settled_frac 0.9 0.95", "one value, got 2"),
     ("source", "source guess", "none of"),
@@ -241,3 +257,35 @@ def test_firmware_error_codes():
     result = subprocess.run([str(ROOT / "build" / "logic" / "fw_unit")], capture_output=True, text=True)
     assert result.stdout.strip().splitlines()[-1] == "failures = 0", result.stdout
     assert result.returncode == 0
+
+
+# -----------------------------------------------------------------------------
+# trim engine alone on a trim table
+# -----------------------------------------------------------------------------
+def run_trim(tmp_path, cmp, seed, run="trim"):
+    table = linktable.TrimTable(corner="tt", source="cases", trim_settle_words=1, cmp=cmp)
+    linktable.write(tmp_path / "trim.table", table)
+    return subprocess.run([str(logic_bench.HARNESS), "--table", str(tmp_path / "trim.table"), "--seed", str(seed),
+                           "--run", run], capture_output=True, text=True)
+
+
+def test_trim_run_ends_at_the_trip_code(tmp_path):
+    result = run_trim(tmp_path, [1] * 21 + [0] * 43, 1)
+    report = logic_bench.parse_report(result.stdout)
+    assert result.returncode == 0 and report["fw_status"] == 0 and report["trim"] == 21
+
+
+def test_trim_run_draws_a_metastable_trip_code(tmp_path):
+    ends = set()
+    for seed in range(1, 9):
+        result = run_trim(tmp_path, [1] * 21 + [linktable.EITHER] + [0] * 42, seed)
+        report = logic_bench.parse_report(result.stdout)
+        assert result.returncode == 0 and report["fw_status"] == 0
+        ends.add(report["trim"])
+    assert ends == {21, 22}
+
+
+def test_trim_table_runs_the_trim_engine_only(tmp_path):
+    result = run_trim(tmp_path, [1] * 21 + [0] * 43, 1, run="train")
+    assert result.returncode == 1
+    assert "a trim table runs --run trim only" in result.stderr

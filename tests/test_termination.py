@@ -7,12 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lairrx import netlist, termination
+from lairrx import linktable, netlist, termination
 from lairrx.decks import finish
 from lairrx.spice import Corner, SpiceError
 
 VDD_CMOS = 1.2
-TRIM_POINT = 26
+TRIP = 26                   # first code decided 0
+LOCATED = 26                # first code with a latch input at or below zero
+START = LOCATED - termination.WINDOW_BELOW
+WINDOW = range(START, START + termination.WINDOW_CODES)
 
 
 @pytest.fixture
@@ -21,22 +24,29 @@ def corner(tmp_path):
                   vdd=2.5, vdd_cmos=VDD_CMOS, temp=27.0, folder=tmp_path)
 
 
+def locate_line(code):
+    return f"locate {code} {0.017 * (LOCATED - 0.5 - code):.6g}"
+
+
 def leg_line(code):
     return f"leg {code} {62.0 - 0.4 * code:.4f} {62.1 - 0.4 * code:.4f} {8.6 + 0.02 * code:.4f} 5.04788E+07 8.0008E+09"
 
 
-def decision_line(code):
-    high = code < TRIM_POINT
+def decision_line(code, trip=TRIP):
+    high = code < trip
     cmp, outa, outb = (1.2, 0.002, 1.198) if high else (0.0001, 1.19, 0.03)
-    return f"decision {code} {cmp} {outa} {outb} {(termination.sample_time(code) + 20e-12) * 1e9:.6g}"
+    step = code - START
+    return f"decision {code} {cmp} {outa} {outb} {(termination.sample_time(step) + 20e-12) * 1e9:.6g}"
 
 
-def run_log(skip=None, replace=None):
+def run_log(skip=None, replace=None, bisected=(31, 15, 23, 27, 25, 26)):
     lines = ["Note: Simulation executed from .control section", "trim0 = 0"]
-    for code in range(termination.CODES):
+    lines += [locate_line(code) for code in bisected]
+    lines.append(f"window {START}")
+    for code in WINDOW:
         lines.append(leg_line(code))
         lines.append("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
-    lines += [decision_line(code) for code in range(termination.CODES)]
+    lines += [decision_line(code) for code in WINDOW]
     if skip:
         lines.remove(skip)
     if replace:
@@ -48,73 +58,132 @@ def run_log(skip=None, replace=None):
 # Printed lines
 # -----------------------------------------------------------------------------
 def test_lines_parse_to_legs_and_decisions():
-    leg_rows, decision_rows = termination.parse_lines(run_log())
-    term_p, term_n, rl_min = termination.legs(leg_rows)
-    cmp = termination.decisions(decision_rows, VDD_CMOS)
-    assert len(term_p) == len(term_n) == len(rl_min) == len(cmp) == 64
-    assert term_p[10] == pytest.approx(58.0)
-    assert term_n[10] == pytest.approx(58.1)
-    assert rl_min[50] == pytest.approx(9.6)
-    assert cmp[:TRIM_POINT] == [1] * TRIM_POINT
-    assert cmp[TRIM_POINT:] == [0] * (64 - TRIM_POINT)
+    trip, start, leg_rows, decision_rows = termination.parse_lines(run_log())
+    assert (trip, start) == (LOCATED, START)
+    measured = termination.legs(leg_rows, start)
+    window = termination.decisions(decision_rows, start, VDD_CMOS)
+    assert sorted(measured["term_p_ohm"]) == list(WINDOW)
+    assert measured["term_p_ohm"][25] == pytest.approx(52.0)
+    assert measured["term_n_ohm"][25] == pytest.approx(52.1)
+    assert measured["rl_min_db"][28] == pytest.approx(9.16)
+    cmp = termination.decision_table(start, window)
+    assert cmp == [1] * TRIP + [0] * (64 - TRIP)
+
+
+def test_window_is_kept_inside_the_range():
+    assert termination.window_start(26) == 23
+    assert termination.window_start(1) == 0
+    assert termination.window_start(64) == 64 - termination.WINDOW_CODES
+    assert termination.window_start(0) == 0
+
+
+def test_bisection_must_end_on_neighbours():
+    with pytest.raises(SpiceError, match="not neighbours"):
+        termination.parse_lines(run_log(bisected=(31, 15, 23, 27)))
+    # a sign that is not monotonic in the code
+    text = run_log().replace(locate_line(15), "locate 15 -0.2")
+    with pytest.raises(SpiceError, match="not neighbours"):
+        termination.parse_lines(text)
+
+
+def test_window_must_follow_the_bisection():
+    text = run_log().replace(f"window {START}", f"window {START + 1}")
+    with pytest.raises(SpiceError, match="not at 23"):
+        termination.parse_lines(text)
+    text = run_log() + f"window {START}\n"
+    with pytest.raises(SpiceError, match="2 window lines"):
+        termination.parse_lines(text)
 
 
 def test_missing_leg_line_fails():
-    with pytest.raises(SpiceError, match="no leg line for TRIM 17"):
-        termination.parse_lines(run_log(skip=leg_line(17)))
+    with pytest.raises(SpiceError, match="leg lines for TRIM"):
+        termination.parse_lines(run_log(skip=leg_line(27)))
 
 
 def test_missing_decision_line_fails():
-    with pytest.raises(SpiceError, match="no decision line for TRIM 26"):
+    with pytest.raises(SpiceError, match="decision lines for TRIM"):
         termination.parse_lines(run_log(skip=decision_line(26)))
 
 
+def test_no_locate_line_fails():
+    text = "\n".join(line for line in run_log().splitlines() if not line.startswith("locate"))
+    with pytest.raises(SpiceError, match="no locate line"):
+        termination.parse_lines(text)
+
+
 def test_garbled_lines_fail():
-    garbled = leg_line(5).replace("60.0000", "60.0e")
+    garbled = leg_line(25).replace("52.0000", "52.0e")
     with pytest.raises(SpiceError, match="garbled"):
-        termination.parse_lines(run_log(replace=(leg_line(5), garbled)))
-    short = " ".join(decision_line(8).split()[:4])
+        termination.parse_lines(run_log(replace=(leg_line(25), garbled)))
+    short = " ".join(decision_line(24).split()[:4])
     with pytest.raises(SpiceError, match="garbled"):
-        termination.parse_lines(run_log(replace=(decision_line(8), short)))
+        termination.parse_lines(run_log(replace=(decision_line(24), short)))
     with pytest.raises(SpiceError, match="not finite"):
-        termination.parse_lines(run_log(replace=(leg_line(9), leg_line(9).replace("58.4000", "nan"))))
+        termination.parse_lines(run_log(replace=(leg_line(26), leg_line(26).replace("51.6000", "nan"))))
+    with pytest.raises(SpiceError, match="garbled"):
+        termination.parse_lines(run_log(replace=(locate_line(27), "locate 27 ")))
 
 
 def test_code_without_an_operating_point_fails():
     # ngspice leaves the echo's values empty when the AC operating point is lost
-    with pytest.raises(SpiceError, match="garbled line: leg 45"):
-        termination.parse_lines(run_log(replace=(leg_line(45), "leg 45     ")))
+    with pytest.raises(SpiceError, match="garbled line: leg 27"):
+        termination.parse_lines(run_log(replace=(leg_line(27), "leg 27     ")))
 
 
 def test_repeated_line_fails():
-    text = run_log() + decision_line(3) + "\n"
+    text = run_log() + decision_line(24) + "\n"
     with pytest.raises(SpiceError, match="out of turn"):
         termination.parse_lines(text)
 
 
 def test_sweep_that_misses_8_ghz_fails():
-    rows, _ = termination.parse_lines(run_log(replace=(leg_line(4), leg_line(4).replace("8.0008E+09", "7.9433E+09"))))
+    _, start, rows, _ = termination.parse_lines(
+        run_log(replace=(leg_line(24), leg_line(24).replace("8.0008E+09", "7.9433E+09"))))
     with pytest.raises(SpiceError, match="ends at"):
-        termination.legs(rows)
+        termination.legs(rows, start)
 
 
-def test_unresolved_or_inconsistent_comparator_fails():
-    _, rows = termination.parse_lines(run_log())
-    rows[30] = [0.6, 1.19, 0.03, rows[30][3]]
-    with pytest.raises(SpiceError, match="not resolved at TRIM 30"):
-        termination.decisions(rows, VDD_CMOS)
-    _, rows = termination.parse_lines(run_log())
-    rows[31] = [0.0, 0.8, 0.5, rows[31][3]]
-    with pytest.raises(SpiceError, match="not resolved at TRIM 31"):
-        termination.decisions(rows, VDD_CMOS)
-    _, rows = termination.parse_lines(run_log())
-    rows[3] = [1.2, 1.19, 0.03, rows[3][3]]
-    with pytest.raises(SpiceError, match="not resolved at TRIM 3"):
-        termination.decisions(rows, VDD_CMOS)
-    _, rows = termination.parse_lines(run_log())
-    rows[12] = [rows[12][0], rows[12][1], rows[12][2], (termination.code_start(12) + 1e-9) * 1e9]
+def rows_of(log=None):
+    _, _, _, rows = termination.parse_lines(log or run_log())
+    return rows
+
+
+def test_unresolved_away_from_the_trip_fails():
+    rows = rows_of()
+    rows[5] = [0.6, 1.19, 0.03, rows[5][3]]
+    with pytest.raises(SpiceError, match="not resolved at TRIM 28, which is not its trip code"):
+        termination.decisions(rows, START, VDD_CMOS)
+    rows = rows_of()
+    rows[0] = [1.2, 1.19, 0.03, rows[0][3]]
+    with pytest.raises(SpiceError, match="not resolved at TRIM 23"):
+        termination.decisions(rows, START, VDD_CMOS)
+    rows = rows_of()
+    rows[2] = [rows[2][0], rows[2][1], rows[2][2], (termination.code_start(2) + 1e-9) * 1e9]
     with pytest.raises(SpiceError, match="read at"):
-        termination.decisions(rows, VDD_CMOS)
+        termination.decisions(rows, START, VDD_CMOS)
+
+
+def test_unresolved_at_the_trip_is_metastable():
+    rows = rows_of()
+    rows[3] = [0.61, 0.634, 0.619, rows[3][3]]      # TRIM 26, between a 1 and a 0
+    window = termination.decisions(rows, START, VDD_CMOS)
+    assert window == [1, 1, 1, linktable.EITHER, 0, 0, 0]
+    cmp = termination.decision_table(START, window)
+    assert cmp[25:28] == [1, linktable.EITHER, 0]
+
+
+def test_decisions_must_change_once_inside_the_window():
+    with pytest.raises(SpiceError, match="decides 1 at TRIM 27 above a 0 at TRIM 26"):
+        termination.decision_table(START, [1, 1, 1, 0, 1, 0, 0])
+    with pytest.raises(SpiceError, match="outside the window 23 to 29"):
+        termination.decision_table(START, [1] * 7)
+    with pytest.raises(SpiceError, match="outside the window 23 to 29"):
+        termination.decision_table(START, [0] * 7)
+
+
+def test_untrimmable_replica_at_either_end():
+    assert termination.decision_table(0, [0] * 7) == [0] * 64
+    assert termination.decision_table(57, [1] * 7) == [1] * 64
 
 
 # -----------------------------------------------------------------------------
@@ -145,80 +214,94 @@ def test_resolve_time_known_answer():
     found = termination.resolve_time(t, cmp, outa, outb, code, VDD_CMOS)
     assert found == pytest.approx(1.2e-9, abs=2e-12)
     late = np.where(t > termination.sample_time(code) + 1e-12, VDD_CMOS, 0.0)
-    with pytest.raises(SpiceError, match="not resolved at TRIM 5"):
+    with pytest.raises(SpiceError, match="not resolved at window step 5"):
         termination.resolve_time(t, late, outa, outb, code, VDD_CMOS)
 
 
 def synthetic_input(enable_tau, code_tau, gain=0.017):
-    """Latch input that settles exponentially after TRIMEN and after every code."""
+    """Latch input that settles exponentially after TRIMEN and after every window code."""
     t = np.arange(0.0, termination.stop_time(), 10e-12)
-    level = lambda code: gain * (TRIM_POINT - 0.5 - code)
+    level = lambda code: gain * (TRIP - 0.5 - code)
     d = np.full_like(t, 0.0)
     enable = (t >= termination.ENABLE_AT) & (t < termination.code_start(0))
-    d[enable] = level(termination.START_CODE) * (1 - np.exp(-(t[enable] - termination.ENABLE_AT) / enable_tau))
-    for code in range(termination.CODES):
-        span = (t >= termination.code_start(code)) & (t < termination.code_start(code + 1))
-        before = level(termination.START_CODE if code == 0 else code - 1)
-        d[span] = level(code) + (before - level(code)) * np.exp(-(t[span] - termination.code_start(code)) / code_tau)
+    d[enable] = level(START) * (1 - np.exp(-(t[enable] - termination.ENABLE_AT) / enable_tau))
+    for step, code in enumerate(WINDOW):
+        span = (t >= termination.code_start(step)) & (t < termination.code_start(step + 1))
+        before = level(START if step == 0 else code - 1)
+        d[span] = level(code) + (before - level(code)) * np.exp(-(t[span] - termination.code_start(step)) / code_tau)
     return t, d
 
 
 def test_settling_known_answer():
-    cmp = [1] * TRIM_POINT + [0] * (64 - TRIM_POINT)
     t, d = synthetic_input(20e-9, 0.3e-9)
-    enable, codes = termination.settling(t, d, cmp)
+    enable, codes = termination.settling(t, d, START)
     step_band = termination.STEP_FRACTION * 0.017
-    assert enable == pytest.approx(20e-9 * math.log(0.017 * 6.5 / step_band), abs=0.2e-9)
-    # next to the trip point the band is half the code's own level of 8.5 mV
-    assert codes[TRIM_POINT] == pytest.approx(0.3e-9 * math.log(4), abs=20e-12)
-    assert max(codes) == pytest.approx(codes[TRIM_POINT])
-    assert codes[10] == 0.0
+    assert enable == pytest.approx(20e-9 * math.log(0.017 * 2.5 / step_band), abs=0.2e-9)
+    # at the trip code the band is half the code's own level of 8.5 mV
+    assert codes[TRIP - START] == pytest.approx(0.3e-9 * math.log(4), abs=20e-12)
+    assert max(codes) == pytest.approx(codes[TRIP - START])
+    # TRIMEN rises with the first window code applied
+    assert codes[0] == 0.0
 
 
 def test_slow_settling_fails():
-    cmp = [1] * TRIM_POINT + [0] * (64 - TRIM_POINT)
     t, d = synthetic_input(20e-9, 3.5e-9)
     with pytest.raises(SpiceError, match=r"after TRIM \d+ is applied"):
-        termination.settling(t, d, cmp)
+        termination.settling(t, d, START)
     t, d = synthetic_input(60e-9, 0.3e-9)
     with pytest.raises(SpiceError, match="after TRIMEN"):
-        termination.settling(t, d, cmp)
+        termination.settling(t, d, START)
 
 
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def test_deck_runs_every_code_once(corner):
+def test_deck_runs_the_window_once(corner):
     lines = termination.termination_deck(corner, netlist.read_circuits(), "wave.txt")
     text = finish(lines)
     assert text.count("\ntran ") == 1
     assert text.count("ac dec") == 1
-    assert text.count('echo "decision ') == 64
+    assert text.count('echo "decision ') == termination.WINDOW_CODES
+    assert text.count("  op\n") == 1 and 'echo "locate ' in text
+    assert "alterparam trim_start = $&start" in text
     assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
     instances = [line.split()[0] for line in lines if line.upper().startswith("X")]
     assert instances[:4] == ["xbias", "xpadp", "xpadn", "xterm"]
     assert {"xctle", "xwpadp", "xwpadn", "xwctp", "xwctn"} <= set(instances)
 
 
-def test_trim_pins_follow_the_sweep(corner):
+def pin_levels(lines, trim_start):
+    """Each TRIM source's PWL with its expressions evaluated for one trim_start."""
+    def trim_bit(code, bit):
+        return VDD_CMOS * ((code >> bit) & 1)
     points = {}
-    for line in termination.logic_sources(VDD_CMOS):
+    for line in lines:
         if line.startswith("VTRIM") and not line.startswith("VTRIMEN"):
-            pairs = line.split("PWL(")[1].rstrip(")").split()
-            points[line.split()[0]] = (np.array(pairs[0::2], float), np.array(pairs[1::2], float))
-    for code in (0, 13, 31, 32, 63):
-        at = termination.clock_edge(code)
+            fields = line.split("PWL(")[1].rstrip(")").replace(", ", ",").split()
+            times = np.array(fields[0::2], float)
+            values = np.array([eval(text.strip("{}"), {"trim_bit": trim_bit, "trim_start": trim_start})
+                               for text in fields[1::2]], float)
+            points[line.split()[0]] = (times, values)
+    return points
+
+
+@pytest.mark.parametrize("trim_start", [0, 23, 29, 57])
+def test_trim_pins_step_through_the_window(trim_start):
+    points = pin_levels(termination.logic_sources(VDD_CMOS), trim_start)
+    for step in range(termination.WINDOW_CODES):
+        at = termination.clock_edge(step)
         value = sum(int(np.interp(at, *points[f"VTRIM{bit}"]) > VDD_CMOS / 2) << bit for bit in range(6))
-        assert value == code
+        assert value == trim_start + step
     before = sum(int(points[f"VTRIM{bit}"][1][0] > VDD_CMOS / 2) << bit for bit in range(6))
-    assert before == termination.START_CODE
+    assert before == trim_start
 
 
-def test_ac_loop_on_sparse_and_transient_on_klu(corner):
+def test_bisection_and_ac_on_sparse_and_transient_on_klu(corner):
     lines = termination.termination_deck(corner, netlist.read_circuits(), "wave.txt")
     options = next(line for line in lines if line.startswith(".option")).split()
     assert "sparse" in options and "klu" not in options
+    op = lines.index("  op")
     ac = next(index for index, line in enumerate(lines) if line.strip().startswith("ac dec"))
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines.count("option klu") == 1
-    assert ac < lines.index("option klu") < tran
+    assert op < ac < lines.index("reset") < lines.index("option klu") < tran

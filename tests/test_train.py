@@ -37,11 +37,14 @@ def fake_harness(folder, text, status=0):
     return path
 
 
-def measured(settled=0.93):
+def measured(settled=0.93, codes=range(64)):
     levels = np.arange(64, dtype=float)
     term = {"cmp": [1] * 30 + [0] * 34,
-            "term_p_ohm": list(40.0 + 0.5 * levels), "term_n_ohm": list(60.0 - 0.25 * levels),
-            "rl_min_db": list(5.0 + 0.1 * levels), "settle_ns": 131.0, "code_settle_ns": 7.0}
+            "term_p_ohm": {code: 40.0 + 0.5 * levels[code] for code in codes},
+            "term_n_ohm": {code: 60.0 - 0.25 * levels[code] for code in codes},
+            "rl_min_db": {code: 5.0 + 0.1 * levels[code] for code in codes},
+            "settle_ns": 131.0, "code_settle_ns": 7.0, "located_trip": 30, "window_start": 27,
+            "metastable": [], "resolve_ns": 0.9, "cpu_s": 40.0}
     return {"term": term, "dfe": {"settled_frac": settled},
             "dac": {"h1_mv": 1.9 * levels, "dlev_mv": 4.7 * levels, "settle_s": 7e-9}}
 
@@ -57,6 +60,10 @@ def pulses():
 def test_trim_code_is_where_the_comparator_first_falls():
     assert train.falling_code([1] * 27 + [0] * 37) == 27
     assert train.falling_code([0] * 3 + [1] * 30 + [0] * 31) == 33
+
+
+def test_a_metastable_trip_code_is_where_the_trim_ends():
+    assert train.falling_code([1] * 27 + [linktable.EITHER] + [0] * 36) == 27
 
 
 def test_a_comparator_that_never_falls_leaves_the_reset_code():
@@ -151,6 +158,13 @@ def test_term_figures_are_taken_at_the_trained_code():
                                            "rl_min_db": pytest.approx(5.3)}
 
 
+def test_a_trained_code_without_legs_fails():
+    term = measured(codes=range(27, 34))["term"]
+    assert train.trained_term(term, 33)["term_p_ohm"] == 56.5
+    with pytest.raises(train.TrainingError, match="left TRIM 26, and the legs were measured at TRIM 27 to 33"):
+        train.trained_term(term, 26)
+
+
 def bench(monkeypatch, tmp_path, text, status=0):
     monkeypatch.setattr(train, "measure_blocks",
                         lambda corner, clock_path=True: {**measured(), "ac_codes": decks.Codes(trim=30),
@@ -158,7 +172,7 @@ def bench(monkeypatch, tmp_path, text, status=0):
     monkeypatch.setattr(train.linkmodel, "code_pulses", lambda responses: pulses())
     monkeypatch.setattr(train, "HARNESS", fake_harness(tmp_path, text, status))
     monkeypatch.setattr(train.run_harness, "__defaults__",
-                        (train.HARNESS, train.HARNESS_SEED, train.HARNESS_LIMIT))
+                        (train.HARNESS, train.HARNESS_SEED, train.HARNESS_LIMIT, "train"))
 
 
 def test_train_takes_the_codes_the_logic_found(corner, monkeypatch, tmp_path):
@@ -174,6 +188,12 @@ def test_train_takes_the_codes_the_logic_found(corner, monkeypatch, tmp_path):
     # the worst case is 2 (139.05 - 7.03 sigma) with sigma = hypot(1.5, 3 * 0.5)
     assert 248.2 < result.opening_mv < 252.0
     assert linktable.read(corner.folder / "link.table").corner == "tt"
+
+
+def test_training_off_the_measured_ghf_codes_fails(corner, monkeypatch, tmp_path):
+    bench(monkeypatch, tmp_path, HARNESS_OUTPUT.replace("ghf = 11", "ghf = 10"))
+    with pytest.raises(train.TrainingError, match="GHF 10, where no cursors were measured"):
+        train.train(corner)
 
 
 def test_a_failing_harness_fails_the_bench(corner, monkeypatch, tmp_path):
@@ -197,6 +217,37 @@ def test_a_trained_result_is_required_by_the_lane(corner, monkeypatch, tmp_path)
     bench(monkeypatch, tmp_path, HARNESS_OUTPUT)
     result = train.train(corner)
     assert train.require_trained(result) is result
+
+
+# -----------------------------------------------------------------------------
+# Mismatch sample
+# -----------------------------------------------------------------------------
+def test_a_sample_runs_the_trim_engine_on_its_own_decisions(corner, monkeypatch, tmp_path):
+    term = {**measured(codes=range(27, 34))["term"], "cmp": [1] * 29 + [linktable.EITHER] + [0] * 34}
+    monkeypatch.setattr(train.termination, "measure_termination", lambda corner: term)
+    calls = []
+
+    def harness(table_path, trace_path, run="train"):
+        calls.append(run)
+        table = linktable.read(table_path)
+        assert isinstance(table, linktable.TrimTable) and table.cmp == term["cmp"]
+        return train.read_harness(HARNESS_OUTPUT.replace("trim = 27", "trim = 30"))
+    monkeypatch.setattr(train, "run_harness", harness)
+    monkeypatch.setattr(train.blocks, "measure_ac", lambda *args: pytest.fail("a sample ran the AC"))
+    figures = train.train_trim(corner)
+    assert calls == ["trim"]
+    assert figures["trim_code"] == 30 and figures["term_p_ohm"] == 55.0 and figures["term_n_ohm"] == 52.5
+    assert figures["located_trip_code"] == 30 and figures["metastable_codes"] == 0
+    assert "opening_mv" not in figures and "word_clocks" not in figures
+
+
+def test_a_sample_trimmed_outside_its_legs_fails(corner, monkeypatch, tmp_path):
+    term = measured(codes=range(27, 34))["term"]
+    monkeypatch.setattr(train.termination, "measure_termination", lambda corner: term)
+    monkeypatch.setattr(train, "run_harness",
+                        lambda *args, **kwargs: train.read_harness(HARNESS_OUTPUT.replace("trim = 27", "trim = 63")))
+    with pytest.raises(train.TrainingError, match="left TRIM 63"):
+        train.train_trim(corner)
 
 
 # -----------------------------------------------------------------------------
