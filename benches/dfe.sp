@@ -12,6 +12,11 @@ VCCD  vcc   vccd  0
 VDD   vcmos 0     {vdd_cmos}
 IIB   vcc   ib    100u
 
+* Every operating point starts with IB near the bias diode's gate voltage. From
+* 0 V the first Newton steps give NaN in the npn13G2 self-heating, and at ff,
+* -10 C with wcs resistors no gmin or source stepping recovers from it.
+.nodeset v(ib)=0.5
+
 *------------------------------------------------------------------------------
 * Data input behind the CTLE's collector load
 *------------------------------------------------------------------------------
