@@ -176,6 +176,12 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - termination run
      - Under mismatch at ss_hot, where no row is judged, the comparator transient stopped with too small a time step on the VTERM follower near the trip point in all three samples tried, on either solver.
      - Not repaired. The 8 tt samples and the four corners run through. It stands on the pending list.
+   * - termination run
+     - The run took about 60% of a train bench, because its AC loop ran all 64 codes and its comparator transient stepped all 64 codes after the 250 ns wait for TRIMEN (987 ns), although the trim engine ends next to the trip code and only its legs are judged. Each of the 8 mismatch samples also ran the whole train bench, although only the trimmed legs are judged on a sample.
+     - A bisection on the sign of the latch input at the operating point (six or seven operating points with TRIMEN high) locates the trip code. One transient then raises TRIMEN with the first of seven codes around it applied and steps them one at a time as the engine does, and the AC runs at those seven codes. Codes below the window take the bisection's 1 and codes above it its 0, and a window that does not hold the change from 1 to 0 fails the run. The run now takes 48 to 55 CPU s against about 350 s (tt, train bench, schematic, 2026-12-21, on a loaded host), and every figure of the four corners is the same as before: TRIM 27, 17 and 12 at tt, ss_cold and ff_cold with 49.70, 49.82 and 50.03 ohm and 9.77, 9.19 and 10.28 dB. A mismatch sample runs this termination run and the RTL trim engine under Verilator on its own decisions (a trim table, harness --run trim), and nothing else.
+   * - termination run
+     - At x_sf_hot_low the replica comparator was still unresolved 4 ns after its clock at its exact trip code (TRIM 40, OUTA 0.635 V against OUTB 0.618 V), between a 1 at TRIM 39 and a 0 at TRIM 41, and the bench refused it.
+     - That is a metastable decision of a noiseless transient, which noise settles on silicon. A decision left unresolved between a 1 below and a 0 above is written x in the link table, and the harness draws it from its seed at every clocked read, so the trim engine ends at either code. An unresolved decision anywhere else still fails the run, and the resolve time is judged on the resolved codes.
    * - lane bench
      - The h1 DAC was 45 mV short at the first compared bit at ss_hot and reached its level only after about 16 ns, which took the transistor eye 29.4% below the model's. The DAC cascode gate VC in dfe_core is set by a divider of about 56 kohm, which the start aids did not hold, and it charges its gates with an 8 ns time constant (a dfe_core start-up transient at ss_hot gave VC 1.03 V at 8 ns against its 1.616 V operating point). A cursor fit over the compared window put the whole gap on the d[k-1] term, and compression, sampling phase and the other cursors within 5 mV.
      - VC is held with the bias nets, at its level from an operating point of the divider's own kit resistors, through a kit NMOS switch released with the others. The lane bench now prints the cursors fitted to its summer samples beside the model's.

@@ -45,17 +45,17 @@ The table gives each failing case, its severity, the fix taken (or the reason th
      - The CTLE search takes the lowest clean DLEV, code 0 for every GHF code, and its windows cost 128,000 word clocks.
      - serious
      - The search takes the highest DLEV with no decided 1 below it, bisects in six steps, ends a step at its first hit and reports a closed eye as edge 0.
-     - Not built yet. The logic bench, with a case of known best code and edge, is on the pending list.
+     - The logic bench's CTLE case, which has a known best code and edge and the analog latency in place, and row logic_bench. Training takes 29,323 to 32,261 word clocks over the four corners (train bench, model).
    * - 6
      - Trim switches at VTERM cannot be driven by 1.2 V codes, and a replica near ground cannot use the legs' switch.
      - serious
      - Thick-oxide switches with gates swung between 0 and VCC by level shifters in term, and a replica leg with its own switch at VTERM.
-     - Rows term_p and term_n, pending until the train bench is built. The term deck scans every code at each corner.
+     - Rows term_p and term_n at every corner on the train bench (49.47 to 50.03 ohm, schematic). The train bench's termination run decides a window of seven codes around the trip code that a bisection locates.
    * - 7
      - At 100 uA one trim step across the replica is 75 uV, far below any comparator offset.
      - serious
      - 4 mA copies in the replica and RREF during trim only, 3 mV a step, and an npn13G2 preamp in the comparator.
-     - Rows term_p_mismatch and term_n_mismatch, pending with the train bench.
+     - Rows term_p_mismatch and term_n_mismatch over 8 tt samples on the train bench, both met (schematic).
    * - 8
      - The capture phases trail CK2 by at least 250 ps at ss_hot, which the timing plan did not book.
      - moderate
@@ -146,3 +146,93 @@ The first lane was read netlist by netlist, and its channel, CTLE, termination a
      - moderate
      - The shift search is bounded by the pad-to-word delay (3.0 to 10.5 ns, less than one PRBS7 period), must beat the runner-up clearly and is judged with the bits compared. The Vce reader skips every line that is not a table row and fails on a garbled table. hbt_vce is taken from the settled lane before data, and the largest over eight snapshots in the compared window is printed beside it.
      - tests/test_figures.py, known-answer tests of both.
+
+4 Review of the trained lane
+============================
+
+The trained lane (every block on transistors, the RTL and firmware trained on the model at each corner, the lane on the trained codes) was read netlist by netlist, its CI run was repeated on a clean clone, and its figures were checked with runs of the review's own. The findings and their status are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The error latch sits behind a preamp of gain 0.52 and never decides a 1 after holding a 0, so the lane's error line holds still. Training passes only because the harness's error decision is ideal.
+     - serious
+     - Not built yet. The reworked error path (a gain of at least 1 from the summer output, a DLEV range of at least 1.3 times the largest main cursor, sampling within 5 ps of the even data sampler) is the next change to the DFE core.
+     - Rows error_decisions and error_compared, on the pending list until the lane prints them.
+   * - T2
+     - latch_offset is met on the even sampler alone. All three decisions referred to the summer output from both previous states gave -19.6 to +27.2 mV at 3 sigma over 12 tt samples against 6 mV.
+     - serious
+     - Not built yet. Offset calibration of the three decisions with the far end idle, and a memory split cut so that the worse state holds.
+     - Rows decision_offset_even, decision_offset_odd and decision_offset_error, on the pending list until the offset bench is built.
+   * - T3
+     - CI took 3,091 s on eight cores and needs about two and a half hours on two, against CI's 120 minutes.
+     - serious
+     - The CPU is cut where it is not the IP. A mismatch sample of the train bench runs the termination and the RTL trim engine alone. The termination run locates the trip code by bisection at the operating point and decides a window of seven codes around it in one transient, with the legs and return loss at those codes only. The CTLE is measured at the four GHF codes that the search tries. No block leaves the lane deck, and no corner, sample or fault is dropped.
+     - The CI run pinned to two cores, with its time and the CPU of every bench run in the README.
+   * - T4
+     - At ff_cold, floating stack and TSPC nodes in phase_div8 and capture8 are kicked up to 1.51 V for up to 2 ns, above the 1.32 V that thin-oxide devices may see.
+     - moderate
+     - FILL_T4
+     - Row thin_oxide_vmax at every corner (the lane's thin_vmax_v), and the clock bench's thin_vmax_v.
+   * - T5
+     - After the start aids release, IBDFE is still 2.7 mV below its operating point at 30 ns at ss_hot, so the DFE core's currents are about 10% off through the compared window.
+     - moderate
+     - FILL_T5
+     - The lane's printed drift of every held net, and row model_agreement.
+   * - T6
+     - At the crossed corners the lane and clock bench stop at x_ff_hot_low on a NaN in the npn13G2 self-heating, the dfe deck loses its operating point at x_ff_slow_passives, and at x_sf_hot_low the replica comparator does not resolve at its exact trip code, which the train bench refused. Under other mismatch draws at tt the same comparator case and a lost DAC sweep operating point struck in 4 of 8 samples.
+     - serious
+     - FILL_T6
+     - The crossed-corner runs in the design notes, section 3, and tests of the metastable decision in the termination reader and the harness.
+   * - T7
+     - This record gave finding 5 as not built and findings 6 and 7 as pending on the train bench, which are built and met.
+     - moderate
+     - Findings 5 to 7 above follow the design as it stands, and the findings of the trained lane and of revision 4 have rows here.
+     - Reading this record against signoff/pending.
+
+5 Reading of revision 4
+=======================
+
+Revision 4 of the plan (offset calibration, the error path, the DFE core floorplan) was read by a reviewer who had no part in it. None of its fixes is built yet. Each stands on the pending list with the row that will cover it, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A latch repeats its last decision inside its hysteresis band, so a code stepped until its sign changes twice stops at an edge of the band, about 11 mV at 3 sigma over 12 samples.
+     - serious
+     - The code is set to the mean of the two codes at which the sign changed, and the model carries the split.
+     - Not built yet. The logic bench's case of a six-code dead band and the decision_offset rows.
+   * - P2
+     - Holding the CTLE outputs equal during calibration leaves the CTLE's tail mismatch out, and turning its tails off lifts the summer bases to VCC.
+     - serious
+     - Calibration with the far end idle, the whole chain at once, and the CTLE tails matched by design.
+     - Not built yet. The decision_offset rows on the offset bench of the CTLE and core.
+   * - P3
+     - An error master behind the preamp's loads sees the summer output about 18 ps early, 22 to 50 mV off where neighbouring bits differ.
+     - serious
+     - The error decision samples within 5 ps of the even data sampler, with a gain of at least 1.
+     - Not built yet. The offset bench's sampling instant and row error_decisions.
+   * - P4
+     - The even offset DAC also moves the error stage's input, so an error code frozen before the even code finishes is left 2.4 to 5 mV off.
+     - moderate
+     - The error decision is calibrated after the data decisions.
+     - Not built yet. The logic bench's offset case and row decision_offset_error.
+   * - P5
+     - 31 steps of at most 1.2 mV leave 30.5 mV of range at the bcs corners, where a 3 sigma sample hits the rail.
+     - moderate
+     - A range of at least 48 mV and a step of at most 1.2 mV at every corner, with 7-bit codes.
+     - Not built yet. The offset bench's DAC range and step at every corner.
