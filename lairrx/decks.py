@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from lairrx import netlist
-from lairrx.spice import ROOT
+from lairrx.spice import ROOT, SpiceError
 
 BIT_RATE = 16e9
 UI = 1.0 / BIT_RATE
@@ -31,6 +31,9 @@ CLOCK_START      = 5.5e-9
 PATTERN_START    = 3.5e-9     # at the driver; the channel adds about 3.6 ns
 SETTLED          = 7.0e-9     # lane settled, data not yet at the pads
 HOLD_GATE        = 1.3        # V above VCC on the hold switches' gates
+HOLD_FINGERS     = 5          # 10 um fingers of the widest hold switch
+HOLD_AREA        = 300.0      # um2 of MOS gate on a held net for each finger
+MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # Current drawn from one output of each latch while the clock is still, so that
 # no bistable node starts balanced
@@ -103,11 +106,14 @@ def code_nets(bus):
 
 
 def lane_instance():
-    codes = " ".join(code_nets(bus) for bus in CODE_BITS)
-    data = " ".join(f"data{i}" for i in range(64))
-    err = " ".join(f"err{i}" for i in range(8))
-    return (f"Xlane padp padn ckinp ckinn iref rref {codes} trimen cmpclk cmp "
-            f"{data} {err} ph0 vcc vcmos 0 lane")
+    return "Xlane " + " ".join(lane_top_nets()) + " lane"
+
+
+def lane_top_nets():
+    """Deck nets on the lane's ports, in port order."""
+    codes = [net for bus in CODE_BITS for net in code_nets(bus).split()]
+    return (["padp", "padn", "ckinp", "ckinn", "iref", "rref"] + codes + ["trimen", "cmpclk", "cmp"]
+            + [f"data{i}" for i in range(64)] + [f"err{i}" for i in range(8)] + ["ph0", "vcc", "vcmos", "0"])
 
 
 def clock_source(delay_s, ramp=False):
@@ -155,20 +161,26 @@ def driver_sources(bits, common, start=PATTERN_START):
 # A cold start needs about 130 ns, because 100 uA charges the bias block's
 # mirror gates. The lane starts from zero with these bench elements instead,
 # and every one of them is off before data reaches the pads:
-#   - the bias nodes and the DFE core's DAC cascode divider held at their
-#     operating points through kit NMOS switches that open between
-#     HOLD_RELEASE and HOLD_OPEN,
+#   - the bias nodes and the DFE core's DAC cascode divider held through kit
+#     NMOS switches that open between HOLD_RELEASE and HOLD_OPEN, at levels
+#     that leave each net at its operating point once they are open,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
-def bias_operating_point_deck(corner, subcircuits):
-    """The bias block with the lane's term block and the other blocks' IB input diodes."""
+def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
+    """The bias block with the lane's term block and the other blocks' IB input diodes.
+
+    With loads=False the diodes and the analysis are left for the caller.
+    """
     lane = subcircuits["lane"]
     bias = next(i for i in lane.instances if i.cell == "bias")
     term = next(i for i in lane.instances if i.cell == "term")
-    lines = deck_head(corner, f"* bias operating point at {corner.name}")
+    lines = deck_head(corner, f"* bias operating point at {corner.name}", ramp=ramp)
     lines.append(f"Xbias {' '.join(top_nets(bias.nets))} bias")
     lines.append(f"Xterm {' '.join(top_nets(term.nets))} term")
     lines += [f"V{net} {net} 0 0" for net in term.nets if net.startswith("trim") or net == "cmpclk"]
+    held = held_nets(bias)
+    if not loads:
+        return lines, held
     count = 0
     for net in bias.nets[1:-2]:
         for block, device in netlist.diode_loads(subcircuits, "lane", net):
@@ -178,10 +190,45 @@ def bias_operating_point_deck(corner, subcircuits):
             params = " ".join(f"{key}={value}" for key, value in device.params.items())
             lines.append(f"XD{count} {' '.join(nodes)} {device.cell} {params}")
             count += 1
-    held = held_nets(bias)
     lines += [".control", "op"] + [f"print v({net})" for net in held.values()]
     lines += ["print v(xterm.vterm)", ".endc", ".end"]
     return lines, held
+
+
+def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
+    """The lane's start and release with the bias block, term and every held net's input network.
+
+    levels maps each held lane net to its hold level. The input network is
+    every kit device of the other blocks with a terminal on a held net, and
+    each of its terminals that is not a held net or a supply sits on the
+    bench node vrest. Returns the deck lines and each held net's deck name.
+    """
+    lines, names = bias_operating_point_deck(corner, subcircuits, loads=False, ramp=True)
+    names = {**names, **{net: net.removeprefix("xlane.").replace(".", "_")
+                         for net in levels if net not in names}}
+    missing = set(levels) - set(names)
+    if missing:
+        raise SpiceError(f"no deck net for the held nets {sorted(missing)}")
+    inputs = [net for net in levels if not net.startswith("xlane.xbias.") and net != "iref"]
+    top = dict(zip(subcircuits["lane"].ports, lane_top_nets()))
+    count = 0
+    for path, device, nets, params in netlist.kit_devices(subcircuits, "lane", "xlane", top):
+        if path.startswith(("xlane.xbias.", "xlane.xterm.")) or not set(nets) & set(inputs):
+            continue
+        nodes = [names[net] if net in inputs else net if net in ("0", "vcc", "vcmos") else "vrest"
+                 for net in nets]
+        values = " ".join(f"{key}={value}" for key, value in params.items())
+        lines.append(f"XIN{count} {' '.join(nodes)} {device.cell} {values}")
+        count += 1
+    lines.append(f"VREST vrest 0 PWL(0 0 {SUPPLY_RAMP:.3e} {rest})")
+    fingers = hold_fingers(subcircuits, list(levels))
+    lines += hold_sources({names[net]: volts for net, volts in levels.items()},
+                          {names[net]: count for net, count in fingers.items()})
+    vectors = [f"v({names[net]})" for net in levels]
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"tran 1p {stop_s:.4e} 0 5p uic", f"wrdata {wave_file} " + " ".join(vectors),
+              ".endc", ".end"]
+    return lines, {net: f"v({names[net]})" for net in levels}
 
 
 def held_nets(bias):
@@ -193,19 +240,47 @@ def held_nets(bias):
     return held
 
 
-def hold_sources(levels):
-    """Each lane net behind a kit NMOS switch to its operating-point level, opened by HOLD_OPEN.
+def hold_sources(levels, fingers=None):
+    """Each lane net behind a kit NMOS switch to its hold level, opened by HOLD_OPEN.
 
     Each gate falls only to its own net's level, so that little of its swing
-    couples into the net after the switch is off.
+    couples into the net after the switch is off. fingers gives each switch's
+    count of 10 um fingers (HOLD_FINGERS where not given).
     """
+    fingers = fingers or {}
     lines = []
     for index, (net, volts) in enumerate(levels.items()):
+        count = fingers.get(net, HOLD_FINGERS)
         lines.append(f"VHOLD{index} hold{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {volts:.6f})")
         lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd+{HOLD_GATE}}} "
                      f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
-        lines.append(f"XSW{index} {net} holdg{index} hold{index} 0 sg13_hv_nmos w=50u l=0.45u ng=5")
+        lines.append(f"XSW{index} {net} holdg{index} hold{index} 0 sg13_hv_nmos "
+                     f"w={10 * count}u l=0.45u ng={count}")
     return lines
+
+
+def hold_fingers(subcircuits, nets):
+    """Fingers of each held net's switch, in proportion to the MOS gate area on that net.
+
+    The charge that the opening switch leaves on a net grows with its width, so
+    a net with a small load gets a small switch. One finger still brings such a
+    net within 0.1 mV of its level by HOLD_RELEASE.
+    """
+    top = dict(zip(subcircuits["lane"].ports, lane_top_nets()))
+    area = dict.fromkeys(nets, 0.0)
+    for _, device, names, params in netlist.kit_devices(subcircuits, "lane", "xlane", top):
+        if device.cell in MOS_CELLS and names[1] in area:
+            area[names[1]] += (_microns(params["w"]) * _microns(params["l"])
+                               * float(params.get("m", 1)))
+    return {net: int(min(HOLD_FINGERS, max(1, round(gate / HOLD_AREA))))
+            for net, gate in area.items()}
+
+
+def _microns(value):
+    value = value.lower()
+    if not value.endswith("u"):
+        raise SpiceError(f"size {value} is not in um")
+    return float(value[:-1])
 
 
 def kick_sources(subcircuits):
@@ -225,20 +300,21 @@ def kick_sources(subcircuits):
 # Whole lane
 # -----------------------------------------------------------------------------
 def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common,
-              vectors, wave_file, snapshots):
+              waves, snapshots):
     """The corner's whole transistor lane, PRBS7 through the channel, started from zero.
 
-    levels are the bias deck's operating point of every held net, common the
-    driver's common level. A `show` table of every npn13G2 is printed at each
-    snapshot instant.
+    levels are the level of every held net, common the driver's common level,
+    and waves maps each wrdata file to its vectors. A `show` table of every
+    npn13G2 is printed at each snapshot instant.
     """
+    vectors = [vector for table in waves.values() for vector in table]
     lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=True, ramp=True)
     lines += code_sources(codes)
     lines += driver_sources(bits, common)
     lines.append("XCH drvp drvn padp padn channel")
     lines += clock_source(clock_delay_s, ramp=True)
     lines.append(lane_instance())
-    lines += hold_sources(levels)
+    lines += hold_sources(levels, hold_fingers(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
     lines += [".option klu", ".save " + " ".join(vectors), ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8"]
@@ -250,5 +326,6 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
         if index + 1 < len(snapshots):
             lines.append(f"stop when time > {snapshots[index + 1]:.4e}")
         lines.append("resume")
-    lines += [f"wrdata {wave_file} " + " ".join(vectors), ".endc", ".end"]
+    lines += [f"wrdata {path} " + " ".join(table) for path, table in waves.items()]
+    lines += [".endc", ".end"]
     return lines

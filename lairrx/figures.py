@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from lairrx import measure
+from lairrx import measure, netlist
 from lairrx.decks import BIT_RATE, PATTERN_START, UI
 from lairrx.spice import SpiceError
 
@@ -38,11 +38,72 @@ ROW_AFTER   = {None: ("device",), "device": ("model", "vbe"), "model": ("vbe",),
 # known by the start of its name only
 LANE_DEVICE = "q.xlane."
 
+# Thin-oxide devices of one capture row and the phase divider, whose nets are
+# judged against the 1.32 V that 1.2 V devices may see
+THIN_CELLS     = ("sg13_lv_nmos", "sg13_lv_pmos")
+THIN_INSTANCES = ("xlane.xcap0", "xlane.xph")
+
 
 def lane_vectors():
     nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
             + [f"data{i}" for i in range(64)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
+
+
+def thin_oxide_vectors(subcircuits, top_nets, instances=THIN_INSTANCES):
+    """v() of every net of every thin-oxide MOS below the given lane instances, ground left out.
+
+    top_nets maps each lane port to the net the deck ties it to.
+    """
+    nets = set()
+    for path, instance, names in netlist.walk(subcircuits, "lane", "xlane", top_nets):
+        if instance.cell in THIN_CELLS and any(path.startswith(f"{name}.") for name in instances):
+            nets.update(names)
+    for name in instances:
+        if not any(net.startswith(f"{name}.") for net in nets):
+            raise SpiceError(f"no thin-oxide MOS found below {name}")
+    return [f"v({net})" for net in sorted(nets - {"0"})]
+
+
+# -----------------------------------------------------------------------------
+# Window figures
+# -----------------------------------------------------------------------------
+def _inside(t, window):
+    t = np.asarray(t, dtype=float)
+    inside = (t >= window[0]) & (t <= window[1])
+    if window[1] <= window[0] or not inside.any():
+        raise SpiceError(f"no time point inside the window {window[0]:.4e} to {window[1]:.4e} s")
+    return inside
+
+
+def held_drift_mv(data, nets, window):
+    """Largest minus smallest of each held net's voltage inside the window, in mV, keyed by net."""
+    inside = _inside(data["time"], window)
+    drift = {}
+    for net in nets:
+        vector = f"v({net})"
+        if vector not in data:
+            raise SpiceError(f"held net {net} was not saved ({vector} missing)")
+        values = np.asarray(data[vector], dtype=float)[inside]
+        drift[net] = float(values.max() - values.min()) * 1e3
+    if not drift:
+        raise SpiceError("no held net to judge")
+    return drift
+
+
+def largest_voltage(data, vectors, window):
+    """(volts, vector) of the highest value of any of the vectors inside the window."""
+    if not vectors:
+        raise SpiceError("no vector to judge")
+    inside = _inside(data["time"], window)
+    worst = (-np.inf, "")
+    for vector in vectors:
+        if vector not in data:
+            raise SpiceError(f"{vector} was not saved")
+        peak = float(np.max(np.asarray(data[vector], dtype=float)[inside]))
+        if peak > worst[0]:
+            worst = (peak, vector)
+    return worst
 
 
 # -----------------------------------------------------------------------------
@@ -268,7 +329,12 @@ def h1_start_mv(values, bits, sent_index, count=START_BITS, pre=FIT_PRE, post=FI
 # -----------------------------------------------------------------------------
 # Lane figures
 # -----------------------------------------------------------------------------
-def lane_figures(corner, data, bits, log):
+def lane_figures(corner, data, bits, log, held=(), thin=None):
+    """Figures of the compared window, from the first to the last compared summer sample.
+
+    held names the nets held through the start, whose drift is printed, and
+    thin is (table, vectors) of the thin-oxide nets.
+    """
     t = data["time"]
     figures = {}
 
@@ -329,4 +395,15 @@ def lane_figures(corner, data, bits, log):
 
     vce, device = vce_figures(log)
     figures.update(vce)
-    return figures, device, (sent_index, eye_values)
+
+    # held nets and thin oxide over the same window
+    notes = {}
+    if held:
+        drift = held_drift_mv(data, held, window)
+        for net, value in drift.items():
+            figures[f"drift_{net.split('.')[-1]}_mv"] = value
+        figures["held_drift_max_mv"] = max(drift.values())
+    if thin is not None:
+        table, vectors = thin
+        figures["thin_vmax_v"], notes["thin_vmax_node"] = largest_voltage(table, vectors, window)
+    return figures, device, (sent_index, eye_values), notes

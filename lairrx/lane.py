@@ -51,6 +51,37 @@ def start_levels(corner, subcircuits):
     return levels, values["v(xterm.vterm)"]
 
 
+# -----------------------------------------------------------------------------
+# Hold levels
+# -----------------------------------------------------------------------------
+# An opening switch leaves charge on its net, 8 mV on IBDFE and up to 35 mV on
+# VC at ss_hot. IBDFE, VC and the bias block's own loop then take tens of ns to
+# recover, which spans the compared window. Each hold level is therefore set
+# so that the net sits at its operating point 1 ns after the switches open,
+# found on a deck of the bias block, term and every held net's input network,
+# started and released exactly as the lane is.
+RELEASE_PASSES    = 6
+RELEASE_SETTLED   = 1e-9      # after HOLD_OPEN, where each net is compared
+RELEASE_TOLERANCE = 0.1e-3    # V
+
+
+def release_levels(corner, subcircuits, targets):
+    """Hold levels that leave every held net at its target after the release, and the residual (V)."""
+    instant = decks.HOLD_OPEN + RELEASE_SETTLED
+    levels = dict(targets)
+    for index in range(RELEASE_PASSES):
+        name = f"release{index}"
+        wave = corner.folder / name / "release.txt"
+        lines, vectors = decks.release_deck(corner, subcircuits, levels, instant + 0.1e-9, wave)
+        spice.run(decks.finish(lines), corner.folder / name, "release")
+        data = waveform.read_wrdata(wave, list(vectors.values()))
+        after = {net: float(np.interp(instant, data["time"], data[vectors[net]])) for net in targets}
+        residual = max(abs(after[net] - targets[net]) for net in targets)
+        if residual < RELEASE_TOLERANCE or index + 1 == RELEASE_PASSES:
+            return levels, residual
+        levels = {net: levels[net] + targets[net] - after[net] for net in targets}
+
+
 def divider_deck(corner, subcircuits):
     """The DFE core's divider resistors alone; their loads are MOS gates, which draw no current.
 
@@ -84,18 +115,23 @@ def divider_levels(corner, subcircuits):
 
 
 def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
-    levels, common = start_levels(corner, subcircuits)
-    levels.update(divider_levels(corner, subcircuits))
-    vectors = figures.lane_vectors()
+    targets, common = start_levels(corner, subcircuits)
+    targets.update(divider_levels(corner, subcircuits))
+    levels, residual = release_levels(corner, subcircuits, targets)
+    vectors = figures.lane_vectors() + [f"v({net})" for net in levels]
+    thin = figures.thin_oxide_vectors(subcircuits, dict(zip(subcircuits["lane"].ports,
+                                                            decks.lane_top_nets())))
     out = corner.folder / "lane"
     out.mkdir(parents=True, exist_ok=True)
+    waves = {out / "lane.txt": vectors, out / "thin.txt": thin}
     snapshots = [decks.SETTLED] + list(np.linspace(decks.SETTLED + 1.5e-9, stop_s - UI, VCE_SNAPSHOTS))
     lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
-                            common, vectors, out / "lane.txt", snapshots)
+                            common, waves, snapshots)
     before = spice.child_cpu_seconds()
     log = spice.run(decks.finish(lines), out, "lane")
     cpu = spice.child_cpu_seconds() - before
-    return log, waveform.read_wrdata(out / "lane.txt", vectors), common, cpu
+    tables = [waveform.read_wrdata(path, table) for path, table in waves.items()]
+    return log, tables, list(levels), thin, common, cpu, residual
 
 
 def cursor_figures(trained, eye_values, bits, sent_index):
@@ -125,8 +161,10 @@ def main():
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
     delay = sampling_delay(codes.phase_s, trained.clock_path_s)
     started = time.time()
-    log, data, common, lane_seconds = run_lane(corner, subcircuits, codes, bits, delay, LANE_STOP)
-    figures_, device, (sent_index, eye_values) = figures.lane_figures(corner, data, bits, log)
+    log, (data, thin_table), held, thin, common, lane_seconds, residual = run_lane(
+        corner, subcircuits, codes, bits, delay, LANE_STOP)
+    figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
+        corner, data, bits, log, held, (thin_table, thin))
 
     period = prbs.prbs7(127)
     model_values = model.dfe_output(period, trained.cursors, trained.h1_mv, trained.settled_frac,
@@ -144,6 +182,7 @@ def main():
     figures_["clock_path_ps"] = trained.clock_path_s * 1e12
     figures_["sampling_phase_ps"] = codes.phase_s * 1e12
     figures_["driver_common_v"] = common
+    figures_["release_residual_mv"] = residual * 1e3
     for name in ("trim", "ghf", "glf", "h1", "dlev"):
         figures_[f"{name}_code"] = getattr(codes, name)
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
@@ -156,7 +195,8 @@ def main():
           f"{simulated} bits driven, {LANE_STOP * 1e9:.1f} ns simulated")
     print("start aids (bench elements, all released before data reaches the pads): supplies and "
           f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets and the DFE core's "
-          f"{', '.join(DIVIDER_NETS)} divider held through kit NMOS switches opened "
+          f"{', '.join(DIVIDER_NETS)} divider held through kit NMOS switches, at levels that leave "
+          "each at its operating point once open (release deck, release_residual_mv), opened "
           f"{decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "
           f"latch kicks {decks.KICK_START * 1e9:.1f} to {decks.KICK_STOP * 1e9:.1f} ns, clock from "
           f"{decks.CLOCK_START * 1e9:.1f} ns, pattern from {PATTERN_START * 1e9:.1f} ns at the driver")
@@ -165,6 +205,9 @@ def main():
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
+    print("drift_ figures: largest minus smallest of each held net from the first to the last "
+          "compared summer sample; thin_vmax_v: highest thin-oxide MOS net of xcap0 and xph "
+          f"({len(thin)} nets) over that window, at {notes['thin_vmax_node']}")
     for name, value in figures_.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -23,6 +23,7 @@ class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    defaults: dict = field(default_factory=dict)
 
 
 # -----------------------------------------------------------------------------
@@ -52,7 +53,8 @@ def parse(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             ports = [w.lower() for w in words[2:] if "=" not in w]
-            current = Subcircuit(words[1].lower(), ports)
+            defaults = dict(w.lower().split("=", 1) for w in words[2:] if "=" in w)
+            current = Subcircuit(words[1].lower(), ports, defaults=defaults)
             subcircuits[current.name] = current
         elif keyword == ".ends":
             current = None
@@ -91,6 +93,37 @@ def walk(subcircuits, top, path, nets):
                 raise SpiceError(f"{inner} ties {len(names)} nets to the {len(child.ports)} ports "
                                  f"of {instance.cell}")
             yield from walk(subcircuits, instance.cell, inner, dict(zip(child.ports, names)))
+
+
+def kit_devices(subcircuits, top, path, nets, values=None):
+    """Every kit device below top as (hierarchical path, instance, flattened nets, parameters).
+
+    A parameter written {name} takes its value from the instances above, or
+    from the subcircuit's default.
+    """
+    values = values or {}
+    for instance in subcircuits[top].instances:
+        names = [nets.get(net, f"{path}.{net}") for net in instance.nets]
+        params = {key: _resolve(value, values, instance) for key, value in instance.params.items()}
+        inner = f"{path}.{instance.name}"
+        if instance.cell not in subcircuits:
+            yield inner, instance, names, params
+            continue
+        child = subcircuits[instance.cell]
+        if len(child.ports) != len(names):
+            raise SpiceError(f"{inner} ties {len(names)} nets to the {len(child.ports)} ports "
+                             f"of {instance.cell}")
+        yield from kit_devices(subcircuits, instance.cell, inner, dict(zip(child.ports, names)),
+                               {**child.defaults, **params})
+
+
+def _resolve(value, values, instance):
+    if not (value.startswith("{") and value.endswith("}")):
+        return value
+    name = value[1:-1]
+    if name not in values:
+        raise SpiceError(f"{instance.name} takes {value}, which no instance above sets")
+    return values[name]
 
 
 def pins(subcircuits, top, path, nets, cells, port):

@@ -1,6 +1,8 @@
 # =============================================================================
 # test_decks.py    lane deck sources on known values
 # =============================================================================
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -142,3 +144,28 @@ def test_every_kick_ends_by_kick_stop(subcircuits):
         assert times[-1] == pytest.approx(KICK_STOP)
         assert np.interp([0.0, KICK_START, KICK_STOP, KICK_STOP + 1e-9], times, amps) == pytest.approx(0.0)
         assert np.interp((KICK_START + KICK_STOP) / 2, times, amps) > 0
+
+
+def test_hold_switch_width_follows_the_gate_area(subcircuits):
+    fingers = decks.hold_fingers(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "iref"])
+    # IBDFE carries about 1,900 um2 of tail gates and IREF 2,880 um2; IBL0 about 40 um2
+    assert fingers == {"xlane.ibdfe": 5, "xlane.ibl0": 1, "xlane.xbias.pc": 1, "iref": 5}
+    lines = decks.hold_sources({"xlane.ibl0": 0.9, "iref": 0.75}, {"xlane.ibl0": 1})
+    widths = [line.split()[6:9] for line in lines if line.startswith("XSW")]
+    assert widths == [["w=10u", "l=0.45u", "ng=1"], ["w=50u", "l=0.45u", "ng=5"]]
+
+
+def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, tmp_path):
+    corner = SimpleNamespace(name="tt", header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    levels = {"xlane.ibdfe": 0.56, "xlane.xbias.pg": 1.06, "iref": 0.75, "xlane.xdfe.vc": 1.62}
+    lines, vectors = decks.release_deck(corner, subcircuits, levels, 6.6e-9, tmp_path / "w.txt")
+    assert vectors == {"xlane.ibdfe": "v(ibdfe)", "xlane.xbias.pg": "v(xbias.pg)",
+                       "iref": "v(iref)", "xlane.xdfe.vc": "v(xdfe_vc)"}
+    inputs = [line.split() for line in lines if line.startswith("XIN")]
+    # the DFE core's diode and 27 tail and DAC gates on IBDFE, two divider resistors and three cascodes on VC
+    assert sum("ibdfe" in words for words in inputs) == 28
+    assert sum("xdfe_vc" in words for words in inputs) == 5
+    assert not any(words[-1].startswith("xlane") for words in inputs)
+    switches = [line.split()[1] for line in lines if line.startswith("XSW")]
+    assert switches == ["ibdfe", "xbias.pg", "iref", "xdfe_vc"]
+    assert any(line.startswith("tran ") and "6.6000e-09" in line for line in lines)

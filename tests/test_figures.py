@@ -476,3 +476,60 @@ def test_an_operating_point_without_a_held_net_fails(monkeypatch, tmp_path):
     with pytest.raises(SpiceError, match="the bias operating point printed no v.xbias.pc."):
         lane.operating_levels(corner, ["* deck"], "bias", {"xlane.xbias.pg": "xbias.pg",
                                                           "xlane.xbias.pc": "xbias.pc"})
+
+
+# -----------------------------------------------------------------------------
+# Held nets and thin oxide over the compared window
+# -----------------------------------------------------------------------------
+def window_table():
+    t = np.linspace(0.0, 30e-9, 3001)
+    return {"time": t,
+            "v(xlane.ibdfe)": 0.55 + 2e-3 * (t > 10e-9) - 1e-3 * (t > 20e-9),   # 2 mV step, then -1 mV
+            "v(iref)": 0.75 + 0.1 * (t < 5e-9),                                 # kicked before the window
+            "v(xlane.xph.a)": 1.2 + 0.3 * np.exp(-((t - 12e-9) / 0.2e-9) ** 2),
+            "v(xlane.xcap0.b)": 1.25 - 0.5 * (t > 15e-9)}
+
+
+def test_held_drift_is_the_span_inside_the_window():
+    drift = figures.held_drift_mv(window_table(), ["xlane.ibdfe", "iref"], (8e-9, 28e-9))
+    assert drift == pytest.approx({"xlane.ibdfe": 2.0, "iref": 0.0}, abs=1e-9)
+    # a window that ends before the second step sees 2 mV, one that starts after the first sees 1 mV
+    assert figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (21e-9, 28e-9))["xlane.ibdfe"] == \
+        pytest.approx(0.0, abs=1e-9)
+    assert figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (15e-9, 25e-9))["xlane.ibdfe"] == \
+        pytest.approx(1.0)
+
+
+def test_held_drift_refuses_a_missing_net_or_an_empty_window():
+    with pytest.raises(SpiceError, match="xlane.ibctle"):
+        figures.held_drift_mv(window_table(), ["xlane.ibdfe", "xlane.ibctle"], (8e-9, 28e-9))
+    with pytest.raises(SpiceError, match="window"):
+        figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (40e-9, 50e-9))
+    with pytest.raises(SpiceError):
+        figures.held_drift_mv(window_table(), [], (8e-9, 28e-9))
+
+
+def test_largest_voltage_finds_the_peak_and_its_node():
+    table = window_table()
+    vectors = ["v(xlane.xph.a)", "v(xlane.xcap0.b)"]
+    volts, vector = figures.largest_voltage(table, vectors, (8e-9, 28e-9))
+    assert (volts, vector) == (pytest.approx(1.5, abs=1e-3), "v(xlane.xph.a)")
+    # outside the pulse the capture node is the highest
+    assert figures.largest_voltage(table, vectors, (13e-9, 14e-9)) == (pytest.approx(1.25), "v(xlane.xcap0.b)")
+    with pytest.raises(SpiceError, match="xlane.xph.c"):
+        figures.largest_voltage(table, vectors + ["v(xlane.xph.c)"], (8e-9, 28e-9))
+    with pytest.raises(SpiceError):
+        figures.largest_voltage(table, [], (8e-9, 28e-9))
+
+
+def test_thin_oxide_nets_of_one_capture_row_and_the_phase_divider():
+    subcircuits = netlist.read_circuits()
+    top = dict(zip(subcircuits["lane"].ports, decks.lane_top_nets()))
+    vectors = figures.thin_oxide_vectors(subcircuits, top)
+    assert len(vectors) == len(set(vectors))
+    assert {"v(vcmos)", "v(xlane.line0)", "v(ph0)", "v(xlane.ph4)", "v(data0)", "v(data56)",
+            "v(xlane.ck2c)", "v(xlane.xcap0.ds)", "v(xlane.xph.q3)"} <= set(vectors)
+    assert "v(0)" not in vectors and "v(vcc)" not in vectors
+    assert not any(".xcap1." in vector or "data1)" in vector for vector in vectors)
+    with pytest.raises(SpiceError, match="xlane.xcapx"):
+        figures.thin_oxide_vectors(subcircuits, top, ("xlane.xcap0", "xlane.xcapx"))

@@ -107,3 +107,31 @@ def test_lane_hierarchy_from_the_circuits():
     assert "xlane.xdfe.xes" in paths and "xlane.xdmxr.xla3" in paths
     assert netlist.pins(subcircuits, "lane", "xlane", {}, {"dfe_latch"}, "qp") == [
         "xlane.dep", "xlane.dop", "xlane.xdfe.rmp", "xlane.ep"]
+
+
+# -----------------------------------------------------------------------------
+# Kit devices with their parameters
+# -----------------------------------------------------------------------------
+UNITS = """\
+.subckt cell a vss units=3
+XM1 a a vss vss sg13_lv_nmos w=4u l=0.5u m={units}
+.ends cell
+
+.subckt top a b vss
+X1 a vss cell units=5
+X2 b vss cell
+.ends top
+"""
+
+
+def test_kit_devices_take_parameters_from_above_or_the_default():
+    devices = list(netlist.kit_devices(netlist.parse(UNITS), "top", "x", {"vss": "0"}))
+    assert [(path, names, params["m"]) for path, _, names, params in devices] == [
+        ("x.x1.xm1", ["x.a", "x.a", "0", "0"], "5"),
+        ("x.x2.xm1", ["x.b", "x.b", "0", "0"], "3")]
+
+
+def test_kit_devices_refuse_a_parameter_nobody_sets():
+    text = UNITS.replace(" units=3", "")
+    with pytest.raises(SpiceError, match="units"):
+        list(netlist.kit_devices(netlist.parse(text), "top", "x", {}))
