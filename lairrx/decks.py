@@ -3,6 +3,8 @@
 # =============================================================================
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from lairrx import netlist
 from lairrx.spice import ROOT, SpiceError
 
@@ -31,8 +33,9 @@ CLOCK_START      = 5.5e-9
 PATTERN_START    = 3.5e-9     # at the driver; the channel adds about 3.6 ns
 SETTLED          = 7.0e-9     # lane settled, data not yet at the pads
 HOLD_GATE        = 1.3        # V above VCC on the hold switches' gates
-HOLD_FINGERS     = 5          # 10 um fingers of the widest hold switch
-HOLD_AREA        = 300.0      # um2 of MOS gate on a held net for each finger
+HOLD_WIDTH       = 50.0       # um, the widest hold switch
+HOLD_MIN_WIDTH   = 1.0        # um
+HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # Current drawn from one output of each latch while the clock is still, so that
@@ -221,9 +224,9 @@ def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
         lines.append(f"XIN{count} {' '.join(nodes)} {device.cell} {values}")
         count += 1
     lines.append(f"VREST vrest 0 PWL(0 0 {SUPPLY_RAMP:.3e} {rest})")
-    fingers = hold_fingers(subcircuits, list(levels))
+    widths = hold_widths(subcircuits, list(levels))
     lines += hold_sources({names[net]: volts for net, volts in levels.items()},
-                          {names[net]: count for net, count in fingers.items()})
+                          {names[net]: width for net, width in widths.items()})
     vectors = [f"v({names[net]})" for net in levels]
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"tran 1p {stop_s:.4e} 0 5p uic", f"wrdata {wave_file} " + " ".join(vectors),
@@ -240,31 +243,32 @@ def held_nets(bias):
     return held
 
 
-def hold_sources(levels, fingers=None):
+def hold_sources(levels, widths=None):
     """Each lane net behind a kit NMOS switch to its hold level, opened by HOLD_OPEN.
 
     Each gate falls only to its own net's level, so that little of its swing
-    couples into the net after the switch is off. fingers gives each switch's
-    count of 10 um fingers (HOLD_FINGERS where not given).
+    couples into the net after the switch is off. widths gives each switch's
+    width in um (HOLD_WIDTH where not given), in fingers of at most 10 um.
     """
-    fingers = fingers or {}
+    widths = widths or {}
     lines = []
     for index, (net, volts) in enumerate(levels.items()):
-        count = fingers.get(net, HOLD_FINGERS)
+        width = widths.get(net, HOLD_WIDTH)
+        fingers = max(1, int(np.ceil(width / 10.0)))
         lines.append(f"VHOLD{index} hold{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {volts:.6f})")
         lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd+{HOLD_GATE}}} "
                      f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
         lines.append(f"XSW{index} {net} holdg{index} hold{index} 0 sg13_hv_nmos "
-                     f"w={10 * count}u l=0.45u ng={count}")
+                     f"w={width:.2f}u l=0.45u ng={fingers}")
     return lines
 
 
-def hold_fingers(subcircuits, nets):
-    """Fingers of each held net's switch, in proportion to the MOS gate area on that net.
+def hold_widths(subcircuits, nets):
+    """Width in um of each held net's switch, in proportion to the MOS gate area on that net.
 
     The charge that the opening switch leaves on a net grows with its width, so
-    a net with a small load gets a small switch. One finger still brings such a
-    net within 0.1 mV of its level by HOLD_RELEASE.
+    a net with a small load gets a small switch. It still brings its net within
+    0.1 mV of its level by HOLD_RELEASE.
     """
     top = dict(zip(subcircuits["lane"].ports, lane_top_nets()))
     area = dict.fromkeys(nets, 0.0)
@@ -272,7 +276,7 @@ def hold_fingers(subcircuits, nets):
         if device.cell in MOS_CELLS and names[1] in area:
             area[names[1]] += (_microns(params["w"]) * _microns(params["l"])
                                * float(params.get("m", 1)))
-    return {net: int(min(HOLD_FINGERS, max(1, round(gate / HOLD_AREA))))
+    return {net: float(np.clip(round(gate / HOLD_AREA, 1), HOLD_MIN_WIDTH, HOLD_WIDTH))
             for net, gate in area.items()}
 
 
@@ -314,7 +318,7 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     lines.append("XCH drvp drvn padp padn channel")
     lines += clock_source(clock_delay_s, ramp=True)
     lines.append(lane_instance())
-    lines += hold_sources(levels, hold_fingers(subcircuits, list(levels)))
+    lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
     lines += [".option klu", ".save " + " ".join(vectors), ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8"]

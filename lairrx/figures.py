@@ -43,6 +43,11 @@ LANE_DEVICE = "q.xlane."
 THIN_CELLS     = ("sg13_lv_nmos", "sg13_lv_pmos")
 THIN_INSTANCES = ("xlane.xcap0", "xlane.xph")
 
+# A held net's level is its mean over one word, which holds a whole number of
+# periods of every clock of the lane
+DRIFT_SPAN     = WORD_BITS * UI
+DRIFT_STEP     = 1e-12
+
 
 def lane_vectors():
     nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
@@ -76,16 +81,28 @@ def _inside(t, window):
     return inside
 
 
-def held_drift_mv(data, nets, window):
-    """Largest minus smallest of each held net's voltage inside the window, in mV, keyed by net."""
-    inside = _inside(data["time"], window)
+def held_drift_mv(data, nets, window, span=DRIFT_SPAN):
+    """Largest minus smallest of each held net's mean over span, inside the window, in mV.
+
+    The mean is taken over every span that lies wholly inside the window, so
+    that the ripple of the clocks and the data on a bias net is not read as
+    drift. Returns the drift keyed by net.
+    """
+    if window[1] - window[0] < 2 * span:
+        raise SpiceError(f"the window {window[0]:.4e} to {window[1]:.4e} s is shorter than two "
+                         f"spans of {span:.1e} s")
+    _inside(data["time"], window)
+    grid = np.arange(window[0], window[1], DRIFT_STEP)
+    points = int(round(span / DRIFT_STEP))
     drift = {}
     for net in nets:
         vector = f"v({net})"
         if vector not in data:
             raise SpiceError(f"held net {net} was not saved ({vector} missing)")
-        values = np.asarray(data[vector], dtype=float)[inside]
-        drift[net] = float(values.max() - values.min()) * 1e3
+        values = np.interp(grid, data["time"], np.asarray(data[vector], dtype=float))
+        sums = np.concatenate([[0.0], np.cumsum(values)])
+        means = (sums[points:] - sums[:-points]) / points
+        drift[net] = float(means.max() - means.min()) * 1e3
     if not drift:
         raise SpiceError("no held net to judge")
     return drift
@@ -397,7 +414,7 @@ def lane_figures(corner, data, bits, log, held=(), thin=None):
     figures.update(vce)
 
     # held nets and thin oxide over the same window
-    notes = {}
+    notes = {"window": window}
     if held:
         drift = held_drift_mv(data, held, window)
         for net, value in drift.items():

@@ -205,8 +205,9 @@ def main():
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
-    print("drift_ figures: largest minus smallest of each held net from the first to the last "
-          "compared summer sample; thin_vmax_v: highest thin-oxide MOS net of xcap0 and xph "
+    print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
+          "for every word from the first to the last compared summer sample "
+          f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns); thin_vmax_v: highest thin-oxide MOS net of xcap0 and xph "
           f"({len(thin)} nets) over that window, at {notes['thin_vmax_node']}")
     for name, value in figures_.items():
         print(f"{name} = {value:.6g}")

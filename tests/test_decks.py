@@ -147,12 +147,15 @@ def test_every_kick_ends_by_kick_stop(subcircuits):
 
 
 def test_hold_switch_width_follows_the_gate_area(subcircuits):
-    fingers = decks.hold_fingers(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "iref"])
-    # IBDFE carries about 1,900 um2 of tail gates and IREF 2,880 um2; IBL0 about 40 um2
-    assert fingers == {"xlane.ibdfe": 5, "xlane.ibl0": 1, "xlane.xbias.pc": 1, "iref": 5}
-    lines = decks.hold_sources({"xlane.ibl0": 0.9, "iref": 0.75}, {"xlane.ibl0": 1})
-    widths = [line.split()[6:9] for line in lines if line.startswith("XSW")]
-    assert widths == [["w=10u", "l=0.45u", "ng=1"], ["w=50u", "l=0.45u", "ng=5"]]
+    widths = decks.hold_widths(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "xlane.xdfe.vc"])
+    # IBDFE carries about 1,900 um2 of tail gates, PC 416 um2, IBL0 39.6 um2 and VC 54 um2
+    assert widths == pytest.approx({"xlane.ibdfe": 50.0, "xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9,
+                                    "xlane.xdfe.vc": 1.8})
+    lines = decks.hold_sources({"xlane.ibl0": 0.9, "xlane.xbias.pc": 0.2, "iref": 0.75},
+                               {"xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9})
+    sizes = [line.split()[6:9] for line in lines if line.startswith("XSW")]
+    assert sizes == [["w=1.30u", "l=0.45u", "ng=1"], ["w=13.90u", "l=0.45u", "ng=2"],
+                     ["w=50.00u", "l=0.45u", "ng=5"]]
 
 
 def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, tmp_path):

@@ -490,20 +490,29 @@ def window_table():
             "v(xlane.xcap0.b)": 1.25 - 0.5 * (t > 15e-9)}
 
 
-def test_held_drift_is_the_span_inside_the_window():
-    drift = figures.held_drift_mv(window_table(), ["xlane.ibdfe", "iref"], (8e-9, 28e-9))
-    assert drift == pytest.approx({"xlane.ibdfe": 2.0, "iref": 0.0}, abs=1e-9)
-    # a window that ends before the second step sees 2 mV, one that starts after the first sees 1 mV
-    assert figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (21e-9, 28e-9))["xlane.ibdfe"] == \
-        pytest.approx(0.0, abs=1e-9)
-    assert figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (15e-9, 25e-9))["xlane.ibdfe"] == \
-        pytest.approx(1.0)
+def test_held_drift_reads_the_word_mean_not_the_clock_ripple():
+    table = window_table()
+    t = table["time"]
+    # 5 mV of 8 GHz ripple on a rise of 1 mV every 10 ns, and a fall of the same size
+    table["v(xlane.ibdmxe)"] = 0.61 + 5e-3 * np.sin(2 * np.pi * 8e9 * t) + 1e-3 * t / 10e-9
+    table["v(xlane.ibdmxo)"] = 0.61 + 5e-3 * np.sin(2 * np.pi * 8e9 * t) - 1e-3 * t / 10e-9
+    drift = figures.held_drift_mv(table, ["xlane.ibdmxe", "xlane.ibdmxo", "iref"], (8e-9, 28e-9))
+    # word means centred from 10 to 26 ns
+    assert drift == pytest.approx({"xlane.ibdmxe": 1.6, "xlane.ibdmxo": 1.6, "iref": 0.0}, abs=0.01)
 
 
-def test_held_drift_refuses_a_missing_net_or_an_empty_window():
+def test_held_drift_sees_a_step_inside_the_window():
+    drift = figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (12e-9, 28e-9))
+    # means from 12-16 ns (2 mV) to 24-28 ns (1 mV)
+    assert drift["xlane.ibdfe"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_held_drift_refuses_a_missing_net_or_a_short_window():
     with pytest.raises(SpiceError, match="xlane.ibctle"):
         figures.held_drift_mv(window_table(), ["xlane.ibdfe", "xlane.ibctle"], (8e-9, 28e-9))
-    with pytest.raises(SpiceError, match="window"):
+    with pytest.raises(SpiceError, match="shorter"):
+        figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (8e-9, 14e-9))
+    with pytest.raises(SpiceError, match="no time point"):
         figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (40e-9, 50e-9))
     with pytest.raises(SpiceError):
         figures.held_drift_mv(window_table(), [], (8e-9, 28e-9))
