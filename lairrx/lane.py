@@ -115,9 +115,11 @@ def divider_levels(corner, subcircuits):
 
 
 def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
+    started = spice.child_cpu_seconds()
     targets, common = start_levels(corner, subcircuits)
     targets.update(divider_levels(corner, subcircuits))
     levels, residual = release_levels(corner, subcircuits, targets)
+    start = {"release_residual_mv": residual * 1e3, "start_cpu_s": spice.child_cpu_seconds() - started}
     vectors = figures.lane_vectors() + [f"v({net})" for net in levels]
     thin = figures.thin_oxide_vectors(subcircuits, dict(zip(subcircuits["lane"].ports,
                                                             decks.lane_top_nets())))
@@ -131,7 +133,7 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
     log = spice.run(decks.finish(lines), out, "lane")
     cpu = spice.child_cpu_seconds() - before
     tables = [waveform.read_wrdata(path, table) for path, table in waves.items()]
-    return log, tables, list(levels), thin, common, cpu, residual
+    return log, tables, list(levels), thin, common, cpu, start
 
 
 def cursor_figures(trained, eye_values, bits, sent_index):
@@ -161,7 +163,7 @@ def main():
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
     delay = sampling_delay(codes.phase_s, trained.clock_path_s)
     started = time.time()
-    log, (data, thin_table), held, thin, common, lane_seconds, residual = run_lane(
+    log, (data, thin_table), held, thin, common, lane_seconds, start = run_lane(
         corner, subcircuits, codes, bits, delay, LANE_STOP)
     figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
         corner, data, bits, log, held, (thin_table, thin))
@@ -182,7 +184,7 @@ def main():
     figures_["clock_path_ps"] = trained.clock_path_s * 1e12
     figures_["sampling_phase_ps"] = codes.phase_s * 1e12
     figures_["driver_common_v"] = common
-    figures_["release_residual_mv"] = residual * 1e3
+    figures_.update(start)
     for name in ("trim", "ghf", "glf", "h1", "dlev"):
         figures_[f"{name}_code"] = getattr(codes, name)
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
@@ -207,8 +209,9 @@ def main():
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "
-          f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns); thin_vmax_v: highest thin-oxide MOS net of xcap0 and xph "
-          f"({len(thin)} nets) over that window, at {notes['thin_vmax_node']}")
+          f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns); thin_vmax_v: "
+          f"highest thin-oxide MOS net of xcap0 and xph ({len(thin)} nets) over that window, at "
+          f"{notes['thin_vmax_node']}")
     for name, value in figures_.items():
         print(f"{name} = {value:.6g}")
     return 0
