@@ -267,8 +267,9 @@ def hold_widths(subcircuits, nets):
     """Width in um of each held net's switch, in proportion to the MOS gate area on that net.
 
     The charge that the opening switch leaves on a net grows with its width, so
-    a net with a small load gets a small switch. It still brings its net within
-    0.1 mV of its level by HOLD_RELEASE.
+    a net with a small load gets a small switch. A small switch leaves its net
+    a few mV short at HOLD_RELEASE (the MIM filters on the divider and demux IB
+    nets are not counted), which the release deck takes into the hold level.
     """
     top = dict(zip(subcircuits["lane"].ports, lane_top_nets()))
     area = dict.fromkeys(nets, 0.0)
