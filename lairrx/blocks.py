@@ -275,6 +275,8 @@ SETTLE_EDGE    = 20e-12
 CORE_NETS      = (["inp", "inn", "ck8p", "ck8n"] + [f"h1{bit}" for bit in range(6)]
                   + [f"dl{bit}" for bit in range(6)]
                   + ["dep", "den", "dop", "don", "ep", "en", "ib", "vcc", "vcmos", "0"])
+HBT_CELL       = "npn13g2"
+THERMAL_NODE   = "t"        # self-heating node inside the kit's npn13G2, rise above ambient
 
 
 def dac_path():
@@ -315,6 +317,26 @@ def path_sources(points, vdd_cmos):
     return lines
 
 
+def thermal_nodesets(subcircuits, instances):
+    """The self-heating node of every npn13G2 below the deck's instances held at ambient.
+
+    From 0 V the first Newton steps load the power of junctions that are not
+    yet consistent onto each device's thermal node (about 11 K/mW for Nx=1),
+    and the node goes to NaN before the junctions settle. Held at 0 through the
+    first steps, the node then rises by the device's real dissipation, so the
+    operating point is the same one.
+    """
+    nodes = []
+    for instance in instances:
+        nets = dict(zip(subcircuits[instance.cell].ports, instance.nets))
+        for path, device, _ in netlist.walk(subcircuits, instance.cell, instance.name, nets):
+            if device.cell == HBT_CELL:
+                nodes.append(f"v({path}.{THERMAL_NODE})=0")
+    if not nodes:
+        raise SpiceError("no npn13G2 found below the DAC deck's instances")
+    return [".nodeset " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
+
+
 def core_lines(corner, title, subcircuits):
     """dfe_core without its latches, with both flops' outputs held at a decided 1.
 
@@ -337,10 +359,10 @@ def core_lines(corner, title, subcircuits):
     nets = {net for instance in kept for net in instance.nets}
     kept += [instance for instance in core.instances
              if instance.cell == "cparasitic" and instance.nets[0] in nets]
-    for instance in kept:
-        names = [ports.get(net, f"xdfe.{net}") for net in instance.nets]
-        lines.append(instance_line(netlist.Instance(f"{instance.name}_core", names, instance.cell,
-                                                    instance.params)))
+    placed = [netlist.Instance(f"{instance.name}_core", [ports.get(net, f"xdfe.{net}") for net in instance.nets],
+                               instance.cell, instance.params) for instance in kept]
+    lines += [instance_line(instance) for instance in placed]
+    lines += thermal_nodesets(subcircuits, [instance for instance in placed if instance.cell in subcircuits])
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 

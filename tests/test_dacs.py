@@ -105,6 +105,24 @@ def test_dac_deck_keeps_no_latch_and_holds_both_flops_at_one(tmp_path):
     assert any(line.startswith("xdl_core xdfe.zl dl0") for line in lines)
 
 
+def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):
+    corner = Corner(name="tt", header=Path("/kit/h.spice"), netlist=Path("/kit/c.spice"),
+                    vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
+    for lines in (blocks.dac_deck(corner, netlist.read_circuits(), tmp_path),
+                  blocks.settle_deck(corner, netlist.read_circuits(), [(32, 16, 0.0)], tmp_path)):
+        held = [word for line in lines if line.startswith(".nodeset") for word in line.split()[1:]]
+        assert len(held) == 18 and all(word.endswith(".t)=0") for word in held)
+        assert "v(xse_core.xqa0.t)=0" in held and "v(xep_core.xqb.t)=0" in held
+        assert "v(xho_core.xqa.t)=0" in held
+
+
+def test_thermal_nodesets_without_an_hbt_fail():
+    subcircuits = netlist.read_circuits()
+    with pytest.raises(SpiceError, match="no npn13G2"):
+        blocks.thermal_nodesets(subcircuits, [netlist.Instance("xdl_core", ["zl"] + [f"dl{bit}" for bit in range(6)]
+                                                               + ["ib", "vc", "0"], "dfe_idac", {})])
+
+
 # -----------------------------------------------------------------------------
 # Settling
 # -----------------------------------------------------------------------------
