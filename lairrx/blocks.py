@@ -362,7 +362,8 @@ def core_lines(corner, title, subcircuits):
     placed = [netlist.Instance(f"{instance.name}_core", [ports.get(net, f"xdfe.{net}") for net in instance.nets],
                                instance.cell, instance.params) for instance in kept]
     lines += [instance_line(instance) for instance in placed]
-    lines += thermal_nodesets(subcircuits, [instance for instance in placed if instance.cell in subcircuits])
+    cells = [instance for instance in placed if instance.cell in subcircuits]
+    lines += thermal_nodesets(subcircuits, cells)
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 

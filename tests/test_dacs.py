@@ -118,9 +118,9 @@ def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):
 
 def test_thermal_nodesets_without_an_hbt_fail():
     subcircuits = netlist.read_circuits()
+    nets = ["zl"] + [f"dl{bit}" for bit in range(6)] + ["ib", "vc", "0"]
     with pytest.raises(SpiceError, match="no npn13G2"):
-        blocks.thermal_nodesets(subcircuits, [netlist.Instance("xdl_core", ["zl"] + [f"dl{bit}" for bit in range(6)]
-                                                               + ["ib", "vc", "0"], "dfe_idac", {})])
+        blocks.thermal_nodesets(subcircuits, [netlist.Instance("xdl_core", nets, "dfe_idac", {})])
 
 
 # -----------------------------------------------------------------------------
