@@ -294,6 +294,28 @@ IKICK7  xph.q3  0  PWL(0 0 0.5n 0 0.6n 20u 3.4n 20u 3.5n 0)
 .option klu
 .control
 set num_threads=1
+
+* thin-oxide nets of the phase divider and capture row 0
+* Every net of every sg13_lv_nmos and sg13_lv_pmos in XPH and XCAP0, ports as
+* the bench names them. VSS is ground and is left out.
+set thin = ( vcmos ck2c line0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cq0 cq1 cq2 cq3 cq4 cq5
++ cq6 cq7 xph.ckn xph.ckx xph.ckp xph.nm0ap xph.qbi3 xph.m0 xph.nm0an xph.nm0bp xph.qi3
++ xph.mb0 xph.nm0bn xph.ns0ap xph.q0 xph.ns0an xph.ns0bp xph.qb0 xph.ns0bn xph.nm1ap
++ xph.db1 xph.m1 xph.nm1an xph.nm1bp xph.d1 xph.mb1 xph.nm1bn xph.ns1ap xph.q1 xph.ns1an
++ xph.ns1bp xph.qb1 xph.ns1bn xph.nm2ap xph.qi1 xph.m2 xph.nm2an xph.nm2bp xph.qbi1
++ xph.mb2 xph.nm2bn xph.ns2ap xph.q2 xph.ns2an xph.ns2bp xph.qb2 xph.ns2bn xph.nm3ap
++ xph.qi2 xph.m3 xph.nm3an xph.nm3bp xph.qbi2 xph.mb3 xph.nm3bn xph.ns3ap xph.q3
++ xph.ns3an xph.ns3bp xph.qb3 xph.ns3bn xph.qi0 xph.qbi0 xph.na1 xph.na2
++ xph.p0a xph.p0b xph.p4a xph.p4b xph.p1a xph.p1b xph.p5a xph.p5b xph.p2a xph.p2b
++ xph.p6a xph.p6b xph.p3a xph.p3b xph.p7a xph.p7b xcap0.dly1 xcap0.dly2 xcap0.dly3
++ xcap0.dly4 xcap0.dly5 xcap0.dly6 xcap0.dly7 xcap0.ds xcap0.u0 xcap0.x0 xcap0.y0
++ xcap0.v0 xcap0.z0 xcap0.w0 xcap0.u1 xcap0.x1 xcap0.y1 xcap0.v1 xcap0.z1 xcap0.w1
++ xcap0.u2 xcap0.x2 xcap0.y2 xcap0.v2 xcap0.z2 xcap0.w2 xcap0.u3 xcap0.x3 xcap0.y3
++ xcap0.v3 xcap0.z3 xcap0.w3 xcap0.u4 xcap0.x4 xcap0.y4 xcap0.v4 xcap0.z4 xcap0.w4
++ xcap0.u5 xcap0.x5 xcap0.y5 xcap0.v5 xcap0.z5 xcap0.w5 xcap0.u6 xcap0.x6 xcap0.y6
++ xcap0.v6 xcap0.z6 xcap0.w6 xcap0.u7 xcap0.x7 xcap0.y7 xcap0.v7 xcap0.z7 xcap0.w7 )
+save $thin vdd#branch
+
 tran 1p 85n 0 5p uic
 let tfirst = 16n
 let tlast = 80n
@@ -483,6 +505,41 @@ else
   echo "shifter_delay_ps = $&shifter_delay_ps"
   echo "counter_delay_ps = $&counter_delay_ps"
 end
+
+*------------------------------------------------------------------------------
+* Thin-oxide peak voltage, phase divider and capture row 0
+*------------------------------------------------------------------------------
+* The window runs from 3 ns, 1 ns after the supply ramps end, to the end of the
+* run. A net missing from the netlist leaves its sentinel in place, and then no
+* figure is printed.
+let thin_vmax_v = 0
+let missing = 0
+set k = 1
+while $k <= $#thin
+  let vnode = -1000
+  meas tran vnode max v($thin[$k]) from=3n to=85n
+  if vnode < -999
+    echo "error: net $thin[$k] not found"
+    let missing = missing + 1
+  end
+  if vnode > thin_vmax_v
+    let thin_vmax_v = vnode
+  end
+  let kn = $k + 1
+  set k = "$&kn"
+end
+if missing > 0
+  echo "error: $&missing thin-oxide nets not found, no peak printed"
+else
+  echo "thin_vmax_v = $&thin_vmax_v"
+end
+
+*------------------------------------------------------------------------------
+* CMOS supply current
+*------------------------------------------------------------------------------
+meas tran icmos avg i(VDD) from=$&tfirst to=$&tlast
+let cmos_supply_ua = -1e6 * icmos
+echo "cmos_supply_ua = $&cmos_supply_ua"
 .endc
 
 .end

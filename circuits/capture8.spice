@@ -41,14 +41,20 @@ XMD8P   DS     DLY7   VDD    VDD    sg13_lv_pmos  w=6u     l=0.13u  ng=1
 +       as=2.04p    ad=2.04p    ps=12.68u   pd=12.68u         $ eight flop inputs
 
 * flop 0
+* U is pulled low while DS is high, and a weak PMOS keeps Y at VDD while Z is
+* low. Both nodes floated before and were lifted above VDD by PH and DS edges.
 XM0A    U0     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM0L    U0     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM0B    X0     PH0    U0     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM0C    X0     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM0D    Y0     PH0    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM0D    Y0     PH0    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM0M    Y0     Z0     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM0E    Y0     X0     V0     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM0F    V0     PH0    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -72,12 +78,16 @@ XM0OP   Q0     Z0     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 1
 XM1A    U1     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM1L    U1     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM1B    X1     PH1    U1     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM1C    X1     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM1D    Y1     PH1    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM1D    Y1     PH1    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM1M    Y1     Z1     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM1E    Y1     X1     V1     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM1F    V1     PH1    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -100,12 +110,16 @@ XM1OP   Q1     Z1     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 2
 XM2A    U2     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM2L    U2     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM2B    X2     PH2    U2     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM2C    X2     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM2D    Y2     PH2    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM2D    Y2     PH2    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM2M    Y2     Z2     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM2E    Y2     X2     V2     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM2F    V2     PH2    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -128,12 +142,16 @@ XM2OP   Q2     Z2     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 3
 XM3A    U3     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM3L    U3     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM3B    X3     PH3    U3     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM3C    X3     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM3D    Y3     PH3    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM3D    Y3     PH3    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM3M    Y3     Z3     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM3E    Y3     X3     V3     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM3F    V3     PH3    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -156,12 +174,16 @@ XM3OP   Q3     Z3     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 4
 XM4A    U4     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM4L    U4     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM4B    X4     PH4    U4     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM4C    X4     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM4D    Y4     PH4    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM4D    Y4     PH4    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM4M    Y4     Z4     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM4E    Y4     X4     V4     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM4F    V4     PH4    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -184,12 +206,16 @@ XM4OP   Q4     Z4     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 5
 XM5A    U5     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM5L    U5     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM5B    X5     PH5    U5     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM5C    X5     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM5D    Y5     PH5    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM5D    Y5     PH5    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM5M    Y5     Z5     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM5E    Y5     X5     V5     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM5F    V5     PH5    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -212,12 +238,16 @@ XM5OP   Q5     Z5     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 6
 XM6A    U6     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM6L    U6     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM6B    X6     PH6    U6     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM6C    X6     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM6D    Y6     PH6    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM6D    Y6     PH6    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM6M    Y6     Z6     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM6E    Y6     X6     V6     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM6F    V6     PH6    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -240,12 +270,16 @@ XM6OP   Q6     Z6     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * flop 7
 XM7A    U7     DS     VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM7L    U7     DS     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds U low
 XM7B    X7     PH7    U7     VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM7C    X7     DS     VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XM7D    Y7     PH7    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XM7D    Y7     PH7    VDD    VDD    sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
++       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u          $ halved, precharge has 2 ns
+XM7M    Y7     Z7     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak, so E and F win
 XM7E    Y7     X7     V7     VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XM7F    V7     PH7    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1

@@ -32,6 +32,8 @@ XMC5P   CKP    CKN    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 * stage 0
 XMM0AP1 NM0AP  QBI3   VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM0AN3 NM0AP  QBI3   VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM0AP2 M0     CKN    NM0AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM0AN2 M0     CKP    NM0AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -40,6 +42,8 @@ XMM0AN1 NM0AN  QBI3   VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMM0BP1 NM0BP  QI3    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM0BN3 NM0BP  QI3    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM0BP2 MB0    CKN    NM0BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM0BN2 MB0    CKP    NM0BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -56,6 +60,8 @@ XMM0DP  MB0    M0     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 +       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak keeper
 XMS0AP1 NS0AP  MB0    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS0AN3 NS0AP  MB0    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS0AP2 Q0     CKP    NS0AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS0AN2 Q0     CKN    NS0AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -64,6 +70,8 @@ XMS0AN1 NS0AN  MB0    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMS0BP1 NS0BP  M0     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS0BN3 NS0BP  M0     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS0BP2 QB0    CKP    NS0BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS0BN2 QB0    CKN    NS0BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -82,6 +90,8 @@ XMS0DP  QB0    Q0     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 * stage 1
 XMM1AP1 NM1AP  DB1    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM1AN3 NM1AP  DB1    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM1AP2 M1     CKN    NM1AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM1AN2 M1     CKP    NM1AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -90,6 +100,8 @@ XMM1AN1 NM1AN  DB1    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMM1BP1 NM1BP  D1     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM1BN3 NM1BP  D1     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM1BP2 MB1    CKN    NM1BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM1BN2 MB1    CKP    NM1BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -106,6 +118,8 @@ XMM1DP  MB1    M1     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 +       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak keeper
 XMS1AP1 NS1AP  MB1    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS1AN3 NS1AP  MB1    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS1AP2 Q1     CKP    NS1AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS1AN2 Q1     CKN    NS1AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -114,6 +128,8 @@ XMS1AN1 NS1AN  MB1    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMS1BP1 NS1BP  M1     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS1BN3 NS1BP  M1     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS1BP2 QB1    CKP    NS1BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS1BN2 QB1    CKN    NS1BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -132,6 +148,8 @@ XMS1DP  QB1    Q1     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 * stage 2
 XMM2AP1 NM2AP  QI1    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM2AN3 NM2AP  QI1    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM2AP2 M2     CKN    NM2AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM2AN2 M2     CKP    NM2AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -140,6 +158,8 @@ XMM2AN1 NM2AN  QI1    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMM2BP1 NM2BP  QBI1   VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM2BN3 NM2BP  QBI1   VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM2BP2 MB2    CKN    NM2BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM2BN2 MB2    CKP    NM2BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -156,6 +176,8 @@ XMM2DP  MB2    M2     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 +       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak keeper
 XMS2AP1 NS2AP  MB2    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS2AN3 NS2AP  MB2    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS2AP2 Q2     CKP    NS2AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS2AN2 Q2     CKN    NS2AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -164,6 +186,8 @@ XMS2AN1 NS2AN  MB2    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMS2BP1 NS2BP  M2     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS2BN3 NS2BP  M2     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS2BP2 QB2    CKP    NS2BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS2BN2 QB2    CKN    NS2BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -182,6 +206,8 @@ XMS2DP  QB2    Q2     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 * stage 3
 XMM3AP1 NM3AP  QI2    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM3AN3 NM3AP  QI2    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM3AP2 M3     CKN    NM3AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM3AN2 M3     CKP    NM3AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -190,6 +216,8 @@ XMM3AN1 NM3AN  QI2    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMM3BP1 NM3BP  QBI2   VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMM3BN3 NM3BP  QBI2   VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMM3BP2 MB3    CKN    NM3BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMM3BN2 MB3    CKP    NM3BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -206,6 +234,8 @@ XMM3DP  MB3    M3     VDD    VDD    sg13_lv_pmos  w=0.3u   l=0.3u   ng=1
 +       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ weak keeper
 XMS3AP1 NS3AP  MB3    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS3AN3 NS3AP  MB3    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS3AP2 Q3     CKP    NS3AP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS3AN2 Q3     CKN    NS3AN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -214,6 +244,8 @@ XMS3AN1 NS3AN  MB3    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMS3BP1 NS3BP  M3     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMS3BN3 NS3BP  M3     VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds the stack node
 XMS3BP2 QB3    CKP    NS3BP  VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMS3BN2 QB3    CKN    NS3BN  VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
@@ -264,7 +296,8 @@ XMG3P   QBI3   QB3    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * self-correction, D1 = Q0 (Q2 + ~Q3)
-* Any of the eight unused states reaches the count within five clocks.
+* Any of the eight unused states reaches the count within five clocks. DB1 is
+* D1 inverted, because a complex gate of its own had a floating PMOS stack node.
 XMA1    NA1    QI0    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMA2    D1     QI2    NA1    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
@@ -277,18 +310,10 @@ XMA5    NA2    QBI3   VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMA6    D1     QI0    VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XMO1    NO1    QBI2   VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
-+       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
-XMO2    DB1    QI3    NO1    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
-+       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
-XMO3    DB1    QBI0   VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
+XMO1N   DB1    D1     VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XMO4    DB1    QBI0   NO2    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XMO5    NO2    QBI2   VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XMO6    NO2    QI3    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
-+       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XMO1P   DB1    D1     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
++       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u          $ sized as the D1 gate
 
 * phase drivers
 * Each PH rises when its state node falls, through the slave NMOS that the
