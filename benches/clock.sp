@@ -305,15 +305,16 @@ set thin = ( vcmos ck2c line0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cq0 cq1 cq2 cq3 cq
 + xph.ns1bp xph.qb1 xph.ns1bn xph.nm2ap xph.qi1 xph.m2 xph.nm2an xph.nm2bp xph.qbi1
 + xph.mb2 xph.nm2bn xph.ns2ap xph.q2 xph.ns2an xph.ns2bp xph.qb2 xph.ns2bn xph.nm3ap
 + xph.qi2 xph.m3 xph.nm3an xph.nm3bp xph.qbi2 xph.mb3 xph.nm3bn xph.ns3ap xph.q3
-+ xph.ns3an xph.ns3bp xph.qb3 xph.ns3bn xph.qi0 xph.qbi0 xph.na1 xph.na2
-+ xph.p0a xph.p0b xph.p4a xph.p4b xph.p1a xph.p1b xph.p5a xph.p5b xph.p2a xph.p2b
-+ xph.p6a xph.p6b xph.p3a xph.p3b xph.p7a xph.p7b xcap0.dly1 xcap0.dly2 xcap0.dly3
-+ xcap0.dly4 xcap0.dly5 xcap0.dly6 xcap0.dly7 xcap0.ds xcap0.u0 xcap0.x0 xcap0.y0
-+ xcap0.v0 xcap0.z0 xcap0.w0 xcap0.u1 xcap0.x1 xcap0.y1 xcap0.v1 xcap0.z1 xcap0.w1
-+ xcap0.u2 xcap0.x2 xcap0.y2 xcap0.v2 xcap0.z2 xcap0.w2 xcap0.u3 xcap0.x3 xcap0.y3
-+ xcap0.v3 xcap0.z3 xcap0.w3 xcap0.u4 xcap0.x4 xcap0.y4 xcap0.v4 xcap0.z4 xcap0.w4
-+ xcap0.u5 xcap0.x5 xcap0.y5 xcap0.v5 xcap0.z5 xcap0.w5 xcap0.u6 xcap0.x6 xcap0.y6
-+ xcap0.v6 xcap0.z6 xcap0.w6 xcap0.u7 xcap0.x7 xcap0.y7 xcap0.v7 xcap0.z7 xcap0.w7 )
++ xph.ns3an xph.ns3bp xph.qb3 xph.ns3bn xph.qi0 xph.qbi0 xph.na1 xph.na2 xph.no1 xph.no2
++ xph.no3 xph.p0a xph.p0b xph.p4a xph.p4b xph.p1a xph.p1b xph.p5a xph.p5b xph.p2a
++ xph.p2b xph.p6a xph.p6b xph.p3a xph.p3b xph.p7a xph.p7b xcap0.dly1 xcap0.dly2
++ xcap0.dly3 xcap0.dly4 xcap0.dly5 xcap0.dly6 xcap0.dly7 xcap0.ds xcap0.u0 xcap0.x0
++ xcap0.y0 xcap0.v0 xcap0.z0 xcap0.w0 xcap0.u1 xcap0.x1 xcap0.y1 xcap0.v1 xcap0.z1
++ xcap0.w1 xcap0.u2 xcap0.x2 xcap0.y2 xcap0.v2 xcap0.z2 xcap0.w2 xcap0.u3 xcap0.x3
++ xcap0.y3 xcap0.v3 xcap0.z3 xcap0.w3 xcap0.u4 xcap0.x4 xcap0.y4 xcap0.v4 xcap0.z4
++ xcap0.w4 xcap0.u5 xcap0.x5 xcap0.y5 xcap0.v5 xcap0.z5 xcap0.w5 xcap0.u6 xcap0.x6
++ xcap0.y6 xcap0.v6 xcap0.z6 xcap0.w6 xcap0.u7 xcap0.x7 xcap0.y7 xcap0.v7 xcap0.z7
++ xcap0.w7 )
 save $thin vdd#branch
 
 tran 1p 85n 0 5p uic

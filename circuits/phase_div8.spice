@@ -296,8 +296,8 @@ XMG3P   QBI3   QB3    VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * self-correction, D1 = Q0 (Q2 + ~Q3)
-* Any of the eight unused states reaches the count within five clocks. DB1 is
-* D1 inverted, because a complex gate of its own had a floating PMOS stack node.
+* Any of the eight unused states reaches the count within five clocks. NO1 is
+* pulled low only while both PMOS beside it are off, so it never fights DB1.
 XMA1    NA1    QI0    VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
 +       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
 XMA2    D1     QI2    NA1    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
@@ -310,10 +310,22 @@ XMA5    NA2    QBI3   VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XMA6    D1     QI0    VSS    VSS    sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 +       as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XMO1N   DB1    D1     VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
+XMO1    NO1    QBI2   VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
++       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMO2    DB1    QI3    NO1    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
++       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+XMO3    DB1    QBI0   VDD    VDD    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 +       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XMO1P   DB1    D1     VDD    VDD    sg13_lv_pmos  w=2u     l=0.13u  ng=1
-+       as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u          $ sized as the D1 gate
+XMO4    DB1    QBI0   NO2    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
++       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XMO5    NO2    QBI2   VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
++       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XMO6    NO2    QI3    VSS    VSS    sg13_lv_nmos  w=1u     l=0.13u  ng=1
++       as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XMO7    NO1    QBI2   NO3    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds NO1
+XMO8    NO3    QI3    VSS    VSS    sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
++       as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u          $ minimum, holds NO1
 
 * phase drivers
 * Each PH rises when its state node falls, through the slave NMOS that the
