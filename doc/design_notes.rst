@@ -179,6 +179,18 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - termination run
      - The run took about 60% of a train bench, because its AC loop ran all 64 codes and its comparator transient stepped all 64 codes after the 250 ns wait for TRIMEN (987 ns), although the trim engine ends next to the trip code and only its legs are judged. Each of the 8 mismatch samples also ran the whole train bench, although only the trimmed legs are judged on a sample.
      - A bisection on the sign of the latch input at the operating point (six or seven operating points with TRIMEN high) locates the trip code. One transient then raises TRIMEN with the first of seven codes around it applied and steps them one at a time as the engine does, and the AC runs at those seven codes. Codes below the window take the bisection's 1 and codes above it its 0, and a window that does not hold the change from 1 to 0 fails the run. The run now takes 48 to 55 CPU s against about 350 s (tt, train bench, schematic, 2026-12-21, on a loaded host), and every figure of the four corners is the same as before: TRIM 27, 17 and 12 at tt, ss_cold and ff_cold with 49.70, 49.82 and 50.03 ohm and 9.77, 9.19 and 10.28 dB. A mismatch sample runs this termination run and the RTL trim engine under Verilator on its own decisions (a trim table, harness --run trim), and nothing else.
+   * - dfe bench
+     - At x_ff_slow_passives (ff, -10 C, 2.625 and 1.26 V, wcs passives, bcs HBT) the deck found no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all failed after a NaN in the npn13G2 self-heating. The bias input IB starts at 0 V, where the core's diode is off and the ideal 100 uA source drives the first Newton steps far from any bias. At the locked corners every one of the deck's 18 analyses also failed plain Newton and was rescued by gmin stepping.
+     - Every operating point starts with a nodeset of 0.5 V on IB, between the diode's 0.452 V (ff, -10 C) and 0.553 V (ss, 105 C). The corner converges by plain Newton in 0.5 s. The four corners give the same figures within 0.03 ps, and nine of the 12 tt samples the same offsets within 2 uV; three moved by up to 0.62 mV, because a held latch starts balanced or resolved depending on the path to the operating point (latch_offset -2.86 to 4.60 mV, dfe bench, schematic, 2026-12-21). That dependence is on the pending list.
+   * - train bench
+     - At x_sf_hot_low the DAC sweep's first operating point failed (dynamic and true gmin, source stepping and the transient op) with a NaN in the temperature limiting of a summer input device. Each npn13G2 carries a self-heating node that starts at 0 V, and the first Newton steps load the power of junctions that are not yet consistent onto it. Plain Newton failed at every corner, and the start rested on the stepping, whose margin was narrow (itl2 of 200 also gives each dynamic gmin step 200 iterations). Under two mismatch draws outside the locked seeds the same sweep failed at the same device.
+     - Both DAC decks hold the thermal node of each of their 18 npn13G2 at 0 by a nodeset, which acts only through the first iterations. The sweep runs through at x_sf_hot_low and under all eight draws tried, the four corners train to the same codes with the DAC levels the same within 1.7 uV, and the DAC run takes 14 s of CPU against 47 s at tt (train bench, schematic, 2026-12-21).
+   * - lane bench
+     - After the start aids released, IBDFE was still 4.4 mV below its operating point over the compared window at ss_hot and VC moved by 89 mV (means over one word), so the DFE core's currents were about 10% off while the lane was compared. The bias deck's levels are the lane's own DC levels (every tail and DAC gate added to it moved IBDFE by 0.010 mV). The drift is the release itself: each opening switch leaves charge on its net (IBDFE -8.8 mV, PC -33 mV, VC -170 mV at 5.6 ns), and IBDFE's 25 pF of tail gates, the 56 kohm VC divider and the bias block's own loop take tens of ns to recover. A deck of the bias block and the IB loads alone reproduced the lane's errors at 30.9 ns within 0.6 mV.
+     - Each hold switch is sized to its net's gate load (1 um for each 30 um2 of gate, 1 to 50 um), and each hold level is set so that the net sits at its operating point 1 ns after the switches open. The lane finds those levels on a release deck of the bias block, term and every kit device with a terminal on a held net, started and released as the lane is, in six passes (about 140 s of CPU a corner, printed as start_cpu_s). IBDFE then drifts 0.28 mV at ss_hot and 0.34 mV at tt, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV (lane, schematic, 2026-12-21). Those three are on the pending list.
+   * - phase_div8
+     - With an NMOS on every PMOS stack node and DB1 made as an inverter of D1, the counter ran nine states a cycle at ss_hot (PH every 4.5 ns), because DB1 came one gate later and the self-correction path into the first master became too slow.
+     - The gate that makes DB1 in parallel with D1 is kept, and its own stack node NO1 is held by two NMOS in series.
    * - termination run
      - At x_sf_hot_low the replica comparator was still unresolved 4 ns after its clock at its exact trip code (TRIM 40, OUTA 0.635 V against OUTB 0.618 V), between a 1 at TRIM 39 and a 0 at TRIM 41, and the bench refused it.
      - That is a metastable decision of a noiseless transient, which noise settles on silicon. A decision left unresolved between a 1 below and a 0 above is written x in the link table, and the harness draws it from its seed at every clocked read, so the trim engine ends at either code. An unresolved decision anywhere else still fails the run, and the resolve time is judged on the resolved codes.
@@ -271,10 +283,39 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - The reworked error path alone (the summer and data samplers as before), with the dfe bench of all six thresholds, the flops loaded by the first demux latches.
      - -19.64 to +27.18 mV, mean and 3 sigma over 12 samples at tt, against the specification's 6 mV. Thresholds after a 1 and after a 0 (mean, sigma): even 0.32 and 2.66 mV (3.69, 3.84), odd -3.20 and 0.92 mV (4.70, 4.57), error 2.70 and 4.98 mV (4.61, 4.69); the summer's own offset -1.66 mV mean, 3.18 mV sigma. Most of the miss is the summer's own offset and a memory split of 2.5 to 4 mV in the data samplers, 7.5 to 11 mV at ss_hot, by which each decision leans towards the one before. Schematic, dfe bench, 2026-12-20, 0.68 um DLEV units. Not landed (failure rows of dfe_core above).
 
+   * - thin_oxide_vmax
+     - 1
+     - phase_div8: a 0.3 um NMOS on each of the 16 PMOS stack nodes, gated by its data PMOS's gate, and DB1 as an inverter of D1. capture8: a 0.3 um NMOS that holds U low on DS, a weak 0.3 um PMOS keeper on Y and the Y precharge PMOS halved to 0.5 um.
+     - 1.386 V at ff_cold against 1.504 V before (clock bench, schematic, 2026-12-21), every demux and capture margin positive (capture 276.0 ps setup, 213.8 ps hold), 1.1% more CMOS supply current. The peak moved to driven nodes: the divider's slave outputs (1.385 V), the capture8 delay line (DLY4 and DLY5 1.367 V) and the slave stack nodes (1.358 V). At ss_hot the counter failed (failure row of phase_div8 above).
+   * - thin_oxide_vmax
+     - 2
+     - Attempt 1 with the divider's slave clock PMOS and the DS driver halved.
+     - Slave outputs 1.325 V and stack nodes 1.322 V, but the delay line stayed at 1.369 V, so the peak did not move (scratch deck of the two blocks at ff_cold, schematic). Not kept, because both halvings move the PH and DS delays.
+   * - thin_oxide_vmax
+     - 3
+     - Attempt 1 with the original DB1 gate and NO1 held by two NMOS in series.
+     - Landed. The counter steps every 4.00 ns at ss_hot (scratch deck of the two blocks). Lane: 1.316 V at tt, 1.251 V at ss_hot and 1.386 V at ff_cold, at xph.qb2, xcap0.dly5 and xph.qb1, every bit right (0 errors in 326, 278 and 326 bits), capture margins at least 273.2 ps setup and 190.8 ps hold. Clock bench at ff_cold: 1.386 V, capture 275.5 ps setup and 214.7 ps hold. Schematic, signoff sim lane and clock, 2026-12-21. The remaining overshoot of driven nodes at ff_cold needs slower edges on those nodes and a retuned DS delay at every corner.
+   * - held-net drift
+     - 1
+     - Hold levels corrected by the error 0.1 ns after the switches open, 50 um switches (release deck at ss_hot).
+     - The slow nets settled, but the small IB nets recover within the gate ramp and their levels ran away (IBL0 85 mV high after three passes). Scratch runs, schematic.
+   * - held-net drift
+     - 2
+     - Error taken 1 ns after the release, with a gain per net from its last two passes.
+     - PC follows IREF and PG more than its own level, its gain came out near zero and its level swung by 95 mV. Residual 1.0 mV. Scratch runs, schematic.
+   * - held-net drift
+     - 3
+     - Switches of one to five 10 um fingers, one correction a pass.
+     - Every net within 0.5 mV in a 31 ns release deck, but VC's kick depends on its cascodes' bias in the deck (-90 to -155 mV against -170 mV in the lane). Scratch runs, schematic.
+   * - held-net drift
+     - 4
+     - Switch width in proportion to the net's gate load (VC 1.8 um), six passes (the landed bench).
+     - Release deck within 0.5 mV on every net. In the lane IBDFE, IREF, PG, PC and 17 IB nets within 0.5 mV, and IBTERM, IBCTLE and VC at 2.75, 2.90 and 5.18 mV (ss_hot) and 1.48, 1.99 and 6.13 mV (tt). Model agreement 5.99% at ss_hot and 5.11% at tt against 8.25% and 7.2% before (lane, schematic, 2026-12-21, trained codes of an earlier run at the same corner).
+
 3 Crossed corners
 =================
 
-The short block benches were run once at corners that cross the locked ones within the specification's ranges (supplies 5% either way, -10 to 105 C junction, and the kit's process, resistor, capacitor and HBT corners set against each other). These runs are outside CI and use a scratch configuration that adds the six corners below to the sign-off configuration (`signoff sim CONFIG BENCH --corner X`, schematic, 2026-12-20). The train, clock and lane runs below were made before the termination run moved its AC loop to Sparse and before the lane's start held VC.
+The short block benches were run once at corners that cross the locked ones within the specification's ranges (supplies 5% either way, -10 to 105 C junction, and the kit's process, resistor, capacitor and HBT corners set against each other). These runs are outside CI and use a scratch configuration that adds the six corners below to the sign-off configuration (`signoff sim CONFIG BENCH --corner X --samples 0`, schematic). The runs of 2026-12-21 below were made with the dfe bench's IB nodeset, the DAC decks' thermal nodesets and the termination run's seven-code window.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +340,7 @@ The short block benches were run once at corners that cross the locked ones with
    * - x_ff_slow_passives
      - ff, -10 C, 2.625 and 1.26 V, resistors and capacitors wcs, HBT bcs
      - 5.57, 13.38
-     - no figure: the dfe deck's operating point failed (gmin, source stepping and the transient op)
+     - 26.8
    * - x_sf_hot_low
      - sf, 105 C, 2.375 and 1.14 V, all wcs
      - 5.14, 12.32
@@ -309,34 +350,57 @@ The short block benches were run once at corners that cross the locked ones with
      - 6.85, 13.66
      - 22.7
 
-Every figure obtained meets its row. The dfe deck's failure at x_ff_slow_passives is a failure of the bench's operating point, not a measured miss, and stays open with the crossed corners. Its operating point converges at 2.6 V, at 0 C or with typical resistors, and with nodesets taken from the 2.6 V solution it converges at this corner too (a scratch run outside the bench).
+Every figure meets its row. The dfe bench at x_ff_slow_passives, which found no operating point before (2026-12-20), converges with the IB nodeset (section 1).
 
-The train bench (`--samples 0`) and, where time allowed, the clock bench and the lane were run at the same corners, one run at a time. The train figures that the following table gives all meet their rows (opening from the model, the rest from the schematic).
+The train bench met every row at all six crossings, as the following table gives (opening from the model, the rest from the schematic, 2026-12-21). At x_sf_hot_low the replica comparator was left unresolved at its trip code 40, which the bench now takes as metastable and the harness draws (section 1). return_loss_stretch, which gates nothing, misses at four of them as at the locked corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 22 16 14 14 14 20
 
    * - Corner
-     - train: opening (mV), word clocks, term (ohm), return loss (dB), TRIM/GHF/GLF/H1/DLEV
-     - clock and lane
+     - opening (mV)
+     - word clocks
+     - term (ohm)
+     - RL (dB)
+     - TRIM/GHF/GLF/H1/DLEV
    * - x_ss_cold_high
-     - no figure: the DAC sweep stopped at its second point (gmin, source stepping and the transient op failed, with a NaN in the npn13G2 temperature limiting). With 200 Newton steps a sweep point the whole bench ran outside signoff: 306.4, 29,967, 49.77, 9.42, 38/11/7/46/47. The DAC deck now takes 200 steps.
-     - clock: every margin positive, demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps, PH delay 660.1 ps
+     - 306.4
+     - 29,971
+     - 49.77
+     - 9.42
+     - 38/11/7/46/47
    * - x_ff_hot_low
-     - 305.7, 31,317, 49.78, 10.11, 16/11/7/37/43
-     - clock stopped at 14.1 ns and the lane at 11.7 ns, both on too small a time step at the same error demux latch device after a NaN in the npn13G2 self-heating. Gear integration ran the clock bench past that point to 20 ns (stopped there).
+     - 305.7
+     - 31,321
+     - 49.78
+     - 10.11
+     - 16/11/7/37/43
    * - x_ss_fast_passives
-     - 226.6, 27,473, 49.86, 9.96, 19/11/7/34/37
-     - lane: 0 errors in 334 bits, eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit, Vce 1.15 V
+     - 226.6
+     - 27,477
+     - 49.86
+     - 9.96
+     - 19/11/7/34/37
    * - x_ff_slow_passives
-     - no figure: the dfe deck's operating point failed, as in the dfe bench
-     - not run
+     - 414.0
+     - 28,047
+     - 49.78
+     - 9.56
+     - 32/11/7/52/52
    * - x_sf_hot_low
-     - no figure: the termination run lost the AC operating point at TRIM 56 under KLU (since mended by Sparse), and at the trip code 40 the replica comparator had not resolved 4 ns after its clock (OUTA 0.634 V against OUTB 0.619 V), which the bench refuses
-     - not run
+     - 278.4
+     - 27,095
+     - 49.87
+     - 9.27
+     - 40/11/7/40/37
    * - x_fs_cold_high
-     - 337.8, 31,283, 49.90, 10.24, 14/11/7/45/53
-     - not run
+     - 337.8
+     - 31,287
+     - 49.90
+     - 10.24
+     - 14/11/7/45/53
 
-The comparator that does not resolve at its exact trip point is a property of the replica latch in a noiseless transient, and neither the latch nor the bench's reading of it has been changed. The error demux failure at x_ff_hot_low and the dfe operating point at x_ff_slow_passives also stay open with the crossed corners.
+At x_ff_hot_low the clock bench stops at 14.08 ns on too small a time step at the error demux's last latch (xdmxr.xla3.xqc2), after a NaN in the npn13G2 self-heating, and the lane stopped at the same device at 11.7 ns (2026-12-20). A rerun that saved every node found nothing out of range: the largest Vce is 1.06 V, the largest base-collector forward bias 0.32 V, and the same latch of the even demux tracks it within 2 mV. It is a numerical failure of trapezoidal integration. With gear integration the clock bench ran past it to 30 ns, but its figures at the four locked corners under gear have not been compared, so the bench keeps trapezoidal integration and the case stays on the pending list.
+
+Earlier runs of 2026-12-20, before the changes above: the clock bench met every margin at x_ss_cold_high (demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps), and the lane at x_ss_fast_passives carried 334 bits with no error (eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit). The clock bench at the other crossings and the lane at any crossing were not rerun.

@@ -179,17 +179,17 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
    * - T4
      - At ff_cold, floating stack and TSPC nodes in phase_div8 and capture8 are kicked up to 1.51 V for up to 2 ns, above the 1.32 V that thin-oxide devices may see.
      - moderate
-     - FILL_T4
+     - Every PMOS stack node of the phase divider's latches gets a 0.3 um NMOS to VSS on its data PMOS's gate, the DB1 gate's stack node is held by two NMOS in series, and each capture8 flop holds U low on DS and keeps Y with a weak PMOS. No floating stack or TSPC node is left. The lane gives 1.316 V at tt, 1.251 V at ss_hot and 1.386 V at ff_cold, where driven nodes still overshoot on their fast edges, so thin_oxide_vmax stays on the pending list after three attempts.
      - Row thin_oxide_vmax at every corner (the lane's thin_vmax_v), and the clock bench's thin_vmax_v.
    * - T5
      - After the start aids release, IBDFE is still 2.7 mV below its operating point at 30 ns at ss_hot, so the DFE core's currents are about 10% off through the compared window.
      - moderate
-     - FILL_T5
+     - Each hold switch is sized to its net's gate load, and each hold level is set on a release deck, started and released as the lane is, so that the net sits at its operating point 1 ns after the switches open. IBDFE then drifts 0.28 mV (ss_hot) and 0.34 mV (tt) over the compared window, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV. Those three (up to 2.90 mV, and 6.13 mV on VC, which moves with the data through the DAC cascode gates) are on the pending list (held_net_drift).
      - The lane's printed drift of every held net, and row model_agreement.
    * - T6
      - At the crossed corners the lane and clock bench stop at x_ff_hot_low on a NaN in the npn13G2 self-heating, the dfe deck loses its operating point at x_ff_slow_passives, and at x_sf_hot_low the replica comparator does not resolve at its exact trip code, which the train bench refused. Under other mismatch draws at tt the same comparator case and a lost DAC sweep operating point struck in 4 of 8 samples.
      - serious
-     - FILL_T6
+     - The dfe bench starts its operating points with IB at 0.5 V and converges at x_ff_slow_passives. The DAC decks hold every npn13G2 thermal node at 0 through the first iterations, which mends the DAC sweep at x_sf_hot_low and under the draws where it failed. A comparator left unresolved between a 1 and a 0 is metastable, written x in the link table, and drawn by the harness from its seed. A mismatch sample no longer runs the DAC sweep. The clock bench and lane at x_ff_hot_low, a numerical failure of trapezoidal integration, stay on the pending list. The train bench ran 16 mismatch draws beyond the locked eight at tt (seeds 2 and 3) with none failing, term 49.06 to 50.32 ohm.
      - The crossed-corner runs in the design notes, section 3, and tests of the metastable decision in the termination reader and the harness.
    * - T7
      - This record gave finding 5 as not built and findings 6 and 7 as pending on the train bench, which are built and met.
