@@ -403,4 +403,45 @@ The train bench met every row at all six crossings, as the following table gives
 
 At x_ff_hot_low the clock bench stops at 14.08 ns on too small a time step at the error demux's last latch (xdmxr.xla3.xqc2), after a NaN in the npn13G2 self-heating, and the lane stopped at the same device at 11.7 ns (2026-12-20). A rerun that saved every node found nothing out of range: the largest Vce is 1.06 V, the largest base-collector forward bias 0.32 V, and the same latch of the even demux tracks it within 2 mV. It is a numerical failure of trapezoidal integration. With gear integration the clock bench ran past it to 30 ns, but its figures at the four locked corners under gear have not been compared, so the bench keeps trapezoidal integration and the case stays on the pending list.
 
-Earlier runs of 2026-12-20, before the changes above: the clock bench met every margin at x_ss_cold_high (demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps), and the lane at x_ss_fast_passives carried 334 bits with no error (eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit). The clock bench at the other crossings and the lane at any crossing were not rerun.
+The clock bench, with the phase divider and capture row as landed, met every margin at the other five crossings, as the following table gives (schematic, 2026-12-21). Its thin_vmax_v exceeds 1.32 V at the three cold crossings with high supplies, as the lane's does at ff_cold (pending list, thin_oxide_vmax).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 14 14
+
+   * - Corner
+     - demux, worst setup and hold (ps)
+     - capture setup and hold (ps)
+     - PH delay (ps)
+     - thin_vmax_v (V)
+   * - x_ss_cold_high
+     - 75.4, 42.6
+     - 278.4, 205.3
+     - 651.7
+     - 1.396
+   * - x_ss_fast_passives
+     - 75.4, 42.3
+     - 305.1, 179.5
+     - 808.2
+     - 1.251
+   * - x_ff_slow_passives
+     - 73.7, 45.7
+     - 270.7, 221.5
+     - 487.7
+     - 1.386
+   * - x_sf_hot_low
+     - 77.4, 39.6
+     - 274.8, 211.9
+     - 674.1
+     - 1.248
+   * - x_fs_cold_high
+     - 71.9, 48.5
+     - 289.6, 199.5
+     - 556.6
+     - 1.383
+
+At x_ff_hot_low the clock bench stopped again at 14.08 ns at xdmxr.xla3.xqc2, as described above.
+
+The lane ran at x_sf_hot_low and x_ff_slow_passives, the two crossings where a bench had failed before, on the codes trained there (signoff sim lane, schematic, 2026-12-21). At x_sf_hot_low it carried 326 bits with no error, an inner eye of 309.2 mV, model agreement 6.9%, 9.82 pJ/bit and thin_vmax_v 1.245 V. At x_ff_slow_passives it carried 326 bits with no error, 465.8 mV, 5.7%, 11.71 pJ/bit and 1.386 V. Capture margins were at least 268.1 ps setup and 214.6 ps hold at both. The largest held-net drift was 5.26 and 9.43 mV (VC).
+
+Earlier runs of 2026-12-20, before the changes above: the clock bench met every margin at x_ss_cold_high (demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps), and the lane at x_ss_fast_passives carried 334 bits with no error (eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit). 
