@@ -295,6 +295,10 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 3
      - Attempt 1 with the original DB1 gate and NO1 held by two NMOS in series.
      - Landed. The counter steps every 4.00 ns at ss_hot (scratch deck of the two blocks). Lane: 1.316 V at tt, 1.251 V at ss_hot and 1.386 V at ff_cold, at xph.qb2, xcap0.dly5 and xph.qb1, every bit right (0 errors in 326, 278 and 326 bits), capture margins at least 273.2 ps setup and 190.8 ps hold. Clock bench at ff_cold: 1.386 V, capture 275.5 ps setup and 214.7 ps hold. Schematic, signoff sim lane and clock, 2026-12-21. The remaining overshoot of driven nodes at ff_cold needs slower edges on those nodes and a retuned DS delay at every corner.
+   * - ci_time (two cores within 100 minutes)
+     - 1
+     - Mismatch samples of the train bench run the termination run and the RTL trim engine alone, the termination run decides a window of seven codes that a bisection locates, the CTLE AC runs at the four searched GHF codes, and the DAC decks start with the thermal nodes held (section 1).
+     - The CI run of 2026-12-21 pinned to two cores (commit 52745d2) took 110.3 minutes (CI time 6,619 s) against about two and a half hours estimated before, the sign-off's spec checks 94 minutes of it. The lane transients (6,754 CPU s, 3.04 to 3.78 s a bit, two corners at a time) and the lane's release deck (686 CPU s, added in the same round) are most of it. Missed by about 10 minutes, within CI's 120 minutes.
    * - held-net drift
      - 1
      - Hold levels corrected by the error 0.1 ns after the switches open, 50 um switches (release deck at ss_hot).

@@ -23,52 +23,55 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-The figures below were printed by the CI run of 2026-12-20 (`.ci/run` on a fresh clone of main at commit b4c90b8, 8 cores, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
+The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit 52745d2, pinned to two cores with `taskset -c 0,1`, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
 
 Every locked row at every corner is given in the following table. A row is met only where every corner shown meets its limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| prbs_bits: bits compared | at least 254 | 334 | 334 | 334 | 326 | schematic, lane |
-| eye_height: inner eye at the summer output (mV) | at least 60 | 354.9 | 297.9 | 267.9 | 393.5 | schematic, lane |
-| model_agreement: model eye against the transistors' (%) | at most 20 | 7.2 | 8.3 | 12.2 | 7.2 | model and schematic, lane |
-| energy: pad to 64-bit word (pJ/bit) | at most 16 | 10.56 | | | | schematic, lane |
-| hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.18 | 1.17 | 1.23 | 1.20 | schematic, lane, at 7.0 ns |
+| prbs_bits: bits compared | at least 254 | 326 | 278 | 334 | 326 | schematic, lane |
+| eye_height: inner eye at the summer output (mV) | at least 60 | 362.0 | 304.2 | 273.7 | 401.2 | schematic, lane |
+| model_agreement: model eye against the transistors' (%) | at most 20 | 5.1 | 6.0 | 9.8 | 5.2 | model and schematic, lane |
+| energy: pad to 64-bit word (pJ/bit) | at most 16 | 10.69 | | | | schematic, lane |
+| hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.19 | 1.18 | 1.24 | 1.20 | schematic, lane, at 7.0 ns |
+| thin_oxide_vmax: largest thin-oxide MOS node (V) | at most 1.32 | 1.316 | 1.251 | 1.288 | 1.386 | schematic, lane, missed at ff_cold |
+| error_decisions, error_compared | 0, at least 16 | not built | | | | lane does not read ERR[7:0] yet |
 | vertical_opening: at 1e-12, 1.5 mV and 0.5 ps rms (mV) | at least 24 | 316.0 | 270.5 | 236.8 | 350.9 | model estimate, train |
 | training: word clocks from reset | at most 100,000 | 29,323 | 30,647 | 32,261 | 32,039 | RTL and firmware on the model, train |
 | h1_ratio: h1 over the main cursor | stretch, no limit | 0.387 | 0.416 | 0.403 | 0.343 | model, train |
 | term_p, term_n: legs at the trained TRIM code (ohm) | 46 to 54 | 49.70 | 49.47 | 49.82 | 50.03 | schematic, train |
-| term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | 49.65 to 50.38, 49.51 to 50.32 | | | | schematic, train, 8 samples |
+| term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | 49.52 to 50.23, 49.51 to 50.32 | | | | schematic, train, 8 samples |
 | return_loss: 50 MHz to 8 GHz (dB) | at least 8 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
 | return_loss_stretch (dB) | stretch, 10 | 9.77 | 9.21 | 9.19 | 10.28 | schematic, train |
 | ctle_boost: at maximum codes (dB) | at least 11 | 13.11 | 12.28 | 12.72 | 13.70 | schematic, ctle |
 | ctle_peak: at maximum codes (GHz) | 4.5 to 7.5 | 5.97 | 5.26 | 6.32 | 6.70 | schematic, ctle |
 | h1_settle: 90% from the launching edge (ps) | at most 62.5 | 28.6 | 36.7 | 30.2 | 22.7 | schematic, dfe |
-| latch_offset: even sampler, mean and 3 sigma (mV) | within 6 | -2.72 to 4.39 | | | | schematic, dfe, 12 samples |
+| latch_offset: even sampler, mean and 3 sigma (mV) | within 6 | -2.86 to 4.60 | | | | schematic, dfe, 12 samples |
+| decision_offset_even, _odd, _error (mV) | within 6 | not built | | | | offset bench not written |
 | logic_bench: failed checks | 0 | 0 | | | | RTL under Verilator, logic |
 | trim_timeout: untrimmable replica status | 1 | 1 | | | | RTL under Verilator, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | | RTL under Icarus, reset |
 | setup_slack, hold_slack, route_clean | | not built | | | | flow script not written |
 
-Only the three flow rows are open, because the flow script is not written yet. Under eight mismatch samples at tt the trimmed legs were 49.65 to 50.38 ohm (positive) and 49.51 to 50.32 ohm (negative) at TRIM 26 to 28. latch_offset covers the even sampler only. A bench of all three decisions and a reworked error path were built but are not landed, and the error line of the landed lane still holds nearly still (0 to 2 edges over the compared window). Every open item is on the pending list.
+The rows of the offset calibration and of the error decisions (decision_offset_even, decision_offset_odd, decision_offset_error, error_decisions and error_compared) are not built yet, and thin_oxide_vmax misses at ff_cold after three attempts. Each is on the pending list with its reason, as are the three flow rows. Under eight mismatch samples at tt the trimmed legs were 49.52 to 50.23 and 49.51 to 50.32 ohm (positive, then negative). latch_offset covers the even sampler only, and the error line of the landed lane still holds still.
 
-The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 40, 46 and 45 and DLEV 47, 38, 49 and 53 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 9.55 to 11.62 pJ/bit at the other corners. The largest Vce over the compared window was 1.31 to 1.41 V. The lane's demux margins were at least 63.9 ps setup and 39.8 ps hold (the error line at ss_hot), and its capture margins at least 281.9 ps setup and 164.7 ps hold over the four corners. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`.
+The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 40, 46 and 45 and DLEV 47, 38, 49 and 53 (tt, ss_hot, ss_cold, ff_cold), the same as before this round. The lane prints "logic on the model" as their source. Energy was 9.73, 9.67 and 11.79 pJ/bit at the other corners. The largest Vce over the compared window was 1.30 to 1.40 V. The lane's demux margins were at least 71.8 ps setup (the odd line at ff_cold) and 41.6 ps hold (the even line at ss_hot), and its capture margins at least 273.2 ps setup and 179.1 ps hold over the four corners. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`.
 
-The clock bench (`make clock`) prints the demux, capture and PH delay figures of the clock path, dividers, demuxes and CMOS back end on their own. Its figures gate no locked row, so `signoff run` does not run it. The working runs at the four corners (`signoff sim` with the clock bench, schematic, 2026-12-20) gave at least 71.6 ps setup and 39.5 ps hold at the first demux stages, at least 283.1 ps setup and 163.5 ps hold at capture, and a PH delay of 477 to 824 ps from the CK2 edge.
+The clock bench (`make clock`) prints the demux, capture and PH delay figures of the clock path, dividers, demuxes and CMOS back end on their own, and the largest thin-oxide node voltage over its run. Its figures gate no locked row, so `signoff run` does not run it. At ff_cold it gave 1.386 V, capture margins of 275.5 ps setup and 214.7 ps hold and a PH delay of 471.6 ps (`signoff sim` with the clock bench, schematic, 2026-12-21).
 
 ### 2.1 Lane bench
 
 The lane bench first runs everything that the train bench runs at its corner and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 31 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
 
 - the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
-- the bias block's IREF, PG and PC nodes and its 19 IB outputs are held at the bias block's own operating point, and the DFE core's DAC cascode gate VC at the operating point of its own divider, through kit NMOS switches, which open between 4.5 and 5.5 ns,
+- the bias block's IREF, PG and PC nodes, its 19 IB outputs and the DFE core's DAC cascode gate VC are held through kit NMOS switches, each sized to its net's gate load, which open between 4.5 and 5.5 ns. The hold levels are set on a release deck of the bias block, term and every device on a held net, started and released as the lane is, so that each net sits at its own operating point 1 ns after the switches open,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
-The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. In the CI run the lane cost 2.40 (ss_hot) to 2.92 (ss_cold) CPU s a bit, 20 to 24 minutes a corner, and the training and block runs before it 7 to 11 minutes of CPU more.
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 31 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
 
-The whole of CI (`.ci/run` on a fresh clone, 8 cores, 2026-12-20) took 3,091 s, with SIGNOFF OPEN. The four lane corners run in parallel and take most of it, and the planted fault of the h1 DAC reruns the train bench at every corner after them, so CI misses the specification's aim of 30 minutes. A 2-core machine would need about two and a half hours, estimated from the CPU time of the benches in that run.
+The lane prints each held net's drift over the compared window, the largest minus the smallest of its mean over one word. IBDFE drifted 0.28 to 0.39 mV, and every held net but IBTERM, IBCTLE and VC stayed within 0.5 mV. IBTERM and IBCTLE drifted up to 2.90 mV and VC up to 6.39 mV, which stand on the pending list (held_net_drift). It also prints thin_vmax_v, the largest voltage of any node of a thin-oxide MOS in the capture row of line 0 and the phase divider over the compared window.
 
 ### 2.2 Planted faults
 
@@ -78,7 +81,45 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 |---|---|---|---|
 | CTLE peaking capacitors' pins swapped | `tests/faults/ctle_peaking_cap_pins.patch` | ctle_boost | 7.84 to 9.16 dB over the four corners (schematic, ctle) |
 | DLEV update sign inverted in the LMS engine | `tests/faults/lms_dlev_sign.patch` | logic_bench | 7 failed checks (RTL under Verilator, logic) |
-| h1 DAC steering pair's bases swapped | `tests/faults/h1dac_steering_swapped.patch` | vertical_opening | -329.7, -345.0, -290.5 and -42.7 mV at tt, ss_hot, ss_cold and ff_cold, the h1 code at 63 and the firmware returning 3 (CTLE eye closed) or, at ff_cold, 7 (LMS code at its top) (model, train) |
+| h1 DAC steering pair's bases swapped | `tests/faults/h1dac_steering_swapped.patch` | vertical_opening | -329.7, -345.0, -290.5 and -42.7 mV at tt, ss_hot, ss_cold and ff_cold, the firmware returning 3 (CTLE eye closed) or, at ff_cold, 7 (LMS code at its top) (model, train) |
+
+### 2.3 Sign-off time
+
+A CI machine may have only two cores, and CI's limit is 120 minutes, so the whole sign-off is planned to finish within 100 minutes on two cores. Before this round's cuts a whole sign-off was run on a fresh clone of commit c5cc665 with the lock copied (`make test` pinned to four of the eight cores of a host shared with other runs, 2026-12-21). Its CPU went as in the following table, taken from the benches' printed cpu_s, block_cpu_s and cpu_s_per_bit figures. The deck benches print no CPU figure, so their rows give the wall time of each run on that shared host.
+
+| Runs (before) | Count | CPU s |
+|---|---|---|
+| lane transients, 496 bits (2.71 to 3.32 s a bit) | 4 | 6,021 |
+| training and block runs inside the lane benches | 4 | 2,720 |
+| train bench at the four corners (termination run about 60%, CTLE AC at 16 codes) | 4 | 2,210 |
+| train bench under the 8 mismatch samples, run whole | 8 | 4,239 |
+| h1 DAC fault, train bench at four corners | 4 | 2,188 (wall for ff_cold) |
+| dfe bench, four corners and 12 samples | 16 | 2,189 (wall) |
+| ctle bench and its fault, logic and its fault, reset | 14 | about 115 (wall) |
+| total | | about 19,700 |
+
+The cuts were made where the cost is not the IP. No block left the lane deck, and no corner, sample or fault was dropped:
+
+- a mismatch sample bears only on term_p_mismatch and term_n_mismatch, so under a sample the train bench runs the termination run and the RTL trim engine under Verilator on that run's own decisions, and skips the CTLE, DAC, clock-path and dfe runs and the rest of training, which its output says,
+- the termination run finds the trip code by bisection on the sign of the comparator's input at the operating point, decides seven codes around it in one transient that steps them as the trim engine does, and measures the legs and return loss at those seven codes, against 64 codes in both before (about 50 s of CPU against about 350 s),
+- the CTLE and summer AC runs cover the four GHF codes that the search tries (3, 7, 11 and 15, the reset value of CTLE_CONFIG), with GLF at its maximum,
+- the DAC decks start with every npn13G2 thermal node held at 0, which cut the DAC run from 47 to 14 s at tt, besides mending it at x_sf_hot_low.
+
+The lane repeats the train bench's block runs and gets the same cuts. The release deck of the lane's start adds about 183 s of CPU a corner. After the cuts the CI run named at the head of this section spent its CPU as in the following table.
+
+| Runs (after) | Count | CPU s |
+|---|---|---|
+| lane transients, 496 bits (3.04 to 3.78 s a bit) | 4 | 6,754 |
+| training and block runs inside the lane benches | 4 | 956 |
+| release deck of the lane's start | 4 | 686 |
+| train bench at the four corners | 4 | 870 |
+| train bench under the 8 mismatch samples, termination and trim engine | 8 | 431 |
+| h1 DAC fault, train bench at four corners | 4 | 780 |
+| dfe bench, four corners and 12 samples | 16 | 1,372 (wall) |
+| ctle bench and its fault, logic and its fault, reset | 14 | about 100 (wall) |
+| total | | about 11,950 |
+
+That run took 110.3 minutes on two cores (`CI time` line of `.ci/run`), of which signoff's spec checks took 94 minutes and its fault checks 14 minutes. The lane transients are now most of the CPU. It misses the plan of 100 minutes by about 10 minutes, and the specification's aim of 30 minutes, though it stays within CI's 120 minutes. Both stand on the pending list (ci_time). The run shared the host with other simulations on the other six cores during its lane runs, and the same lanes cost 2.72 to 3.19 s a bit in runs of the same design outside CI (signoff sim lane, 2026-12-21).
 
 ## 3 Set-up
 
