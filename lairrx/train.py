@@ -218,7 +218,7 @@ def term_figures(term):
     """How the termination run found the trip code."""
     return {"located_trip_code": term["located_trip"], "window_start_code": term["window_start"],
             "metastable_codes": len(term["metastable"]), "term_settle_ns": term["settle_ns"],
-            "term_resolve_ns": term["resolve_ns"], "term_cpu_s": term["cpu_s"]}
+            "term_resolve_ns": term["resolve_ns"]}
 
 
 def train(corner, clock_path=True):
@@ -307,6 +307,7 @@ def train_trim(corner):
     figures = {"trim_code": values["trim"], "fw_status": values["fw_status"]}
     figures.update(trained_term(term, values["trim"]))
     figures.update(term_figures(term))
+    figures["term_cpu_s"] = term["cpu_s"]
     figures["trim_word_clocks"] = values["word_clocks"]
     figures["cpu_s"] = spice.child_cpu_seconds() + time.process_time() - cpu_start
     return figures
