@@ -315,6 +315,10 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 4
      - Switch width in proportion to the net's gate load (VC 1.8 um), six passes (the landed bench).
      - Release deck within 0.5 mV on every net. In the lane IBDFE, IREF, PG, PC and 17 IB nets within 0.5 mV, and IBTERM, IBCTLE and VC at 2.75, 2.90 and 5.18 mV (ss_hot) and 1.48, 1.99 and 6.13 mV (tt). Model agreement 5.99% at ss_hot and 5.11% at tt against 8.25% and 7.2% before (lane, schematic, 2026-12-21, trained codes of an earlier run at the same corner).
+   * - held-net drift
+     - 5
+     - Attempt 4 with five passes, each after the first a secant step on the net's own slope, the slope bounded to 0.3 to 1.0 (a net's settled level moved by only 0.06 to 0.9 of a move of its hold level, and the held nets' coupling through the bias block gave early slopes of -38 to +35).
+     - Release deck residual 1.03 to 1.31 mV at the four corners against 1.55 to 2.25 mV after six plain passes in the CI run of 2026-12-21, and 31 s less CPU a corner. In the tt lane every other figure stayed within its run-to-run spread, but IBCLK drifted 0.61 mV against 0.36 mV and IBCTLE 2.25 against 1.99 mV, while IBDIV, IBDMX and PC drifted less. A closer level 1 ns after the release does not make a flatter net over the compared window, so it is not kept (signoff sim lane at tt and scratch runs of the release deck, schematic, 2026-12-21).
 
 3 Crossed corners
 =================

@@ -152,11 +152,22 @@ def run_bench_deck(corner, bench, names, edits=()):
 EVEN_AT_ONE    = "v(xdfe.emp)={vdd} v(xdfe.emn)={vdd-0.3} v(dep)={vdd} v(den)={vdd-0.3}"
 EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den)={vdd}"
 
+# Training reads the h1 step, its settling and DLEV from the dfe deck. The
+# deck's even-latch offset search (13 transients, about half of the deck's CPU)
+# is the dfe bench's own latch_offset row, which training does not read, so the
+# copy run here takes no step of it. Its offset_mv is then not a figure.
+OFFSET_SEARCH  = "while $k < 13"
+NO_SEARCH      = "while $k < 0"
+TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
+
 
 def measure_dfe(corner, h1_sign=1.0):
-    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck."""
-    edits = [(EVEN_AT_ONE, EVEN_AT_ZERO)] if h1_sign < 0 else []
-    return run_bench_deck(corner, "dfe", ("settled_frac", "h1_step_mv", "dlev_mv"), edits)
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search."""
+    edits = [(OFFSET_SEARCH, NO_SEARCH)]
+    if h1_sign < 0:
+        edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
+    values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)
+    return {name: values[name] for name in TRAIN_FIGURES}
 
 
 # -----------------------------------------------------------------------------

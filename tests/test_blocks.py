@@ -197,6 +197,18 @@ def test_a_reversed_h1_dac_starts_the_even_flop_at_zero(corner, monkeypatch):
     assert "v(dop)={vdd} v(don)={vdd-0.3}" in deck
 
 
+def test_the_copy_takes_no_step_of_the_offset_search(corner, monkeypatch):
+    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
+    assert blocks.NO_SEARCH in deck and blocks.OFFSET_SEARCH not in deck
+    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.OFFSET_SEARCH) == 1
+
+
+def test_the_copy_returns_no_offset(corner, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name:
+                        "settled_frac = 0.98\nh1_step_mv = 118\ndlev_mv = 298\noffset_mv = 0\n")
+    assert set(blocks.measure_dfe(corner)) == set(blocks.TRAIN_FIGURES)
+
+
 def test_an_edit_the_deck_does_not_hold_fails(corner, monkeypatch):
     monkeypatch.setattr(blocks, "EVEN_AT_ONE", "v(xdfe.absent)={vdd}")
     with pytest.raises(SpiceError, match="0 times"):
