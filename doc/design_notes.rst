@@ -187,7 +187,7 @@ Each failure met while the first lane was built is listed with its cause and fix
      - Both DAC decks hold the thermal node of each of their 18 npn13G2 at 0 by a nodeset, which acts only through the first iterations. The sweep runs through at x_sf_hot_low and under all eight draws tried, the four corners train to the same codes with the DAC levels the same within 1.7 uV, and the DAC run takes 14 s of CPU against 47 s at tt (train bench, schematic, 2026-12-21).
    * - lane bench
      - After the start aids released, IBDFE was still 4.4 mV below its operating point over the compared window at ss_hot and VC moved by 89 mV (means over one word), so the DFE core's currents were about 10% off while the lane was compared. The bias deck's levels are the lane's own DC levels (every tail and DAC gate added to it moved IBDFE by 0.010 mV). The drift is the release itself: each opening switch leaves charge on its net (IBDFE -8.8 mV, PC -33 mV, VC -170 mV at 5.6 ns), and IBDFE's 25 pF of tail gates, the 56 kohm VC divider and the bias block's own loop take tens of ns to recover. A deck of the bias block and the IB loads alone reproduced the lane's errors at 30.9 ns within 0.6 mV.
-     - Each hold switch is sized to its net's gate load (1 um for each 30 um2 of gate, 1 to 50 um), and each hold level is set so that the net sits at its operating point 1 ns after the switches open. The lane finds those levels on a release deck of the bias block, term and every kit device with a terminal on a held net, started and released as the lane is, in six passes (about 140 s of CPU a corner, printed as start_cpu_s). IBDFE then drifts 0.28 mV at ss_hot and 0.34 mV at tt, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV (lane, schematic, 2026-12-21). Those three are on the pending list.
+     - Each hold switch is sized to its net's gate load (1 um for each 30 um2 of gate, 1 to 50 um), and each hold level is set so that the net sits at its operating point 1 ns after the switches open. The lane finds those levels on a release deck of the bias block, term and every kit device with a terminal on a held net, started and released as the lane is, in six passes (170 to 183 s of CPU a corner in the CI run of commit e384879, printed as start_cpu_s). IBDFE then drifts 0.28 mV at ss_hot and 0.34 mV at tt, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV (lane, schematic, 2026-12-21). Those three are on the pending list.
    * - phase_div8
      - With an NMOS on every PMOS stack node and DB1 made as an inverter of D1, the counter ran nine states a cycle at ss_hot (PH every 4.5 ns), because DB1 came one gate later and the self-correction path into the first master became too slow.
      - The gate that makes DB1 in parallel with D1 is kept, and its own stack node NO1 is held by two NMOS in series.
@@ -299,6 +299,10 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 1
      - Mismatch samples of the train bench run the termination run and the RTL trim engine alone, the termination run decides a window of seven codes that a bisection locates, the CTLE AC runs at the four searched GHF codes, and the DAC decks start with the thermal nodes held (section 1).
      - The CI run of 2026-12-21 pinned to two cores (commit 52745d2) took 110.3 minutes (CI time 6,619 s) against about two and a half hours estimated before, the sign-off's spec checks 94 minutes of it. The lane transients (6,754 CPU s, 3.04 to 3.78 s a bit, two corners at a time) and the lane's release deck (686 CPU s, added in the same round) are most of it. Missed by about 10 minutes, within CI's 120 minutes.
+   * - ci_time (two cores within 100 minutes)
+     - 2
+     - The dfe deck's copy that training runs (in the train bench, the lane bench and the h1 DAC fault, twelve runs) takes no step of the even-latch offset search, which training does not read (37 s of 69 s at tt). The release deck's secant step was tried for the same purpose and not kept (held-net drift, attempt 5). The CI run was made with no other simulation on the host.
+     - Met. The CI run of 2026-12-21 pinned to two cores (commit e384879) took 97.7 minutes (CI time 5,864 s), the sign-off's spec checks 84.3 minutes and its fault checks 11.1 minutes. The lane transients took 6,102 CPU s (2.78 to 3.28 s a bit) against 6,754, and the train bench's dfe runs 28 to 52 s against 47 to 110 s. Every figure of the spec and fault checks was the same as in the run of attempt 1. Within 100 minutes by 2.3 minutes; the specification's aim of 30 minutes is still missed.
    * - held-net drift
      - 1
      - Hold levels corrected by the error 0.1 ns after the switches open, 50 um switches (release deck at ss_hot).

@@ -23,7 +23,7 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit 52745d2, pinned to two cores with `taskset -c 0,1`, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
+The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit e384879, pinned to two cores with `taskset -c 0,1`, `signoff run signoff/lane.toml`, verdict SIGNOFF OPEN). Every figure of its spec and fault checks, and every figure that the lane and train benches printed, was the same as in the CI run of commit 52745d2 that day. Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
 
 Every locked row at every corner is given in the following table. A row is met only where every corner shown meets its limit.
 
@@ -105,21 +105,21 @@ The cuts were made where the cost is not the IP. No block left the lane deck, an
 - the CTLE and summer AC runs cover the four GHF codes that the search tries (3, 7, 11 and 15, the reset value of CTLE_CONFIG), with GLF at its maximum,
 - the DAC decks start with every npn13G2 thermal node held at 0, which cut the DAC run from 47 to 14 s at tt, besides mending it at x_sf_hot_low.
 
-The lane repeats the train bench's block runs and gets the same cuts. The release deck of the lane's start adds about 183 s of CPU a corner. After the cuts the CI run named at the head of this section spent its CPU as in the following table.
+The lane repeats the train bench's block runs and gets the same cuts. The release deck of the lane's start adds about 175 s of CPU a corner. Training reads the h1 step, its settling and DLEV from the dfe deck, so the copy of that deck that training runs (in the train bench, the lane bench and the h1 DAC fault) takes no step of the deck's even-latch offset search, which is the dfe bench's own latch_offset row (37 of 69 s of CPU at tt). After the cuts the CI run named at the head of section 2 spent its CPU as in the following table, with no other simulation on the host.
 
 | Runs (after) | Count | CPU s |
 |---|---|---|
-| lane transients, 496 bits (3.04 to 3.78 s a bit) | 4 | 6,754 |
-| training and block runs inside the lane benches | 4 | 956 |
-| release deck of the lane's start | 4 | 686 |
-| train bench at the four corners | 4 | 870 |
-| train bench under the 8 mismatch samples, termination and trim engine | 8 | 431 |
-| h1 DAC fault, train bench at four corners | 4 | 780 |
-| dfe bench, four corners and 12 samples | 16 | 1,372 (wall) |
-| ctle bench and its fault, logic and its fault, reset | 14 | about 100 (wall) |
-| total | | about 11,950 |
+| lane transients, 496 bits (2.78 to 3.28 s a bit) | 4 | 6,102 |
+| training and block runs inside the lane benches | 4 | 822 |
+| release deck of the lane's start | 4 | 705 |
+| train bench at the four corners | 4 | 647 |
+| train bench under the 8 mismatch samples, termination and trim engine | 8 | 375 |
+| h1 DAC fault, train bench at four corners | 4 | 638 |
+| dfe bench, four corners and 12 samples | 16 | 1,315 (wall) |
+| ctle bench and its fault, logic and its fault, reset | 14 | about 70 (wall) |
+| total | | about 10,700 |
 
-That run took 110.3 minutes on two cores (`CI time` line of `.ci/run`), of which signoff's spec checks took 94 minutes and its fault checks 14 minutes. The lane transients are now most of the CPU. It misses the plan of 100 minutes by about 10 minutes, and the specification's aim of 30 minutes, though it stays within CI's 120 minutes. Both stand on the pending list (ci_time). The run shared the host with other simulations on the other six cores during its lane runs, and the same lanes cost 2.72 to 3.19 s a bit in runs of the same design outside CI (signoff sim lane, 2026-12-21).
+That run took 97.7 minutes on two cores (CI time 5,864 s, `CI time` line of `.ci/run`), within the plan of 100 minutes. Signoff's spec checks took 84.3 minutes: the four lanes two at a time, 30.4 and 33.6 minutes, then the other benches, about 20 minutes. Its fault checks took 11.1 minutes, nearly all of it the h1 DAC fault's four train runs one after another. The run before the last cut (commit 52745d2, the same day, sharing the host with other simulations on its other six cores) took 110.3 minutes, with its lane transients at 3.04 to 3.78 s a bit. The lane transients are now most of the CPU, and the specification's aim of 30 minutes stands on the pending list (ci_time).
 
 ## 3 Set-up
 
