@@ -114,12 +114,17 @@ def divider_levels(corner, subcircuits):
     return levels
 
 
-def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
-    started = spice.child_cpu_seconds()
+def lane_start(corner, subcircuits):
+    """Hold levels of the start aids, from the release deck; no code enters it."""
+    started = spice.cpu_seconds()
     targets, common = start_levels(corner, subcircuits)
     targets.update(divider_levels(corner, subcircuits))
     levels, residual = release_levels(corner, subcircuits, targets)
-    start = {"release_residual_mv": residual * 1e3, "start_cpu_s": spice.child_cpu_seconds() - started}
+    start = {"release_residual_mv": residual * 1e3, "start_cpu_s": spice.cpu_seconds() - started}
+    return levels, common, start
+
+
+def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common):
     vectors = figures.lane_vectors() + [f"v({net})" for net in levels]
     thin = figures.thin_oxide_vectors(subcircuits, dict(zip(subcircuits["lane"].ports,
                                                             decks.lane_top_nets())))
@@ -129,11 +134,11 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
     snapshots = [decks.SETTLED] + list(np.linspace(decks.SETTLED + 1.5e-9, stop_s - UI, VCE_SNAPSHOTS))
     lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
                             common, waves, snapshots)
-    before = spice.child_cpu_seconds()
+    before = spice.cpu_seconds()
     log = spice.run(decks.finish(lines), out, "lane")
-    cpu = spice.child_cpu_seconds() - before
+    cpu = spice.cpu_seconds() - before
     tables = [waveform.read_wrdata(path, table) for path, table in waves.items()]
-    return log, tables, list(levels), thin, common, cpu, start
+    return log, tables, list(levels), thin, cpu
 
 
 def cursor_figures(trained, eye_values, bits, sent_index):
@@ -156,15 +161,21 @@ def main():
     corner = spice.Corner.from_environment()
     subcircuits = netlist.read_circuits()
 
-    trained = train.require_trained(train.train(corner))
+    def training():
+        before = spice.cpu_seconds()
+        result = train.require_trained(train.train(corner))
+        return result, spice.cpu_seconds() - before
+
+    # The release deck takes no code, so it runs beside training.
+    (trained, measured), (levels, common, start) = spice.in_parallel(
+        training, lambda: lane_start(corner, subcircuits))
     codes = trained.codes
-    measured = spice.child_cpu_seconds()
 
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
     delay = sampling_delay(codes.phase_s, trained.clock_path_s)
     started = time.time()
-    log, (data, thin_table), held, thin, common, lane_seconds, start = run_lane(
-        corner, subcircuits, codes, bits, delay, LANE_STOP)
+    log, (data, thin_table), held, thin, lane_seconds = run_lane(
+        corner, subcircuits, codes, bits, delay, LANE_STOP, levels, common)
     figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
         corner, data, bits, log, held, (thin_table, thin))
 

@@ -6,6 +6,8 @@ import re
 import resource
 import shutil
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,6 +70,21 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+def call(command, cwd=None):
+    """Run one command to its end; return (exit code, stdout, stderr) and book its CPU to this thread."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
+        # wait4 instead of wait, because it gives this child's own rusage even
+        # when another thread's child ends at the same time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    book(usage.ru_utime + usage.ru_stime)
+    return process.returncode, stdout, stderr
+
+
 def run(deck, folder, name):
     """Run one deck in its own folder; return the log text."""
     if shutil.which("ngspice") is None:
@@ -78,12 +95,11 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path.name],
-                            cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    returncode, stdout, stderr = call(["ngspice", "-b", deck_path.name], cwd=folder)
+    log = stdout + stderr
     log_path.write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited {returncode} on {deck_path}; see {log_path}")
     for pattern in FATAL_PATTERNS:
         match = pattern.search(log)
         if match:
@@ -92,7 +108,51 @@ def run(deck, folder, name):
     return log
 
 
+# -----------------------------------------------------------------------------
+# CPU booking
+# -----------------------------------------------------------------------------
+_meter = threading.local()
+
+
+def book(seconds):
+    _meter.seconds = cpu_seconds() + seconds
+
+
+def cpu_seconds():
+    """CPU seconds of the runs this thread has made, and of the threads it ran through in_parallel."""
+    return getattr(_meter, "seconds", 0.0)
+
+
 def child_cpu_seconds():
-    """CPU seconds of every finished ngspice run of this process so far."""
+    """CPU seconds of every finished child of this process so far, whichever thread ran it."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def in_parallel(*jobs):
+    """Run each job in a thread of its own and return their results in order.
+
+    A job's runs are booked to the calling thread. The first job's error is
+    raised once every job has ended, so no run is left behind.
+    """
+    results = [None] * len(jobs)
+    errors = [None] * len(jobs)
+    spent = [0.0] * len(jobs)
+
+    def work(index, job):
+        try:
+            results[index] = job()
+        except BaseException as error:
+            errors[index] = error
+        spent[index] = cpu_seconds()
+
+    threads = [threading.Thread(target=work, args=(index, job)) for index, job in enumerate(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    book(sum(spent))
+    for error in errors:
+        if error is not None:
+            raise error
+    return results

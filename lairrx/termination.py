@@ -468,9 +468,9 @@ def measure_termination(corner):
     folder = corner.folder / "termination"
     wave = folder / "termination.txt"
     lines = termination_deck(corner, netlist.read_circuits(), wave.name)
-    begin = spice.child_cpu_seconds()
+    begin = spice.cpu_seconds()
     log = spice.run(finish(lines), folder, "termination")
-    cpu = spice.child_cpu_seconds() - begin
+    cpu = spice.cpu_seconds() - begin
     blocks.check_operating_point(log, "termination")
 
     trip, start, leg_rows, decision_rows = parse_lines(log)

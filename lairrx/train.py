@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import traceback
@@ -89,27 +88,37 @@ def falling_code(cmp, otherwise=TRIM_RESET):
 
 def timed(cpu, name, measure, *args, **kwargs):
     """Run one block measurement and book its ngspice CPU seconds under name."""
-    before = spice.child_cpu_seconds()
+    before = spice.cpu_seconds()
     result = measure(*args, **kwargs)
-    cpu[name] = spice.child_cpu_seconds() - before
+    cpu[name] = spice.cpu_seconds() - before
     return result
 
 
 def measure_blocks(corner, clock_path=True):
-    """Every block figure of the model and the link table, on transistors at this corner."""
-    cpu = {}
-    measured = {"cpu": cpu, "term": timed(cpu, "term", termination.measure_termination, corner)}
-    if len(measured["term"]["cmp"]) != linktable.CODES:
-        raise SpiceError("the termination run gave no decision at every TRIM code")
+    """Every block figure of the model and the link table, on transistors at this corner.
 
-    codes = decks.Codes(trim=falling_code(measured["term"]["cmp"]), glf=GLF_TRAINED, h1=0)
-    measured["ac_codes"] = codes
-    measured["responses"] = timed(cpu, "ac", blocks.measure_ac, corner, codes, GHF_CODES,
-                                  AC_PER_DECADE, AC_START)
-    measured["dac"] = timed(cpu, "dac", blocks.measure_dacs, corner)
-    measured["dfe"] = timed(cpu, "dfe", blocks.measure_dfe, corner, h1_sign=measured["dac"]["h1_mv"][-1])
-    if clock_path:
-        measured["clock_path_s"] = timed(cpu, "clock", blocks.measure_clock_path, corner, codes)
+    The termination, CTLE and clock-path runs and the DAC and dfe runs are two
+    chains that share no result, so they run side by side.
+    """
+    cpu = {}
+    measured = {"cpu": cpu}
+
+    def front_end():
+        measured["term"] = timed(cpu, "term", termination.measure_termination, corner)
+        if len(measured["term"]["cmp"]) != linktable.CODES:
+            raise SpiceError("the termination run gave no decision at every TRIM code")
+        codes = decks.Codes(trim=falling_code(measured["term"]["cmp"]), glf=GLF_TRAINED, h1=0)
+        measured["ac_codes"] = codes
+        measured["responses"] = timed(cpu, "ac", blocks.measure_ac, corner, codes, GHF_CODES,
+                                      AC_PER_DECADE, AC_START)
+        if clock_path:
+            measured["clock_path_s"] = timed(cpu, "clock", blocks.measure_clock_path, corner, codes)
+
+    def core():
+        measured["dac"] = timed(cpu, "dac", blocks.measure_dacs, corner)
+        measured["dfe"] = timed(cpu, "dfe", blocks.measure_dfe, corner, h1_sign=measured["dac"]["h1_mv"][-1])
+
+    spice.in_parallel(front_end, core)
     return measured
 
 
@@ -179,13 +188,13 @@ def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limi
         raise TrainingError(f"{harness} is missing; build it with make harness")
     command = [str(harness), "--table", str(table_path), "--seed", str(seed),
                "--trace", str(trace_path), "--limit", str(limit), "--run", run]
-    result = subprocess.run(command, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    returncode, stdout, stderr = spice.call(command)
+    log = stdout + stderr
     (table_path.parent / "harness.log").write_text(log)
-    if result.returncode != 0:
+    if returncode != 0:
         last = log.strip().splitlines()[-1] if log.strip() else "no output"
-        raise TrainingError(f"the harness exited {result.returncode}: {last}")
-    return read_harness(result.stdout)
+        raise TrainingError(f"the harness exited {returncode}: {last}")
+    return read_harness(stdout)
 
 
 def firmware_verdict(status):
@@ -224,13 +233,14 @@ def term_figures(term):
 def train(corner, clock_path=True):
     """Blocks, model, link table and training at this corner; returns the trained result."""
     cpu_start = time.process_time()
+    cpu_before = spice.cpu_seconds()
     measured = measure_blocks(corner, clock_path)
     pulses = linkmodel.code_pulses(measured["responses"])
     table = link_table(corner, measured, pulses)
     table_path = corner.folder / "link.table"
     linktable.write(table_path, table, comment=[
         f"{corner.name}, {TABLE_SOURCE} block measurements and the channel's S21, lairrx.train"])
-    blocks_cpu = spice.child_cpu_seconds()
+    blocks_cpu = sum(measured.get("cpu", {}).values())
 
     # A firmware error is a result, not a failed simulation: the figures are
     # then taken at the codes the logic left, and word_clocks is not given.
@@ -276,7 +286,7 @@ def train(corner, clock_path=True):
         **term_figures(measured["term"]),
         **{f"{name}_cpu_s": seconds for name, seconds in measured.get("cpu", {}).items()},
         "block_cpu_s": blocks_cpu,
-        "cpu_s": spice.child_cpu_seconds() + time.process_time() - cpu_start,
+        "cpu_s": spice.cpu_seconds() - cpu_before + time.process_time() - cpu_start,
     })
     if clock_path:
         figures["clock_path_ps"] = measured["clock_path_s"] * 1e12

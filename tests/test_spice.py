@@ -38,3 +38,38 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not on PATH"):
         spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+
+
+# -----------------------------------------------------------------------------
+# Runs side by side
+# -----------------------------------------------------------------------------
+BURN = ["python3", "-c", "sum(range(3_000_000))"]
+
+
+def test_parallel_jobs_return_in_order_and_book_their_cpu_to_the_caller(tmp_path):
+    before = spice.cpu_seconds()
+    results = spice.in_parallel(lambda: spice.call(BURN)[0], lambda: spice.call(["true"])[0] + 7)
+    assert results == [0, 7]
+    spent = spice.cpu_seconds() - before
+    assert spent > 0.01
+    assert spent <= spice.child_cpu_seconds()
+
+
+def test_a_failed_job_is_raised_after_the_others_end(tmp_path):
+    ended = []
+
+    def failing():
+        raise SpiceError("planted")
+
+    def slow():
+        spice.call(BURN)
+        ended.append(True)
+
+    with pytest.raises(SpiceError, match="planted"):
+        spice.in_parallel(failing, slow)
+    assert ended == [True]
+
+
+def test_call_keeps_stdout_and_stderr_apart():
+    code, out, err = spice.call(["sh", "-c", "echo out; echo err >&2; exit 3"])
+    assert (code, out, err) == (3, "out\n", "err\n")
