@@ -24,6 +24,9 @@ module reset_tb;
     logic [2:0]   glf;
     logic [5:0]   h1;
     logic [5:0]   dlev;
+    logic [6:0]   ofse;
+    logic [6:0]   ofso;
+    logic [6:0]   ofsr;
     logic [127:0] word;
     logic [15:0]  word_errors;
 
@@ -68,6 +71,9 @@ module reset_tb;
         check_bits("glf",         {125'd0, glf},         3,   moment);
         check_bits("h1",          {122'd0, h1},          6,   moment);
         check_bits("dlev",        {122'd0, dlev},        6,   moment);
+        check_bits("ofse",        {121'd0, ofse},        7,   moment);
+        check_bits("ofso",        {121'd0, ofso},        7,   moment);
+        check_bits("ofsr",        {121'd0, ofsr},        7,   moment);
         check_bits("word",        word,                  128, moment);
         check_bits("word_errors", {112'd0, word_errors}, 16,  moment);
         check_bits("reg_rdata",   {96'd0, reg_rdata},    32,  moment);
@@ -101,7 +107,7 @@ module reset_tb;
         check_outputs("after release");
 
         // every register, read on the falling edge of clk_slow
-        for (int address = 0; address <= 8'h50; address += 4) begin
+        for (int address = 0; address <= 8'h68; address += 4) begin
             @(negedge clk_slow);
             reg_addr = address[7:0];
             reg_rd   = 1'b1;

@@ -5,7 +5,7 @@ Lair-rx logic and registers
 1 Design
 ========
 
-The lane logic (rx_logic) takes the 64-bit word and the eight error bits from the capture flops, retimes them into one 128-bit word a cycle of the 125 MHz clock, and runs the training engines, the PRBS generator and checker and the register block on that clock. The engines drive the analog codes (TRIM, GHF, GLF, H1, DLEV) and the termination comparator's TRIMEN and CMPCLK. Firmware sequences them through the register bus.
+The lane logic (rx_logic) takes the 64-bit word and the eight error bits from the capture flops, retimes them into one 128-bit word a cycle of the 125 MHz clock, and runs the training engines, the PRBS generator and checker and the register block on that clock. The engines drive the analog codes (TRIM, GHF, GLF, H1, DLEV and the offset codes OFSE, OFSO and OFSR) and the termination comparator's TRIMEN and CMPCLK. Firmware sequences them through the register bus.
 
 The modules and their clocks are listed in the following table. Latency is counted from the data input to the engine's compare, in clk_slow cycles.
 
@@ -29,6 +29,10 @@ The modules and their clocks are listed in the following table. Latency is count
      - clk_slow
      - 2
      - GHF search by the inner eye edge, through lms_engine
+   * - offset_engine
+     - clk_slow
+     - 2
+     - offset calibration of the even, odd and error decisions
    * - trim_engine
      - clk_slow
      - 
@@ -131,6 +135,10 @@ The ports of rx_logic are given in the following table.
      - out
      - 6, 6
      - H1[5:0], DLEV[5:0]
+   * - ofse, ofso, ofsr
+     - out
+     - 7, 7, 7
+     - OFSE[6:0], OFSO[6:0], OFSR[6:0], offset codes of the even, odd and error decisions, bit 6 the sign
    * - word
      - out
      - 128
@@ -162,7 +170,7 @@ The registers are 32 bits wide at byte addresses. Unused bits read 0 and unliste
    * - 0x04
      - CONTROL
      - W
-     - bit 0 TRIM_START, bit 1 CTLE_START, bit 2 LMS_START, bit 3 PRBS_START; self-clearing, reads 0
+     - bit 0 TRIM_START, bit 1 CTLE_START, bit 2 LMS_START, bit 3 PRBS_START, bit 4 OFS_START; self-clearing, reads 0
    * - 0x08
      - STATUS
      - RO
@@ -239,6 +247,30 @@ The registers are 32 bits wide at byte addresses. Unused bits read 0 and unliste
      - CYCLES
      - RO
      - [31:0] 250 MHz word clocks since reset release, wrapping
+   * - 0x54
+     - OFSE
+     - RW
+     - [6:0] even offset code, bit 6 the sign (0)
+   * - 0x58
+     - OFSO
+     - RW
+     - [6:0] odd offset code, bit 6 the sign (0)
+   * - 0x5C
+     - OFSR
+     - RW
+     - [6:0] error offset code, bit 6 the sign (0)
+   * - 0x60
+     - OFS_TIMEOUT
+     - RW
+     - [15:0] clk_slow cycles (3000)
+   * - 0x64
+     - OFS_CONFIG
+     - RW
+     - [7:0] clk_slow cycles judged at each code (8)
+   * - 0x68
+     - OFS_RESULT
+     - RO
+     - bit 0 even, bit 1 odd, bit 2 error decision calibrated in the last run
 
 The LMS_CONFIG reset value is 0x03442000 and the CTLE_CONFIG reset value is 0x000CFB73.
 
@@ -287,44 +319,64 @@ The STATUS bits are given in the following table. Each engine clears its own DON
    * - 13
      - CTLE_CLOSED
      - the last search found its best edge at code 0
+   * - 14
+     - OFS_DONE
+     - the offset engine calibrated all three decisions
+   * - 15
+     - OFS_TIMEOUT
+     - OFS_TIMEOUT cycles passed first
+   * - 16
+     - OFS_BUSY
+     - the offset engine is running
 
 4 Engines
 =========
 
 Every engine starts on its CONTROL bit, whatever it is doing, and counts its time-out from that edge. A time-out stops the engine and leaves its codes where they are.
 
-4.1 Termination trim
+4.1 Offset calibration
+----------------------
+
+Offset calibration runs first in training, while the far end holds electrical idle, so every decision sees only its own offset. At its start the engine writes H1 and DLEV to 0, GHF to CTLE_CONFIG candidate 0, GLF to 7 and the three offset codes to 0. It then repeats one step until its rule ends it. A step writes the codes, discards the CTLE_CONFIG blanking count of cycles and sums each decision's bits over the OFS_CONFIG window (64 even bits, 64 odd bits and 16 error bits a cycle). A decision reads 1 when more than half of its bits are 1, and a tie reads 0. Its code then steps by one toward zero offset, down after a reading of 1 and up after a reading of 0, clamped at -63 and +63. A positive code raises the decision's input, so it moves the decision toward 1.
+
+A decision is calibrated when its reading has changed twice. Its code is then set to the mean of the two codes at which the reading changed, with a half rounded up (toward +63). A latch that leans toward its previous decision changes its reading at the upper edge of its hysteresis band on the way up and at the lower edge on the way down, so the mean lies in the middle of the band rather than at one edge. The even and odd decisions are calibrated together and the error decision after both, because the error stage samples the even summer output and so sees OFSE too. OFS_DONE is set when the error decision is calibrated, and OFS_RESULT shows which decisions were.
+
+With the reset settings a step takes 23 cycles (1 to write, 13 of blanking and 9 of judging). A decision beyond the DAC's reach never changes its reading, so its code holds at a clamp until OFS_TIMEOUT, which then leaves every code where it is. The reset time-out of 3000 cycles (6,000 word clocks) allows 130 steps in all, for example 49 for data decisions 40 codes out and 70 for an error decision 60 codes out, each with a band of 6 codes.
+
+The offset codes are sign and magnitude, bit 6 the sign (1 for negative) and bits 5 to 0 the magnitude. The engine always writes 0 as +0 (0x00). A -0 (0x40) written by the bus is held and read back as written, and the DAC gives no current for it, as for +0.
+
+4.2 Termination trim
 --------------------
 
 The trim engine asserts TRIMEN and then repeats one step until its rule ends it. A step waits 12 cycles after the last TRIM change, holds CMPCLK high for 5 cycles and reads the synchronised comparator 14 cycles after the CMPCLK rising edge. The waits cover 6 words of analog latency and 4 words of replica settling with room to spare. The first step waits 32 cycles after TRIMEN instead, because the 4 mA copies take up to 131 ns to settle after TRIMEN rises (ss_hot, termination run of the train bench, schematic). The engine then steps TRIM by one code toward the comparator (up when cmp is 1), clamped at 0 and 63, so a step takes 27 cycles.
 
 The run is done when the comparator has changed its reading twice. TRIM is then left at the lowest code that read 0 (one code up when the last reading was 1), and TRIMEN is cleared. A replica that cannot be trimmed never changes its reading, so the engine holds at a clamp until TRIM_TIMEOUT, clears TRIMEN and sets TRIM_TIMEOUT. From mid-scale the slowest trim that ends on its rule reads 34 codes in 938 cycles, within the 1000-cycle reset time-out.
 
-4.2 LMS
+4.3 LMS
 -------
 
 The LMS engine uses the even bits of each word with a decided 1 (word bit 8j set), up to 16 a cycle. For each, e is +1 when word_errors[j] is 1 and -1 otherwise, and d[k-1] is word bit 8j-1 as +1 or -1 (bit 127 of the previous word for j = 0). The DLEV accumulator adds e and the H1 accumulator adds e d[k-1]. When an accumulator reaches plus or minus 2^shift, its code steps by one in that direction, clamped at 0 and 63, and the accumulator restarts from 0. The enable bits hold a code and its accumulator still.
 
 A run counts the decided ones used. It is done at the first cycle that starts with at least the LMS_CONFIG count, so a run uses up to 15 updates more than asked. LMS_TIMEOUT counts cycles, so a run whose data carries no decided 1 ends in time-out. Note that the loop through the analog path is about 5 cycles long while a code can step every 2 cycles at the reset shifts, so on noise-free data a code can overshoot and dither by 2 or 3 codes about its level. Noise at the error latch or a larger shift makes the steps rarer.
 
-4.3 CTLE search
+4.4 CTLE search
 ---------------
 
 The search sets GLF to 7 and judges the four GHF candidates of CTLE_CONFIG in order. For each candidate it writes GHF, discards the blanking count of cycles, runs the LMS engine with the LMS_CONFIG and LMS_TIMEOUT settings, and keeps the trained H1 and DLEV. It then bisects DLEV from the top bit down in six steps for the inner eye edge, the highest DLEV code at which no decided 1 falls below DLEV. Each step writes its trial code, discards the blanking count of cycles and then judges CTLE_STEP words. The step fails at the first decided 1 with its error bit 0 and passes after CTLE_STEP words with none. The edge of each candidate is stored in CTLE_EDGES.
 
 The candidate with the highest edge wins, the first one on a tie. At the end the search writes the winner's GHF and its trained H1 and DLEV, and reports the winner in CTLE_RESULT. A candidate whose trials fail down to code 1 has edge 0, and the eye is reported closed (CTLE_CLOSED and CTLE_RESULT bit 10) when the best edge is 0. The final LMS at the winning code is left to the firmware. A time-out leaves GHF, H1 and DLEV at their last values, and an LMS run already started finishes on its own.
 
-4.4 PRBS generator and checker
+4.5 PRBS generator and checker
 ------------------------------
 
 Both follow b[n] = b[n-7] xor b[n-6] (PRBS7) or b[n] = b[n-31] xor b[n-28] (PRBS31), with bit 0 of a word the oldest. The generator runs from reset and restarts from all ones if its state is ever all zero, as it can be after a switch from PRBS31 to PRBS7. In loopback it flips one bit for every 512 cycles of accumulated injection rate, at most one a cycle, so a rate up to 512 per 2^16 bits is exact.
 
 The checker predicts each word from the last 31 bits of the word before it until four words in a row (512 bits) match and are not all zero. It then locks, predicts from its own reference and counts every flipped bit once, with the bits checked, for PRBS_LENGTH cycles. Loopback (PRBS_CONFIG bit 1) feeds the checker from the generator in place of the retimed word.
 
-5 Blanking after a DLEV write
+5 Blanking after a code write
 =============================
 
-Words already in the analog path and the retime stages when DLEV changes were decided against the old level, so the CTLE search discards a fixed count of cycles after every GHF and DLEV write. The latency from the DLEV register to the compare of the first word decided against the new level is the sum given in the following table.
+Words already in the analog path and the retime stages when DLEV changes were decided against the old level, so the CTLE search discards a fixed count of cycles after every GHF and DLEV write. The offset engine discards the same count after every offset code write, with the same timing from the write to its first judged word, so the offset DACs must settle within the 2 words booked below for the DLEV DAC. The latency from the DLEV register to the compare of the first word decided against the new level is the sum given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -359,14 +411,14 @@ The search makes its first compare 2 cycles after the blanking count runs out, s
 
 rst_n clears a two-flop synchroniser on clk_slow at once, and its output resets every flop of rx_logic asynchronously, the PH4 and PH0 flops of word_retime included. Those clocks are synchronous to clk_slow, so the release is a timed path. The release reaches the flops at the second clk_slow rising edge after rst_n goes high.
 
-In reset the codes are at mid-scale (TRIM 32, GHF 8, GLF 4, H1 32, DLEV 32), TRIMEN and CMPCLK are low, word, word_errors and reg_rdata are 0, every engine is idle with its status bits clear, and the registers hold the reset values of section 3. CYCLES starts counting at the release.
+In reset the codes are at mid-scale (TRIM 32, GHF 8, GLF 4, H1 32, DLEV 32, and OFSE, OFSO and OFSR at +0), TRIMEN and CMPCLK are low, word, word_errors and reg_rdata are 0, every engine is idle with its status bits clear, and the registers hold the reset values of section 3. CYCLES starts counting at the release.
 
-The reset test (``make reset-test``) runs rx_logic in Icarus with every input held at a known value and the three clocks in their real relation. It asserts rst_n between clock edges, releases it, and counts every output bit that is X or Z during reset, after the release and in reg_rdata after a read of each address from 0x00 to 0x50. The specification's limit on that count is 0.
+The reset test (``make reset-test``) runs rx_logic in Icarus with every input held at a known value and the three clocks in their real relation. It asserts rst_n between clock edges, releases it, and counts every output bit that is X or Z during reset, after the release and in reg_rdata after a read of each address from 0x00 to 0x68. The specification's limit on that count is 0.
 
 7 Training code
 ===============
 
-The C training code (``fw/train.c``) runs the termination trim, the coarse CTLE search, the final LMS and a PRBS7 check of 2,048 clk_slow cycles, in that order. It writes the engines' time-outs first and stops at the first step that fails. ``lairrx_train()`` returns one of the following codes.
+The C training code (``fw/train.c``) runs offset calibration, the termination trim, the coarse CTLE search, the final LMS and a PRBS7 check of 2,048 clk_slow cycles, in that order. The far end must hold electrical idle until OFS_DONE is set and send its PRBS7 after that. It writes the engines' time-outs first and stops at the first step that fails. ``lairrx_train()`` returns one of the following codes.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +451,6 @@ The C training code (``fw/train.c``) runs the termination trim, the coarse CTLE 
    * - 7
      - LAIRRX_ERR_LMS_RAIL
      - the LMS left the h1 or DLEV code at its top (63), so the DAC cannot reach the cursor it tracks
+   * - 8
+     - LAIRRX_ERR_OFS_TIMEOUT
+     - the offset engine timed out or never answered, as with a decision beyond its DAC's reach

@@ -28,6 +28,12 @@
 #define LAIRRX_PRBS_ERRORS         0x48u
 #define LAIRRX_PRBS_BITS           0x4Cu
 #define LAIRRX_CYCLES              0x50u
+#define LAIRRX_OFSE                0x54u
+#define LAIRRX_OFSO                0x58u
+#define LAIRRX_OFSR                0x5Cu
+#define LAIRRX_OFS_TIMEOUT         0x60u
+#define LAIRRX_OFS_CONFIG          0x64u
+#define LAIRRX_OFS_RESULT          0x68u
 
 #define LAIRRX_ID_VALUE            0x4C520001u
 
@@ -38,6 +44,7 @@
 #define LAIRRX_CTLE_START          (1u << 1)
 #define LAIRRX_LMS_START           (1u << 2)
 #define LAIRRX_PRBS_START          (1u << 3)
+#define LAIRRX_OFS_START           (1u << 4)
 
 // -----------------------------------------------------------------------------
 // STATUS
@@ -56,6 +63,9 @@
 #define LAIRRX_PRBS_BUSY           (1u << 11)
 #define LAIRRX_PRBS_LOCK           (1u << 12)
 #define LAIRRX_CTLE_CLOSED         (1u << 13)
+#define LAIRRX_OFS_DONE            (1u << 14)
+#define LAIRRX_OFS_TIMEDOUT        (1u << 15)
+#define LAIRRX_OFS_BUSY            (1u << 16)
 
 // -----------------------------------------------------------------------------
 // Code and configuration fields
@@ -78,6 +88,13 @@
 #define LAIRRX_RESULT_EDGE_SHIFT   4u
 #define LAIRRX_RESULT_CLOSED       (1u << 10)
 #define LAIRRX_EDGE_SHIFT(n)       (8u * (n))
+
+#define LAIRRX_OFS_MASK            0x7Fu
+#define LAIRRX_OFS_SIGN            (1u << 6)
+#define LAIRRX_OFS_WINDOW_MASK     0xFFu
+#define LAIRRX_OFS_EVEN_DONE       (1u << 0)
+#define LAIRRX_OFS_ODD_DONE        (1u << 1)
+#define LAIRRX_OFS_ERROR_DONE      (1u << 2)
 
 #define LAIRRX_PRBS_PRBS31         (1u << 0)
 #define LAIRRX_PRBS_LOOPBACK       (1u << 1)

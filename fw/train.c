@@ -1,5 +1,5 @@
 // =============================================================================
-// train.c    trim, CTLE search, LMS and PRBS check
+// train.c    offsets, trim, CTLE search, LMS and PRBS check
 // =============================================================================
 #include "train.h"
 
@@ -28,11 +28,21 @@ static int run_engine(uint32_t start, uint32_t done, uint32_t timed_out, uint32_
 
 void lairrx_set_timeouts(void)
 {
+    hal_write(LAIRRX_OFS_TIMEOUT, LAIRRX_TRAIN_OFS_CYCLES);
     hal_write(LAIRRX_TRIM_TIMEOUT, LAIRRX_TRAIN_TRIM_CYCLES);
     hal_write(LAIRRX_CTLE_TIMEOUT, LAIRRX_TRAIN_CTLE_CYCLES);
     hal_write(LAIRRX_LMS_TIMEOUT, LAIRRX_TRAIN_LMS_CYCLES);
     hal_write(LAIRRX_PRBS_TIMEOUT, LAIRRX_TRAIN_PRBS_CYCLES);
     hal_write(LAIRRX_PRBS_LENGTH, LAIRRX_TRAIN_PRBS_LENGTH);
+}
+
+// The far end must hold electrical idle until OFS_DONE is set.
+int lairrx_offsets(void)
+{
+    if (run_engine(LAIRRX_OFS_START, LAIRRX_OFS_DONE, LAIRRX_OFS_TIMEDOUT,
+                   hal_read(LAIRRX_OFS_TIMEOUT)) != 0)
+        return LAIRRX_ERR_OFS_TIMEOUT;
+    return LAIRRX_OK;
 }
 
 int lairrx_trim(void)
@@ -102,7 +112,9 @@ int lairrx_train(void)
 
     lairrx_set_timeouts();
 
-    error = lairrx_trim();
+    error = lairrx_offsets();
+    if (error == LAIRRX_OK)
+        error = lairrx_trim();
     if (error == LAIRRX_OK)
         error = lairrx_ctle_search(&search);
     if (error == LAIRRX_OK)

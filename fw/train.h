@@ -18,11 +18,13 @@ enum lairrx_error {
     LAIRRX_ERR_LMS_TIMEOUT  = 4,
     LAIRRX_ERR_PRBS_TIMEOUT = 5,
     LAIRRX_ERR_PRBS_ERRORS  = 6,
-    LAIRRX_ERR_LMS_RAIL     = 7
+    LAIRRX_ERR_LMS_RAIL     = 7,
+    LAIRRX_ERR_OFS_TIMEOUT  = 8
 };
 
 // Time-outs and check length in clk_slow cycles. Their worst cases add up to
-// 71,440 word clocks with the search's own, inside the training time.
+// 77,440 word clocks with the search's own, inside the training time.
+#define LAIRRX_TRAIN_OFS_CYCLES     3000u
 #define LAIRRX_TRAIN_TRIM_CYCLES    1000u
 #define LAIRRX_TRAIN_CTLE_CYCLES    24576u
 #define LAIRRX_TRAIN_LMS_CYCLES     4000u
@@ -41,6 +43,7 @@ int lairrx_train(void);
 
 // single steps, each returning 0 or its own error code
 void lairrx_set_timeouts(void);
+int lairrx_offsets(void);
 int lairrx_trim(void);
 int lairrx_ctle_search(struct lairrx_search *search);
 int lairrx_lms(void);

@@ -86,12 +86,19 @@ BitModel::BitModel(const LinkTable& table, int prbs_order, uint64_t seed)
     // the transmitter has run for a while before the first word
     bit_ = kMaxCursors;
     decided_.fill(-1);
+    last_.fill(-1);
+}
+
+int offset_code(int sign_magnitude)
+{
+    int size = sign_magnitude & 0x3F;
+    return sign_magnitude & 0x40 ? -size : size;
 }
 
 void BitModel::send_through(uint64_t index)
 {
     while (sent_end_ <= index) {
-        sent_[sent_end_ % kRing] = static_cast<int8_t>(source_.next() ? 1 : -1);
+        sent_[sent_end_ % kRing] = idle_ ? 0 : static_cast<int8_t>(source_.next() ? 1 : -1);
         sent_end_++;
     }
 }
@@ -113,16 +120,31 @@ double BitModel::summer(int ghf, int h1)
     return y + table_.noise_mv * noise_.next();
 }
 
+// Each latch leans half its split toward its own previous decision.
+int BitModel::decide(int decision, double input, int code)
+{
+    double lean = 0.5 * table_.split_mv[decision] * last_[decision];
+    double level = input + offset_code(code) * table_.ofs_step_mv[decision] - table_.offset_mv[decision];
+    last_[decision] = level + lean > 0.0 ? 1 : -1;
+    return last_[decision];
+}
+
+// The error stage samples the even summer output, so OFSE moves it too.
 Word BitModel::next_word(const Codes& codes)
 {
     Word word;
     for (int i = 0; i < 64; i++) {
         double y = summer(codes.ghf, codes.h1);
-        int decision = y > 0.0 ? 1 : -1;
+        bool even = i % 2 == 0;
+        int decision = decide(even ? kEven : kOdd, y, even ? codes.ofse : codes.ofso);
         if (decision > 0)
             word.data |= 1ull << i;
-        if (i % 8 == 0 && y > table_.dlev_mv[codes.dlev])
-            word.err |= static_cast<uint8_t>(1u << (i / 8));
+        if (even) {
+            double seen = y + offset_code(codes.ofse) * table_.ofs_step_mv[kEven] - table_.dlev_mv[codes.dlev];
+            int error = decide(kError, seen, codes.ofsr);
+            if (i % 8 == 0 && error > 0)
+                word.err |= static_cast<uint8_t>(1u << (i / 8));
+        }
 
         decided_[2] = decided_[1];
         decided_[1] = decided_[0];

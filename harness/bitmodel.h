@@ -17,7 +17,12 @@ struct Codes {
     int glf = 0;
     int h1 = 0;
     int dlev = 0;
+    int ofse = 0;   // sign and magnitude, bit 6 the sign
+    int ofso = 0;
+    int ofsr = 0;
 };
+
+int offset_code(int sign_magnitude);
 
 struct Word {
     uint64_t data = 0;   // bit i is the i-th bit in time
@@ -64,6 +69,11 @@ public:
     Word next_word(const Codes& codes);
     int cursor_code(int ghf) const { return nearest_[ghf & 15]; }
 
+    // The far end sends zero (electrical idle) until the pattern starts.
+    void hold_idle() { idle_ = true; }
+    void start_pattern() { idle_ = false; }
+    bool idle() const { return idle_; }
+
 private:
     static constexpr int kRing = 512;
 
@@ -76,9 +86,12 @@ private:
     uint64_t sent_end_ = 0;             // bits sent so far
     uint64_t bit_ = 0;                  // next bit to receive
     std::array<int, 3> decided_{};      // d[k-1], d[k-2], d[k-3]
+    std::array<int, kDecisions> last_{};  // each latch's own previous decision
+    bool idle_ = false;
 
     void send_through(uint64_t index);
     double summer(int ghf, int h1);
+    int decide(int decision, double input, int code);
 };
 
 // -----------------------------------------------------------------------------

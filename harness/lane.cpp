@@ -20,7 +20,8 @@ constexpr int kSynchroniserCycles = 8;
 
 bool same(const Codes& a, const Codes& b)
 {
-    return a.trim == b.trim && a.ghf == b.ghf && a.glf == b.glf && a.h1 == b.h1 && a.dlev == b.dlev;
+    return a.trim == b.trim && a.ghf == b.ghf && a.glf == b.glf && a.h1 == b.h1 && a.dlev == b.dlev
+           && a.ofse == b.ofse && a.ofso == b.ofso && a.ofsr == b.ofsr;
 }
 
 }  // namespace
@@ -39,6 +40,8 @@ Lane::Lane(const LinkTable& table, const LaneOptions& options)
             throw std::runtime_error("cannot write the trace " + options_.trace);
         std::fprintf(trace_, "word_clock,trim,ghf,glf,h1,dlev\n");
     }
+    if (options_.idle_until_offsets)
+        model_.hold_idle();
 
     top_->clk_word = 1;
     top_->clk_ph4 = 0;
@@ -70,6 +73,9 @@ Codes Lane::pins() const
     codes.glf = top_->glf;
     codes.h1 = top_->h1;
     codes.dlev = top_->dlev;
+    codes.ofse = top_->ofse;
+    codes.ofso = top_->ofso;
+    codes.ofsr = top_->ofsr;
     return codes;
 }
 
@@ -213,6 +219,8 @@ void Lane::write(uint32_t address, uint32_t value)
     }
 }
 
+// The far end leaves idle at the first STATUS read that shows OFS_DONE, as a
+// link partner told by the firmware would.
 uint32_t Lane::read(uint32_t address)
 {
     top_->reg_addr = static_cast<uint8_t>(address);
@@ -221,5 +229,11 @@ uint32_t Lane::read(uint32_t address)
     cycle();
     top_->reg_rd = 0;
     evaluate();
-    return top_->reg_rdata;
+
+    uint32_t value = top_->reg_rdata;
+    if (address == LAIRRX_STATUS && (value & LAIRRX_OFS_DONE) && model_.idle()) {
+        model_.start_pattern();
+        pattern_start_ = word_clocks_;
+    }
+    return value;
 }

@@ -31,6 +31,7 @@ struct LaneOptions {
     int inject = 0;
     uint64_t limit = 1000000;
     std::string trace;
+    bool idle_until_offsets = false;
 };
 
 class Lane {
@@ -45,6 +46,7 @@ public:
 
     Codes pins() const;
     uint64_t word_clocks() const { return word_clocks_; }
+    uint64_t pattern_start() const { return pattern_start_; }
     int injected() const { return injected_; }
 
 private:
@@ -58,6 +60,7 @@ private:
     int phase_ = 0;                 // 0 and 2 PH0 rising, 1 and 3 PH4 rising
     bool released_ = false;
     uint64_t word_clocks_ = 0;
+    uint64_t pattern_start_ = 0;
     std::array<Codes, kMaxWords + 1> history_{};
     uint64_t history_count_ = 0;
     Word pending_;

@@ -15,7 +15,7 @@ namespace {
 
 const std::vector<std::string> kKeywords = {
     "scope", "corner", "source", "settled_frac", "noise_mv", "latency_words",
-    "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "cursors"};
+    "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "offset_mv", "split_mv", "ofs_step_mv", "cursors"};
 const std::set<std::string> kTrimKeywords = {"scope", "corner", "source", "trim_settle_words", "cmp"};
 const std::set<std::string> kSources = {"schematic", "extracted", "model", "cases"};
 
@@ -198,6 +198,25 @@ LinkTable read_link_table(const std::string& path)
     for (int code = 0; code < kCodes; code++) {
         table.h1_mv[code] = to_double(h1.where, h1.values[code]);
         table.dlev_mv[code] = to_double(dlev.where, dlev.values[code]);
+    }
+
+    // offset terms, even, odd and error
+    const Record& offset = seen["offset_mv"];
+    const Record& split = seen["split_mv"];
+    const Record& step = seen["ofs_step_mv"];
+    for (const auto& [keyword, record] : {std::pair<const char*, const Record*>{"offset_mv", &offset},
+                                          {"split_mv", &split}, {"ofs_step_mv", &step}})
+        if (record->values.size() != kDecisions)
+            fail(record->where, std::string("'") + keyword + "' takes 3 values (even, odd, error), got "
+                                    + std::to_string(record->values.size()));
+    for (int d = 0; d < kDecisions; d++) {
+        table.offset_mv[d] = to_double(offset.where, offset.values[d]);
+        table.split_mv[d] = to_double(split.where, split.values[d]);
+        table.ofs_step_mv[d] = to_double(step.where, step.values[d]);
+        if (table.split_mv[d] < 0.0)
+            fail(split.where, "split_mv holds a negative value");
+        if (table.ofs_step_mv[d] <= 0.0)
+            fail(step.where, "ofs_step_mv holds a value not above 0");
     }
     return table;
 }

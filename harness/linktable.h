@@ -15,6 +15,12 @@ constexpr int kGhfCodes = 16;
 constexpr int kMaxCursors = 128;
 constexpr int kMaxWords = 64;
 
+// decisions, in the order of the offset lines
+constexpr int kEven = 0;
+constexpr int kOdd = 1;
+constexpr int kError = 2;
+constexpr int kDecisions = 3;
+
 // A comparator left unresolved at its trip code in a noiseless transient is
 // metastable, and noise settles it on silicon, so the harness draws it.
 constexpr int kEither = 2;
@@ -35,6 +41,9 @@ struct LinkTable {
     std::array<int, kCodes> cmp{};
     std::array<double, kCodes> h1_mv{};
     std::array<double, kCodes> dlev_mv{};
+    std::array<double, kDecisions> offset_mv{};          // threshold at code 0
+    std::array<double, kDecisions> split_mv{};           // hysteresis, both sides together
+    std::array<double, kDecisions> ofs_step_mv{1.0, 1.0, 1.0};
     std::map<int, CursorSet> cursors;
 };
 

@@ -21,7 +21,7 @@ namespace {
 
 const char* kUsage =
     "usage: harness --table FILE --seed N [--pattern prbs7|prbs31] [--inject N]\n"
-    "               [--trace FILE] [--limit WORD_CLOCKS] [--run train|trim|ctle|prbs|regs]\n";
+    "               [--trace FILE] [--limit WORD_CLOCKS] [--run train|offsets|trim|ctle|prbs|regs]\n";
 
 struct Arguments {
     std::string table;
@@ -73,8 +73,9 @@ Arguments parse(int argc, char** argv)
             if (arguments.lane.limit == 0)
                 usage_error("--limit must be above 0");
         } else if (option == "--run") {
-            if (value != "train" && value != "trim" && value != "ctle" && value != "prbs" && value != "regs")
-                usage_error("--run is train, trim, ctle, prbs or regs");
+            if (value != "train" && value != "offsets" && value != "trim" && value != "ctle" && value != "prbs"
+                && value != "regs")
+                usage_error("--run is train, offsets, trim, ctle, prbs or regs");
             arguments.run = value;
         } else {
             usage_error("unknown option " + option);
@@ -82,6 +83,7 @@ Arguments parse(int argc, char** argv)
     }
     if (arguments.table.empty())
         usage_error("--table is required");
+    arguments.lane.idle_until_offsets = arguments.run == "train" || arguments.run == "offsets";
     if (!arguments.seeded)
         usage_error("--seed is required");
     return arguments;
@@ -112,6 +114,9 @@ int main(int argc, char** argv)
         int checks = 0;
         if (arguments.run == "train") {
             status = lairrx_train();
+        } else if (arguments.run == "offsets") {
+            lairrx_set_timeouts();
+            status = lairrx_offsets();
         } else if (arguments.run == "trim") {
             lairrx_set_timeouts();
             status = lairrx_trim();
@@ -144,6 +149,11 @@ int main(int argc, char** argv)
         print("glf", pins.glf);
         print("h1", pins.h1);
         print("dlev", pins.dlev);
+        print("ofse", pins.ofse);
+        print("ofso", pins.ofso);
+        print("ofsr", pins.ofsr);
+        print("ofs_word_clocks", lane.pattern_start());
+        print("ofs_result", lane.read(LAIRRX_OFS_RESULT));
         print("status", lane.read(LAIRRX_STATUS));
         uint32_t result = lane.read(LAIRRX_CTLE_RESULT);
         print("ctle_result", result);

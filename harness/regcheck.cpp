@@ -34,6 +34,11 @@ const Register kReadWrite[] = {
     {LAIRRX_CTLE_STEP,    "CTLE_STEP",    0x0000FFFFu, 512},
     {LAIRRX_PRBS_CONFIG,  "PRBS_CONFIG",  0xFFFF0003u, 0},
     {LAIRRX_PRBS_LENGTH,  "PRBS_LENGTH",  0x0000FFFFu, 2048},
+    {LAIRRX_OFSE,         "OFSE",         0x0000007Fu, 0},
+    {LAIRRX_OFSO,         "OFSO",         0x0000007Fu, 0},
+    {LAIRRX_OFSR,         "OFSR",         0x0000007Fu, 0},
+    {LAIRRX_OFS_TIMEOUT,  "OFS_TIMEOUT",  0x0000FFFFu, 3000},
+    {LAIRRX_OFS_CONFIG,   "OFS_CONFIG",   0x000000FFu, 8},
 };
 
 const Register kReadOnly[] = {
@@ -44,6 +49,7 @@ const Register kReadOnly[] = {
     {LAIRRX_CTLE_EDGES,   "CTLE_EDGES",   0xFFFFFFFFu, 0},
     {LAIRRX_PRBS_ERRORS,  "PRBS_ERRORS",  0xFFFFFFFFu, 0},
     {LAIRRX_PRBS_BITS,    "PRBS_BITS",    0xFFFFFFFFu, 0},
+    {LAIRRX_OFS_RESULT,   "OFS_RESULT",   0xFFFFFFFFu, 0},
 };
 
 const uint32_t kPatterns[] = {0xFFFFFFFFu, 0xA5A5A5A5u, 0x5A5A5A5Au, 0x00000000u};
@@ -76,6 +82,9 @@ public:
         uint32_t ctle = lane_.read(LAIRRX_CTLE);
         uint32_t h1 = lane_.read(LAIRRX_H1);
         uint32_t dlev = lane_.read(LAIRRX_DLEV);
+        uint32_t ofse = lane_.read(LAIRRX_OFSE);
+        uint32_t ofso = lane_.read(LAIRRX_OFSO);
+        uint32_t ofsr = lane_.read(LAIRRX_OFSR);
         Codes pins = lane_.pins();
         char what[80];
         std::snprintf(what, sizeof what, "pin trim %s", when);
@@ -88,6 +97,12 @@ public:
         expect(what, static_cast<uint32_t>(pins.h1), h1 & 0x3Fu);
         std::snprintf(what, sizeof what, "pin dlev %s", when);
         expect(what, static_cast<uint32_t>(pins.dlev), dlev & 0x3Fu);
+        std::snprintf(what, sizeof what, "pin ofse %s", when);
+        expect(what, static_cast<uint32_t>(pins.ofse), ofse & 0x7Fu);
+        std::snprintf(what, sizeof what, "pin ofso %s", when);
+        expect(what, static_cast<uint32_t>(pins.ofso), ofso & 0x7Fu);
+        std::snprintf(what, sizeof what, "pin ofsr %s", when);
+        expect(what, static_cast<uint32_t>(pins.ofsr), ofsr & 0x7Fu);
         std::snprintf(what, sizeof what, "pin trimen %s", when);
         expect(what, static_cast<uint32_t>(pins.trimen), 0);
     }

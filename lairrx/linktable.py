@@ -1,6 +1,7 @@
 # =============================================================================
 # linktable.py    link table writer and strict reader
 # =============================================================================
+import dataclasses
 import math
 import re
 from dataclasses import dataclass, field
@@ -11,12 +12,21 @@ GHF_CODES = 16
 SEARCH_GHF = (3, 7, 11, 15)     # CTLE_CONFIG at reset, the codes the CTLE search tries
 SOURCES = ("schematic", "extracted", "model", "cases")
 KEYWORDS = ("scope", "corner", "source", "settled_frac", "noise_mv", "latency_words",
-            "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "cursors")
+            "trim_settle_words", "cmp", "h1_mv", "dlev_mv", "offset_mv", "split_mv", "ofs_step_mv",
+            "cursors")
 TRIM_KEYWORDS = ("scope", "corner", "source", "trim_settle_words", "cmp")
 
 # A comparator left unresolved at its trip code in a noiseless transient is
 # metastable, and noise settles it on silicon, so the harness draws it.
 EITHER = "x"
+
+# Offset terms, one value a decision in the order below. Where no bench gives
+# them, the writer puts in these and says so on stdout and in the table.
+DECISIONS = ("even", "odd", "error")
+OFFSET_DEFAULTS = {"offset_mv":   (0.0, 0.0, 0.0),
+                   "split_mv":    (0.0, 0.0, 0.0),
+                   "ofs_step_mv": (1.0, 1.0, 1.0)}
+DEFAULT_NOTICE = "offset_terms_default = 1"
 
 
 class LinkTableError(ValueError):
@@ -45,6 +55,9 @@ class LinkTable:
     h1_mv: list
     dlev_mv: list
     cursors: dict = field(default_factory=dict)
+    offset_mv: list = None
+    split_mv: list = None
+    ofs_step_mv: list = None
 
 
 @dataclass
@@ -72,8 +85,14 @@ def write(path, table, comment=()):
                   "cmp               " + " ".join(str(v) for v in table.cmp)]
         Path(path).write_text("\n".join(lines) + "\n")
         return
+    defaults = [name for name in OFFSET_DEFAULTS if getattr(table, name) is None]
+    table = dataclasses.replace(table, **{name: list(OFFSET_DEFAULTS[name]) for name in defaults})
     check(table)
     lines = [f"# {line}".rstrip() for line in comment]
+    if defaults:
+        lines.append(f"# {', '.join(defaults)}: defaults, no offset bench figures given")
+        print(DEFAULT_NOTICE)
+        print(f"link table {path}: {', '.join(defaults)} are defaults, not measured")
     lines += [
         f"corner            {table.corner}",
         f"source            {table.source}",
@@ -84,6 +103,9 @@ def write(path, table, comment=()):
         "cmp               " + " ".join(str(v) for v in table.cmp),
         "h1_mv             " + " ".join(_number(v) for v in table.h1_mv),
         "dlev_mv           " + " ".join(_number(v) for v in table.dlev_mv),
+        "offset_mv         " + " ".join(_number(v) for v in table.offset_mv),
+        "split_mv          " + " ".join(_number(v) for v in table.split_mv),
+        "ofs_step_mv       " + " ".join(_number(v) for v in table.ofs_step_mv),
     ]
     for ghf in sorted(table.cursors):
         cursors = table.cursors[ghf]
@@ -134,11 +156,14 @@ def read(path):
             raise LinkTableError(f"{where}: '{keyword}' takes one value, got {len(values)}")
         return convert(where, values[0])
 
-    def vector(keyword, convert):
+    def vector(keyword, convert, count=CODES, what=""):
         where, values = seen[keyword]
-        if len(values) != CODES:
-            raise LinkTableError(f"{where}: '{keyword}' takes {CODES} values, got {len(values)}")
+        if len(values) != count:
+            raise LinkTableError(f"{where}: '{keyword}' takes {count} values{what}, got {len(values)}")
         return [convert(where, v) for v in values]
+
+    def per_decision(keyword):
+        return vector(keyword, _float, len(DECISIONS), f" ({', '.join(DECISIONS)})")
 
     scope = scalar("scope", _word) if "scope" in seen else "lane"
     if scope not in ("lane", "trim"):
@@ -173,6 +198,9 @@ def read(path):
         h1_mv=vector("h1_mv", _float),
         dlev_mv=vector("dlev_mv", _float),
         cursors=cursors,
+        offset_mv=per_decision("offset_mv"),
+        split_mv=per_decision("split_mv"),
+        ofs_step_mv=per_decision("ofs_step_mv"),
     )
     try:
         check(table)
@@ -254,6 +282,16 @@ def check(table):
     for name in ("h1_mv", "dlev_mv"):
         if not all(math.isfinite(v) for v in getattr(table, name)):
             raise LinkTableError(f"{name} holds a value that is not a finite number")
+    for name in OFFSET_DEFAULTS:
+        values = getattr(table, name)
+        if values is None or len(values) != len(DECISIONS):
+            raise LinkTableError(f"{name} must hold {len(DECISIONS)} values ({', '.join(DECISIONS)})")
+        if not all(math.isfinite(v) for v in values):
+            raise LinkTableError(f"{name} holds a value that is not a finite number")
+    if any(v < 0.0 for v in table.split_mv):
+        raise LinkTableError("split_mv holds a negative value")
+    if any(v <= 0.0 for v in table.ofs_step_mv):
+        raise LinkTableError("ofs_step_mv holds a value not above 0")
     if not table.cursors:
         raise LinkTableError("no cursors")
     for ghf, cursors in table.cursors.items():

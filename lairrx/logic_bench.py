@@ -18,6 +18,7 @@ BUILD = ("make", "-s", "-f", "harness/harness.mk", "harness")
 CANDIDATES = linktable.SEARCH_GHF
 GLF_SEARCH = 7
 TRAINING_WORD_CLOCKS = 100_000        # the specification's training time
+OFFSET_WORD_CLOCKS = 6_000            # offset calibration's share of it
 HARNESS_LIMIT = 400_000
 NO_RETURN_EXIT = 3                    # harness exit status past --limit
 PRBS_BITS = 128 * 2048                # firmware's PRBS_LENGTH, 128 bits a cycle
@@ -27,6 +28,7 @@ REGS_LEAST_CHECKS = 100
 
 FW_TRIM_TIMEOUT = 1
 FW_PRBS_ERRORS = 6
+FW_OFS_TIMEOUT = 8
 
 TRIM_DONE = 1 << 0
 TRIM_TIMEOUT = 1 << 1
@@ -36,11 +38,18 @@ PRBS_DONE = 1 << 6
 TIMEOUTS = (1 << 1) | (1 << 3) | (1 << 5) | (1 << 7)
 PRBS_LOCK = 1 << 12
 CTLE_CLOSED = 1 << 13
+OFS_DONE = 1 << 14
+OFS_TIMEOUT = 1 << 15
+OFS_BUSY = 1 << 16
+TIMEOUTS |= OFS_TIMEOUT
+ALL_CALIBRATED = 0b111                # OFS_RESULT, even, odd and error
+OFS_CODE_TOP = 63
 
 REPORT_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = ([0-9]+)$")
-REPORT_NAMES = ("word_clocks", "trim", "trimen", "ghf", "glf", "h1", "dlev", "status", "ctle_result",
-                "ctle_edge0", "ctle_edge1", "ctle_edge2", "ctle_edge3", "prbs_errors", "prbs_bits",
-                "injected", "cycles")
+REPORT_NAMES = ("word_clocks", "trim", "trimen", "ghf", "glf", "h1", "dlev", "ofse", "ofso", "ofsr",
+                "ofs_word_clocks", "ofs_result", "status", "ctle_result", "ctle_edge0", "ctle_edge1",
+                "ctle_edge2", "ctle_edge3", "prbs_errors", "prbs_bits", "injected", "cycles")
+OFS_NAMES = ("ofse", "ofso", "ofsr")
 
 
 class BenchError(RuntimeError):
@@ -170,6 +179,35 @@ def first_zero(table):
     return table.cmp.index(0)
 
 
+def signed_code(sign_magnitude):
+    """An offset code as an integer; bit 6 is the sign."""
+    if not 0 <= sign_magnitude <= 0x7F:
+        raise BenchError(f"offset code {sign_magnitude} is not 7 bits")
+    size = sign_magnitude & 0x3F
+    return -size if sign_magnitude & 0x40 else size
+
+
+def offset_middles(table, even_code):
+    """Code of each decision that puts its threshold at zero, as a real number.
+
+    The error stage samples the even summer output, so its middle moves with
+    the even code that calibration left.
+    """
+    even = table.offset_mv[0] / table.ofs_step_mv[0]
+    odd = table.offset_mv[1] / table.ofs_step_mv[1]
+    error = (table.offset_mv[2] - even_code * table.ofs_step_mv[0]) / table.ofs_step_mv[2]
+    return even, odd, error
+
+
+def check_offset_codes(check, table, report):
+    """Each code within one code of its decision's middle, never -0."""
+    codes = [signed_code(report[name]) for name in OFS_NAMES]
+    for name, got, middle in zip(OFS_NAMES, codes, offset_middles(table, codes[0])):
+        check.within(f"{name.upper()} against its middle {middle:.2f}", got, middle - 1.0, middle + 1.0)
+        check.true(f"{name.upper()} written as -0", report[name] != 0x40)
+    return codes
+
+
 def candidate_edges(report):
     return [report[f"ctle_edge{n}"] for n in range(4)]
 
@@ -226,15 +264,60 @@ def case_normal(harness, workdir):
     for n, (candidate, got) in enumerate(zip(CANDIDATES, candidate_edges(report))):
         check.within(f"edge of candidate {n} (GHF {candidate})", got, *edge_range(table, candidate))
 
+    codes = check_offset_codes(check, table, report)
+    check.within("offset calibration in word clocks", report["ofs_word_clocks"], 1, OFFSET_WORD_CLOCKS)
+
     status = report["status"]
-    done = TRIM_DONE | CTLE_DONE | LMS_DONE | PRBS_DONE | PRBS_LOCK
+    done = OFS_DONE | TRIM_DONE | CTLE_DONE | LMS_DONE | PRBS_DONE | PRBS_LOCK
     check.equal("STATUS done and lock bits", status & done, done)
     check.equal("STATUS time-out bits", status & TIMEOUTS, 0)
     check.equal("STATUS CTLE_CLOSED", status & CTLE_CLOSED, 0)
     check.equal("PRBS7 errors", report["prbs_errors"], 0)
     check.equal("PRBS7 bits checked", report["prbs_bits"], PRBS_BITS)
-    info = (f"normal: trained in {report['word_clocks']} word clocks, TRIM {report['trim']}, "
+    info = (f"normal: trained in {report['word_clocks']} word clocks, offsets in {report['ofs_word_clocks']}, "
+            f"OFSE {codes[0]}, OFSO {codes[1]}, OFSR {codes[2]}, TRIM {report['trim']}, "
             f"GHF {report['ghf']}, H1 {report['h1']}, DLEV {report['dlev']}, edges {candidate_edges(report)}")
+    return check.failed, [info], report["word_clocks"], report["ofs_word_clocks"]
+
+
+def case_offsets(harness, workdir, name, seed):
+    """Offset calibration alone with the far end idle."""
+    path = CASES / f"logic_{name}.table"
+    table = linktable.read(path)
+    report = run_harness(harness, workdir, path, seed, "--run", "offsets")
+    check = Checks(name)
+    check.equal("firmware status", report["fw_status"], 0)
+    check.equal("STATUS", report["status"], OFS_DONE)
+    check.equal("OFS_RESULT", report["ofs_result"], ALL_CALIBRATED)
+    check.equal("H1 during calibration", report["h1"], 0)
+    check.equal("DLEV during calibration", report["dlev"], 0)
+    check.equal("GHF during calibration", report["ghf"], CANDIDATES[0])
+    check.equal("GLF during calibration", report["glf"], GLF_SEARCH)
+    codes = check_offset_codes(check, table, report)
+    check.within("offset calibration in word clocks", report["ofs_word_clocks"], 1, OFFSET_WORD_CLOCKS)
+    middles = ", ".join(f"{middle:.2f}" for middle in offset_middles(table, codes[0]))
+    info = (f"{name}: OFSE {codes[0]}, OFSO {codes[1]}, OFSR {codes[2]} against middles {middles}, "
+            f"split {table.split_mv} mV, in {report['ofs_word_clocks']} word clocks")
+    return check.failed, [info]
+
+
+def case_offset_range(harness, workdir):
+    """An even threshold beyond the DAC's reach ends training in the offset time-out."""
+    path = CASES / "logic_offset_range.table"
+    table = linktable.read(path)
+    report = run_harness(harness, workdir, path, 10)
+    check = Checks("offset_range")
+    check.true("the table's even threshold lies within the DAC's reach",
+               abs(table.offset_mv[0]) > OFS_CODE_TOP * table.ofs_step_mv[0] + table.split_mv[0])
+    check.equal("firmware status", report["fw_status"], FW_OFS_TIMEOUT)
+    check.equal("STATUS", report["status"], OFS_TIMEOUT)
+    check.equal("OFS_RESULT even bit", report["ofs_result"] & 1, 0)
+    check.equal("OFSE", signed_code(report["ofse"]), OFS_CODE_TOP)
+    check.equal("TRIM, no trim started", report["trim"], 32)
+    check.equal("TRIMEN", report["trimen"], 0)
+    check.equal("pattern held idle", report["ofs_word_clocks"], 0)
+    info = (f"offset_range: firmware status {report['fw_status']} after {report['word_clocks']} word clocks, "
+            f"OFSE {signed_code(report['ofse'])}")
     return check.failed, [info]
 
 
@@ -243,7 +326,7 @@ def case_untrimmable(harness, workdir, name, clamp):
     report = run_harness(harness, workdir, path, 2)
     check = Checks(f"untrimmable_{name}")
     check.equal("firmware status", report["fw_status"], FW_TRIM_TIMEOUT)
-    check.equal("STATUS", report["status"], TRIM_TIMEOUT)
+    check.equal("STATUS", report["status"], OFS_DONE | TRIM_TIMEOUT)
     check.equal("TRIMEN", report["trimen"], 0)
     check.equal("TRIM", report["trim"], clamp)
     timed_out = bool(report["status"] & TRIM_TIMEOUT) and not report["status"] & TRIM_DONE
@@ -308,9 +391,11 @@ def build():
 
 
 def run_cases(harness, workdir):
-    """Returns (failed checks, information lines, untrimmable_timeout, cases that could not run)."""
+    """Returns (failed checks, information lines, untrimmable_timeout, cases that could not run,
+    word clock figures of the normal case)."""
     failed, info, broken = [], [], []
     timeouts = []
+    figures = {}
 
     def attempt(name, case, *args):
         try:
@@ -325,17 +410,22 @@ def run_cases(harness, workdir):
         info.extend(outcome[1])
         return outcome
 
-    attempt("normal", case_normal)
+    outcome = attempt("normal", case_normal)
+    if outcome:
+        figures = {"offset_word_clocks": outcome[3]}
     for name, clamp in (("high", 63), ("low", 0)):
         outcome = attempt(f"untrimmable_{name}", case_untrimmable, name, clamp)
         timeouts.append(bool(outcome and outcome[2]))
     attempt("ctle", case_ctle)
+    attempt("offsets", case_offsets, "offset", 9)
+    attempt("deadband", case_offsets, "deadband", 11)
+    attempt("offset_range", case_offset_range)
     attempt("prbs7_clean", case_prbs, "prbs7", 0, 5)
     attempt("prbs7_inject", case_prbs, "prbs7", 5, 6)
     attempt("prbs31_clean", case_prbs, "prbs31", 0, 7)
     attempt("prbs31_inject", case_prbs, "prbs31", 7, 8)
     attempt("registers", case_registers)
-    return failed, info, int(all(timeouts)), broken
+    return failed, info, int(all(timeouts)), broken, figures
 
 
 def main():
@@ -347,11 +437,13 @@ def main():
         print(f"logic bench: {error}")
         return 1
 
-    failed, info, untrimmable_timeout, broken = run_cases(HARNESS, workdir)
+    failed, info, untrimmable_timeout, broken, figures = run_cases(HARNESS, workdir)
     for line in info + failed + broken:
         print(line)
     print(f"failures = {len(failed) + len(broken)}")
     print(f"untrimmable_timeout = {untrimmable_timeout}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 1 if broken else 0
 
 

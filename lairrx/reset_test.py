@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "reset_tb.sv"
 RTL = tuple(ROOT / "rtl" / f"{name}.sv" for name in (
     "word_retime", "prbs_gen", "prbs_check", "trim_engine",
-    "ctle_search", "lms_engine", "regs", "rx_logic"))
+    "ctle_search", "lms_engine", "offset_engine", "regs", "rx_logic"))
 
 # The bench ends by itself in under 1 us of simulated time. The limit only
 # catches a hung simulator.

@@ -18,6 +18,7 @@ module regs (
     output logic        ctle_start,
     output logic        lms_start,
     output logic        prbs_start,
+    output logic        ofs_start,
 
     // codes
     input  logic        trim_load,
@@ -30,11 +31,20 @@ module regs (
     input  logic [5:0]  h1_value,
     input  logic        dlev_load,
     input  logic [5:0]  dlev_value,
+    input  logic        ofse_load,
+    input  logic [6:0]  ofse_value,
+    input  logic        ofso_load,
+    input  logic [6:0]  ofso_value,
+    input  logic        ofsr_load,
+    input  logic [6:0]  ofsr_value,
     output logic [5:0]  trim,
     output logic [3:0]  ghf,
     output logic [2:0]  glf,
     output logic [5:0]  h1,
     output logic [5:0]  dlev,
+    output logic [6:0]  ofse,
+    output logic [6:0]  ofso,
+    output logic [6:0]  ofsr,
 
     // configuration
     output logic [15:0] trim_timeout,
@@ -48,13 +58,16 @@ module regs (
     output logic        prbs_loopback,
     output logic [15:0] prbs_inject,
     output logic [15:0] prbs_length,
+    output logic [15:0] ofs_timeout,
+    output logic [7:0]  ofs_window,
 
     // status and results
-    input  logic [13:0] status,
+    input  logic [16:0] status,
     input  logic [10:0] ctle_result,
     input  logic [31:0] ctle_edges,
     input  logic [31:0] prbs_errors,
-    input  logic [31:0] prbs_bits
+    input  logic [31:0] prbs_bits,
+    input  logic [2:0]  ofs_result
 );
 
     //--------------------------------------------------------------------------
@@ -81,6 +94,12 @@ module regs (
     localparam logic [7:0] ADDR_PRBS_ERRORS  = 8'h48;
     localparam logic [7:0] ADDR_PRBS_BITS    = 8'h4C;
     localparam logic [7:0] ADDR_CYCLES       = 8'h50;
+    localparam logic [7:0] ADDR_OFSE         = 8'h54;
+    localparam logic [7:0] ADDR_OFSO         = 8'h58;
+    localparam logic [7:0] ADDR_OFSR         = 8'h5C;
+    localparam logic [7:0] ADDR_OFS_TIMEOUT  = 8'h60;
+    localparam logic [7:0] ADDR_OFS_CONFIG   = 8'h64;
+    localparam logic [7:0] ADDR_OFS_RESULT   = 8'h68;
 
     localparam logic [31:0] ID_VALUE = 32'h4C52_0001;
 
@@ -99,6 +118,8 @@ module regs (
     localparam logic [23:0] CTLE_CONFIG_RESET  = {BLANK_CYCLES, 4'd15, 4'd11, 4'd7, 4'd3};
     localparam logic [15:0] CTLE_STEP_RESET    = 16'd512;
     localparam logic [15:0] PRBS_LENGTH_RESET  = 16'd2048;
+    localparam logic [15:0] OFS_TIMEOUT_RESET  = 16'd3000;
+    localparam logic [7:0]  OFS_WINDOW_RESET   = 8'd8;
 
     //--------------------------------------------------------------------------
     // Starts, taken by the engines at the write edge
@@ -109,6 +130,7 @@ module regs (
     assign ctle_start    = control_write && reg_wdata[1];
     assign lms_start     = control_write && reg_wdata[2];
     assign prbs_start    = control_write && reg_wdata[3];
+    assign ofs_start     = control_write && reg_wdata[4];
 
     //--------------------------------------------------------------------------
     // Codes, a bus write wins over an engine
@@ -120,6 +142,9 @@ module regs (
             glf  <= 3'd4;
             h1   <= 6'd32;
             dlev <= 6'd32;
+            ofse <= 7'd0;
+            ofso <= 7'd0;
+            ofsr <= 7'd0;
         end else begin
             if (reg_wr && reg_addr == ADDR_TRIM) trim <= reg_wdata[5:0];
             else if (trim_load)                  trim <= trim_value;
@@ -137,6 +162,15 @@ module regs (
 
             if (reg_wr && reg_addr == ADDR_DLEV) dlev <= reg_wdata[5:0];
             else if (dlev_load)                  dlev <= dlev_value;
+
+            if (reg_wr && reg_addr == ADDR_OFSE) ofse <= reg_wdata[6:0];
+            else if (ofse_load)                  ofse <= ofse_value;
+
+            if (reg_wr && reg_addr == ADDR_OFSO) ofso <= reg_wdata[6:0];
+            else if (ofso_load)                  ofso <= ofso_value;
+
+            if (reg_wr && reg_addr == ADDR_OFSR) ofsr <= reg_wdata[6:0];
+            else if (ofsr_load)                  ofsr <= ofsr_value;
         end
     end
 
@@ -156,6 +190,8 @@ module regs (
             prbs_loopback <= 1'b0;
             prbs_inject   <= '0;
             prbs_length  <= PRBS_LENGTH_RESET;
+            ofs_timeout  <= OFS_TIMEOUT_RESET;
+            ofs_window   <= OFS_WINDOW_RESET;
         end else if (reg_wr) begin
             case (reg_addr)
                 ADDR_TRIM_TIMEOUT: trim_timeout <= reg_wdata[15:0];
@@ -171,6 +207,8 @@ module regs (
                     prbs_inject   <= reg_wdata[31:16];
                 end
                 ADDR_PRBS_LENGTH:  prbs_length  <= reg_wdata[15:0];
+                ADDR_OFS_TIMEOUT:  ofs_timeout  <= reg_wdata[15:0];
+                ADDR_OFS_CONFIG:   ofs_window   <= reg_wdata[7:0];
                 default: ;
             endcase
         end
@@ -192,7 +230,7 @@ module regs (
     always_comb begin
         case (reg_addr)
             ADDR_ID:           read_value = ID_VALUE;
-            ADDR_STATUS:       read_value = {18'd0, status};
+            ADDR_STATUS:       read_value = {15'd0, status};
             ADDR_TRIM:         read_value = {26'd0, trim};
             ADDR_CTLE:         read_value = {25'd0, glf, ghf};
             ADDR_H1:           read_value = {26'd0, h1};
@@ -211,6 +249,12 @@ module regs (
             ADDR_PRBS_ERRORS:  read_value = prbs_errors;
             ADDR_PRBS_BITS:    read_value = prbs_bits;
             ADDR_CYCLES:       read_value = cycles;
+            ADDR_OFSE:         read_value = {25'd0, ofse};
+            ADDR_OFSO:         read_value = {25'd0, ofso};
+            ADDR_OFSR:         read_value = {25'd0, ofsr};
+            ADDR_OFS_TIMEOUT:  read_value = {16'd0, ofs_timeout};
+            ADDR_OFS_CONFIG:   read_value = {24'd0, ofs_window};
+            ADDR_OFS_RESULT:   read_value = {29'd0, ofs_result};
             default:           read_value = '0;
         endcase
     end

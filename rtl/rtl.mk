@@ -5,7 +5,8 @@ RTL_DIR     := build/rtl
 RTL_TOP     := rx_logic
 RTL_PYTHON  ?= .venv/bin/python
 RTL_SOURCES := rtl/word_retime.sv rtl/prbs_gen.sv rtl/prbs_check.sv rtl/trim_engine.sv \
-               rtl/ctle_search.sv rtl/lms_engine.sv rtl/regs.sv rtl/rx_logic.sv
+               rtl/ctle_search.sv rtl/lms_engine.sv rtl/offset_engine.sv rtl/regs.sv \
+               rtl/rx_logic.sv
 
 # Any latch cell left after synth fails the select, as does any check problem.
 RTL_YOSYS   := read_slang $(RTL_SOURCES); synth -top $(RTL_TOP); check -assert; \

@@ -25,6 +25,9 @@ module rx_logic (
     output logic [2:0]   glf,
     output logic [5:0]   h1,
     output logic [5:0]   dlev,
+    output logic [6:0]   ofse,
+    output logic [6:0]   ofso,
+    output logic [6:0]   ofsr,
 
     output logic [127:0] word,
     output logic [15:0]  word_errors
@@ -60,18 +63,22 @@ module rx_logic (
     //--------------------------------------------------------------------------
     // Register block
     //--------------------------------------------------------------------------
-    logic        trim_start,  ctle_start,  lms_bus_start, prbs_start;
-    logic        trim_load,   ghf_load,    glf_load,      h1_load,   dlev_load;
+    logic        trim_start,  ctle_start,  lms_bus_start, prbs_start, ofs_start;
+    logic        trim_load,   ghf_load,    glf_load,      h1_load,    dlev_load;
     logic [5:0]  trim_value,  h1_value,    dlev_value;
     logic [3:0]  ghf_value;
     logic [2:0]  glf_value;
-    logic [15:0] trim_timeout, prbs_timeout, ctle_step, prbs_length;
+    logic        ofse_load,   ofso_load,   ofsr_load;
+    logic [6:0]  ofse_value,  ofso_value,  ofsr_value;
+    logic [15:0] trim_timeout, prbs_timeout, ctle_step, prbs_length, ofs_timeout;
+    logic [7:0]  ofs_window;
+    logic [2:0]  ofs_result;
     logic [19:0] ctle_timeout, lms_timeout;
     logic [25:0] lms_config;
     logic [23:0] ctle_config;
     logic        prbs_long, prbs_loopback;
     logic [15:0] prbs_inject;
-    logic [13:0] status;
+    logic [16:0] status;
     logic [10:0] ctle_result;
     logic [31:0] ctle_edges, prbs_errors, prbs_bits;
 
@@ -87,6 +94,7 @@ module rx_logic (
         .ctle_start    (ctle_start),
         .lms_start     (lms_bus_start),
         .prbs_start    (prbs_start),
+        .ofs_start     (ofs_start),
         .trim_load     (trim_load),
         .trim_value    (trim_value),
         .ghf_load      (ghf_load),
@@ -97,11 +105,20 @@ module rx_logic (
         .h1_value      (h1_value),
         .dlev_load     (dlev_load),
         .dlev_value    (dlev_value),
+        .ofse_load     (ofse_load),
+        .ofse_value    (ofse_value),
+        .ofso_load     (ofso_load),
+        .ofso_value    (ofso_value),
+        .ofsr_load     (ofsr_load),
+        .ofsr_value    (ofsr_value),
         .trim          (trim),
         .ghf           (ghf),
         .glf           (glf),
         .h1            (h1),
         .dlev          (dlev),
+        .ofse          (ofse),
+        .ofso          (ofso),
+        .ofsr          (ofsr),
         .trim_timeout  (trim_timeout),
         .ctle_timeout  (ctle_timeout),
         .lms_timeout   (lms_timeout),
@@ -113,11 +130,53 @@ module rx_logic (
         .prbs_loopback (prbs_loopback),
         .prbs_inject   (prbs_inject),
         .prbs_length   (prbs_length),
+        .ofs_timeout   (ofs_timeout),
+        .ofs_window    (ofs_window),
         .status        (status),
         .ctle_result   (ctle_result),
         .ctle_edges    (ctle_edges),
         .prbs_errors   (prbs_errors),
-        .prbs_bits     (prbs_bits)
+        .prbs_bits     (prbs_bits),
+        .ofs_result    (ofs_result)
+    );
+
+    //--------------------------------------------------------------------------
+    // Offset calibration
+    //--------------------------------------------------------------------------
+    logic       ofs_busy, ofs_done, ofs_timed_out;
+    logic       ofs_ghf_load, ofs_glf_load, ofs_h1_load, ofs_dlev_load;
+    logic [3:0] ofs_ghf_value;
+    logic [2:0] ofs_glf_value;
+    logic [5:0] ofs_h1_value, ofs_dlev_value;
+
+    offset_engine u_offset_engine (
+        .clk            (clk_slow),
+        .rst_n          (rst_sync_n),
+        .start          (ofs_start),
+        .timeout_cycles (ofs_timeout),
+        .blank_cycles   (ctle_config[23:16]),
+        .window_cycles  (ofs_window),
+        .first_ghf      (ctle_config[3:0]),
+        .word           (word),
+        .word_errors    (word_errors),
+        .ofse_load      (ofse_load),
+        .ofse_value     (ofse_value),
+        .ofso_load      (ofso_load),
+        .ofso_value     (ofso_value),
+        .ofsr_load      (ofsr_load),
+        .ofsr_value     (ofsr_value),
+        .ghf_load       (ofs_ghf_load),
+        .ghf_value      (ofs_ghf_value),
+        .glf_load       (ofs_glf_load),
+        .glf_value      (ofs_glf_value),
+        .h1_load        (ofs_h1_load),
+        .h1_value       (ofs_h1_value),
+        .dlev_load      (ofs_dlev_load),
+        .dlev_value     (ofs_dlev_value),
+        .busy           (ofs_busy),
+        .done           (ofs_done),
+        .timeout        (ofs_timed_out),
+        .calibrated     (ofs_result)
     );
 
     //--------------------------------------------------------------------------
@@ -177,9 +236,10 @@ module rx_logic (
     // CTLE search
     //--------------------------------------------------------------------------
     logic       ctle_busy, ctle_done, ctle_timed_out, ctle_closed;
-    logic       ctle_h1_load, ctle_dlev_load;
+    logic       ctle_ghf_load, ctle_glf_load, ctle_h1_load, ctle_dlev_load;
     logic [5:0] ctle_h1_value, ctle_dlev_value, ctle_best_edge;
-    logic [3:0] ctle_best_ghf;
+    logic [3:0] ctle_ghf_value, ctle_best_ghf;
+    logic [2:0] ctle_glf_value;
 
     ctle_search u_ctle_search (
         .clk            (clk_slow),
@@ -195,10 +255,10 @@ module rx_logic (
         .dlev           (dlev),
         .lms_start      (lms_search_start),
         .lms_finished   (lms_finished),
-        .ghf_load       (ghf_load),
-        .ghf_value      (ghf_value),
-        .glf_load       (glf_load),
-        .glf_value      (glf_value),
+        .ghf_load       (ctle_ghf_load),
+        .ghf_value      (ctle_ghf_value),
+        .glf_load       (ctle_glf_load),
+        .glf_value      (ctle_glf_value),
         .h1_load        (ctle_h1_load),
         .h1_value       (ctle_h1_value),
         .dlev_load      (ctle_dlev_load),
@@ -212,11 +272,17 @@ module rx_logic (
         .edges          (ctle_edges)
     );
 
-    // LMS steps take priority
-    assign h1_load    = lms_h1_load | ctle_h1_load;
-    assign h1_value   = lms_h1_load ? lms_h1_value : ctle_h1_value;
-    assign dlev_load  = lms_dlev_load | ctle_dlev_load;
-    assign dlev_value = lms_dlev_load ? lms_dlev_value : ctle_dlev_value;
+    // LMS steps take priority, and offset calibration runs alone
+    assign h1_load    = lms_h1_load | ctle_h1_load | ofs_h1_load;
+    assign h1_value   = lms_h1_load  ? lms_h1_value  :
+                        ctle_h1_load ? ctle_h1_value : ofs_h1_value;
+    assign dlev_load  = lms_dlev_load | ctle_dlev_load | ofs_dlev_load;
+    assign dlev_value = lms_dlev_load  ? lms_dlev_value  :
+                        ctle_dlev_load ? ctle_dlev_value : ofs_dlev_value;
+    assign ghf_load   = ctle_ghf_load | ofs_ghf_load;
+    assign ghf_value  = ctle_ghf_load ? ctle_ghf_value : ofs_ghf_value;
+    assign glf_load   = ctle_glf_load | ofs_glf_load;
+    assign glf_value  = ctle_glf_load ? ctle_glf_value : ofs_glf_value;
 
     assign ctle_result = {ctle_closed, ctle_best_edge, ctle_best_ghf};
 
@@ -253,7 +319,8 @@ module rx_logic (
     //--------------------------------------------------------------------------
     // Status
     //--------------------------------------------------------------------------
-    assign status = {ctle_closed,    prbs_lock,
+    assign status = {ofs_busy,       ofs_timed_out,  ofs_done,
+                     ctle_closed,    prbs_lock,
                      prbs_busy,      lms_busy,       ctle_busy, trim_busy,
                      prbs_timed_out, prbs_done,
                      lms_timed_out,  lms_done,

@@ -14,14 +14,16 @@ enum outcome { DONE, TIMES_OUT, SILENT };
 // Scripted bus
 // -----------------------------------------------------------------------------
 static struct {
-    enum outcome trim, ctle, lms, prbs;
+    enum outcome offsets, trim, ctle, lms, prbs;
     uint32_t ctle_result;
     uint32_t prbs_lock;
     uint32_t prbs_errors;
     uint32_t prbs_bits;
     uint32_t status;
-    uint32_t registers[0x60 / 4];
+    uint32_t registers[0x70 / 4];
     unsigned long status_reads;
+    uint32_t starts[8];
+    int start_count;
 } bus;
 
 static uint32_t engine_bits(enum outcome outcome, uint32_t done, uint32_t timed_out)
@@ -37,6 +39,10 @@ void hal_write(uint32_t address, uint32_t value)
         bus.registers[address / 4] = value;
         return;
     }
+    if (bus.start_count < 8)
+        bus.starts[bus.start_count++] = value;
+    if (value & LAIRRX_OFS_START)
+        bus.status |= engine_bits(bus.offsets, LAIRRX_OFS_DONE, LAIRRX_OFS_TIMEDOUT);
     if (value & LAIRRX_TRIM_START)
         bus.status |= engine_bits(bus.trim, LAIRRX_TRIM_DONE, LAIRRX_TRIM_TIMEDOUT);
     if (value & LAIRRX_CTLE_START)
@@ -97,6 +103,10 @@ int main(void)
     expect((int)bus.registers[LAIRRX_LMS_TIMEOUT / 4], 4000, "LMS_TIMEOUT written");
     expect((int)bus.registers[LAIRRX_PRBS_LENGTH / 4], 2048, "PRBS_LENGTH written");
     expect((int)bus.registers[LAIRRX_PRBS_CONFIG / 4], 0, "PRBS7 without loopback");
+    expect((int)bus.registers[LAIRRX_OFS_TIMEOUT / 4], 3000, "OFS_TIMEOUT written");
+    expect(bus.start_count, 5, "engines started");
+    expect((int)bus.starts[0], (int)LAIRRX_OFS_START, "offset calibration first");
+    expect((int)bus.starts[1], (int)LAIRRX_TRIM_START, "trim after the offsets");
 
     healthy();
     expect(lairrx_ctle_search(&search), LAIRRX_OK, "search alone");
@@ -106,13 +116,27 @@ int main(void)
     expect((int)search.edges[3], 0x11, "edge of candidate 3");
 
     healthy();
+    bus.offsets = TIMES_OUT;
+    expect(lairrx_train(), LAIRRX_ERR_OFS_TIMEOUT, "offset time-out");
+    expect(bus.start_count, 1, "nothing started after an offset time-out");
+
+    healthy();
+    bus.offsets = SILENT;
+    bus.trim = TIMES_OUT;
+    expect(lairrx_train(), LAIRRX_ERR_OFS_TIMEOUT, "offset engine never answers");
+    expect((int)bus.status_reads, 3000 + 256, "polls before giving up on the offsets");
+
+    healthy();
+    expect(lairrx_offsets(), LAIRRX_OK, "offsets alone");
+
+    healthy();
     bus.trim = TIMES_OUT;
     expect(lairrx_train(), LAIRRX_ERR_TRIM_TIMEOUT, "trim time-out");
 
     healthy();
     bus.trim = SILENT;
     expect(lairrx_train(), LAIRRX_ERR_TRIM_TIMEOUT, "trim engine never answers");
-    expect((int)bus.status_reads, 1000 + 256, "polls before giving up on trim");
+    expect((int)bus.status_reads, 1 + 1000 + 256, "polls before giving up on trim, after one for the offsets");
 
     healthy();
     bus.ctle = TIMES_OUT;

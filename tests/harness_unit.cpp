@@ -196,6 +196,88 @@ void test_comparator()
     expect(comparator.update(30, 0, 0) == 0, "comparator reads 0 with TRIMEN off");
 }
 
+// Idle input and no noise: the even decision is sign(code step - offset), the
+// error decision sign(OFSE step + OFSR step - offset - DLEV)
+void test_offset_terms()
+{
+    LinkTable table = flat_table({100.0}, 0, 0.0, 1.0);
+    table.offset_mv = {5.0, -3.0, 3.0};
+    table.ofs_step_mv = {1.0, 0.5, 2.0};
+    BitModel model(table, 7, 1);
+    model.hold_idle();
+
+    Codes codes;
+    codes.ofse = 4;           // 4 mV, 1 mV short of the even offset
+    codes.ofso = 0x40 | 5;    // -2.5 mV, 0.5 mV above the odd offset
+    codes.ofsr = 0x40 | 0;    // -0 reads as 0
+    Received got = receive(model, codes, 4);
+    bool even_low = true, odd_high = true, error_high = true;
+    for (size_t k = 0; k < got.data.size(); k++) {
+        if (k % 2 == 0)
+            even_low = even_low && got.data[k] == 0;
+        else
+            odd_high = odd_high && got.data[k] == 1;
+        if (got.err[k] >= 0)
+            error_high = error_high && got.err[k] == 1;
+    }
+    expect(even_low, "even decision below its offset at idle");
+    expect(odd_high, "odd decision above its offset at idle, sign bit read");
+    expect(error_high, "error decision moved by OFSE, 4 mV against its 3 mV offset at DLEV 0");
+
+    codes.ofse = 5;
+    codes.ofsr = 0x40 | 1;    // 5 - 2 - 3 = 0, not above
+    got = receive(model, codes, 2);
+    bool error_low = true;
+    for (int value : got.err)
+        error_low = error_low && value != 1;
+    expect(error_low, "error decision at exactly its threshold reads 0");
+}
+
+// Split of 6 mV: a latch that held 1 still reads 1 2 mV below its offset,
+// and one that held 0 still reads 0 2 mV above it.
+void test_hysteresis_split()
+{
+    LinkTable table = flat_table({100.0}, 0, 0.0, 1.0);
+    table.offset_mv = {10.0, 10.0, 10.0};
+    table.split_mv = {6.0, 6.0, 6.0};
+    BitModel model(table, 7, 1);
+    model.hold_idle();
+
+    Codes codes;
+    codes.ofse = codes.ofso = 12;     // 2 mV above, from a held 0
+    Received got = receive(model, codes, 2);
+    expect(got.data[0] == 0 && got.data.back() == 0, "held 0 stays 2 mV above the offset");
+
+    codes.ofse = codes.ofso = 14;     // 4 mV above flips it
+    got = receive(model, codes, 1);
+    expect(got.data[0] == 1 && got.data[1] == 1, "4 mV above the offset reads 1");
+
+    codes.ofse = codes.ofso = 8;      // 2 mV below, from a held 1
+    got = receive(model, codes, 2);
+    expect(got.data[0] == 1 && got.data.back() == 1, "held 1 stays 2 mV below the offset");
+}
+
+// the pattern reaches the decisions only after the far end leaves idle
+void test_idle_then_pattern()
+{
+    LinkTable table = flat_table({100.0}, 0, 0.0, 1.0);
+    table.offset_mv = {-1.0, -1.0, -1.0};
+    BitModel model(table, 7, 1);
+    model.hold_idle();
+    Received idle = receive(model, Codes{}, 2);
+    bool ones = true;
+    for (int bit : idle.data)
+        ones = ones && bit == 1;
+    expect(ones, "idle input decided by the offset alone");
+
+    model.start_pattern();
+    Received sent = receive(model, Codes{}, 8);
+    int zeros = 0;
+    for (int bit : sent.data)
+        zeros += bit == 0;
+    expect(zeros > 200 && zeros < 312, "pattern decided after the start, " + std::to_string(zeros) + " zeros in 512");
+}
+
 // a decision drawn at a metastable code, and the same draws from the same seed
 std::vector<int> metastable_decisions(uint64_t seed, int count)
 {
@@ -262,6 +344,9 @@ int main(int argc, char** argv)
     test_nearest_code();
     test_comparator();
     test_metastable_code();
+    test_offset_terms();
+    test_hysteresis_split();
+    test_idle_then_pattern();
     std::printf("failures = %d\n", failures);
     return failures ? 1 : 0;
 }

@@ -20,6 +20,9 @@ def sample_table():
         h1_mv=[120.0 * code / 63 for code in range(64)],
         dlev_mv=[300.0 * code / 63 for code in range(64)],
         cursors={11: Cursors(1, [-7.0, 150.0, 45.0, 5.0]), 3: Cursors(0, [130.0, 55.5])},
+        offset_mv=[4.5, -12.25, 20.0],
+        split_mv=[2.5, 3.0, 9.5],
+        ofs_step_mv=[1.1, 1.05, 0.95],
     )
 
 
@@ -59,6 +62,31 @@ def test_comment_and_layout(written):
     assert lines[0] == "# generated for a test"
     assert lines[-2].split()[:3] == ["cursors", "3", "0"]
     assert lines[-1].split()[:3] == ["cursors", "11", "1"]
+
+
+def test_offset_terms_in_decision_order(written):
+    table = linktable.read(written)
+    assert table.offset_mv == [4.5, -12.25, 20.0]
+    assert table.split_mv[2] == 9.5
+    assert table.ofs_step_mv[1] == 1.05
+
+
+def test_offset_terms_default_where_none_given(tmp_path, capsys):
+    table = sample_table()
+    table.offset_mv = table.split_mv = table.ofs_step_mv = None
+    linktable.write(tmp_path / "link.table", table)
+    out = capsys.readouterr().out
+    assert linktable.DEFAULT_NOTICE in out.splitlines()
+    assert "offset_mv, split_mv, ofs_step_mv are defaults" in out
+    back = linktable.read(tmp_path / "link.table")
+    assert (back.offset_mv, back.split_mv, back.ofs_step_mv) == ([0.0] * 3, [0.0] * 3, [1.0] * 3)
+    assert "defaults, no offset bench figures given" in (tmp_path / "link.table").read_text()
+    assert table.offset_mv is None
+
+
+def test_given_offset_terms_print_no_notice(tmp_path, capsys):
+    linktable.write(tmp_path / "link.table", sample_table())
+    assert linktable.DEFAULT_NOTICE not in capsys.readouterr().out
 
 
 def test_trailing_comments_and_blank_lines(written):
@@ -101,8 +129,8 @@ def test_repeated_cursor_code(written):
 
 
 def test_unknown_keyword(written):
-    written.write_text(written.read_text() + "offset_mv 2.0\n")
-    with pytest.raises(LinkTableError, match="unknown keyword 'offset_mv'"):
+    written.write_text(written.read_text() + "offset_code 2.0\n")
+    with pytest.raises(LinkTableError, match="unknown keyword 'offset_code'"):
         linktable.read(written)
 
 
@@ -126,6 +154,11 @@ def test_two_scalars(written):
     ("settled_frac", "settled_frac 1.2", "outside 0..1"),
     ("noise_mv", "noise_mv -0.1", "negative"),
     ("source", "source guess", "none of"),
+    ("offset_mv", "offset_mv 1.0 2.0", r"3 values \(even, odd, error\), got 2"),
+    ("offset_mv", "", "missing offset_mv"),
+    ("split_mv", "split_mv 1.0 -0.5 0.0", "negative"),
+    ("ofs_step_mv", "ofs_step_mv 1.0 0.0 1.0", "not above 0"),
+    ("ofs_step_mv", "ofs_step_mv 1.0 inf 1.0", "not a finite number"),
 ])
 def test_garbled_value(written, keyword, line, message):
     replace_line(written, keyword, line)

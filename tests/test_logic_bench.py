@@ -20,7 +20,12 @@ ghf = 8
 glf = 4
 h1 = 32
 dlev = 32
-status = 2
+ofse = 4
+ofso = 69
+ofsr = 3
+ofs_word_clocks = 635
+ofs_result = 7
+status = 16386
 ctle_result = 8
 ctle_edge0 = 0
 ctle_edge1 = 0
@@ -57,7 +62,7 @@ def fake_harness(tmp_path, text, code=0):
 def test_report_values():
     report = logic_bench.parse_report(REPORT)
     assert report["trim"] == 63
-    assert report["status"] == logic_bench.TRIM_TIMEOUT
+    assert report["status"] == logic_bench.OFS_DONE | logic_bench.TRIM_TIMEOUT
     assert report.mismatches == []
 
 
@@ -113,6 +118,37 @@ def test_ctle_table_edges(ctle):
     assert ctle.latency_words == 6
 
 
+def test_offset_codes_are_sign_and_magnitude():
+    assert logic_bench.signed_code(0x4D) == -13
+    assert logic_bench.signed_code(0x0D) == 13
+    assert logic_bench.signed_code(0x40) == 0
+    assert logic_bench.signed_code(0x7F) == -63
+    with pytest.raises(BenchError, match="not 7 bits"):
+        logic_bench.signed_code(0x80)
+
+
+def test_offset_middles_follow_the_even_code():
+    table = linktable.read(logic_bench.CASES / "logic_offset.table")
+    # 18.7 / 1.1, -14.6 / 1.1, and (22.0 - 17 x 1.1) / 1.1 once the even code is 17
+    assert logic_bench.offset_middles(table, 17) == pytest.approx((17.0, -13.2727, 3.0), abs=1e-4)
+    assert logic_bench.offset_middles(table, 0)[2] == pytest.approx(20.0)
+
+
+def test_deadband_table_has_six_codes_of_split():
+    table = linktable.read(logic_bench.CASES / "logic_deadband.table")
+    assert [split / step for split, step in zip(table.split_mv, table.ofs_step_mv)] == pytest.approx([6.0] * 3)
+
+
+def test_offset_checks_catch_a_far_code_and_minus_zero(normal):
+    values = dict(logic_bench.parse_report(REPORT).values, ofse=0x40, ofso=69, ofsr=9)
+    check = logic_bench.Checks("normal")
+    assert logic_bench.check_offset_codes(check, normal, logic_bench.Report(values)) == [0, -5, 9]
+    assert len(check.failed) == 3
+    assert "OFSE against its middle 4.00 is 0" in check.failed[0]
+    assert "OFSE written as -0" in check.failed[1]
+    assert "OFSR against its middle 6.64 is 9" in check.failed[2]
+
+
 def test_close_candidates_are_refused():
     table = linktable.read(logic_bench.CASES / "logic_normal.table")
     table.cursors[15] = table.cursors[11]
@@ -145,8 +181,8 @@ def test_harness_past_its_limit_is_a_failed_check(tmp_path):
     harness = fake_harness(tmp_path, "", code=3)
     with pytest.raises(logic_bench.NoReturn, match="did not return within 400000"):
         logic_bench.run_harness(harness, tmp_path, "table", 1)
-    failed, _, timeout, broken = logic_bench.run_cases(harness, tmp_path)
-    assert len(failed) == 9 and broken == [] and timeout == 0
+    failed, _, timeout, broken, figures = logic_bench.run_cases(harness, tmp_path)
+    assert len(failed) == 12 and broken == [] and timeout == 0 and figures == {}
 
 
 def test_untrimmable_case_on_a_fake_harness(tmp_path):
@@ -154,16 +190,17 @@ def test_untrimmable_case_on_a_fake_harness(tmp_path):
     failed, _, timed_out = logic_bench.case_untrimmable(harness, tmp_path, "high", 63)
     assert failed == [] and timed_out
 
-    harness = fake_harness(tmp_path, REPORT.replace("status = 2", "status = 1").replace("trim = 63", "trim = 40"))
+    harness = fake_harness(tmp_path, REPORT.replace("status = 16386", "status = 16385").replace("trim = 63", "trim = 40"))
     failed, _, timed_out = logic_bench.case_untrimmable(harness, tmp_path, "high", 63)
     assert not timed_out
-    assert failed == ["untrimmable_high: STATUS is 1, expected 2", "untrimmable_high: TRIM is 40, expected 63"]
+    assert failed == ["untrimmable_high: STATUS is 16385, expected 16386",
+                      "untrimmable_high: TRIM is 40, expected 63"]
 
 
 def test_case_that_cannot_run_is_counted(tmp_path):
-    failed, _, timeout, broken = logic_bench.run_cases(tmp_path / "none", tmp_path)
+    failed, _, timeout, broken, _ = logic_bench.run_cases(tmp_path / "none", tmp_path)
     assert failed == [] and timeout == 0
-    assert len(broken) == 9
+    assert len(broken) == 12
     assert all("could not run (no harness" in line for line in broken)
 
 
@@ -221,6 +258,10 @@ def test_cpp_reader_reads_trim_table(unit, tmp_path):
     ("dlev_mv", "dlev_mv " + " ".join(["1.0"] * 63), "64 values, got 63"),
     ("settled_frac", "settled_frac 0.9 0.95", "one value, got 2"),
     ("source", "source guess", "none of"),
+    ("offset_mv", "offset_mv 1.0 2.0", "'offset_mv' takes 3 values"),
+    ("split_mv", None, "missing split_mv"),
+    ("split_mv", "split_mv 1.0 -0.5 0.0", "split_mv holds a negative value"),
+    ("ofs_step_mv", "ofs_step_mv 1.0 0.0 1.0", "ofs_step_mv holds a value not above 0"),
 ])
 def test_cpp_reader_refuses_what_python_refuses(unit, tmp_path, keyword, line, message):
     path = tmp_path / "bad.table"
@@ -237,7 +278,8 @@ def test_cpp_reader_refuses_what_python_refuses(unit, tmp_path, keyword, line, m
 
 @pytest.mark.parametrize("extra, message", [
     ("noise_mv 2.0", "given twice"),
-    ("offset_mv 2.0", "unknown keyword"),
+    ("offset_mv 1.0 2.0 3.0", "given twice"),
+    ("offset_code 2.0", "unknown keyword"),
     ("cursors 11 1 1.0 2.0", "GHF 11 given twice"),
 ])
 def test_cpp_reader_refuses_extra_lines(unit, tmp_path, extra, message):

@@ -28,6 +28,9 @@ module rx_logic (
     output logic [2:0]   glf,
     output logic [5:0]   h1,
     output logic [5:0]   dlev,
+    output logic [6:0]   ofse,
+    output logic [6:0]   ofso,
+    output logic [6:0]   ofsr,
     output logic [127:0] word,
     output logic [15:0]  word_errors
 );
@@ -43,6 +46,9 @@ UNRESET_TRIM = PORTS + """
     assign glf         = 3'd4;
     assign h1          = 6'd32;
     assign dlev        = 6'd32;
+    assign ofse        = '0;
+    assign ofso        = '0;
+    assign ofsr        = '0;
     assign word        = '0;
     assign word_errors = '0;
 endmodule

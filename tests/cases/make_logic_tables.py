@@ -17,6 +17,21 @@ H1_FULL_MV = 120.0
 DLEV_FULL_MV = 300.0
 MAIN = 1
 
+# Offset terms (even, odd, error) in mV at the summer output: each decision's
+# threshold at code 0, its hysteresis split and its offset DAC step.
+OFS_STEP_MV = (1.1, 1.1, 1.1)
+NO_OFFSET = dict(offset_mv=(0.0, 0.0, 0.0), split_mv=(0.0, 0.0, 0.0), ofs_step_mv=OFS_STEP_MV)
+NORMAL_OFFSET = dict(offset_mv=(4.4, -6.1, 7.3), split_mv=(2.5, 2.5, 3.0), ofs_step_mv=OFS_STEP_MV)
+KNOWN_OFFSET = dict(offset_mv=(18.7, -14.6, 22.0), split_mv=(3.0, 3.0, 4.0), ofs_step_mv=OFS_STEP_MV)
+
+# Six steps of split on every decision, 1.2 mV a step, so each has a dead band
+# of six codes about its middle (4.17 and -8.83 codes, and for the error
+# decision 13.25 codes less the even code, because it sees OFSE too).
+DEAD_BAND = dict(offset_mv=(5.0, -10.6, 15.9), split_mv=(7.2, 7.2, 7.2), ofs_step_mv=(1.2, 1.2, 1.2))
+
+# The even threshold lies 17 mV beyond the 63 mV that its DAC reaches.
+OUT_OF_RANGE = dict(offset_mv=(80.0, -6.1, 7.3), split_mv=(2.5, 2.5, 3.0), ofs_step_mv=(1.0, 1.0, 1.0))
+
 # Cursors in mV at the summer output (pre, main, post 1..5) at four GHF codes;
 # the codes between are interpolated linearly.
 NORMAL_ANCHORS = {
@@ -48,7 +63,7 @@ def interpolated(anchors):
     return cursors
 
 
-def table(anchors, cmp, noise_mv, settled_frac=0.93, latency_words=6):
+def table(anchors, cmp, noise_mv, offsets, settled_frac=0.93, latency_words=6):
     return LinkTable(
         corner="tt",
         source="cases",
@@ -60,6 +75,9 @@ def table(anchors, cmp, noise_mv, settled_frac=0.93, latency_words=6):
         h1_mv=[H1_FULL_MV * code / (CODES - 1) for code in range(CODES)],
         dlev_mv=[DLEV_FULL_MV * code / (CODES - 1) for code in range(CODES)],
         cursors=interpolated(anchors),
+        offset_mv=list(offsets["offset_mv"]),
+        split_mv=list(offsets["split_mv"]),
+        ofs_step_mv=list(offsets["ofs_step_mv"]),
     )
 
 
@@ -69,14 +87,20 @@ def trims_at(code):
 
 
 TABLES = {
-    "logic_normal.table": (table(NORMAL_ANCHORS, trims_at(26), 1.5),
+    "logic_normal.table": (table(NORMAL_ANCHORS, trims_at(26), 1.5, NORMAL_OFFSET),
                            "normal training: replica trims at 26, widest eye at GHF 11"),
-    "logic_untrim_high.table": (table(NORMAL_ANCHORS, [1] * CODES, 1.5),
+    "logic_untrim_high.table": (table(NORMAL_ANCHORS, [1] * CODES, 1.5, NORMAL_OFFSET),
                                 "untrimmable replica, comparator reads 1 at every TRIM"),
-    "logic_untrim_low.table": (table(NORMAL_ANCHORS, [0] * CODES, 1.5),
+    "logic_untrim_low.table": (table(NORMAL_ANCHORS, [0] * CODES, 1.5, NORMAL_OFFSET),
                                "untrimmable replica, comparator reads 0 at every TRIM"),
-    "logic_ctle.table": (table(CTLE_ANCHORS, trims_at(37), 0.2),
+    "logic_ctle.table": (table(CTLE_ANCHORS, trims_at(37), 0.2, NO_OFFSET),
                          "CTLE search: widest eye at GHF 7, low noise so its edge is known"),
+    "logic_offset.table": (table(NORMAL_ANCHORS, trims_at(26), 1.5, KNOWN_OFFSET),
+                           "offset calibration: known thresholds on the three decisions"),
+    "logic_deadband.table": (table(NORMAL_ANCHORS, trims_at(26), 0.2, DEAD_BAND),
+                             "offset calibration: a six-code dead band on every decision, low noise"),
+    "logic_offset_range.table": (table(NORMAL_ANCHORS, trims_at(26), 1.5, OUT_OF_RANGE),
+                                 "offset calibration: even threshold beyond the DAC's range"),
 }
 
 
