@@ -59,11 +59,11 @@ module offset_engine (
 
     // per decision, in two's complement inside the engine
     logic signed [6:0]  code      [3];
-    logic signed [6:0]  first     [3];
-    logic signed [15:0] balance   [3];
-    logic               last_high [3];
-    logic               have_last [3];
-    logic               changed   [3];
+    logic signed [6:0]  first_change [3];
+    logic signed [15:0] balance      [3];
+    logic               last_high    [3];
+    logic               have_last    [3];
+    logic               changed_once [3];
     logic [2:0]         finished;
 
     //--------------------------------------------------------------------------
@@ -96,20 +96,20 @@ module offset_engine (
     // A positive code raises the summer output, so a decision that reads
     // mostly 1 steps down. A tied window reads as 0. The final code is the
     // mean of the two codes at which the reading changed, a half rounded up.
-    logic               high     [3];
-    logic               settling [3];
-    logic               active   [3];
-    logic signed [7:0]  middle   [3];
-    logic signed [6:0]  next     [3];
+    logic               high          [3];
+    logic               second_change [3];
+    logic               active        [3];
+    logic signed [7:0]  middle        [3];
+    logic signed [6:0]  next          [3];
 
     always_comb begin
         for (int d = 0; d < 3; d++) begin
-            high[d]     = balance[d] > 0;
-            active[d]   = !finished[d] && ((d == ERROR) == error_phase);
-            settling[d] = have_last[d] && (high[d] != last_high[d]) && changed[d];
-            middle[d]   = (8'(first[d]) + 8'(code[d]) + 8'sd1) >>> 1;
+            high[d]          = balance[d] > 0;
+            active[d]        = !finished[d] && ((d == ERROR) == error_phase);
+            second_change[d] = have_last[d] && (high[d] != last_high[d]) && changed_once[d];
+            middle[d]        = (8'(first_change[d]) + 8'(code[d]) + 8'sd1) >>> 1;
 
-            if (settling[d])
+            if (second_change[d])
                 next[d] = middle[d][6:0];
             else if (high[d])
                 next[d] = (code[d] == CODE_BOTTOM) ? code[d] : code[d] - 7'sd1;
@@ -159,7 +159,7 @@ module offset_engine (
     //--------------------------------------------------------------------------
     logic [2:0] finishing;
     always_comb begin
-        for (int d = 0; d < 3; d++) finishing[d] = deciding && active[d] && settling[d];
+        for (int d = 0; d < 3; d++) finishing[d] = deciding && active[d] && second_change[d];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -173,12 +173,12 @@ module offset_engine (
             done         <= 1'b0;
             timeout      <= 1'b0;
             for (int d = 0; d < 3; d++) begin
-                code[d]      <= '0;
-                first[d]     <= '0;
-                balance[d]   <= '0;
-                last_high[d] <= 1'b0;
-                have_last[d] <= 1'b0;
-                changed[d]   <= 1'b0;
+                code[d]         <= '0;
+                first_change[d] <= '0;
+                balance[d]      <= '0;
+                last_high[d]    <= 1'b0;
+                have_last[d]    <= 1'b0;
+                changed_once[d] <= 1'b0;
             end
         end else begin
             if (start) begin
@@ -189,9 +189,9 @@ module offset_engine (
                 done        <= 1'b0;
                 timeout     <= 1'b0;
                 for (int d = 0; d < 3; d++) begin
-                    code[d]      <= '0;
-                    have_last[d] <= 1'b0;
-                    changed[d]   <= 1'b0;
+                    code[d]         <= '0;
+                    have_last[d]    <= 1'b0;
+                    changed_once[d] <= 1'b0;
                 end
             end else if (busy && elapsed >= timeout_cycles) begin
                 state   <= IDLE;
@@ -233,9 +233,9 @@ module offset_engine (
                                 code[d]      <= next[d];
                                 last_high[d] <= high[d];
                                 have_last[d] <= 1'b1;
-                                if (have_last[d] && high[d] != last_high[d] && !changed[d]) begin
-                                    changed[d] <= 1'b1;
-                                    first[d]   <= code[d];
+                                if (have_last[d] && high[d] != last_high[d] && !changed_once[d]) begin
+                                    changed_once[d] <= 1'b1;
+                                    first_change[d] <= code[d];
                                 end
                             end
                         end
