@@ -7,7 +7,7 @@ PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all venv channel channel-fit build pytest lane eye trace ctle dfe clock train logic reset signoff test pending clean
+.PHONY: all venv channel channel-fit build pytest lane eye trace phase_scan phase_scan_table ctle dfe clock train logic reset signoff test pending clean
 
 all: build
 
@@ -58,6 +58,17 @@ eye: venv
 trace: venv
 	$(PY) -m lairrx.traceplot build/signoff/lane.sim.train/spec/train/$(CORNER)/trace.csv \
 	    doc/training_trace.png --title "train bench at $(CORNER): RTL and firmware under Verilator on the model (schematic blocks), seed 1"
+
+# lane at CORNER with the bench clock moved from the chosen phase, codes fixed;
+# about 30 minutes of CPU a run, two runs at a time, not a sign-off check
+PHASE_OFFSETS ?= -10 0 10
+
+phase_scan: channel harness
+	CORNER=$(CORNER) $(PY) -m lairrx.phase_scan run $(PHASE_OFFSETS)
+	CORNER=$(CORNER) $(PY) -m lairrx.phase_scan table $(PHASE_OFFSETS)
+
+phase_scan_table: venv
+	CORNER=$(CORNER) $(PY) -m lairrx.phase_scan table $(PHASE_OFFSETS)
 
 train logic: harness
 

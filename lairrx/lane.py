@@ -1,13 +1,14 @@
 # =============================================================================
 # lane.py    transistor lane at one corner, PRBS7 through the channel
 # =============================================================================
+import os
 import sys
 import time
 import traceback
 
 import numpy as np
 
-from lairrx import decks, figures, measure, model, netlist, prbs, spice, train, waveform
+from lairrx import decks, figures, linkmodel, measure, model, netlist, prbs, spice, train, waveform
 from lairrx.decks import CLOCK_EDGE, PATTERN_START, UI
 from lairrx.spice import SpiceError
 
@@ -20,6 +21,24 @@ VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 # of its level at the first compared bits at ss_hot.
 DIVIDER_NETS   = ("vc",)
 RESISTOR_CELLS = ("rhigh", "rppd", "rsil")
+
+# Phase scan only: the bench clock is moved from the chosen phase while the
+# codes stay as trained there. Sign-off never sets it.
+PHASE_OFFSET_VARIABLE = "LAIRRX_PHASE_OFFSET_PS"
+
+
+def phase_offset():
+    """Bench clock offset from the chosen phase, in s, from the environment (0 when unset)."""
+    text = os.environ.get(PHASE_OFFSET_VARIABLE, "").strip()
+    if not text:
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{PHASE_OFFSET_VARIABLE} = {text!r} is not a number of ps") from None
+    if not abs(value) < round(UI * 1e12, 6):
+        raise ValueError(f"{PHASE_OFFSET_VARIABLE} = {value} ps is a whole UI or more")
+    return value * 1e-12
 
 
 def sampling_delay(phase_s, clock_delay_s, earliest=decks.CLOCK_START):
@@ -136,17 +155,36 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s):
     return log, tables, list(levels), thin, common, cpu, start
 
 
-def cursor_figures(trained, eye_values, bits, sent_index):
+def sampled_model(trained, offset_s):
+    """The trained model's pulse at the bench clock's phase, with the codes fixed as trained."""
+    moved = linkmodel.at_phase(trained.pulse, trained.codes.phase_s + offset_s)
+    if not offset_s:
+        return {"cursors": np.asarray(trained.cursors, dtype=float), "main": trained.main,
+                "opening_mv": trained.opening_mv, "pulse": moved}
+    return {"cursors": moved["cursors"], "main": moved["main"],
+            "opening_mv": linkmodel.opening(moved, trained.h1_mv, trained.settled_frac),
+            "pulse": moved}
+
+
+def retrained_opening(trained, moved, h1_levels, dlev_levels):
+    """Model eye at the moved phase had h1 and DLEV been trained there, and that h1 code."""
+    h1_levels = np.asarray(h1_levels, dtype=float)
+    h1_code, _ = model.lms_codes(moved["cursors"], moved["main"], h1_levels,
+                                 np.asarray(dlev_levels, dtype=float), trained.settled_frac)
+    return linkmodel.opening(moved, h1_levels[h1_code], trained.settled_frac), h1_code
+
+
+def cursor_figures(trained, sampled, eye_values, bits, sent_index):
     """Main cursor, first pre-cursor and h1 residue of the transistor samples beside the model's."""
     fitted, main, _, rms = figures.fitted_cursors(eye_values, bits, sent_index)
-    modelled = np.asarray(trained.cursors, dtype=float)
+    modelled, model_main = sampled["cursors"], sampled["main"]
     return {
         "lane_main_mv": fitted[main],
-        "model_main_mv": modelled[trained.main],
+        "model_main_mv": modelled[model_main],
         "lane_pre_mv": fitted[main - 1],
-        "model_pre_mv": modelled[trained.main - 1],
+        "model_pre_mv": modelled[model_main - 1],
         "lane_h1_residue_mv": fitted[main + 1],
-        "model_h1_residue_mv": modelled[trained.main + 1] - trained.settled_frac * trained.h1_mv,
+        "model_h1_residue_mv": modelled[model_main + 1] - trained.settled_frac * trained.h1_mv,
         "lane_fit_rms_mv": rms,
         "lane_h1_start_mv": figures.h1_start_mv(eye_values, bits, sent_index),
     }
@@ -155,13 +193,15 @@ def cursor_figures(trained, eye_values, bits, sent_index):
 def main():
     corner = spice.Corner.from_environment()
     subcircuits = netlist.read_circuits()
+    offset = phase_offset()
 
     trained = train.require_trained(train.train(corner))
     codes = trained.codes
     measured = spice.child_cpu_seconds()
+    sampled = sampled_model(trained, offset)
 
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
-    delay = sampling_delay(codes.phase_s, trained.clock_path_s)
+    delay = sampling_delay(codes.phase_s + offset, trained.clock_path_s)
     started = time.time()
     log, (data, thin_table), held, thin, common, lane_seconds, start = run_lane(
         corner, subcircuits, codes, bits, delay, LANE_STOP)
@@ -169,20 +209,24 @@ def main():
         corner, data, bits, log, held, (thin_table, thin))
 
     period = prbs.prbs7(127)
-    model_values = model.dfe_output(period, trained.cursors, trained.h1_mv, trained.settled_frac,
-                                    main_index=trained.main)[sent_index % 127]
+    model_values = model.dfe_output(period, sampled["cursors"], trained.h1_mv, trained.settled_frac,
+                                    main_index=sampled["main"])[sent_index % 127]
     model_eye = measure.inner_eye_height(model_values, bits[sent_index])
     figures_["model_eye_mv"] = model_eye
     figures_["model_error_pct"] = (abs(model_eye - figures_["eye_height_mv"])
                                    / abs(figures_["eye_height_mv"]) * 100)
-    figures_.update(cursor_figures(trained, eye_values, bits, sent_index))
-    figures_["model_opening_mv"] = trained.opening_mv
+    figures_.update(cursor_figures(trained, sampled, eye_values, bits, sent_index))
+    figures_["model_opening_mv"] = sampled["opening_mv"]
+    figures_["model_opening_retrained_mv"], figures_["model_h1_retrained_code"] = retrained_opening(
+        trained, sampled["pulse"], trained.dac_mv["h1"], trained.dac_mv["dlev"])
     figures_["h1_ratio"] = trained.h1_ratio
     figures_["settled_frac"] = trained.settled_frac
     figures_["h1_dac_mv"] = trained.h1_mv
     figures_["training_word_clocks"] = trained.word_clocks
     figures_["clock_path_ps"] = trained.clock_path_s * 1e12
     figures_["sampling_phase_ps"] = codes.phase_s * 1e12
+    figures_["phase_offset_ps"] = offset * 1e12
+    figures_["clock_phase_ps"] = (codes.phase_s + offset) * 1e12
     figures_["driver_common_v"] = common
     figures_.update(start)
     for name in ("trim", "ghf", "glf", "h1", "dlev"):
@@ -204,6 +248,11 @@ def main():
           f"{decks.CLOCK_START * 1e9:.1f} ns, pattern from {PATTERN_START * 1e9:.1f} ns at the driver")
     for key, text in codes.source.items():
         print(f"{key} code source: {text}")
+    if offset:
+        print(f"phase scan run, not a sign-off run: bench clock {offset * 1e12:+.1f} ps from the chosen "
+              "phase (sampling_phase_ps) with the codes as trained there. The model_ figures are taken "
+              "at the moved phase, and model_opening_retrained_mv with h1 and DLEV where LMS would "
+              "settle there")
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")

@@ -88,13 +88,75 @@ def cursors(t, p, ui_s, phase_s, pre=PRE, post=POST):
     return _circular(t, p, phase_s + k * ui_s), pre
 
 
-def best_phase(t, p, ui_s, pre=PRE, post=POST):
-    """Sampling phase, on the record's grid, that maximises p0 - sum |p_k| for k other than 0 and 1."""
+def peak_distortion_phase(t, p, ui_s, pre=PRE, post=POST):
+    """Phase, on the record's grid, that maximises p0 - sum |p_k| for k other than 0 and 1.
+
+    Kept for comparison only. On the untrained pulse it sits early, and on a
+    lossy channel it can land on the baseline.
+    """
     t = np.asarray(t, dtype=float)
     k = np.arange(-pre, post + 1)
     table = _circular(t, p, t[:, None] + k * ui_s)
     isi = np.abs(table).sum(axis=1) - np.abs(table[:, pre]) - np.abs(table[:, pre + 1])
     return t[np.argmax(table[:, pre] - isi)]
+
+
+def main_lobe(t, p, step_s):
+    """Instants on a step_s grid where the pulse stands at half its peak or more, around the peak."""
+    t = np.asarray(t, dtype=float)
+    p = np.asarray(p, dtype=float)
+    peak = int(np.argmax(p))
+    if not p[peak] > 0:
+        raise ValueError("the pulse has no positive peak")
+    half = 0.5 * p[peak]
+    first = last = peak
+    while p[(first - 1) % p.size] >= half and peak - first < p.size:
+        first -= 1
+    while p[(last + 1) % p.size] >= half and last - peak < p.size:
+        last += 1
+    dt = t[1] - t[0]
+    return np.arange(t[0] + first * dt, t[0] + last * dt + step_s / 2, step_s)
+
+
+def lms_codes(values, main_index, h1_levels, dlev_levels, settled_frac):
+    """h1 and DLEV codes where sign-sign LMS settles for these cursors.
+
+    The d[k - 1] part of the residue is c1 - f h1, so LMS leaves f h1 on the
+    first post-cursor, and DLEV on the main cursor, each at the nearest code.
+    """
+    first = values[main_index + 1]
+    if settled_frac > 0:
+        target = first / settled_frac
+    else:
+        target = np.max(h1_levels) if first > 0 else np.min(h1_levels)
+    return _nearest(h1_levels, target), _nearest(dlev_levels, values[main_index])
+
+
+def eye_phase(t, p, ui_s, h1_dac_mv, dlev_dac_mv, settled_frac, pre=PRE, post=POST, step_s=1e-12,
+              noise_rms_mv=1.5, rj_rms_ps=0.5, ber=1e-12):
+    """Sampling phase of the widest statistical opening, with h1 and DLEV trained at each phase.
+
+    The candidates run over the main lobe in step_s. At each one the h1 and
+    DLEV codes are those of lms_codes, and the opening is statistical_opening
+    with the random jitter through that phase's own slope. A negative best
+    opening means that the eye is closed at every phase, and closed says so.
+    """
+    h1_levels = _dac_levels(h1_dac_mv)
+    dlev_levels = _dac_levels(dlev_dac_mv)
+    phases = main_lobe(t, p, step_s)
+    openings = np.empty(phases.size)
+    codes = []
+    for index, phase in enumerate(phases):
+        values, main = cursors(t, p, ui_s, phase, pre, post)
+        h1_code, dlev_code = lms_codes(values, main, h1_levels, dlev_levels, settled_frac)
+        openings[index] = statistical_opening(values, main, h1_levels[h1_code], settled_frac,
+                                              noise_rms_mv=noise_rms_mv, rj_rms_ps=rj_rms_ps, ber=ber,
+                                              slope_mv_per_ps=jitter_slope(t, p, ui_s, phase))
+        codes.append((h1_code, dlev_code))
+    best = int(np.argmax(openings))
+    return {"phase": float(phases[best]), "opening_mv": float(openings[best]),
+            "closed": not openings[best] > 0, "h1": codes[best][0], "dlev": codes[best][1],
+            "phases": phases, "openings_mv": openings}
 
 
 def jitter_slope(t, p, ui_s, phase_s, pre=PRE, post=POST):

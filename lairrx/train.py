@@ -70,6 +70,9 @@ class TrainResult:
     word_clocks: int
     figures: dict = field(default_factory=dict)
     fw_status: int = 0
+    pulse: dict = field(default_factory=dict)
+    closed: list = field(default_factory=list)
+    dac_mv: dict = field(default_factory=dict)
 
 
 # -----------------------------------------------------------------------------
@@ -133,11 +136,27 @@ def trim_settle_words(term):
     return math.ceil(term["code_settle_ns"] * 1e-9 / WORD - 1e-9)
 
 
+def settled_fraction(measured):
+    # an overshooting step reads a little above 1; the model takes it as settled
+    return min(max(float(measured["dfe"]["settled_frac"]), 0.0), 1.0)
+
+
+def model_pulses(measured):
+    """Each GHF code's pulse, at the phase of its widest eye with h1 and DLEV trained there."""
+    return linkmodel.code_pulses(measured["responses"], measured["dac"]["h1_mv"],
+                                 measured["dac"]["dlev_mv"], settled_fraction(measured))
+
+
+def closed_eyes(pulses):
+    """One line for each code whose model eye is closed at every phase of its main lobe."""
+    return [f"model eye closed at every phase for GHF {code}: widest opening {pulse['phase_opening_mv']:.1f} mV "
+            f"at {pulse['phase'] * 1e12:.1f} ps" for code, pulse in sorted(pulses.items()) if pulse["closed"]]
+
+
 def link_table(corner, measured, pulses):
     table = linktable.LinkTable(
         corner=corner.name, source=TABLE_SOURCE,
-        # an overshooting step reads a little above 1; the model takes it as settled
-        settled_frac=min(max(float(measured["dfe"]["settled_frac"]), 0.0), 1.0),
+        settled_frac=settled_fraction(measured),
         noise_mv=linkmodel.NOISE_RMS_MV,
         latency_words=latency_words(measured["dac"]["settle_s"]),
         trim_settle_words=trim_settle_words(measured["term"]),
@@ -225,7 +244,7 @@ def train(corner, clock_path=True):
     """Blocks, model, link table and training at this corner; returns the trained result."""
     cpu_start = time.process_time()
     measured = measure_blocks(corner, clock_path)
-    pulses = linkmodel.code_pulses(measured["responses"])
+    pulses = model_pulses(measured)
     table = link_table(corner, measured, pulses)
     table_path = corner.folder / "link.table"
     linktable.write(table_path, table, comment=[
@@ -269,6 +288,10 @@ def train(corner, clock_path=True):
         "settled_frac": table.settled_frac,
         "settled_frac_measured": float(measured["dfe"]["settled_frac"]),
         "sampling_phase_ps": codes.phase_s * 1e12,
+        "phase_opening_mv": chosen["phase_opening_mv"],
+        "phase_h1_code": chosen["phase_h1"],
+        "phase_dlev_code": chosen["phase_dlev"],
+        "peak_distortion_phase_ps": chosen["peak_distortion_phase"] * 1e12,
         "dac_settle_ns": measured["dac"]["settle_s"] * 1e9,
         "latency_words": table.latency_words,
         "trim_settle_words": table.trim_settle_words,
@@ -285,7 +308,8 @@ def train(corner, clock_path=True):
                        h1_ratio=figures["h1_ratio"], settled_frac=table.settled_frac,
                        clock_path_s=measured.get("clock_path_s", float("nan")),
                        word_clocks=values["word_clocks"], figures=figures,
-                       fw_status=values["fw_status"])
+                       fw_status=values["fw_status"], pulse=chosen,
+                       closed=closed_eyes(pulses), dac_mv={"h1": table.h1_mv, "dlev": table.dlev_mv})
 
 
 def train_trim(corner):
@@ -344,6 +368,12 @@ def main():
           "at the trained codes")
     print("term_p_ohm, term_n_ohm and rl_min_db are transistor figures at the trained TRIM code, "
           "from the comparator's own run; word_clocks and the codes come from the harness")
+    print("sampling_phase_ps is the phase of the widest model eye at 1e-12 over the main lobe in "
+          f"{linkmodel.PHASE_STEP * 1e12:.0f} ps steps, with h1 and DLEV where LMS settles at each phase; "
+          "phase_opening_mv is that eye, phase_h1_code and phase_dlev_code those codes, and "
+          "peak_distortion_phase_ps the untrained pulse's peak-distortion phase, for comparison only")
+    for line in result.closed:
+        print(line)
     if result.fw_status != 0:
         print(f"training failed: {firmware_verdict(result.fw_status)}; word_clocks is not given, "
               "and the other figures are taken at the codes the logic left")

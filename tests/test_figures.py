@@ -353,6 +353,33 @@ def test_sampling_delay_puts_the_ck8_edge_on_the_phase():
     assert decks.CLOCK_START <= delay < decks.CLOCK_START + 2 * lane.UI
 
 
+def test_the_phase_offset_is_read_in_ps(monkeypatch):
+    monkeypatch.delenv(lane.PHASE_OFFSET_VARIABLE, raising=False)
+    assert lane.phase_offset() == 0.0
+    monkeypatch.setenv(lane.PHASE_OFFSET_VARIABLE, "-10")
+    assert lane.phase_offset() == pytest.approx(-10e-12)
+    for text in ("ten", "62.5"):
+        monkeypatch.setenv(lane.PHASE_OFFSET_VARIABLE, text)
+        with pytest.raises(ValueError, match=lane.PHASE_OFFSET_VARIABLE):
+            lane.phase_offset()
+
+
+def test_a_moved_clock_takes_the_model_at_its_own_phase():
+    t = np.arange(32 * 64) * UI / 32
+    p = np.interp(t, [0, 100e-12, 162.5e-12, 225e-12, 300e-12], [0, 200.0, 80.0, 0.0, 0.0])
+    levels = list(2.0 * np.arange(64))
+    pulse = {"t": t, "p": p, "phase": 100e-12}
+    trained = SimpleNamespace(codes=SimpleNamespace(phase_s=100e-12), cursors=[0.0, 0.0, 200.0, 80.0, 0.0],
+                              main=2, opening_mv=300.0, h1_mv=80.0, settled_frac=1.0, pulse=pulse)
+    assert lane.sampled_model(trained, 0.0)["opening_mv"] == 300.0
+    later = lane.sampled_model(trained, 10e-12)
+    assert later["cursors"][later["main"]] == pytest.approx(200.0 - 120.0 * 10 / 62.5, rel=1e-3)
+    assert later["cursors"][later["main"] + 1] == pytest.approx(80.0 - 80.0 * 10 / 62.5, rel=1e-3)
+    opening, code = lane.retrained_opening(trained, later["pulse"], levels, levels)
+    assert code == round(later["cursors"][later["main"] + 1] / 2.0)
+    assert opening > later["opening_mv"]
+
+
 # -----------------------------------------------------------------------------
 # Cursors fitted to the summer samples
 # -----------------------------------------------------------------------------
@@ -414,7 +441,8 @@ def test_cursor_figures_set_the_model_beside_the_lane():
     values, sent, sent_index = known_samples()
     trained = SimpleNamespace(cursors=np.r_[0.0, 12.0, 200.0, 85.0, 3.0], main=2, h1_mv=86.0,
                               settled_frac=0.99)
-    result = lane.cursor_figures(trained, values, sent, sent_index)
+    sampled = {"cursors": trained.cursors, "main": trained.main}
+    result = lane.cursor_figures(trained, sampled, values, sent, sent_index)
     assert result["lane_main_mv"] == pytest.approx(195.0, abs=0.6)
     assert result["lane_pre_mv"] == pytest.approx(11.0, abs=0.6)
     assert result["lane_h1_residue_mv"] == pytest.approx(-2.5, abs=0.6)

@@ -1,16 +1,19 @@
 # =============================================================================
 # test_linkmodel.py    pulse responses, cursors and statistical opening
 # =============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lairrx import linkmodel
+from lairrx import linkmodel, model
 from lairrx.model import isi_distribution, q_factor, statistical_eye, statistical_opening
 
 UI = 62.5e-12
 RISE = 25e-12
 AMPLITUDE = 400.0            # mV, half the driver's swing
 DELAY = 1.1e-9
+DACS = (120.0 / 63, 300.0 / 63, 1.0)     # h1 and DLEV DAC steps (mV), settled fraction
 
 
 def flat(freq):
@@ -50,7 +53,7 @@ def test_chain_is_the_product_of_the_blocks_and_the_channel():
 
 
 def test_a_flat_chain_gives_the_bit_as_main_cursor():
-    (pulse,) = linkmodel.code_pulses({0: response()}, s21=delayed).values()
+    (pulse,) = linkmodel.code_pulses({0: response()}, *DACS, s21=delayed).values()
     cursors, main = pulse["cursors"], pulse["main"]
     assert main == linkmodel.PRE and len(cursors) == linkmodel.PRE + linkmodel.POST + 1
     assert cursors[main] == pytest.approx(AMPLITUDE, rel=1e-2)
@@ -60,7 +63,7 @@ def test_a_flat_chain_gives_the_bit_as_main_cursor():
 
 def test_single_pole_cursors_and_gain():
     pole = 4e9
-    (pulse,) = linkmodel.code_pulses({5: response(gain=0.5, pole_hz=pole)}, s21=delayed).values()
+    (pulse,) = linkmodel.code_pulses({5: response(gain=0.5, pole_hz=pole)}, *DACS, s21=delayed).values()
     tau = 1 / (2 * np.pi * pole)
     instants = pulse["phase"] - DELAY + (np.arange(len(pulse["cursors"])) - pulse["main"]) * UI
     expected = single_pole_pulse(instants, tau, 0.5 * AMPLITUDE)
@@ -70,19 +73,19 @@ def test_single_pole_cursors_and_gain():
 
 
 def test_each_code_keeps_its_own_response():
-    pulses = linkmodel.code_pulses({3: response(gain=0.25), 11: response(gain=0.75)}, s21=delayed)
+    pulses = linkmodel.code_pulses({3: response(gain=0.25), 11: response(gain=0.75)}, *DACS, s21=delayed)
     assert pulses[3]["cursors"][2] == pytest.approx(100.0, rel=1e-2)
     assert pulses[11]["cursors"][2] == pytest.approx(300.0, rel=1e-2)
 
 
 def test_an_inverted_chain_fails():
     with pytest.raises(ValueError, match="positive peak"):
-        linkmodel.code_pulses({0: response(sign=-1.0)}, s21=delayed)
+        linkmodel.code_pulses({0: response(sign=-1.0)}, *DACS, s21=delayed)
 
 
 def test_no_response_fails():
     with pytest.raises(ValueError, match="no measured response"):
-        linkmodel.code_pulses({}, s21=delayed)
+        linkmodel.code_pulses({}, *DACS, s21=delayed)
 
 
 # -----------------------------------------------------------------------------
@@ -170,3 +173,33 @@ def test_build_model_takes_the_cleaner_code_in_any_order(order, monkeypatch):
     shapes = {3: response(pole_hz=3e9), 15: response(pole_hz=12e9)}
     _, choice = linkmodel.build_model({code: shapes[code] for code in order}, 2.0, 5.0, 1.0)
     assert choice["ctle"] == 15
+
+
+# -----------------------------------------------------------------------------
+# Sampling phase on a lossy channel
+# -----------------------------------------------------------------------------
+def lossy_record():
+    """The 24 dB pulse of tests/cases on the model's record, zero beyond its stored window."""
+    stored = np.loadtxt(Path(__file__).parent / "cases" / "lossy_pulse.txt")
+    dt = UI / linkmodel.SAMPLES_PER_UI
+    t = stored[0, 0] * 1e-12 + np.arange(linkmodel.SAMPLES_PER_UI * linkmodel.RECORD_UI) * dt
+    p = np.zeros(t.size)
+    p[: len(stored)] = stored[:, 1]
+    return t, p
+
+
+def test_a_lossy_channel_is_sampled_near_its_peak_not_on_the_baseline():
+    t, p = lossy_record()
+    peak = t[np.argmax(p)]
+    near = np.abs(t - peak) < UI / 2
+    k = np.arange(-2, 21)
+    table = np.interp(t[near][:, None] + k * UI, t, p)
+    distortion = table[:, 2] - (np.abs(table).sum(axis=1) - np.abs(table[:, 2]) - np.abs(table[:, 3]))
+    assert distortion.max() < 0
+    early = model.peak_distortion_phase(t, p, UI)
+    assert abs(np.interp(early, t, p)) < 1.0
+
+    choice = model.eye_phase(t, p, UI, *DACS, linkmodel.PRE, linkmodel.POST)
+    assert abs(choice["phase"] - peak) < UI / 2
+    assert np.interp(choice["phase"], t, p) > 0.9 * p.max()
+    assert choice["closed"] and choice["opening_mv"] < 0

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from lairrx.measure import inner_eye_height
-from lairrx.model import (best_phase, choose_codes, cursors, dfe_output, h1_ratio, jitter_slope,
-                          pulse_response, q_factor, statistical_eye)
+from lairrx.model import (choose_codes, cursors, dfe_output, eye_phase, h1_ratio, jitter_slope, lms_codes,
+                          peak_distortion_phase, pulse_response, q_factor, statistical_eye,
+                          statistical_opening)
 from lairrx.prbs import prbs7
 
 UI = 62.5e-12
@@ -36,7 +37,7 @@ def grid(top=256e9, step=10e6, start=0.0):
 def test_ideal_channel_gives_the_bit():
     f = grid()
     t, p = pulse_response(f, np.ones(f.size), UI, 32, 128, RISE, amplitude=400.0)
-    values, main = cursors(t, p, UI, best_phase(t, p, UI))
+    values, main = cursors(t, p, UI, peak_distortion_phase(t, p, UI))
     assert main == 2 and values.size == 23
     assert values[main] == pytest.approx(400.0, rel=2e-3)
     assert np.abs(np.delete(values, main)).max() < 0.5
@@ -50,7 +51,7 @@ def test_delay_moves_the_pulse_later():
     values, main = cursors(t, p, UI, middle)
     assert values[main] == pytest.approx(400.0, rel=5e-3)
     assert np.abs(np.delete(values, main)).max() < 2.0
-    assert delay + RISE <= best_phase(t, p, UI) <= delay + UI
+    assert delay + RISE <= peak_distortion_phase(t, p, UI) <= delay + UI
 
 
 def test_single_pole_matches_its_exponential():
@@ -59,7 +60,7 @@ def test_single_pole_matches_its_exponential():
     t, p = pulse_response(f, 1 / (1 + 1j * f / 4e9), UI, 32, 256, RISE)
     assert np.abs(p - single_pole_pulse(t, tau)).max() < 1e-3
 
-    phase = best_phase(t, p, UI)
+    phase = peak_distortion_phase(t, p, UI)
     values, main = cursors(t, p, UI, phase)
     assert values == pytest.approx(single_pole_pulse(phase + np.arange(-2, 21) * UI, tau), abs=1e-3)
     tail = values[main + 2 : main + 6]
@@ -120,7 +121,7 @@ def test_best_phase_leaves_h1_to_the_dfe():
     # flat-topped main cursor with a large h1 that only a later phase would shrink
     t, p = record([0, 70, 100, 130, 162.5, 177.5, 192.5, 1000],
                   [0, 0, 1.0, 0.97, 0.5, 0.5, 0.0, 0.0])
-    assert best_phase(t, p, UI) == pytest.approx(100 * PS, abs=2 * UI / 32)
+    assert peak_distortion_phase(t, p, UI) == pytest.approx(100 * PS, abs=2 * UI / 32)
 
 
 def test_jitter_slope_is_root_sum_square():
@@ -246,3 +247,55 @@ def test_measured_dac_levels():
 def test_no_candidate_fails():
     with pytest.raises(ValueError, match="no CTLE code"):
         choose_codes({}, 2, 2.0, 5.0, 1.0)
+
+
+# -----------------------------------------------------------------------------
+# sampling phase by the trained eye
+# -----------------------------------------------------------------------------
+H1_STEP = 120.0 / 63
+DLEV_STEP = 300.0 / 63
+
+
+def choose_phase(t, p, settled_frac=1.0):
+    return eye_phase(t, p, UI, H1_STEP, DLEV_STEP, settled_frac, post=8)
+
+
+def test_a_symmetric_pulse_is_sampled_at_its_peak():
+    t, p = record([0, 500, 560, 620, 1000], [0, 0, 200.0, 0, 0], samples_per_ui=64)
+    choice = choose_phase(t, p)
+    assert choice["phase"] == pytest.approx(560 * PS, abs=1.5 * PS)
+    assert not choice["closed"] and choice["opening_mv"] > 300.0
+
+
+def test_a_cancelled_h1_moves_the_phase_past_the_peak_distortion_rule():
+    # The main lobe climbs slower than h2 from 100 ps, so the peak-distortion
+    # rule stops there, where h1 still falls steeply. The DFE takes h1 out at
+    # any phase, and from 110 ps h1 is flat and its jitter gone.
+    t, p = record([0, 80, 100, 140, 162.5, 172.5, 202.5, 225, 265, 285, 1000],
+                  [0, 0, 150.0, 186.0, 110.0, 60.0, 60.0, 20.0, 60.0, 0.0, 0.0], samples_per_ui=64)
+    early = peak_distortion_phase(t, p, UI, post=8)
+    choice = choose_phase(t, p)
+    values, main = cursors(t, p, UI, early, post=8)
+    h1_code, _ = lms_codes(values, main, H1_STEP * np.arange(64), DLEV_STEP * np.arange(64), 1.0)
+    at_early = statistical_opening(values, main, H1_STEP * h1_code, 1.0,
+                                   slope_mv_per_ps=jitter_slope(t, p, UI, early))
+    assert early == pytest.approx(100 * PS, abs=2 * PS)
+    assert choice["phase"] > early + 8 * PS
+    assert choice["opening_mv"] > at_early + 10.0
+
+
+def test_the_settled_fraction_sets_the_trained_h1():
+    values = np.array([0.0, 0.0, 200.0, 57.0, 0.0])
+    h1, dlev = lms_codes(values, 2, H1_STEP * np.arange(64), DLEV_STEP * np.arange(64), 0.95)
+    assert h1 == round(60.0 / H1_STEP) and dlev == round(200.0 / DLEV_STEP)
+    h1, _ = lms_codes(values, 2, H1_STEP * np.arange(64), DLEV_STEP * np.arange(64), 0.0)
+    assert h1 == 63
+
+
+def test_a_closed_eye_is_reported_closed():
+    # ISI larger than the main cursor on every cursor the DFE cannot reach
+    t, p = record([0, 100, 162.5, 225, 287.5, 350, 412.5, 475, 1000],
+                  [0, 100.0, 90.0, 80.0, 70.0, 60.0, 50.0, 40.0, 0.0])
+    choice = choose_phase(t, p)
+    assert choice["closed"] and choice["opening_mv"] < 0
+    assert choice["openings_mv"].max() == choice["opening_mv"]

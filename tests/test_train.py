@@ -51,7 +51,9 @@ def measured(settled=0.93, codes=range(64)):
 
 def pulses():
     return {code: {"main": 2, "cursors": np.array([1.0, -2.0, 150.0 + code, 45.0, 5.0]),
-                   "phase": 3.7e-9 + code * 1e-12, "slope": 3.0} for code in (3, 7, 11, 15)}
+                   "phase": 3.7e-9 + code * 1e-12, "slope": 3.0, "phase_opening_mv": -12.0 if code == 3 else 250.0 - code,
+                   "closed": code == 3, "phase_h1": 24, "phase_dlev": 33, "peak_distortion_phase": 3.69e-9}
+            for code in (3, 7, 11, 15)}
 
 
 # -----------------------------------------------------------------------------
@@ -169,7 +171,7 @@ def bench(monkeypatch, tmp_path, text, status=0):
     monkeypatch.setattr(train, "measure_blocks",
                         lambda corner, clock_path=True: {**measured(), "ac_codes": decks.Codes(trim=30),
                                                          "clock_path_s": 8e-12, "responses": {}})
-    monkeypatch.setattr(train.linkmodel, "code_pulses", lambda responses: pulses())
+    monkeypatch.setattr(train.linkmodel, "code_pulses", lambda responses, *dacs: pulses())
     monkeypatch.setattr(train, "HARNESS", fake_harness(tmp_path, text, status))
     monkeypatch.setattr(train.run_harness, "__defaults__",
                         (train.HARNESS, train.HARNESS_SEED, train.HARNESS_LIMIT, "train"))
@@ -184,6 +186,9 @@ def test_train_takes_the_codes_the_logic_found(corner, monkeypatch, tmp_path):
     assert result.figures["term_p_ohm"] == 53.5 and result.figures["term_n_ohm"] == 53.25
     assert result.figures["word_clocks"] == 52113
     assert result.codes.phase_s == pytest.approx(3.711e-9)
+    assert result.figures["sampling_phase_ps"] == pytest.approx(3711.0)
+    assert result.figures["phase_opening_mv"] == 239.0
+    assert result.closed == ["model eye closed at every phase for GHF 3: widest opening -12.0 mV at 3703.0 ps"]
     # residual 45 - 0.93 * 36.1 on d[k-1] and 0.07 * 36.1 on d[k-3] against a 161 mV main cursor;
     # the worst case is 2 (139.05 - 7.03 sigma) with sigma = hypot(1.5, 3 * 0.5)
     assert 248.2 < result.opening_mv < 252.0
