@@ -248,6 +248,8 @@ def main():
           f"{decks.CLOCK_START * 1e9:.1f} ns, pattern from {PATTERN_START * 1e9:.1f} ns at the driver")
     for key, text in codes.source.items():
         print(f"{key} code source: {text}")
+    for line in trained.closed:
+        print(line)
     if offset:
         print(f"phase scan run, not a sign-off run: bench clock {offset * 1e12:+.1f} ps from the chosen "
               "phase (sampling_phase_ps) with the codes as trained there. The model_ figures are taken "

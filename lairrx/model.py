@@ -267,11 +267,17 @@ def statistical_opening(cursors, main_index, h1_mv, settled_frac, noise_rms_mv=1
     kept = probability > 0
     levels, probability = main + levels[kept], probability[kept]
 
+    # The edge lies below the level under which 2 ber of the samples fall, so
+    # levels 12 sigma above that add under 1e-32 each and are left out for speed.
+    quantile = levels[min(np.searchsorted(np.cumsum(probability), 2.0 * ber), levels.size - 1)]
+    near = levels <= quantile + 12.0 * sigma
+    levels, probability = levels[near], probability[near]
+
     def below(edge):
         return np.sum(probability * ndtr((edge - levels) / sigma))
 
     low = levels.min() - 20.0 * sigma
-    high = levels.max() + 20.0 * sigma
+    high = quantile + 20.0 * sigma
     for _ in range(60):
         middle = 0.5 * (low + high)
         if below(middle) < ber:
