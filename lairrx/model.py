@@ -14,6 +14,7 @@ from scipy.special import erfcinv, ndtr
 PRE = 2
 POST = 20
 DAC_CODES = 64
+FINE_STEPS = 21
 
 
 def q_factor(ber):
@@ -143,20 +144,30 @@ def eye_phase(t, p, ui_s, h1_dac_mv, dlev_dac_mv, settled_frac, pre=PRE, post=PO
     """
     h1_levels = _dac_levels(h1_dac_mv)
     dlev_levels = _dac_levels(dlev_dac_mv)
-    phases = main_lobe(t, p, step_s)
-    openings = np.empty(phases.size)
-    codes = []
-    for index, phase in enumerate(phases):
+
+    def trained_eye(phase):
         values, main = cursors(t, p, ui_s, phase, pre, post)
         h1_code, dlev_code = lms_codes(values, main, h1_levels, dlev_levels, settled_frac)
-        openings[index] = statistical_opening(values, main, h1_levels[h1_code], settled_frac,
-                                              noise_rms_mv=noise_rms_mv, rj_rms_ps=rj_rms_ps, ber=ber,
-                                              slope_mv_per_ps=jitter_slope(t, p, ui_s, phase))
-        codes.append((h1_code, dlev_code))
+        opening = statistical_opening(values, main, h1_levels[h1_code], settled_frac,
+                                      noise_rms_mv=noise_rms_mv, rj_rms_ps=rj_rms_ps, ber=ber,
+                                      slope_mv_per_ps=jitter_slope(t, p, ui_s, phase))
+        return opening, h1_code, dlev_code
+
+    phases = main_lobe(t, p, step_s)
+    scan = [trained_eye(phase) for phase in phases]
+
+    # A step of the h1 code makes the eye ripple between candidates, so the
+    # step either side of the best is searched again in tenths.
+    coarse = int(np.argmax([row[0] for row in scan]))
+    fine = phases[coarse] + np.linspace(-step_s, step_s, FINE_STEPS)
+    phases = np.concatenate((phases, fine))
+    scan += [trained_eye(phase) for phase in fine]
+    openings = np.array([row[0] for row in scan])
     best = int(np.argmax(openings))
+    order = np.argsort(phases, kind="stable")
     return {"phase": float(phases[best]), "opening_mv": float(openings[best]),
-            "closed": not openings[best] > 0, "h1": codes[best][0], "dlev": codes[best][1],
-            "phases": phases, "openings_mv": openings}
+            "closed": not openings[best] > 0, "h1": scan[best][1], "dlev": scan[best][2],
+            "phases": phases[order], "openings_mv": openings[order]}
 
 
 def jitter_slope(t, p, ui_s, phase_s, pre=PRE, post=POST):

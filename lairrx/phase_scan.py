@@ -79,18 +79,20 @@ def lane_figures(offset_ps):
         match = FIGURE_LINE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if "errors" not in figures:
-        raise ScanError(f"the lane run at {offset_ps:+g} ps printed no errors figure ({log})")
+    missing = [name for name in ("errors", "sampling_phase_ps") + CODES if name not in figures]
+    if missing:
+        raise ScanError(f"the lane run at {offset_ps:+g} ps printed no {', '.join(missing)} ({log})")
     printed = figures.get("phase_offset_ps", 0.0)
     if abs(printed - offset_ps) > 1e-6:
         raise ScanError(f"the lane run named {offset_ps:+g} ps ran at {printed:+g} ps")
     return figures
 
 
-def model_scan(offsets_ps, codes):
-    """Model eye at each offset with the codes fixed as trained, and with h1 and DLEV trained there.
+def model_scan(offsets_ps, codes, centre_s):
+    """Model eye at each offset from centre_s with the codes fixed as trained, and with h1 and DLEV trained there.
 
     The model is rebuilt from the chosen-phase run's own AC responses and link table.
+    Returns the phase that the model chooses on them and the rows.
     """
     folder = run_folder(0.0) / "spec" / "lane" / CORNER
     table = linktable.read(folder / "link.table")
@@ -103,7 +105,7 @@ def model_scan(offsets_ps, codes):
     fixed_h1 = h1_levels[int(codes["h1_code"])]
     rows = {}
     for offset in offsets_ps:
-        moved = linkmodel.at_phase(pulse, pulse["phase"] + offset * 1e-12)
+        moved = linkmodel.at_phase(pulse, centre_s + offset * 1e-12)
         h1_code, _ = model.lms_codes(moved["cursors"], moved["main"], h1_levels, dlev_levels,
                                      table.settled_frac)
         rows[offset] = {"fixed": linkmodel.opening(moved, fixed_h1, table.settled_frac),
@@ -129,22 +131,25 @@ def write_table(offsets, path):
 
     span = max(abs(offset) for offset in offsets)
     model_offsets = sorted(set(offsets) | set(np.arange(-span, span + MODEL_STEP / 2, MODEL_STEP)))
-    chosen, rows = model_scan(model_offsets, codes)
-    if abs(chosen * 1e12 - lanes[0.0]["sampling_phase_ps"]) > 0.01:
-        raise ScanError(f"the rebuilt model chose {chosen * 1e12:.2f} ps, the lane "
-                        f"{lanes[0.0]['sampling_phase_ps']:.2f} ps")
+    centre = lanes[0.0]["sampling_phase_ps"] * 1e-12
+    for offset, figures in lanes.items():
+        if abs(figures["sampling_phase_ps"] * 1e-12 - centre) > 0.01e-12:
+            raise ScanError(f"the lane run at {offset:+g} ps was trained at {figures['sampling_phase_ps']:.2f} ps, "
+                            f"the chosen-phase run at {centre * 1e12:.2f} ps")
+    chosen, rows = model_scan(model_offsets, codes, centre)
 
     lines = [
         f"Phase scan of the lane at {CORNER}, written by python -m lairrx.phase_scan table (make phase_scan).",
         f"Lane runs: {lane.PHASE_OFFSET_VARIABLE}=OFFSET signoff sim signoff/lane.toml lane --corner {CORNER} "
         f"--samples 0, one run for each offset, folders build/phase_scan/{CORNER}_OFFSET.",
         "Every run trains at the chosen phase and keeps those codes, and only the bench clock moves.",
-        f"Chosen phase {chosen * 1e12:.2f} ps, codes TRIM {codes['trim_code']:.0f}, GHF {codes['ghf_code']:.0f}, "
+        f"Chosen phase {centre * 1e12:.2f} ps, codes TRIM {codes['trim_code']:.0f}, GHF {codes['ghf_code']:.0f}, "
         f"GLF {codes['glf_code']:.0f}, H1 {codes['h1_code']:.0f}, DLEV {codes['dlev_code']:.0f}.",
         "Lane columns are from the transistor lane (schematic), PRBS7 through the channel. Model columns are "
         "the link model rebuilt from the chosen-phase run's block runs, statistical eye at 1e-12 with "
         f"{linkmodel.NOISE_RMS_MV} mV and {linkmodel.RJ_RMS_PS} ps rms, with H1 as trained (fixed) and with "
         "H1 and DLEV where LMS would settle at that phase (retrained).",
+        f"On the same block runs the phase rule of this revision chooses {chosen * 1e12:.2f} ps.",
         "",
     ]
     header = ("offset_ps", "errors", "bits", "lane_eye_mv", "lane_h1_residue_mv", "error_flop_edges",

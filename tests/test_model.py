@@ -299,3 +299,12 @@ def test_a_closed_eye_is_reported_closed():
     choice = choose_phase(t, p)
     assert choice["closed"] and choice["opening_mv"] < 0
     assert choice["openings_mv"].max() == choice["opening_mv"]
+
+
+def test_the_best_step_is_searched_again_in_tenths():
+    t, p = record([0, 500, 560, 620, 1000], [0, 0, 200.0, 0, 0], samples_per_ui=64)
+    choice = choose_phase(t, p)
+    assert np.all(np.diff(choice["phases"]) >= 0)
+    assert choice["opening_mv"] == choice["openings_mv"].max()
+    steps = np.diff(choice["phases"])
+    assert steps[steps > 0].min() == pytest.approx(0.1 * PS, rel=1e-3)
