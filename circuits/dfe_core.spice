@@ -2,7 +2,11 @@
 * dfe_core.spice    half-rate direct-feedback DFE core with error path
 *==============================================================================
 .subckt dfe_core INP INN CK8P CK8N H10 H11 H12 H13 H14 H15
-+ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5 DEP DEN DOP DON EP EN IB VCC VDD VSS
++ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5
++ OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6
++ OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6
++ OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6
++ DEP DEN DOP DON EP EN IB VCC VDD VSS
 
 *------------------------------------------------------------------------------
 * Bias
@@ -40,6 +44,24 @@ XEP   SEP   SEN   ZP    ZN    ZL  IB  VCC  VSS  dfe_errpre
 XDL   ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  IB  VC  VSS  dfe_idac
 XRM   ZP    ZN    CK8N  CK8P  RMP  RMN  IB  VCC  VSS  dfe_latch
 XRS   RMP   RMN   CK8P  CK8N  EP   EN   IB  VCC  VSS  dfe_latch
+
+*------------------------------------------------------------------------------
+* Offset DACs
+*------------------------------------------------------------------------------
+* Each unit current is VCC less a diode drop across rppd, so the step tracks the
+* rppd loads it works into instead of spreading with them by 1.22 over corners.
+XROS  VCC   VRS   VSS  rppd  w=1u    l=76u   b=0       $ 20 kohm, 100 uA: 0.9 mV a code
+XMRS  VRS   VRS   VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
++     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  VRS  VC  VDD  VSS  dfe_ofsdac
+XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  VRS  VC  VDD  VSS  dfe_ofsdac
+
+* The error DAC works into the preamp's 300 ohm loads behind its gain of 0.52,
+* so its unit is about a sixth of the summers' for a like step at the summer output.
+XROR  VCC   VRR   VSS  rppd  w=0.5u  l=230u  b=0       $ 115 kohm, 17 uA
+XMRR  VRR   VRR   VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
++     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  VRR  VC  VDD  VSS  dfe_ofsdac
 
 *------------------------------------------------------------------------------
 * Wire loads
