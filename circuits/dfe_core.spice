@@ -48,20 +48,30 @@ XRS   RMP   RMN   CK8P  CK8N  EP   EN   IB  VCC  VSS  dfe_latch
 *------------------------------------------------------------------------------
 * Offset DACs
 *------------------------------------------------------------------------------
-* Each unit current is VCC less a diode drop across rppd, so the step tracks the
-* rppd loads it works into instead of spreading with them by 1.22 over corners.
-XROS  VCC   VRS   VSS  rppd  w=1u    l=76u   b=0       $ 20 kohm, 100 uA: 0.9 mV a code
-XMRS  VRS   VRS   VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
-+     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  VRS  VC  VDD  VSS  dfe_ofsdac
-XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  VRS  VC  VDD  VSS  dfe_ofsdac
+* The units are copies of the 100 uA bias unit, so the step spreads with the
+* rppd loads alone (1.22 over corners) and the 63 steps either way leave room.
+* A unit set by VCC less a diode drop across rppd spread by 1.43 over corners.
+XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  IB   VC  VDD  VSS  dfe_ofsdac
++     wu=1.18u  lu=1u                                  $ 14.8 uA, 1 mV a code at tt
+XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  IB   VC  VDD  VSS  dfe_ofsdac
++     wu=1.18u  lu=1u
 
 * The error DAC works into the preamp's 300 ohm loads behind its gain of 0.52,
-* so its unit is about a sixth of the summers' for a like step at the summer output.
-XROR  VCC   VRR   VSS  rppd  w=0.5u  l=230u  b=0       $ 115 kohm, 17 uA
-XMRR  VRR   VRR   VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
-+     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+* so its unit is scaled down through a diode of its own. Units and diode are
+* long enough to stay out of weak inversion, where the error step spread by 1.7
+* over corners against 1.24 for the summers' DACs.
+XMRI  VPX   IB    VSS  VSS  sg13_lv_nmos  w=1.36u  l=1u  ng=1
++     as=0.46p  ad=0.46p  ps=3.4u  pd=3.4u             $ 17 uA
+XMRC  VPR   VC    VPX  VSS  sg13_hv_nmos  w=4u  l=0.45u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ VPR sits near 1.5 V, above thin oxide
+XMPD  VPR   VPR   VCC  VCC  sg13_hv_pmos  w=4u  l=1u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ thick oxide on VCC, headroom at ss_cold
+XMPS  VRR   VPR   VCC  VCC  sg13_hv_pmos  w=4u  l=1u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMRR  VRR   VRR   VSS  VSS  sg13_lv_nmos  w=4u  l=2u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  VRR  VC  VDD  VSS  dfe_ofsdac
++     wu=0.6u  lu=2u                                   $ 2.5 uA, about 0.95 mV a code
 
 *------------------------------------------------------------------------------
 * Wire loads

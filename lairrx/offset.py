@@ -325,6 +325,10 @@ def reduce(values):
             shift = 1e3 * (value(f"chain_{summer}_{ghf}") - base)
             table[ghf] = (after_zero - shift, after_one - shift)
         result["thresholds_mv"][name] = table
+    result["ghf_shift_mv"] = {
+        summer: farthest(1e3 * (value(f"chain_{summer}_{ghf}") - value(f"chain_{summer}_{GHF_SEARCH[0]}"))
+                         for ghf in GHF_SEARCH)
+        for summer in ("even", "odd")}
     return result
 
 
@@ -358,6 +362,8 @@ def figures(result):
         out[f"{name}_step_mv"] = result["steps_mv"][name]
         out[f"{name}_range_mv"] = result["ranges_mv"][name]
         out[f"{name}_engine_steps"] = result["engine_steps"][name]
+    for summer, shift in result["ghf_shift_mv"].items():
+        out[f"ghf_shift_{summer}_mv"] = shift
     out["ofs_step_mv"] = max(result["steps_mv"].values())
     out["ofs_range_mv"] = min(result["ranges_mv"].values())
     out["error_gain"] = result["error_gain"]

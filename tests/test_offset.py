@@ -163,6 +163,7 @@ def test_reduce_known_answer():
     assert table[15][0] == pytest.approx(1.5 * step_even - 2.0)
     odd = result["thresholds_mv"]["odd"][11]
     assert odd[0] == pytest.approx(0.5 * 116.0 / 126 - 1.0)
+    assert result["ghf_shift_mv"] == pytest.approx({"even": 2.0, "odd": 1.0})
 
 
 def test_figures_take_the_worst_threshold_and_step():
