@@ -6,10 +6,9 @@ import os
 import sys
 import time
 import traceback
-from dataclasses import dataclass
 
 from lairrx import blocks, netlist, spice, waveform
-from lairrx.decks import OFFSET_MAGNITUDE, UI, Codes, code_sources, deck_head, finish, offset_register
+from lairrx.decks import OFFSET_MAGNITUDE, UI, Codes, code_sources, deck_head, finish
 from lairrx.spice import SpiceError
 
 GHF_SEARCH     = (3, 7, 11, 15)     # codes the CTLE search tries, first one first
@@ -24,13 +23,13 @@ KEYS           = {"even": "e", "odd": "o", "error": "r"}
 # -----------------------------------------------------------------------------
 # Engine steps in the transient
 # -----------------------------------------------------------------------------
-# The run stops READ_DELAY after a sampling edge, reads the decision on its
-# sampler while that holds and writes the next code at once. Each code is held
-# DWELL periods and its last decision read, as the engine steps one code a
-# window. With one period the edges came out 1.5 codes wider on each side at
-# tt than with two, from the DAC's settling and the latch's own memory. The error decision is read
-# on its flop instead, ERROR_DELAY later. The first edge read is the first
-# rising CK8 edge after the start aids have let go.
+# The offset engine itself runs inside one transient, which stops READ_DELAY
+# after a sampling edge, reads the decision on its sampler and writes the next
+# code at once. Each code is held DWELL periods and its last decision read,
+# because with one period the edges came out 1.5 codes wider on each side at tt
+# from the DAC's settling. The error decision is read on its flop, ERROR_DELAY
+# later. The walk costs DWELL periods for each code the engine visits, where up
+# and down staircases over the whole range cost 254 periods.
 CLOCK_START    = 90e-12
 CLOCK_EDGE     = 20e-12
 CK8_RISE       = CLOCK_START + CLOCK_EDGE / 2
