@@ -57,21 +57,10 @@ XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  IB   VC  VDD  VSS  
 +     wu=1.18u  lu=1u
 
 * The error DAC works into the preamp's 300 ohm loads behind its gain of 0.52,
-* so its unit is scaled down through a diode of its own. Units and diode are
-* long enough to stay out of weak inversion, where the error step spread by 1.7
-* over corners against 1.24 for the summers' DACs.
-XMRI  VPX   IB    VSS  VSS  sg13_lv_nmos  w=1.36u  l=1u  ng=1
-+     as=0.46p  ad=0.46p  ps=3.4u  pd=3.4u             $ 17 uA
-XMRC  VPR   VC    VPX  VSS  sg13_hv_nmos  w=4u  l=0.45u  ng=1
-+     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ VPR sits near 1.5 V, above thin oxide
-XMPD  VPR   VPR   VCC  VCC  sg13_hv_pmos  w=4u  l=1u  ng=1
-+     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ thick oxide on VCC, headroom at ss_cold
-XMPS  VRR   VPR   VCC  VCC  sg13_hv_pmos  w=4u  l=1u  ng=1
-+     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMRR  VRR   VRR   VSS  VSS  sg13_lv_nmos  w=4u  l=2u  ng=1
-+     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  VRR  VC  VDD  VSS  dfe_ofsdac
-+     wu=0.6u  lu=2u                                   $ 2.5 uA, about 0.95 mV a code
+* so its units are long copies of the same bias unit. A PMOS mirror into a
+* diode of its own cost the dfe bench its operating points at tt.
+XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  IB   VC  VDD  VSS  dfe_ofsdac
++     wu=0.6u  lu=4.6u                                 $ about 0.95 mV a code
 
 *------------------------------------------------------------------------------
 * Wire loads
