@@ -57,35 +57,11 @@ VL2   dl2   0     0
 VL3   dl3   0     0
 VL4   dl4   0     0
 VL5   dl5   0     0
-VOE0  ofse0  0     0
-VOE1  ofse1  0     0
-VOE2  ofse2  0     0
-VOE3  ofse3  0     0
-VOE4  ofse4  0     0
-VOE5  ofse5  0     0
-VOE6  ofse6  0     0
-VOO0  ofso0  0     0
-VOO1  ofso1  0     0
-VOO2  ofso2  0     0
-VOO3  ofso3  0     0
-VOO4  ofso4  0     0
-VOO5  ofso5  0     0
-VOO6  ofso6  0     0
-VOR0  ofsr0  0     0
-VOR1  ofsr1  0     0
-VOR2  ofsr2  0     0
-VOR3  ofsr3  0     0
-VOR4  ofsr4  0     0
-VOR5  ofsr5  0     0
-VOR6  ofsr6  0     0
 
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
 XDFE  inp inn ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
-+     ofse0 ofse1 ofse2 ofse3 ofse4 ofse5 ofse6
-+     ofso0 ofso1 ofso2 ofso3 ofso4 ofso5 ofso6
-+     ofsr0 ofsr1 ofsr2 ofsr3 ofsr4 ofsr5 ofsr6
 +     dep den dop don ep en ib vccd vcmos 0  dfe_core
 
 *------------------------------------------------------------------------------

@@ -2,11 +2,7 @@
 * dfe_core.spice    half-rate direct-feedback DFE core with error path
 *==============================================================================
 .subckt dfe_core INP INN CK8P CK8N H10 H11 H12 H13 H14 H15
-+ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5
-+ OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6
-+ OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6
-+ OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6
-+ DEP DEN DOP DON EP EN IB VCC VDD VSS
++ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5 DEP DEN DOP DON EP EN IB VCC VDD VSS
 
 *------------------------------------------------------------------------------
 * Bias
@@ -44,23 +40,6 @@ XEP   SEP   SEN   ZP    ZN    ZL  IB  VCC  VSS  dfe_errpre
 XDL   ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  IB  VC  VSS  dfe_idac
 XRM   ZP    ZN    CK8N  CK8P  RMP  RMN  IB  VCC  VSS  dfe_latch
 XRS   RMP   RMN   CK8P  CK8N  EP   EN   IB  VCC  VSS  dfe_latch
-
-*------------------------------------------------------------------------------
-* Offset DACs
-*------------------------------------------------------------------------------
-* The units are copies of the 100 uA bias unit, so the step spreads with the
-* rppd loads alone (1.22 over corners) and the 63 steps either way leave room.
-* A unit set by VCC less a diode drop across rppd spread by 1.43 over corners.
-XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  IB   VC  VDD  VSS  dfe_ofsdac
-+     wu=1.18u  lu=1u                                  $ 14.8 uA, 1 mV a code at tt
-XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  IB   VC  VDD  VSS  dfe_ofsdac
-+     wu=1.18u  lu=1u
-
-* The error DAC works into the preamp's 300 ohm loads behind its gain of 0.52,
-* so its units are long copies of the same bias unit. A PMOS mirror into a
-* diode of its own cost the dfe bench its operating points at tt.
-XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  IB   VC  VDD  VSS  dfe_ofsdac
-+     wu=0.6u  lu=4.6u                                 $ about 0.95 mV a code
 
 *------------------------------------------------------------------------------
 * Wire loads

@@ -285,7 +285,6 @@ SETTLE_DLEV    = (16, 48)
 SETTLE_EDGE    = 20e-12
 CORE_NETS      = (["inp", "inn", "ck8p", "ck8n"] + [f"h1{bit}" for bit in range(6)]
                   + [f"dl{bit}" for bit in range(6)]
-                  + [f"{bus}{bit}" for bus in ("ofse", "ofso", "ofsr") for bit in range(7)]
                   + ["dep", "den", "dop", "don", "ep", "en", "ib", "vcc", "vcmos", "0"])
 HBT_CELL       = "npn13g2"
 THERMAL_NODE   = "t"        # self-heating node inside the kit's npn13G2, rise above ambient
@@ -363,7 +362,6 @@ def core_lines(corner, title, subcircuits):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}",
              "VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IIB vcc ib 100u",
              "VCM cm 0 {vdd-0.5}", *DAC_INPUT]
-    lines += [f"V{bus}{bit} {bus}{bit} 0 0" for bus in ("ofse", "ofso", "ofsr") for bit in range(7)]
     lines += [f"VFLOP{side} {net} 0 {{vdd{level}}}"
               for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
                                                    ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
