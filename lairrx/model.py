@@ -144,13 +144,15 @@ def eye_phase(t, p, ui_s, h1_dac_mv, dlev_dac_mv, settled_frac, pre=PRE, post=PO
     """
     h1_levels = _dac_levels(h1_dac_mv)
     dlev_levels = _dac_levels(dlev_dac_mv)
+    derivative = pulse_derivative(t, p)
 
     def trained_eye(phase):
         values, main = cursors(t, p, ui_s, phase, pre, post)
         h1_code, dlev_code = lms_codes(values, main, h1_levels, dlev_levels, settled_frac)
+        slopes, _ = cursors(t, derivative, ui_s, phase, pre, post)
         opening = statistical_opening(values, main, h1_levels[h1_code], settled_frac,
                                       noise_rms_mv=noise_rms_mv, rj_rms_ps=rj_rms_ps, ber=ber,
-                                      slope_mv_per_ps=jitter_slope(t, p, ui_s, phase))
+                                      slope_mv_per_ps=np.sqrt(np.sum(slopes**2)) * 1e-12)
         return opening, h1_code, dlev_code
 
     phases = main_lobe(t, p, step_s)
@@ -176,11 +178,14 @@ def jitter_slope(t, p, ui_s, phase_s, pre=PRE, post=POST):
     With d in {-1, +1} the slope is sum d_k p'(t0 + k UI), whose rms is the
     root sum of squares of the pulse slopes at the cursor instants.
     """
-    p = np.asarray(p, dtype=float)
-    dt = t[1] - t[0]
-    derivative = (np.roll(p, -1) - np.roll(p, 1)) / (2.0 * dt)
-    values, _ = cursors(t, derivative, ui_s, phase_s, pre, post)
+    values, _ = cursors(t, pulse_derivative(t, p), ui_s, phase_s, pre, post)
     return np.sqrt(np.sum(values**2)) * 1e-12
+
+
+def pulse_derivative(t, p):
+    """Central difference of a pulse on its uniform, circular grid, in mV per s."""
+    p = np.asarray(p, dtype=float)
+    return (np.roll(p, -1) - np.roll(p, 1)) / (2.0 * (t[1] - t[0]))
 
 
 def h1_ratio(cursors, main_index):

@@ -44,11 +44,11 @@ CAPTURE_SAMPLE = 250e-12 + 250e-12
 RETIME_READ    = 500e-12
 
 HARNESS_LINE   = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-HARNESS_NAMES  = ("fw_status", "word_clocks", "trim", "ghf", "glf", "h1", "dlev")
+HARNESS_NAMES  = ("fw_status", "word_clocks", "trim", "ghf", "glf", "h1", "dlev", "ofse", "ofso", "ofsr")
 FW_STATUS      = {0: "trained", 1: "trim time-out", 2: "CTLE time-out",
                   3: "CTLE eye closed at every candidate", 4: "LMS time-out",
                   5: "PRBS time-out (no lock)", 6: "PRBS errors",
-                  7: "LMS code left at its top"}
+                  7: "LMS code left at its top", 8: "offset time-out"}
 
 
 class TrainingError(RuntimeError):
@@ -216,6 +216,11 @@ def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limi
     return read_harness(stdout)
 
 
+def signed_offset(register):
+    """Signed code of a 7-bit sign and magnitude offset register."""
+    return -(register & 63) if register & 64 else register & 63
+
+
 def firmware_verdict(status):
     return f"fw_status {status} ({FW_STATUS.get(status, 'unknown code')})"
 
@@ -287,14 +292,19 @@ def train(corner, clock_path=True):
         figures["word_clocks"] = values["word_clocks"]
     figures.update({"h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
                     "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
-                    "h1_code": codes.h1, "dlev_code": codes.dlev})
+                    "h1_code": codes.h1, "dlev_code": codes.dlev,
+                    **{f"{name}_code": signed_offset(values[name]) for name in ("ofse", "ofso", "ofsr")}})
     figures.update(trained_term(measured["term"], codes.trim))
+    main_max = max(pulse["cursors"][pulse["main"]] for pulse in pulses.values())
     figures.update({
         "fw_status": values["fw_status"],
         "main_cursor_mv": chosen["cursors"][chosen["main"]],
         "h1_cursor_mv": chosen["cursors"][chosen["main"] + 1],
         "h1_dac_mv": h1_mv,
         "dlev_dac_mv": table.dlev_mv[codes.dlev],
+        "dlev_top_mv": table.dlev_mv[-1],
+        "main_cursor_max_mv": main_max,
+        "dlev_top_over_main": table.dlev_mv[-1] / main_max,
         "settled_frac": table.settled_frac,
         "settled_frac_measured": float(measured["dfe"]["settled_frac"]),
         "sampling_phase_ps": codes.phase_s * 1e12,
@@ -378,6 +388,8 @@ def main():
           "at the trained codes")
     print("term_p_ohm, term_n_ohm and rl_min_db are transistor figures at the trained TRIM code, "
           "from the comparator's own run; word_clocks and the codes come from the harness")
+    print("ofse_code, ofso_code and ofsr_code are the offset engine's codes on the link table's offset terms, "
+          "which are the writer's defaults (offset_terms_default), because the lane has no offset DAC yet")
     print("sampling_phase_ps is the phase of the widest model eye at 1e-12 over the main lobe in "
           f"{linkmodel.PHASE_STEP * 1e12:.0f} ps steps, with h1 and DLEV where LMS settles at each phase; "
           "phase_opening_mv is that eye, phase_h1_code and phase_dlev_code those codes, and "

@@ -18,6 +18,9 @@ ghf = 11
 glf = 7
 h1 = 19
 dlev = 41
+ofse = 3
+ofso = 66
+ofsr = 0
 ctle_edge0 = 12
 """
 
@@ -112,7 +115,7 @@ def test_a_settled_fraction_over_one_is_held_at_one(corner):
 def test_harness_lines_are_read():
     values = train.read_harness(HARNESS_OUTPUT)
     assert values == {"fw_status": 0, "word_clocks": 52113, "trim": 27, "ghf": 11, "glf": 7,
-                      "h1": 19, "dlev": 41}
+                      "h1": 19, "dlev": 41, "ofse": 3, "ofso": 66, "ofsr": 0}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -181,6 +184,7 @@ def test_train_takes_the_codes_the_logic_found(corner, monkeypatch, tmp_path):
     bench(monkeypatch, tmp_path, HARNESS_OUTPUT)
     result = train.train(corner)
     assert (result.codes.trim, result.codes.ghf, result.codes.h1, result.codes.dlev) == (27, 11, 19, 41)
+    assert [result.figures[f"{name}_code"] for name in ("ofse", "ofso", "ofsr")] == [3, -2, 0]
     assert result.h1_mv == pytest.approx(36.1)
     assert result.h1_ratio == pytest.approx(45.0 / 161.0)
     assert result.figures["term_p_ohm"] == 53.5 and result.figures["term_n_ohm"] == 53.25
