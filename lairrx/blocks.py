@@ -9,6 +9,7 @@ from lairrx.spice import ROOT, SpiceError
 
 FRONT_CELLS    = ("rx_pad", "term", "ctle", "dfe_core", "clkbuf")
 LATCH_CELLS    = ("dfe_sampler", "dfe_latch")
+CLOCKED_CELLS  = LATCH_CELLS + ("dfe_errclk",)
 BIAS_CURRENT   = 100e-6     # A into each IB pin, one copy of the bias block
 STEER_LEVEL    = 0.3        # V below VCC, QN of a resolved latch (2 mA in 150 ohm)
 STEER_GATE     = 2.0        # V above VCC on the steering switches
@@ -155,15 +156,19 @@ EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den
 # Training reads the h1 step, its settling and DLEV from the dfe deck. The
 # deck's even-latch offset search (13 transients, about half of the deck's CPU)
 # is the dfe bench's own latch_offset row, which training does not read, so the
-# copy run here takes no step of it. Its offset_mv is then not a figure.
+# copy run here takes no step of it. Its offset_mv is then not a figure. The
+# error decision's checks (both ways and the sampling instant) are left out too.
 OFFSET_SEARCH  = "while $k < 13"
 NO_SEARCH      = "while $k < 0"
+ERROR_CHECKS   = "set errchecks = 1"
+NO_CHECKS      = "set errchecks = 0"
 TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
 
 
 def measure_dfe(corner, h1_sign=1.0):
-    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search."""
-    edits = [(OFFSET_SEARCH, NO_SEARCH)]
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search
+    and its error decision checks."""
+    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS)]
     if h1_sign < 0:
         edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
     values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)
@@ -366,7 +371,7 @@ def core_lines(corner, title, subcircuits):
               for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
                                                    ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
     kept = [instance for instance in core.instances
-            if instance.cell not in LATCH_CELLS and instance.cell != "cparasitic"]
+            if instance.cell not in CLOCKED_CELLS and instance.cell != "cparasitic"]
     nets = {net for instance in kept for net in instance.nets}
     kept += [instance for instance in core.instances
              if instance.cell == "cparasitic" and instance.nets[0] in nets]

@@ -15,6 +15,8 @@ ALIGN_BITS  = 127           # compared at every shift of the search, one PRBS7 p
 FIT_PRE     = 2             # cursors fitted to the summer samples
 FIT_POST    = 12
 START_BITS  = 64            # first compared samples, whose h1 feedback is checked
+ERROR_BITS  = 8             # ERR[p] is the error decision on word bit 8 p
+ERROR_GUARD = 15.0          # mV between summer sample and DLEV below which no error is judged
 
 # Delay from the driver launching a bit to the instant it is taken, the
 # channel's 3.6 ns included. The span holds fewer than 127 shifts, because
@@ -51,7 +53,7 @@ DRIFT_STEP     = 1e-12
 
 def lane_vectors():
     nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
-            + [f"data{i}" for i in range(64)])
+            + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
 
@@ -209,10 +211,11 @@ def vce_figures(log):
 # -----------------------------------------------------------------------------
 # Bits and alignment
 # -----------------------------------------------------------------------------
-def read_words(t, data, vdd_cmos):
-    """64-bit words as word_retime takes them: flops 0-3 on PH4, flops 4-7 on the next PH0.
+def read_lines(t, data, vdd_cmos, vectors, flops):
+    """Captured bits as word_retime takes them: flops 0-3 on PH4, flops 4-7 on the next PH0.
 
-    Returns the bits and each word's second read, which takes its newest bit.
+    vectors[n] is read at the instant of capture flop flops[n]. Returns one
+    row of bits a word, and each word's second read, which takes its newest bit.
     """
     threshold = vdd_cmos / 2
     ph4 = measure.crossings(t, data["v(xlane.ph4)"], threshold, +1)
@@ -223,16 +226,29 @@ def read_words(t, data, vdd_cmos):
         if len(later) == 0:
             break
         early_read, late_read = edge4 - 20e-12, later[0] - 20e-12
-        word = np.zeros(WORD_BITS, dtype=np.uint8)
-        for index in range(WORD_BITS):
-            instant = early_read if index < WORD_BITS // 2 else late_read
-            value = measure.sample_at(t, data[f"v(data{index})"], [instant])[0]
-            word[index] = value > threshold
+        word = np.zeros(len(vectors), dtype=np.uint8)
+        for index, (vector, flop) in enumerate(zip(vectors, flops)):
+            instant = early_read if flop < 4 else late_read
+            word[index] = measure.sample_at(t, data[vector], [instant])[0] > threshold
         words.append(word)
         reads.append(late_read)
     if not words:
         raise SpiceError("no whole word was captured; PH0 or PH4 never toggled")
-    return np.concatenate(words), np.array(reads)
+    return np.array(words), np.array(reads)
+
+
+def read_words(t, data, vdd_cmos):
+    """64-bit words from DATA[63:0], word bit 8 p + l on capture flop p. Returns the bits and the reads."""
+    words, reads = read_lines(t, data, vdd_cmos, [f"v(data{index})" for index in range(WORD_BITS)],
+                              [index // 8 for index in range(WORD_BITS)])
+    return words.reshape(-1), reads
+
+
+def read_errors(t, data, vdd_cmos):
+    """ERR[7:0] of each word, ERR[p] on capture flop p."""
+    errors, _ = read_lines(t, data, vdd_cmos, [f"v(err{p})" for p in range(ERROR_BITS)],
+                           list(range(ERROR_BITS)))
+    return errors
 
 
 def shift_range(instants, stride=1, delay=TAKEN_DELAY):
@@ -279,15 +295,49 @@ def aligned_compare(received, sent, first, shifts, minimum, label="received bits
     return shift, measure.count_errors(received[kept], sent[index[kept]]), len(kept), kept
 
 
-def summer_samples(t, data):
+def summer_samples(t, data, halves=False):
+    """Summer output at each CK8 crossing in time order, with halves=True also a flag of the even ones."""
     even_edges = measure.crossings(t, data["v(xlane.ck8p)"] - data["v(xlane.ck8n)"], 0.0, +1)
     odd_edges = measure.crossings(t, data["v(xlane.ck8p)"] - data["v(xlane.ck8n)"], 0.0, -1)
     even = measure.sample_at(t, data["v(xlane.xdfe.sep)"] - data["v(xlane.xdfe.sen)"], even_edges)
     odd = measure.sample_at(t, data["v(xlane.xdfe.sop)"] - data["v(xlane.xdfe.son)"], odd_edges)
     instants = np.concatenate([even_edges, odd_edges])
     values = np.concatenate([even, odd])
+    flags = np.concatenate([np.ones(even_edges.size, bool), np.zeros(odd_edges.size, bool)])
     order = np.argsort(instants)
+    if halves:
+        return instants[order], values[order], flags[order]
     return instants[order], values[order]
+
+
+def error_comparison(errors, word_shift, summer_mv, sample_shift, even, dlev_mv, first, sent_bits,
+                     guard_mv=ERROR_GUARD):
+    """Error decisions against the sign of the even summer sample less DLEV.
+
+    errors[w, p] is ERR[p] of word w, the decision on received word bit
+    64 w + 8 p, which is sent bit 64 w + 8 p - word_shift. Summer sample n
+    holds sent bit n - sample_shift, and even[n] marks the even sampler's. Only
+    sent bits from first on, and samples more than guard_mv from DLEV, are
+    judged. Returns (wrong, compared).
+    """
+    errors = np.asarray(errors)
+    summer_mv = np.asarray(summer_mv, dtype=float)
+    wrong = compared = 0
+    for word, row in enumerate(errors):
+        for flop, decision in enumerate(row):
+            sent = word * WORD_BITS + flop * 8 - word_shift
+            sample = sent + sample_shift
+            if sent < first or sent >= sent_bits or not 0 <= sample < summer_mv.size:
+                continue
+            if not even[sample]:
+                raise SpiceError(f"ERR[{flop}] of word {word} lines up with an odd summer sample "
+                                 f"(sent bit {sent})")
+            difference = summer_mv[sample] - dlev_mv
+            if abs(difference) <= guard_mv:
+                continue
+            compared += 1
+            wrong += int(bool(decision) != (difference > 0))
+    return wrong, compared
 
 
 # -----------------------------------------------------------------------------
@@ -346,11 +396,12 @@ def h1_start_mv(values, bits, sent_index, count=START_BITS, pre=FIT_PRE, post=FI
 # -----------------------------------------------------------------------------
 # Lane figures
 # -----------------------------------------------------------------------------
-def lane_figures(corner, data, bits, log, held=(), thin=None):
+def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     """Figures of the compared window, from the first to the last compared summer sample.
 
     held names the nets held through the start, whose drift is printed, and
-    thin is (table, vectors) of the thin-oxide nets.
+    thin is (table, vectors) of the thin-oxide nets. With dlev_mv, DLEV's level
+    at the summer output, the error decisions of ERR[7:0] are judged too.
     """
     t = data["time"]
     figures = {}
@@ -363,10 +414,14 @@ def lane_figures(corner, data, bits, log, held=(), thin=None):
     figures["bits"] = compared
     figures["word_latency_bits"] = shift
 
-    instants, values = summer_samples(t, data)
+    instants, values, even = summer_samples(t, data, halves=True)
     decided = (values > 0).astype(np.uint8)
     sample_shift, _, _, kept = aligned_compare(decided, bits, SETTLE_BITS, shift_range(instants),
                                                ALIGN_BITS, "summer decisions")
+    if dlev_mv is not None:
+        errors = read_errors(t, data, corner.vdd_cmos)
+        figures["error_wrong"], figures["error_compared"] = error_comparison(
+            errors, shift, values * 1e3, sample_shift, even, dlev_mv, SETTLE_BITS, len(bits))
     sent_index = kept - sample_shift
     eye_values = values[kept] * 1e3
     figures["eye_height_mv"] = measure.inner_eye_height(eye_values, bits[sent_index])

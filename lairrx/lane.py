@@ -165,8 +165,9 @@ def main():
     started = time.time()
     log, (data, thin_table), held, thin, common, lane_seconds, start = run_lane(
         corner, subcircuits, codes, bits, delay, LANE_STOP)
+    dlev_mv = trained.figures["dlev_dac_mv"]
     figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
-        corner, data, bits, log, held, (thin_table, thin))
+        corner, data, bits, log, held, (thin_table, thin), dlev_mv)
 
     period = prbs.prbs7(127)
     model_values = model.dfe_output(period, trained.cursors, trained.h1_mv, trained.settled_frac,
@@ -212,6 +213,9 @@ def main():
           f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns); thin_vmax_v: "
           f"highest thin-oxide MOS net of xcap0 and xph ({len(thin)} nets) over that window, at "
           f"{notes['thin_vmax_node']}")
+    print(f"error_wrong and error_compared: ERR[7:0] of the transistor lane against the sign of the even "
+          f"summer sample less DLEV at code {codes.dlev} ({dlev_mv:.2f} mV, train bench DAC sweep), over "
+          f"the samples more than {figures.ERROR_GUARD:g} mV from it")
     for name, value in figures_.items():
         print(f"{name} = {value:.6g}")
     return 0

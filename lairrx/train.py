@@ -260,12 +260,17 @@ def train(corner, clock_path=True):
                     "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
                     "h1_code": codes.h1, "dlev_code": codes.dlev})
     figures.update(trained_term(measured["term"], codes.trim))
+    main_max = max(pulse["cursors"][pulse["main"]] for pulse in pulses.values())
     figures.update({
         "fw_status": values["fw_status"],
         "main_cursor_mv": chosen["cursors"][chosen["main"]],
         "h1_cursor_mv": chosen["cursors"][chosen["main"] + 1],
         "h1_dac_mv": h1_mv,
         "dlev_dac_mv": table.dlev_mv[codes.dlev],
+        "dlev_top_mv": table.dlev_mv[-1],
+        "main_cursor_max_mv": main_max,
+        "dlev_top_over_main": table.dlev_mv[-1] / main_max,
+        "preamp_gain": measured["dac"]["preamp_gain"],
         "settled_frac": table.settled_frac,
         "settled_frac_measured": float(measured["dfe"]["settled_frac"]),
         "sampling_phase_ps": codes.phase_s * 1e12,

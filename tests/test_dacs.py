@@ -102,7 +102,7 @@ def test_dac_deck_keeps_no_latch_and_holds_both_flops_at_one(tmp_path):
     assert not [line for line in lines if line.split()[-1:] in (["dfe_sampler"], ["dfe_latch"])]
     assert "VFLOP2 dop 0 {vdd}" in lines and "VFLOP3 don 0 {vdd-0.3}" in lines
     assert any(line.startswith("xhe_core xdfe.sep xdfe.sen dop don h10") for line in lines)
-    assert any(line.startswith("xdl_core xdfe.zl dl0") for line in lines)
+    assert any(line.startswith("xdl0_core xdfe.zl dl0") for line in lines)
 
 
 def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):

@@ -342,6 +342,72 @@ def test_summer_samples_line_up_with_a_known_eye():
 
 
 # -----------------------------------------------------------------------------
+# Error decisions against the summer samples
+# -----------------------------------------------------------------------------
+def error_case(word_shift=0, sample_shift=0, words=3):
+    """Summer samples 0, 1, ... with even ones at even indices, and error bits that agree with them.
+
+    Sample n holds sent bit n - sample_shift. Every even sample sits 40 mV above or
+    below a DLEV of 100 mV, in a repeating pattern, except a few within the guard.
+    """
+    count = words * WORD_BITS + 64
+    summer = np.where(np.arange(count) % 3 == 0, 140.0, 60.0)
+    summer[::16] = 108.0
+    even = np.arange(count) % 2 == 0
+    errors = np.zeros((words, figures.ERROR_BITS), dtype=np.uint8)
+    for word in range(words):
+        for flop in range(figures.ERROR_BITS):
+            sample = word * WORD_BITS + 8 * flop - word_shift + sample_shift
+            errors[word, flop] = summer[sample] > 100.0
+    return errors, summer, even
+
+
+def test_error_decisions_that_agree_count_none_wrong():
+    errors, summer, even = error_case()
+    wrong, compared = figures.error_comparison(errors, 0, summer, 0, even, 100.0, 0, 1000)
+    # 24 decisions, of which those on samples 0, 16, 32, ... lie within 15 mV of DLEV
+    assert (wrong, compared) == (0, 12)
+
+
+def test_error_decisions_flipped_are_counted_wrong():
+    errors, summer, even = error_case()
+    errors[1, 1] ^= 1          # sample 72, 140 mV
+    errors[2, 3] ^= 1          # sample 152, 60 mV
+    errors[0, 2] ^= 1          # sample 16, within the guard
+    wrong, compared = figures.error_comparison(errors, 0, summer, 0, even, 100.0, 0, 1000)
+    assert (wrong, compared) == (2, 12)
+
+
+def test_error_decisions_follow_both_shifts_and_the_first_bit():
+    errors, summer, even = error_case(word_shift=-6, sample_shift=10)
+    assert figures.error_comparison(errors, -6, summer, 10, even, 100.0, 0, 1000) == (0, 12)
+    # sent bits 6 and 14 fall before the first judged bit, and bit 6 was within the guard
+    assert figures.error_comparison(errors, -6, summer, 10, even, 100.0, 16, 1000) == (0, 11)
+    # a still line at 0 is wrong wherever the sample lies above DLEV
+    still = np.zeros_like(errors)
+    assert figures.error_comparison(still, -6, summer, 10, even, 100.0, 0, 1000) == (4, 12)
+
+
+def test_error_decision_on_an_odd_sample_fails():
+    errors, summer, even = error_case(word_shift=0, sample_shift=1)
+    with pytest.raises(SpiceError, match="odd summer sample"):
+        figures.error_comparison(errors, 0, summer, 1, even, 100.0, 0, 1000)
+
+
+def test_error_bits_are_read_with_their_capture_flops():
+    received = prbs.prbs7(5 * WORD_BITS)
+    t, data = word_run(13e-9, received)
+    period = WORD_BITS * UI
+    errors = received.reshape(-1, WORD_BITS)[:, ::8]
+    for flop in range(figures.ERROR_BITS):
+        settle = 13e-9 + 0.1e-9 - (period / 2 if flop < 4 else 0.0)
+        word = np.floor((t - settle) / period).astype(int)
+        held = errors[np.clip(word, 0, len(errors) - 1), flop]
+        data[f"v(err{flop})"] = VDD_CMOS * np.where((word >= 0) & (word < len(errors)), held, 0)
+    assert np.array_equal(figures.read_errors(t, data, VDD_CMOS), errors)
+
+
+# -----------------------------------------------------------------------------
 # Bench clock delay
 # -----------------------------------------------------------------------------
 def test_sampling_delay_puts_the_ck8_edge_on_the_phase():
