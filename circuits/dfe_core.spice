@@ -16,10 +16,10 @@ XRC2  VC    VSS   VSS  rhigh  w=1u  l=12.8u  b=0       $ stiff against the DLEV 
 * the 1 um diode above their current spread 2 to 1 over the corners.
 XMLN  NPL   IB    VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
 +     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ 100 uA copy
-XMLP  NPL   NPL   VDD  VDD  sg13_lv_pmos  w=8u  l=1u  ng=1
-+     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XMLQ  VBL   NPL   VDD  VDD  sg13_lv_pmos  w=8u  l=1u  ng=1
-+     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+XMLP  NPL   NPL   VDD  VDD  sg13_lv_pmos  w=40u  l=1u  ng=4
++     as=13.6p  ad=13.6p  ps=82u  pd=82u               $ wide, leaves XMLN 0.4 V at ss_cold
+XMLQ  VBL   NPL   VDD  VDD  sg13_lv_pmos  w=40u  l=1u  ng=4
++     as=13.6p  ad=13.6p  ps=82u  pd=82u
 XMLB  VBL   VBL   VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=9
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ nine DLEV units, 11.1 uA each
 
@@ -49,7 +49,7 @@ XOS   OMP   OMN   CK8N  CK8P  DOP  DON  IB  VCC  VSS  dfe_latch
 *------------------------------------------------------------------------------
 XEP   SEP   SEN   ZP    ZN    ZL    ZI  IB  VCC  VSS  dfe_errpre
 
-* Four DACs give 2.8 mA at code 63, 336 mV across the 120 ohm degeneration.
+* Four DACs give 2.8 mA at code 63, 364 mV across the 130 ohm degeneration.
 * Four idle copies load the other emitter alike.
 XDL0  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VC  VSS  dfe_idac
 XDL1  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VC  VSS  dfe_idac

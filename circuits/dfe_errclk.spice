@@ -9,12 +9,12 @@
 *------------------------------------------------------------------------------
 * Switching pair
 *------------------------------------------------------------------------------
-XRP   VCC   BP    VSS  rppd  w=4u  l=2.218u  b=0     $ 160 ohm, as the preamp loads
-XRN   VCC   BN    VSS  rppd  w=4u  l=2.218u  b=0
+XRP   VCC   BP    VSS  rppd  w=4u  l=2.84u   b=0     $ 200 ohm, as the preamp loads
+XRN   VCC   BN    VSS  rppd  w=4u  l=2.84u   b=0
 XQA   BN    CKP   ET   VSS  npn13G2  Nx=1
 XQB   BP    CKN   ET   VSS  npn13G2  Nx=1
 XMT   ET    VB    VSS  VSS  sg13_lv_nmos  w=152u  l=1u  ng=19
-+     as=30.08p  ad=30.08p  ps=167.5u  pd=167.5u       $ 19 bias units, 300 mV swing
++     as=30.08p  ad=30.08p  ps=167.5u  pd=167.5u       $ 19 bias units, 380 mV swing
 
 *------------------------------------------------------------------------------
 * Delay load
