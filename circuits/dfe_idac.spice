@@ -14,7 +14,12 @@ XMC   OUT   VC    X    VSS  sg13_hv_nmos  w=40u  l=0.45u  ng=4
 *------------------------------------------------------------------------------
 * The units copy the DLEV bias diode, nine of the same device, so their current
 * follows it over every corner. Short units keep the gate charge that a code
-* step pulls from VB small.
+* step pulls from VB small. Four units stay on at every code, because a
+* cascode near cut-off at the lowest codes made the DAC sweep's operating
+* points need gmin stepping. The idle copies carry the same 44 uA on the other
+* emitter, so it cancels at the crossing.
+XMK   X     VB    VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=4
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ always on, 44 uA
 XMU0  X     VB    S0   VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMS0  S0    D0    VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1

@@ -281,8 +281,11 @@ def clock_delay(t, source, ck8, settled=CLOCK_SETTLED, spread=CLOCK_SPREAD):
 DAC_CODES      = 64
 DAC_INPUT      = ("XRSP pos inp 0 rppd w=4u l=2.062u b=0",      # 150 ohm, the CTLE's load
                   "XRSN cm inn 0 rppd w=4u l=2.062u b=0")
-DLEV_INPUTS    = (-0.02, 0.12, 0.26, 0.40)    # V at the summer input
-PATH_STEP      = 0.5        # of a code, in the DLEV sweep
+DLEV_INPUTS    = (-0.02, 0.18, 0.38, 0.58)    # V at the summer input
+# The DLEV sweep stops at whole codes only. At a fractional code a half-on
+# switch sits in series with its saturated unit, and the node between the two
+# is so steep that a third of those points needed gmin stepping at ff_cold.
+PATH_STEP      = 1          # of a code, in the DLEV sweep
 H1_STEP        = 0.1        # of a code, in the h1 sweep
 PATH_MOVE      = 4          # path units for each move of the input
 SETTLE_HOLD    = 24e-9      # each step of the settling run
