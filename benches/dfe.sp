@@ -140,8 +140,8 @@ alter vl4 dc = $vhi
 alter vl5 dc = $vhi
 alter @vckp[pulse] = [ $ckl $ckl 0 20p 20p 1n 2n ]
 alter @vckn[pulse] = [ $ckh $ckh 0 20p 20p 1n 2n ]
-alter @vsp[pwl] = [ 0 0 0.1n 0 5.1n 0.275 10.1n 0 ]
-alter @vsn[pwl] = [ 0 0 0.1n 0 5.1n 0.275 10.1n 0 ]
+alter @vsp[pwl] = [ 0 0 0.1n 0 5.1n 0.35 10.1n 0 ]
+alter @vsn[pwl] = [ 0 0 0.1n 0 5.1n 0.35 10.1n 0 ]
 tran 5p 10.1n
 let z = v(xdfe.zp) - v(xdfe.zn)
 let y = v(xdfe.sep) - v(xdfe.sen)
