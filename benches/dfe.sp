@@ -17,6 +17,11 @@ IIB   vcc   ib    100u
 * -10 C with wcs resistors no gmin or source stepping recovers from it.
 .nodeset v(ib)=0.5
 
+* The DLEV bias chain starts near its own levels too. At ff_cold the h1 step's
+* operating point, which starts from held flops, failed gmin and source
+* stepping without them.
+.nodeset v(xdfe.npl)=0.65 v(xdfe.npc)=1.2 v(xdfe.vcl)=1.5 v(xdfe.vbl)=0.5
+
 *------------------------------------------------------------------------------
 * Data input behind the CTLE's collector load
 *------------------------------------------------------------------------------

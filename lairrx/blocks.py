@@ -22,6 +22,9 @@ CLOCK_STOP     = 1.2e-9
 CLOCK_SETTLED  = 0.6e-9
 CLOCK_SPREAD   = 0.5e-12    # largest spread of the settled delays
 
+# Starting levels of the DFE core's DLEV bias chain, as in the dfe deck
+DLEV_BIAS_START = {"npl": 0.65, "npc": 1.2, "vcl": 1.5, "vbl": 0.5}
+
 # ngspice falls back to a 10 us transient when gmin and source stepping fail.
 # The fallback is cut to ten 1 ps steps, and a log that shows it fails the run.
 OP_FALLBACK    = "optran 1 1 1 1p 10p 0"
@@ -106,9 +109,15 @@ def front_deck(corner, title, subcircuits, codes):
     lines += [instance_line(instance) for instance in kept + wires]
     lines += bias_sources(subcircuits, kept)
     lines += steering_sources(held)
+    lines.append(dlev_bias_nodeset(core.name))
     # gmin steps of a third instead of a tenth, which the steered latches need
     lines.append(".option gminfactor=3")
     return lines, held
+
+
+def dlev_bias_nodeset(core):
+    """Nodeset of the DLEV bias chain below the DFE core instance named core."""
+    return ".nodeset " + " ".join(f"v({core.lower()}.{net})={volts}" for net, volts in DLEV_BIAS_START.items())
 
 
 def control_head():
@@ -383,6 +392,7 @@ def core_lines(corner, title, subcircuits):
     lines += [instance_line(instance) for instance in placed]
     cells = [instance for instance in placed if instance.cell in subcircuits]
     lines += thermal_nodesets(subcircuits, cells)
+    lines.append(dlev_bias_nodeset("xdfe"))
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 
