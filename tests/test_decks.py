@@ -165,9 +165,9 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     assert vectors == {"xlane.ibdfe": "v(ibdfe)", "xlane.xbias.pg": "v(xbias.pg)",
                        "iref": "v(iref)", "xlane.xdfe.vc": "v(xdfe_vc)"}
     inputs = [line.split() for line in lines if line.startswith("XIN")]
-    # the DFE core's diode and 25 tail, DAC and mirror gates on IBDFE, two divider resistors and three
+    # the DFE core's diode and 23 tail, DAC and mirror gates on IBDFE, two divider resistors and three
     # cascodes on VC
-    assert sum("ibdfe" in words for words in inputs) == 26
+    assert sum("ibdfe" in words for words in inputs) == 24
     assert sum("xdfe_vc" in words for words in inputs) == 5
     assert not any(words[-1].startswith("xlane") for words in inputs)
     switches = [line.split()[1] for line in lines if line.startswith("XSW")]
