@@ -323,6 +323,14 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 5
      - Attempt 4 with five passes, each after the first a secant step on the net's own slope, the slope bounded to 0.3 to 1.0 (a net's settled level moved by only 0.06 to 0.9 of a move of its hold level, and the held nets' coupling through the bias block gave early slopes of -38 to +35).
      - Release deck residual 1.03 to 1.31 mV at the four corners against 1.55 to 2.25 mV after six plain passes in the CI run of 2026-12-21, and 31 s less CPU a corner. In the tt lane every other figure stayed within its run-to-run spread, but IBCLK drifted 0.61 mV against 0.36 mV and IBCTLE 2.25 against 1.99 mV, while IBDIV, IBDMX and PC drifted less. A closer level 1 ns after the release does not make a flatter net over the compared window, so it is not kept (signoff sim lane at tt and scratch runs of the release deck, schematic, 2026-12-21).
+   * - error_decisions, error_compared
+     - 1 to 4
+     - The error path rebuilt in four steps (section 4.5): a preamp gain of at least 1, four DLEV DACs on a bias diode of their own units, a data sampler as the error master behind a delay stage, keep-alive units and a replica cascode bias.
+     - On the dfe bench of attempt 4 the error decision turned both ways within 4.5 mV of DLEV and sampled within 2.2 ps of the even sampler at every corner. The tt lane of attempt 3 gave error_wrong 0 of error_compared 30 with hbt_vce 1.868 V, and that of attempt 4 stopped at 27.0 ns at the error demux's last latch (schematic, 2026-12-21). Not landed. The landed lane reads ERR[7:0] of the earlier error path.
+   * - decision_offset_even, _odd, _error
+     - 1 to 10
+     - Offset DACs and the offset bench (section 5.6), the engine's walk inside one transient, units copied from the core's bias unit.
+     - -20.6 to +21.0, -22.4 to +23.2 and -23.7 to +23.9 mV at 3 sigma over 11 of the 12 tt samples against 6 mV (offset bench, schematic, 2026-12-21). Missed, set mostly by the CTLE's offset, which moves by up to 12.4 mV with GHF. Not landed, because the DACs' 126 kit devices doubled the CPU of every deck of the core (dfe bench 138 s a run against 82 s at tt, the train bench's block runs 200 s against 115 s), which with the bench's own 1,307 s would have put CI on two cores at about 121 minutes.
 
 3 Crossed corners
 =================
@@ -456,4 +464,744 @@ At x_ff_hot_low the clock bench stopped again at 14.08 ns at xdmxr.xla3.xqc2, as
 
 The lane ran at x_sf_hot_low and x_ff_slow_passives, the two crossings where a bench had failed before, on the codes trained there (signoff sim lane, schematic, 2026-12-21). At x_sf_hot_low it carried 326 bits with no error, an inner eye of 309.2 mV, model agreement 6.9%, 9.82 pJ/bit and thin_vmax_v 1.245 V. At x_ff_slow_passives it carried 326 bits with no error, 465.8 mV, 5.7%, 11.71 pJ/bit and 1.386 V. Capture margins were at least 268.1 ps setup and 214.6 ps hold at both. The largest held-net drift was 5.26 and 9.43 mV (VC).
 
-Earlier runs of 2026-12-20, before the changes above: the clock bench met every margin at x_ss_cold_high (demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps), and the lane at x_ss_fast_passives carried 334 bits with no error (eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit). 
+Earlier runs of 2026-12-20, before the changes above: the clock bench met every margin at x_ss_cold_high (demux at least 75.4 ps setup and 42.6 ps hold, capture 288.6 and 194.0 ps), and the lane at x_ss_fast_passives carried 334 bits with no error (eye 259.2 mV, model agreement 5.4%, 10.02 pJ/bit).
+
+4 Error path rebuilt, kept in the history and not landed
+========================================================
+
+The rebuilt error path below was run on the schematic and is kept in the project's history (the branch merged without its changes at the commit that says so), because the tt lane on it stops on too small a time step at the error demux's last latch. The landed error path is the earlier one (preamp gain 0.52). The commits named below are in that history.
+
+
+4.1 Design
+----------
+
+The error path was rebuilt in dfe_errpre, dfe_errclk, dfe_idac and the error section of dfe_core. The error preamp has 200 ohm loads over 130 ohm of degeneration, with two Nx=1 input devices a side and a tail of 19 bias units. Four DLEV DACs draw their current from the emitter of the INN side, so the outputs cross where the summer output equals that current times 130 ohm. Four idle copies of the DAC load the other emitter. Each DAC has 63 binary units of 1 by 0.3 um behind a thick-oxide cascode, and four more units that stay on at every code. The units copy a bias diode of nine such units, and their cascode gate VCL is set by a replica one cascode Vgs above that diode, so the units work at the diode's own Vds. The error master is a data sampler (dfe_sampler) clocked through dfe_errclk, a CML pair with the preamp's 200 ohm rppd loads and 38 fF of MIM per side, followed by emitter followers to clock level. The error slave is the dfe_latch on CK8 as before. The DAC cascode divider VC now draws 90 uA and serves the h1 DACs and the bias chain only.
+
+The dfe bench gained two checks of the error decision. With the clock running and DLEV at code 63, the input ramps 30 mV either side of the DLEV crossing and back, and the bench prints the summer output less DLEV where the error flop turns to 1 (error_up_mv) and back to 0 (error_down_mv). With DLEV at code 0, a step of the input from -50 to +50 mV is moved in time by bisection until each decision just takes it, and the bench prints the even sampler's instant (even_instant_ps, the step's midpoint at the input less the CK8 crossing) and the error decision's instant less the even one (error_instant_ps). The train bench's copy of the dfe deck skips both checks.
+
+The lane reads ERR[7:0] as it reads DATA[63:0]. ERR[p] is the error decision on word bit 8p, and each one is compared with the sign of the even summer sample of that bit less DLEV's level at the trained code, taken from the train bench's DAC sweep. Only samples more than 15 mV from that level are judged. The lane prints error_wrong and error_compared beside error_flop_edges. Known-answer tests of the comparison and of the ERR reading are in tests/test_figures.py.
+
+4.2 Results
+-----------
+
+The figures of the committed design (commit 0e95bed and later) are given in the following table. Every figure is from the schematic, from `signoff sim signoff/lane.toml dfe --corner C --samples 0` or `... train --corner C --samples 0`, 2026-12-21. At tt the train figures come from the training inside the lane bench's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ss_hot
+   * - error_instant_ps (dfe)
+     - +1.88
+     - +2.03
+     - +2.19
+     - +2.19
+   * - even_instant_ps (dfe)
+     - -22.89
+     - -22.89
+     - -18.98
+     - -27.42
+   * - error flop turns to 1, mV from DLEV (dfe, code 63)
+     - +1.13
+     - -0.06
+     - -1.07
+     - +4.45
+   * - error flop turns to 0, mV from DLEV (dfe, code 63)
+     - -1.58
+     - -3.03
+     - -2.15
+     - -1.82
+   * - DLEV at code 63, mV (dfe)
+     - 340.5
+     - 292.9
+     - 328.5
+     - 348.9
+   * - settle_ps, h1_settle (dfe)
+     - 30.06
+     - 31.57
+     - 23.91
+     - 38.61
+   * - icc_ma (dfe)
+     - 24.18
+     - 23.29
+     - 25.24
+     - 23.26
+   * - preamp gain at its crossings (train)
+     - 1.24
+     - 1.18
+     - 1.26
+     - not run
+   * - DLEV at code 63 over the largest main cursor (train)
+     - 1.40 (341.1 against 243.5 mV)
+     - 1.43 (292.3 against 203.9 mV)
+     - 1.24 (328.7 against 265.4 mV)
+     - not run
+   * - DAC sweep points that needed gmin stepping (train)
+     - 12, none by source stepping or transient
+     - 26, none by source stepping or transient
+     - 6, none by source stepping or transient
+     - not run
+   * - opening_mv, word_clocks (train)
+     - trained in the lane bench (codes only)
+     - 235.9, 29,175
+     - 348.1, 29,969
+     - not run
+
+The train bench was not run at ss_hot on the committed design.
+
+4.3 Design failures
+-------------------
+
+Each failure met while the path was rebuilt is listed in the following table with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - dfe_errpre
+     - With 160 ohm loads over 120 ohm and one input device a side, the preamp's gain at its crossings was 0.88 at ss_cold (median over the DLEV codes, train bench DAC sweep, schematic). The emitter and base resistance of one Nx=1 device added about 34 ohm to the degeneration.
+     - Two devices a side and 200 ohm loads over 130 ohm. The gain is 1.18 at ss_cold, 1.24 at tt and 1.26 at ff_cold (train bench DAC sweep, schematic).
+   * - dfe_core
+     - The first DLEV bias mirror used 8 um thin PMOS at VDD. At ss_cold their Vgs of 0.92 V left the 100 uA copy 0.22 V of Vds, and DLEV at code 63 was 245.7 mV against a largest main cursor of 205.0 mV (ratio 1.20, train bench, schematic).
+     - 40 um PMOS first, then the bias chain at VCC with a thick-oxide cascode over the copy (row below).
+   * - dfe_core
+     - With the DLEV cascodes on VC, the unit drains sat 0.28 V above the diode's at ff_cold and 0.06 V below it at ss_cold. DIBL of the 0.3 um units put the current per DAC at 839 uA at ff_cold and 642 uA at ss_cold (scratch operating points of the DAC deck at code 63), so DLEV at code 63 reached 376.6 mV at ff_cold, the summer's own largest output (377 mV), and the dfe deck's DLEV ramp found no crossing there.
+     - The DLEV cascodes take VCL from a replica cascode diode stacked on the units' bias diode. The current per DAC is then 733 uA at ff_cold and 653 uA at ss_cold (same scratch decks).
+   * - dfe bench
+     - After the replica was added, the h1 step's operating point (flops held by .ic) failed gmin and source stepping at ff_cold.
+     - Nodesets on the four nodes of the DLEV bias chain. The h1 step then settles in 23.9 ps at ff_cold (scratch copy of the deck).
+   * - train bench
+     - The top DLEV code's crossing lay beyond the DAC sweep's highest input (0.40 V at the summer input) at tt, so the lane stopped in its training.
+     - The sweep's inputs go to 0.58 V. The cubic through four inputs 0.2 V apart is less exact on a bent preamp, up to 1.75 mV on the test's synthetic one.
+   * - train bench
+     - With the inputs at 0.58 V the DAC sweep needed gmin stepping at 21 of its points at ss_cold and 31 at ff_cold (12 and 15 of them after dynamic gmin failed), though none fell back to the transient operating point (scratch DAC decks of the design before the keep-alive units).
+     - See the finding below. Four units always on in each DAC (and in each idle copy, so the current cancels at the crossing) and a sweep that stops at whole codes only.
+
+4.4 The DAC sweep and its path
+------------------------------
+
+The sweep points that needed stepping were located by running the DAC deck with unbuffered output, so that each stepping note falls beside the sweep's progress line. They were not spread along the path. Two causes were found, each tested on its own at ff_cold.
+
+- At a fractional code, as the path interpolates the code pins, a switch gate sits between its levels. The half-on switch is then in series with its saturated unit, and the node between the two is very steep. With whole codes only, the stepped points fell from 31 to 13.
+- The 13 left were all at DLEV codes 1 to 7 and at the carries near 15 and 16, at every input. There the four thick-oxide cascodes carry under 80 uA each and sit near cut-off, so their source node moves steeply with the code. With four units always on in every DAC, only the first operating point of each sweep needed stepping (2 points).
+
+Half codes with the keep-alive units still needed 25 stepped points. The path matters because each DC sweep point starts from the one before. A sweep run from its middle begins with gmin stepping from scratch and meets a different set of those points, which is why each half of the earlier sweep ran on its own.
+
+4.5 Attempts
+------------
+
+Each attempt is listed in the following table with its change and the figure it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 45 30
+
+   * - Row
+     - Attempt
+     - Change
+     - Figure (run)
+   * - error path (dfe bench)
+     - 1
+     - Preamp with 160 ohm loads over 120 ohm, one input device a side, 1.9 mA tail. Four DLEV DACs of 1 by 0.3 um units on a diode of nine units, fed through 8 um thin PMOS at VDD. Clock stage with 160 ohm loads, 38 fF of MIM and emitter followers. Error master dfe_sampler. VC divider at 90 uA.
+     - tt: DLEV at code 63 317.7 mV, the error flop turned at -1.0 and -3.6 mV from it, error_instant_ps +1.88, even_instant_ps -22.42, settle_ps 29.05, icc_ma 25.29 (dfe bench, schematic). ss_cold: preamp gain 0.88, DLEV at code 63 245.7 mV against a largest main cursor of 205.0 mV, training met with an opening of 237.6 mV in 29,949 word clocks (train bench, schematic).
+   * - error path (dfe bench)
+     - 2
+     - As 1 with 200 ohm loads over 130 ohm, two input devices a side, 40 um bias PMOS, 200 ohm clock stage loads.
+     - error_instant_ps +0.78 (tt), +0.94 (ss_cold), +0.47 (ss_hot). DLEV at code 63 367.9, 291.3 and 356.6 mV. Error flop turns at +0.86 and -1.25 mV (tt), +0.06 and -3.04 mV (ss_cold), +4.28 and -1.60 mV (ss_hot). settle_ps 30.17, 31.62, 38.72 (dfe bench, schematic). The lane at tt stopped in training, because the top DLEV crossing lay beyond the DAC sweep's highest input.
+   * - error path (train and lane)
+     - 3
+     - As 2 with four keep-alive units in each DAC, the DAC sweep at whole codes over inputs to 0.58 V, and the dfe deck's DLEV ramp to 0.7 V differential.
+     - ss_cold: gain 1.18, DLEV at code 63 287.1 mV against 203.9 mV (ratio 1.41), opening 235.9 mV in 30,639 word clocks, DAC sweep without a transient operating point (25 points by gmin stepping). tt DAC sweep: gain 1.24, DLEV at code 63 365.0 mV. ff_cold: DLEV at code 63 376.6 mV, the summer's own limit, and the dfe deck found no crossing, so training failed. Lane at tt: 0 errors in 326 bits, eye 357.8 mV, error_wrong 0 of error_compared 30, error_flop_edges 22, error_line_edges 0, 11.72 pJ/bit, but hbt_vce 1.868 V at xdfe.xckr.xqa (train and lane benches, schematic).
+   * - error path (all benches)
+     - 4
+     - As 3 with the DLEV cascode gate VCL from a replica over the units' diode, the bias chain at VCC, nodesets on that chain, and a clock stage whose 200 ohm loads hang from a common 447 ohm resistor with no followers and 52 fF of MIM.
+     - dfe bench: error_instant_ps +1.88 (tt), +2.03 (ss_cold), +2.19 (ff_cold), +2.19 (ss_hot), the error flop turning both ways within 4.5 mV of DLEV at every corner, h1_settle 30.06, 31.57, 23.91 and 38.61 ps. Train: gain 1.18 (ss_cold) and 1.26 (ff_cold), DLEV over the largest main cursor 1.43 (ss_cold), 1.40 (tt, lane bench training) and 1.24 (ff_cold, missed). Lane at tt: stopped at 27.0 ns on too small a time step at xlane.xdmxr.xla3.xqc2, the error demux's last latch, after a NaN in the npn13G2 self-heating, so no lane figure (schematic, lane bench, 2026-12-21).
+
+4.6 Open items
+--------------
+
+DLEV at code 63 reaches only 1.24 times the largest main cursor at ff_cold, where the summer's own output tops out near 377 mV, so the window for DLEV's full scale there is 345 to 377 mV. The units still spread by 12% between ss_cold and ff_cold against the summer's swing. A unit current set by a voltage across rppd, so that it tracks the summer's loads, is the next step.
+
+The lane of the committed design stopped at tt on too small a time step at the error demux's last latch (xlane.xdmxr.xla3.xqc2) after a NaN in the npn13G2 self-heating, the failure already met at x_ff_hot_low. The error rows are therefore measured only on the design of attempt 3 (0 wrong of 30 at tt). Training was not run at ss_hot on the committed design, and no lane ran at the other corners.
+
+The captured error line held still in the tt lane of attempt 3 (error_line_edges 0) while the error flop toggled 22 times. The line retimes one even decision in four, and with DLEV near the middle of the 1 level few of those are 1. The compared decisions were therefore mostly those of 0 bits far below DLEV.
+
+The DLEV bias nodes VBL and VCL are not held through the lane's start. VBL carries about 4.8 pF of unit gates and charges at 100 uA.
+
+
+5 Offset DACs and offset bench, kept in the history and not landed
+==================================================================
+
+The offset DACs and the offset bench below were built and run on the schematic and are kept in the project's history (the merge of the offset DAC branch and its revert), because they put CI on two cores beyond its 120 minutes (section 2, ci_time attempt 3). The landed lane has no offset DAC, and the offset rows stay on the pending list.
+
+
+5.1 Offset DACs
+---------------
+
+Each decision has a sign and magnitude current DAC (dfe_ofsdac) that pulls its
+magnitude from one output of its stage: OFSE at SEP/SEN, OFSO at SOP/SON and
+OFSR at ZP/ZN. Bit 6 set pulls from OUTP, so a positive code raises the
+decision's input, which is the sense in which rtl/offset_engine.sv steps. Each
+side has its own thick-oxide cascode at VC and its own binary cells, and every
+cell has its own magnitude and sign switches, so the unit does not move with
+the code. Eight units on each side are always on, so that a side at code 0
+never lets its cascode source float. Every DAC mirrors the core's 100 uA bias
+unit. The summers' units are 1.18 by 1 um (14.8 uA) and the error DAC's units
+0.6 by 4.6 um, a step of about 0.95 mV at the summer output behind the error
+preamp's gain of 0.52. The unit size is a parameter of the subcircuit (wu, lu)
+set on each instance.
+
+The unit is not set by a voltage across rppd. That form was built first and
+spread more over corners than the rppd loads alone (attempts 2 and 3 below),
+so the DACs use the other form that the review allows, a fixed unit with 63
+steps either way to spare.
+
+The DAC figures at the four corners are given in the following table. They
+come from the offset bench on the schematic, `signoff sim signoff/lane.toml
+offset --corner C --samples 0`, on the committed circuit (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Even step (mV)
+     - Odd step (mV)
+     - Error step (mV)
+     - Smallest range (mV)
+     - CPU (s)
+   * - tt
+     - 1.009
+     - 1.013
+     - 1.018
+     - 63.6
+     - 77
+   * - ss_hot
+     - 1.056
+     - 1.065
+     - 1.097
+     - 66.5
+     - 109
+   * - ss_cold
+     - 0.792
+     - 0.796
+     - 0.901
+     - 49.9
+     - 85
+   * - ff_cold
+     - 0.978
+     - 0.980
+     - 0.964
+     - 60.7
+     - 83
+
+Every step is within 1.2 mV and every range beyond 48 mV either way. The
+summers' ranges at ss_cold (49.9 and 50.1 mV) leave the least margin. The
+error step follows the error stage's gain (0.496 to 0.538 over the corners),
+so it must be scaled again with any change of the error preamp.
+
+5.2 Offset bench
+----------------
+
+The bench (lairrx/offset.py, bench offset) holds the pads idle at VTERM through
+two 50 ohm rppd legs and the pads' own rx_pad, with the CTLE and dfe_core wired
+and loaded as in the lane and a bench clock at CK8 levels through 50 ohm. The
+termination's replica arrays and the clock buffer are left out, because they
+bear on no decision at idle and cost most of a run. The whole measurement is
+one ngspice run, since a mismatch sample holds within one run only.
+
+The offset engine's rule runs inside one transient, which stops 35 ps after a
+sampling edge, reads the decision on its sampler and writes the next code (the
+error decision is read on its flop, 65 ps after its edge). Each code is held
+for two periods and the last decision read. Even and odd step together and the
+error decision after both are done, with GHF 3, GLF 7, H1 and DLEV at code 0.
+A decision is done at its second sign change, with its code set to the mean of
+the two codes where the sign changed, a half rounded up, as the offset engine
+does. The two edges give each decision's offset before calibration and its
+hysteresis split. After calibration they give its thresholds after a held 0
+and a held 1, each edge taken at the middle of its code step, so the split
+and the thresholds carry up to one step of quantization. The thresholds at
+GHF 7, 11 and 15 are those at GHF 3 less the change of the chain's offset at
+the summer output from GHF 3 (operating points at each code with the
+calibrated codes), because the latch's own threshold does not move with GHF.
+The DAC steps and ranges come from operating points at full scale either way,
+the error step referred to the summer output through the error stage's gain
+in the same operating points. The error decision's offset before calibration
+is given with every offset code at 0, the even code's share added back.
+
+5.3 Results
+-----------
+
+The decision figures over the locked tt samples are given in the following
+table (schematic, `signoff sim signoff/lane.toml offset --corner tt`, 12
+samples, sample 10 without a figure). That run had the error DAC of attempt 7
+(1.126 mV a code at tt). The committed error DAC (attempt 10) was run at the
+four corners only, so the error figures of the table are not yet those of the
+committed circuit. The even and odd figures are, since the error DAC loads
+only ZP and ZN. Each decision figure is the threshold
+farthest from zero over both previous decisions and the four GHF codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean +- 3 sigma (mV)
+     - Extremes (mV)
+   * - decision_even_mv
+     - 0.19
+     - 6.92
+     - -20.57 to 20.96
+     - -8.30, 12.88
+   * - decision_odd_mv
+     - 0.38
+     - 7.60
+     - -22.43 to 23.18
+     - -8.27, 15.03
+   * - decision_error_mv
+     - 0.12
+     - 7.94
+     - -23.70 to 23.94
+     - -9.66, 15.24
+   * - even offset before calibration
+     - -3.95
+     - 16.23
+     - -52.65 to 44.75
+     - -31.71, 31.19
+   * - error offset before calibration
+     - -1.50
+     - 30.98
+     - -94.44 to 91.45
+     - -58.05, 65.42
+   * - even, odd, error split
+     - 2.87, 3.80, 4.68
+     - 1.44, 1.59, 2.54
+     - not taken
+     - 0 to 8.02
+   * - chain offset change, GHF 3 to the farthest code
+     - -0.62
+     - 5.69
+     - -17.68 to 16.45
+     - -12.37, 5.77
+
+Sample 10 stopped at 2.665 ns on too small a time step at the CTLE's input
+device (xctle.xq1), so the rows are not measured on all 12 samples. CPU was 64
+to 192 s a sample (109 s on average), more where the offset is large, because
+the walk visits every code from 0 to the edges.
+
+The nominal corners without mismatch gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decision_even_mv
+     - decision_odd_mv
+     - decision_error_mv
+     - Splits, even, odd, error (mV)
+   * - tt
+     - -2.52
+     - 2.53
+     - -5.60
+     - 4.04, 5.06, 10.18
+   * - ss_hot
+     - -3.70
+     - -4.79
+     - -7.13
+     - 6.34, 8.52, 13.17
+   * - ss_cold
+     - -1.98
+     - -2.78
+     - -4.95
+     - 3.17, 4.77, 9.01
+   * - ff_cold
+     - -1.47
+     - 1.47
+     - 4.34
+     - 1.96, 2.94, 8.67
+
+With the committed error DAC the error decision's split reads about twice
+what it read with attempt 7's (5.63 mV at tt, 8.25 mV at ss_hot). The long
+units put more capacitance on the DAC's cascode source, which may settle more
+slowly within the two periods a code. This was not checked.
+
+The three rows are missed. The miss is set by the CTLE. The chain's offset at
+the summer output moves with GHF by up to 12.4 mV from GHF 3 to GHF 15 (5.7 mV
+sigma over the 11 samples), and the offsets before calibration (16 mV sigma,
+even and odd alike) come mostly from the CTLE. Both follow the degeneration
+monotonically, from +2.0 to -5.8 mV over GHF 3, 7, 11 and 15 in sample 1.
+
+5.4 CTLE tails
+--------------
+
+circuits/ctle.spice was not changed. Its HF stage has separate
+tails of 44 by 0.4 um, the shelf stage 56 by 0.4 um and the low-frequency pair
+18 by 0.4 um. The tails were tried at four times their length and width
+(so a quarter of the threshold mismatch) in a scratch copy, on tt sample 2:
+the chain's offset change from GHF 3 moved from -12.37 to -12.57 mV and the
+even offset before calibration stayed at -31.71 mV, so the tails do not set
+the shift. The shift falls as the degeneration between the HF stage's
+emitters grows (676 ohm at GHF 3 to 2180 ohm at GHF 15), as a mismatch of the
+HF input pair itself would, and that pair is one Nx=2 instance a side, which
+the kit gives a single area mismatch. Splitting it into several Nx=1
+instances a side, as the summer and the sampler are, is the next step. It was
+not run, because it moves the CTLE's input capacitance and peaking (locked
+rows ctle_peak, ctle_boost and return loss at every corner).
+
+5.5 Memory split
+----------------
+
+No change was made to the samplers. At tt without mismatch the data splits
+are 4.0 mV (even) and 5.1 mV (odd), and at ss_hot 6.3 and 8.5 mV, each
+within one code step (1.0 to 1.1 mV) of the edges found. Over the tt samples
+the even and odd splits are 2.9 and 3.8 mV on average. With the GHF shift
+first in the miss, no attempt on the split was run.
+
+5.6 Attempts and failures
+-------------------------
+
+Each attempt below is on the schematic, from the offset bench in working runs
+outside signoff's build folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - #
+     - Change, cause and fix
+     - Figure (run)
+   * - 1
+     - Up and down staircases of each code over the whole range, one code a
+       period, with the pads and clock buffer of the lane. About 8 CPU s a ns
+       of transient, 64 ns in all. Replaced by the engine's own walk, which
+       stops the transient at each read (stop and resume).
+     - No figure, the first run stopped after 250 s of CPU. tt, 2026-12-21.
+   * - 2
+     - Unit set by VCC less an NMOS diode across rppd (26 kohm), cascode
+       4 by 0.45 um. The cascode starved at full scale (its source at 0.09 V,
+       the units in triode).
+     - Even range 30.6 mV, step 0.49 mV. tt.
+   * - 3
+     - As 2 with the cascode at 20 by 0.45 um and 17.7 kohm. The step
+       follows VCC and the diode drop as well as rppd.
+     - Even step 0.794 mV at ss_cold and 1.139 mV at ff_cold (1.43), error
+       0.810 and 1.283 mV (1.58, beyond 1.2 mV).
+   * - 4
+     - Units copied from the 100 uA bias unit (1 by 1 um, then 1.18 by 1 um).
+       Kept for the summers' DACs.
+     - Even step 0.680 to 0.851 mV (1.25), then 0.792 to 0.980 mV over
+       ss_cold and ff_cold.
+   * - 5
+     - Error DAC from an NMOS copy of the bias unit driving its diode
+       directly. An NMOS copy cannot source the diode's current, so the
+       diode sat at 0 V.
+     - Error step 0.0001 mV, ff_cold. Fixed with a PMOS mirror.
+   * - 6
+     - Error DAC through a thin-oxide PMOS mirror on VDD, then a thick-oxide
+       one on VCC, units 1.18 by 1 um at 2.2 uA. The units ran in weak
+       inversion (diode at 0.36 V at ss_cold).
+     - Error step 0.498 to 0.846 mV (1.70), then 0.587 to 0.957 mV (1.63).
+   * - 7
+     - Error units 0.6 by 2 um against a 4 by 2 um diode.
+     - 0.690 to 1.060 mV (1.54), then scaled by 1.12 (table of section 1).
+   * - 8
+     - Unit sizes written as subcircuit parameters with their junction areas
+       as expressions of them. The summers' DACs then moved nothing in the
+       transient and the walks ran to their time-out. Junction areas written
+       as fixed values, with which the same deck's operating point gave the
+       full-scale swing.
+     - Walk time-out at ss_cold. Cause not found.
+   * - 9
+     - One period at each code in the walk (no always-on units, before the
+       summers' DACs had their own bias). The edges came out wider than with
+       two periods, from the DAC's settling.
+     - Even edges 5 and -6 against 4 and -4, tt without mismatch. Two
+       periods kept.
+   * - 10
+     - The error DAC of attempt 7 (PMOS mirror on VCC with a cascoded NMOS
+       copy of the bias unit) cost the dfe bench its operating points at tt:
+       the final operating point of the offset search and the h1 step's
+       failed gmin and source stepping. A reference across rppd in its place
+       converged (h1_settle 30.18 ps). Committed: the error DAC's units are
+       0.6 by 4.6 um copies of the bias unit itself, with no mirror of their
+       own.
+     - dfe at tt: operating points lost with attempt 7. With attempt 10,
+       h1_settle 30.18 ps, offset_mv -0.14 mV, dlev_mv 297.6 mV, h1_step_mv
+       120.7 mV. Error step 0.901 to 1.097 mV over the corners.
+
+5.7 Open items
+--------------
+
+- The three decision_offset rows are missed (section 3) and stay pending.
+  The CTLE's GHF-dependent offset comes first, the memory split second.
+- The 12 tt samples were run with the error DAC of attempt 7, so the
+  error figures of section 3 must be taken again on the committed circuit.
+- tt sample 10 stops on too small a time step at the CTLE's input device
+  during the walk, so the rows are not measured on all 12 samples.
+- The bench costs 61 to 110 CPU s at a corner and 64 to 192 s a sample
+  (about 1,520 s for the four corners and 11 samples), against an aim of 40 s
+  a run. The walk's cost grows with the offset. With the CTLE's offset cut
+  the walks shorten.
+- The error DAC is sized for the landed error preamp (300 ohm loads, gain
+  0.52). With the reworked error path its unit must be scaled again.
+- The thresholds at GHF 7, 11 and 15 are taken from operating points, not
+  from walks at those codes.
+- The lane and train deck writers accept the offset codes (Codes.ofse,
+  ofso and ofsr, default 0), but the train and lane benches do not yet drive
+  trained codes, and the link table does not yet carry the offsets, splits
+  and steps (measure_offsets returns them).
+
+
+6 Offset calibration logic
+==========================
+
+
+The offset engine (rtl/offset_engine.sv) calibrates the even, odd and error decisions with the far end idle, as the firmware's first training step. It writes H1 and DLEV to 0, GHF to the first CTLE search candidate, GLF to 7 and the three offset codes to +0. Each step writes the codes, discards the CTLE search's blanking count (12 cycles at reset) and judges each decision by the majority of its bits over the OFS_CONFIG window (8 cycles at reset, 512 even, 512 odd and 128 error bits). A code steps by one toward zero offset, and a decision is calibrated after its reading has changed twice, at the mean of the two change codes with a half rounded up. The even and odd decisions run together and the error decision after both. A step takes 23 cycles (46 word clocks), and the reset time-out is 3000 cycles (6,000 word clocks, the training budget's share).
+
+The codes are sign and magnitude with bit 6 the sign, and a positive code moves a decision toward 1. The engine works in two's complement and always writes zero as +0. A -0 written by the bus is held as written. The DAC circuit must use the same polarity, or every decision runs to a rail and ends in the time-out.
+
+The link table carries three new lines, each with one value for the even, odd and error decision: offset_mv (the threshold at code 0, referred to the summer output), split_mv (the hysteresis split) and ofs_step_mv (the DAC step). The harness decides each bit as the sign of its input plus the code times the step, less the offset, plus half the split toward that latch's own previous decision. The error latch's input is the even summer output less DLEV, so OFSE moves it as well. The far end sends zeros until the first STATUS read that shows OFS_DONE. A table written without offset terms gets 0 mV offset, 0 mV split and 1.0 mV a code, and the writer then prints offset_terms_default = 1 and notes it in the table. The train bench does not yet pass measured terms, so its tables carry these defaults.
+
+The figures below are from the logic bench (``signoff sim signoff/lane.toml logic``, RTL and firmware under Verilator on the committed link tables, model, fixed seeds) and were met in its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Case
+     - Table terms (even, odd, error)
+     - Result
+   * - normal, seed 1
+     - offsets 4.4, -6.1, 7.3 mV, splits 2.5, 2.5, 3.0 mV, 1.1 mV a code
+     - OFSE 4, OFSO -5, OFSR 3 in 635 word clocks, trained in 29,335 word clocks (28,585 before, without the offset step)
+   * - offset, seed 9
+     - offsets 18.7, -14.6, 22.0 mV, splits 3.0, 3.0, 4.0 mV, 1.1 mV a code
+     - OFSE 17, OFSO -13, OFSR 3 against middles 17.00, -13.27 and 3.00, in 1,233 word clocks
+   * - deadband, seed 11
+     - offsets 5.0, -10.6, 15.9 mV, splits of six steps (7.2 mV at 1.2 mV a code), 0.2 mV noise
+     - OFSE 4, OFSO -9, OFSR 9 against middles 4.17, -8.83 and 9.25, in 1,785 word clocks
+   * - offset_range, seed 10
+     - even offset 80 mV against 63 mV of reach
+     - firmware status 8 (LAIRRX_ERR_OFS_TIMEOUT) after 6,037 word clocks, OFSE at +63, no trim started
+
+The bench still gives failures = 0 and untrimmable_timeout = 1, and it prints offset_word_clocks = 635. Seeds 1 to 20 of the offset, deadband and normal tables all ended within one code of the middles, and seeds 1 to 12 of normal training all passed (28,383 to 30,497 word clocks). The planted fault lms_dlev_sign still applies and fails the bench (failures = 11).
+
+Two faults of the engine were planted in scratch copies to check that the cases see them, and neither is kept. With the code left at the second change code instead of the mean, the deadband case missed on all three decisions (OFSE 1, OFSO -6, OFSR 9 against middles 4.17, -8.83 and 12.25). With the error decision calibrated together with the data decisions, the offset case gave OFSR 7 against a middle of 3.00 and the normal case OFSR 4 against 2.64. A first offset table (even threshold 9.3 mV, error 20.2 mV) did not show the second fault, because the even code settled before the error code, so the even threshold was raised to 18.7 mV.
+
+Adding three code outputs to rx_logic broke the reset bench's wildcard instance in Icarus, which refuses a port with no signal of its name. The bench now declares and checks the three codes and reads every address up to 0x68, and the reset test gives unknown_outputs = 0. Synthesis grew from 7,288 to 9,337 cells, mostly the two 64-bit bit counts.
+
+
+7 Sampling phase
+================
+
+
+The model chooses each GHF code's sampling phase by the eye that it predicts once h1 and DLEV are trained. The candidates run over the pulse's main lobe, where the pulse stands at half its peak or more, in 1 ps steps, and the step either side of the best is searched again in tenths, because each change of the h1 code makes the eye ripple by up to 0.5 mV between candidates. At each candidate the h1 code is the one nearest to the first post-cursor divided by the settled fraction, because sign-sign LMS drives the d[k-1] part of the residue (c1 less f times h1) to zero, and the DLEV code is the one nearest to the main cursor. The opening is the statistical eye at 1e-12 with 1.5 mV rms noise and 0.5 ps rms random jitter through the slope at that candidate, with the h1 term applied as f d[k-1] + (1 - f) d[k-3]. A code whose best opening is still negative is reported closed, and the train and lane benches print a line that says so with that opening and its phase. The train bench prints the chosen phase (sampling_phase_ps), the predicted eye there (phase_opening_mv), the codes that the prediction assumes (phase_h1_code, phase_dlev_code) and, for comparison only, the peak-distortion phase of the untrained pulse (peak_distortion_phase_ps).
+
+7.1 Results at the four corners
+-------------------------------
+
+The train bench was run at each corner at commit e283829 of branch phase (`signoff sim signoff/lane.toml train --corner C --samples 0`, schematic block runs, RTL and firmware under Verilator on the model). Its figures are compared with main's (the README's CI run of commit e384879) in the following table. The phases, openings and h1_ratio are model figures, and the codes and word clocks come from the logic on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - sampling phase (ps), main
+     - 3728.52
+     - 3734.38
+     - 3728.52
+     - 3724.61
+   * - sampling phase (ps), branch
+     - 3728.67
+     - 3734.37
+     - 3729.37
+     - 3724.56
+   * - predicted eye at that phase (mV)
+     - 317.9
+     - 273.6
+     - 239.6
+     - 350.9
+   * - H1 and DLEV assumed by the choice
+     - 44, 47
+     - 39, 38
+     - 46, 49
+     - 45, 53
+   * - H1 and DLEV trained, main
+     - 45, 47
+     - 40, 38
+     - 46, 49
+     - 45, 53
+   * - H1 and DLEV trained, branch
+     - 44, 47
+     - 40, 38
+     - 45, 50
+     - 46, 53
+   * - vertical_opening (mV), main
+     - 316.0
+     - 270.5
+     - 236.8
+     - 350.9
+   * - vertical_opening (mV), branch
+     - 317.9
+     - 270.5
+     - 237.6
+     - 348.1
+   * - training word clocks, main
+     - 29,323
+     - 30,647
+     - 32,261
+     - 32,039
+   * - training word clocks, branch
+     - 28,159
+     - 28,889
+     - 30,959
+     - 31,023
+   * - h1_ratio, main
+     - 0.387
+     - 0.416
+     - 0.403
+     - 0.343
+   * - h1_ratio, branch
+     - 0.385
+     - 0.417
+     - 0.391
+     - 0.344
+
+TRIM (27, 47, 17 and 12), GHF 11 and GLF 7 are the same as main's at every corner, and no code was reported closed. On the specified channel the choice lies within 1 ps of the peak-distortion phase at GHF 11, so the trained lane barely moves. The two rules part where the h1 DAC is at its top and on a lossy channel. At GHF 3, where H1 is at code 63, the choice is 3.1 ps later than the peak-distortion phase at ss_cold and 4.9 ps later at ff_cold, with a predicted eye 7.6 and 16.1 mV wider (the link model at commit e283829 on the same train runs).
+
+7.2 Phase scan of the transistor lane at tt
+-------------------------------------------
+
+The lane was run at tt with the bench clock moved from the chosen phase and the codes fixed as trained there, one `signoff sim signoff/lane.toml lane --corner tt --samples 0` run for each offset with LAIRRX_PHASE_OFFSET_PS set (`make phase_scan PHASE_OFFSETS="-10 -5 0 5 10"`, run folders build/phase_scan/tt_OFFSET). These runs were made at commit 9b3f21f, whose search had no refinement in tenths and chose 3729.27 ps, 0.60 ps later than the final rule's 3728.67 ps on the same block runs. The trained codes were the same (TRIM 27, GHF 11, GLF 7, H1 44, DLEV 47). The scan is outside CI. Its table, written by `python -m lairrx.phase_scan table`, is committed as doc/phase_scan_tt.txt, and its figures are given in the following table. Lane figures come from the transistor lane (schematic, 326 bits compared in each run), and model figures from the link model rebuilt from the chosen-phase run's block runs. The model's eye on the same bits is its noiseless inner eye over the bits that the lane compared, and the other two model eyes are statistical at 1e-12, with the codes fixed and with h1 and DLEV retrained at that phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 11 11 11 11 11 11 11 11
+
+   * - Offset (ps)
+     - Errors
+     - Lane eye (mV)
+     - Lane h1 residue (mV)
+     - Error flop edges
+     - Model eye, same bits (mV)
+     - Model h1 residue (mV)
+     - Model eye, codes fixed (mV)
+     - Model eye, retrained (mV)
+   * - -10
+     - 0
+     - 245.8
+     - +34.4
+     - 0
+     - 306.1
+     - +28.0
+     - 233.6
+     - 288.6
+   * - -5
+     - 0
+     - 313.7
+     - +17.5
+     - 0
+     - 356.6
+     - +12.6
+     - 286.1
+     - 310.2
+   * - +0
+     - 0
+     - 364.3
+     - +2.3
+     - 0
+     - 379.8
+     - -1.6
+     - 315.5
+     - 317.8
+   * - +5
+     - 0
+     - 356.3
+     - -11.5
+     - 0
+     - 345.1
+     - -14.6
+     - 281.5
+     - 309.6
+   * - +10
+     - 0
+     - 322.5
+     - -23.8
+     - 46
+     - 297.4
+     - -26.2
+     - 232.8
+     - 284.4
+
+Every run gave 0 errors. The lane's eye with the codes fixed peaks between 0 and +5 ps (a parabola through the -5, 0 and +5 ps runs puts it at +1.8 ps), and its h1 residue crosses zero near +0.8 ps, where the model's crosses near -0.6 ps. The lane loses eye faster on the early side than the model does (245.8 mV at -10 ps against the model's 306.1 mV on the same bits) and more slowly on the late side (322.5 against 297.4 mV at +10 ps). The model with h1 and DLEV retrained at each phase still predicts its widest eye at the chosen phase, so it does not confirm that the lane's eye at +10 ps would exceed the chosen phase's once h1 follows. The error flop toggled 46 times at +10 ps, where the h1 over-cancellation of 23.8 mV puts summer samples near DLEV, and not at all at the other phases.
+
+7.3 24 dB channel
+-----------------
+
+The AC responses of the tt train run were put through the channel's S21 with 8 dB more loss at 8 GHz, split evenly between skin and dielectric loss (24.00 dB in all, as tests/cases/make_lossy_pulse.py applies it). At GHF 3 the peak-distortion measure is below zero at every phase within half a UI of the peak (at most -13.7 mV), and the old rule picked the baseline at 29,453 ps, a main cursor of 0.0002 mV against a 164.3 mV peak. The new rule gave the results in the following table (model, the link model at commit e283829 on the tt train run listed above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - GHF
+     - Peak (mV) at (ps)
+     - Chosen phase (ps)
+     - Predicted eye (mV)
+   * - 3
+     - 164.3 at 3742.2
+     - 3734.3
+     - -81.0, closed
+   * - 7
+     - 155.0 at 3740.2
+     - 3732.3
+     - -16.2, closed
+   * - 11
+     - 144.4 at 3738.3
+     - 3728.1
+     - 77.3
+   * - 15
+     - 132.6 at 3734.4
+     - 3720.8
+     - 74.5
+
+The GHF 3 pulse is kept as tests/cases/lossy_pulse.txt. Its test holds that the new rule samples within half a UI of the peak and above 90% of it, that the old rule lands on the baseline, and that the eye is reported closed.
+
+7.4 Attempts and failures
+-------------------------
+
+Each step is listed in the following table with what was met and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Item
+     - What was met and its cause
+     - What was done
+   * - phase rule
+     - The peak-distortion rule ignores the h1 DAC's reach and the jitter through the slope. Where its measure is negative near the peak, its maximum is the pulse's baseline, where the measure is about zero.
+     - Replaced by the widest predicted eye over the main lobe, with closed eyes reported.
+   * - 1 ps search
+     - At commit b96d184 the eye at the peak-distortion phase was up to 0.5 mV wider than at the chosen phase (ss_hot and ff_cold at GHF 11), because the h1 code steps between 1 ps candidates. The LMS then left H1 one or two codes from the assumed code (tt +1, ss_hot +2, ss_cold -1), and at ss_hot the trained eye was 266.3 mV against main's 270.5 mV (model, train runs of that commit).
+     - The step either side of the best is searched again in tenths (commit e283829), and the train runs above were made with it. The assumed and trained H1 codes then agree at tt and differ by one code at the other corners (ss_hot +1, ss_cold -1, ff_cold +1). The cause is not measured. Sign-sign LMS settles on medians of the PRBS7 levels rather than on the post-cursor itself, which can account for one code. The trained eye is 2.0 to 3.1 mV below the predicted one there, and 2.8 mV below main's at ff_cold.
+   * - test time
+     - The search runs the statistical opening about 100 times a code, which at first added about 26 s of CPU to a train bench.
+     - Levels more than 12 sigma above the level under which 2 ber of the samples fall are left out of the bisection. The openings of the tt cursors are unchanged to the last digit, and the tt train bench took 145.5 s of CPU.
+
+7.5 Open
+--------
+
+The lane's own best phase with fixed codes lies about 2 ps later than the scan's chosen phase, and the model's eye falls faster than the lane's on the late side. The model's phase reference (the clock path's delay and the samplers' aperture) and pulse shape against the lane's are not yet explained. The scan covers tt only.

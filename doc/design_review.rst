@@ -164,13 +164,13 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
    * - T1
      - The error latch sits behind a preamp of gain 0.52 and never decides a 1 after holding a 0, so the lane's error line holds still. Training passes only because the harness's error decision is ideal.
      - serious
-     - Not built yet. The reworked error path (a gain of at least 1 from the summer output, a DLEV range of at least 1.3 times the largest main cursor, sampling within 5 ps of the even data sampler) is the next change to the DFE core.
-     - Rows error_decisions and error_compared, on the pending list until the lane prints them.
+     - Rebuilt and not landed. A preamp of 200 ohm loads over 130 ohm (gain 1.18 to 1.26), four DLEV DACs on a bias diode of their own units, and a data sampler as the error master clocked through a delay stage decided both ways at every corner and sampled within 2.2 ps of the even data sampler (dfe bench, schematic). The tt lane on it stopped on too small a time step at the error demux's last latch after a NaN in the npn13G2 self-heating, and DLEV reached 1.24 times the largest main cursor at ff_cold against 1.3, so the landed core keeps the earlier path. The design is kept in the history and described in the design notes, section 4.
+     - Rows error_decisions and error_compared. The lane reads ERR[7:0] and prints error_wrong and error_compared at every corner, with known-answer tests of the comparison. error_decisions stays on the pending list with the landed path.
    * - T2
      - latch_offset is met on the even sampler alone. All three decisions referred to the summer output from both previous states gave -19.6 to +27.2 mV at 3 sigma over 12 tt samples against 6 mV.
      - serious
-     - Not built yet. Offset calibration of the three decisions with the far end idle, and a memory split cut so that the worse state holds.
-     - Rows decision_offset_even, decision_offset_odd and decision_offset_error, on the pending list until the offset bench is built.
+     - Offset calibration is built in the logic (offset_engine, its registers, a firmware step with its own error code, the harness's offset terms) and landed. The offset DACs (7-bit, bit 6 the sign) and the offset bench were built and run, and are kept in the history and not landed, because with them CI on two cores would exceed its 120 minutes. They gave -20.6 to +21.0 mV (even), -22.4 to +23.2 mV (odd) and -23.7 to +23.9 mV (error) at 3 sigma over 11 of the 12 tt samples, set mostly by the CTLE's offset, which moves by up to 12.4 mV with GHF (design notes, section 5).
+     - Rows decision_offset_even, decision_offset_odd and decision_offset_error, on the pending list. The logic bench's offset cases.
    * - T3
      - CI took 3,091 s on eight cores and needs about two and a half hours on two, against CI's 120 minutes.
      - serious
@@ -200,7 +200,7 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
 5 Reading of revision 4
 =======================
 
-Revision 4 of the plan (offset calibration, the error path, the DFE core floorplan) was read by a reviewer who had no part in it. None of its fixes is built yet. Each stands on the pending list with the row that will cover it, as the table below gives.
+Revision 4 of the plan (offset calibration, the error path, the DFE core floorplan) was read by a reviewer who had no part in it. The offset engine and its firmware step are landed. The offset DACs, the offset bench and the rebuilt error path were built and run and are not landed. Each open fix stands on the pending list with the row that covers it, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -214,25 +214,25 @@ Revision 4 of the plan (offset calibration, the error path, the DFE core floorpl
    * - P1
      - A latch repeats its last decision inside its hysteresis band, so a code stepped until its sign changes twice stops at an edge of the band, about 11 mV at 3 sigma over 12 samples.
      - serious
-     - The code is set to the mean of the two codes at which the sign changed, and the model carries the split.
-     - Not built yet. The logic bench's case of a six-code dead band and the decision_offset rows.
+     - The offset engine sets each code to the mean of the two codes at which its sign changed, a half rounded up, and the harness decides each bit with the decision's hysteresis split toward its previous decision.
+     - The logic bench's dead-band case (a split of six steps ends within one code of its middle on all three decisions), met. The decision_offset rows, pending.
    * - P2
      - Holding the CTLE outputs equal during calibration leaves the CTLE's tail mismatch out, and turning its tails off lifts the summer bases to VCC.
      - serious
-     - Calibration with the far end idle, the whole chain at once, and the CTLE tails matched by design.
-     - Not built yet. The decision_offset rows on the offset bench of the CTLE and core.
+     - Calibration runs with the far end idle, the whole chain at once, in the offset engine and the harness. The offset bench (not landed) found that the CTLE's tails do not set the GHF-dependent offset: four times their area moved it by 0.2 mV. It follows the HF stage's degeneration, which points at the HF input pair (design notes, section 5.4).
+     - The decision_offset rows on the offset bench, pending with the bench.
    * - P3
      - An error master behind the preamp's loads sees the summer output about 18 ps early, 22 to 50 mV off where neighbouring bits differ.
      - serious
-     - The error decision samples within 5 ps of the even data sampler, with a gain of at least 1.
-     - Not built yet. The offset bench's sampling instant and row error_decisions.
+     - The rebuilt error path (T1) samples within 2.2 ps of the even data sampler at every corner on the dfe bench, and is not landed.
+     - Row error_decisions on the lane, pending. The dfe bench of the rebuilt path printed error_instant_ps.
    * - P4
      - The even offset DAC also moves the error stage's input, so an error code frozen before the even code finishes is left 2.4 to 5 mV off.
      - moderate
-     - The error decision is calibrated after the data decisions.
-     - Not built yet. The logic bench's offset case and row decision_offset_error.
+     - The offset engine calibrates the error decision after both data decisions, and the harness moves the error decision's input with the even code.
+     - The logic bench's known-offset case, which failed with the error decision calibrated together with the data decisions in a planted copy of the engine and passes as landed. Row decision_offset_error, pending.
    * - P5
      - 31 steps of at most 1.2 mV leave 30.5 mV of range at the bcs corners, where a 3 sigma sample hits the rail.
      - moderate
-     - A range of at least 48 mV and a step of at most 1.2 mV at every corner, with 7-bit codes.
-     - Not built yet. The offset bench's DAC range and step at every corner.
+     - The offset DACs (not landed) copy the core's bias unit with 63 codes either way and gave steps of 0.79 to 1.10 mV and ranges of at least 49.9 mV either way at the four corners. A unit set across rppd spread by 1.43 over corners, more than the loads, so it was not kept.
+     - The offset bench's DAC range and step at every corner, pending with the bench.

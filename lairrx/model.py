@@ -294,7 +294,7 @@ def statistical_opening(cursors, main_index, h1_mv, settled_frac, noise_rms_mv=1
 
     low = levels.min() - 20.0 * sigma
     high = quantile + 20.0 * sigma
-    for _ in range(60):
+    for _ in range(40):          # brackets of under 1 V narrowed below 1e-9 mV
         middle = 0.5 * (low + high)
         if below(middle) < ber:
             low = middle
