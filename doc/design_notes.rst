@@ -212,6 +212,12 @@ Each failure met while the first lane was built is listed with its cause and fix
    * - dfe_core
      - With those units and inputs the train bench's DAC sweep fell back to a transient operating point at ss_cold and ff_cold, the sweep points of the reworked error preamp needing gmin and source stepping one after another (singular matrix at its devices). Each half of the sweep run alone converged, so the failure depends on the path the sweep takes.
      - Not mended, and the reworked error path is not landed. The DLEV units at 0.3 um against the 1 um bias device spread the DAC range 2 to 1 over corners, so a DLEV bias device of the units' own length is the next step.
+   * - dfe_core
+     - With the three offset DACs in dfe_core (42 kit devices each, every cell with its own magnitude and sign switches), every deck of the core ran about twice as long: the dfe bench 138 s a run against 82 s, the train bench's DAC sweep 49 s against 14 s and its dfe deck 70 s against 36 s at tt (schematic, working runs of 2026-12-21). With the offset bench's own 1,307 CPU s the sign-off on two cores was estimated at about 121 minutes, beyond CI's 120.
+     - Not landed. The DACs and the bench are kept in the history (section 5). A DAC with the sign steered once at the top and fewer devices, and a CTLE whose HF input pair is split into Nx=1 devices, are the next steps.
+   * - lane bench
+     - The lane ran the train bench's block runs and then the release deck of its start one after the other, although the release deck takes no code, and the h1 DAC fault ran its four train benches one after another on one core.
+     - The train bench's two chains of block runs (termination, CTLE AC and clock path; DAC sweep and dfe deck) run side by side, and the lane runs its release deck beside training. Each run's CPU is booked from its own rusage. The ss_cold train bench then gave every figure of the CI run of commit e384879 to the last digit, in 86 s of wall time for 150 s of CPU (schematic, 2026-12-21).
 
 2 Attempts on unmet rows
 ========================
@@ -303,6 +309,10 @@ A row still missed stays on the pending list with its best figure. Each attempt 
      - 2
      - The dfe deck's copy that training runs (in the train bench, the lane bench and the h1 DAC fault, twelve runs) takes no step of the even-latch offset search, which training does not read (37 s of 69 s at tt). The release deck's secant step was tried for the same purpose and not kept (held-net drift, attempt 5). The CI run was made with no other simulation on the host.
      - Met. The CI run of 2026-12-21 pinned to two cores (commit e384879) took 97.7 minutes (CI time 5,864 s), the sign-off's spec checks 84.3 minutes and its fault checks 11.1 minutes. The lane transients took 6,102 CPU s (2.78 to 3.28 s a bit) against 6,754, and the train bench's dfe runs 28 to 52 s against 47 to 110 s. Every figure of the spec and fault checks was the same as in the run of attempt 1. Within 100 minutes by 2.3 minutes; the specification's aim of 30 minutes is still missed.
+   * - ci_time (two cores within 100 minutes)
+     - 3
+     - The train bench's two chains of block runs run side by side, and the lane runs its release deck beside training (section 1, lane bench). The same round added the offset engine's step, the phase search over the main lobe and the reading of ERR[7:0], and left out the offset DACs and the offset bench (section 5).
+     - Met. The CI run of 2026-12-21 pinned to two cores (commit 611e889) took 80.1 minutes (CI time 4,806 s), the spec checks 72.4 minutes and the fault checks 5.4 minutes against 11.1. The lane transients took 5,260 CPU s (2.47 to 2.88 s a bit). The aim of 30 minutes is still missed.
    * - held-net drift
      - 1
      - Hold levels corrected by the error 0.1 ns after the switches open, 50 um switches (release deck at ss_hot).

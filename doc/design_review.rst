@@ -174,7 +174,7 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
    * - T3
      - CI took 3,091 s on eight cores and needs about two and a half hours on two, against CI's 120 minutes.
      - serious
-     - The CPU is cut where it is not the IP. A mismatch sample of the train bench runs the termination and the RTL trim engine alone. The termination run locates the trip code by bisection at the operating point and decides a window of seven codes around it in one transient, with the legs and return loss at those codes only. The CTLE is measured at the four GHF codes that the search tries. The dfe deck's copy that training runs takes no step of the even-latch offset search, whose figure training does not read. No block leaves the lane deck, and no corner, sample or fault is dropped. The CI run of 2026-12-21 at commit e384879, pinned to two cores, took 97.7 minutes (5,864 s) with every figure the same as the run before this last cut.
+     - The CPU is cut where it is not the IP. A mismatch sample of the train bench runs the termination and the RTL trim engine alone. The termination run locates the trip code by bisection at the operating point and decides a window of seven codes around it in one transient, with the legs and return loss at those codes only. The CTLE is measured at the four GHF codes that the search tries. The dfe deck's copy that training runs takes no step of the even-latch offset search, whose figure training does not read. No block leaves the lane deck, and no corner, sample or fault is dropped. The CI run of 2026-12-21 at commit e384879, pinned to two cores, took 97.7 minutes (5,864 s) with every figure the same as the run before this last cut. The train bench's two chains of block runs and the lane's release deck now run side by side with training, and the CI run at commit 611e889, pinned to two cores, took 80.1 minutes (4,806 s), its fault checks 5.4 minutes against 11.1.
      - The CI run pinned to two cores, with its time and the CPU of every bench run in the README.
    * - T4
      - At ff_cold, floating stack and TSPC nodes in phase_div8 and capture8 are kicked up to 1.51 V for up to 2 ns, above the 1.32 V that thin-oxide devices may see.
