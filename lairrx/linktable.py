@@ -33,6 +33,14 @@ class LinkTableError(ValueError):
     pass
 
 
+def offset_code(register):
+    """Signed value of a 7-bit offset register; bit 6 is the sign."""
+    if not 0 <= register <= 0x7F:
+        raise LinkTableError(f"offset code {register} is not 7 bits")
+    size = register & 0x3F
+    return -size if register & 0x40 else size
+
+
 @dataclass
 class Cursors:
     main: int

@@ -181,10 +181,10 @@ def first_zero(table):
 
 def signed_code(sign_magnitude):
     """An offset code as an integer; bit 6 is the sign."""
-    if not 0 <= sign_magnitude <= 0x7F:
-        raise BenchError(f"offset code {sign_magnitude} is not 7 bits")
-    size = sign_magnitude & 0x3F
-    return -size if sign_magnitude & 0x40 else size
+    try:
+        return linktable.offset_code(sign_magnitude)
+    except linktable.LinkTableError as error:
+        raise BenchError(str(error)) from None
 
 
 def offset_middles(table, even_code):

@@ -216,11 +216,6 @@ def run_harness(table_path, trace_path, harness=HARNESS, seed=HARNESS_SEED, limi
     return read_harness(stdout)
 
 
-def signed_offset(register):
-    """Signed code of a 7-bit sign and magnitude offset register."""
-    return -(register & 63) if register & 64 else register & 63
-
-
 def firmware_verdict(status):
     return f"fw_status {status} ({FW_STATUS.get(status, 'unknown code')})"
 
@@ -293,7 +288,7 @@ def train(corner, clock_path=True):
     figures.update({"h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
                     "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
                     "h1_code": codes.h1, "dlev_code": codes.dlev,
-                    **{f"{name}_code": signed_offset(values[name]) for name in ("ofse", "ofso", "ofsr")}})
+                    **{f"{name}_code": linktable.offset_code(values[name]) for name in ("ofse", "ofso", "ofsr")}})
     figures.update(trained_term(measured["term"], codes.trim))
     main_max = max(pulse["cursors"][pulse["main"]] for pulse in pulses.values())
     figures.update({
