@@ -17,6 +17,11 @@ IIB   vcc   ib    100u
 * -10 C with wcs resistors no gmin or source stepping recovers from it.
 .nodeset v(ib)=0.5
 
+* The DLEV bias chain starts near its own levels too. At ff_cold the h1 step's
+* operating point, which starts from held flops, failed gmin and source
+* stepping without them.
+.nodeset v(xdfe.npl)=0.65 v(xdfe.npc)=1.2 v(xdfe.vcl)=1.5 v(xdfe.vbl)=0.5
+
 *------------------------------------------------------------------------------
 * Data input behind the CTLE's collector load
 *------------------------------------------------------------------------------
@@ -107,6 +112,7 @@ XWEN  en    0     cparasitic  c=15f
 *------------------------------------------------------------------------------
 * Operating point, zero input and zero codes
 *------------------------------------------------------------------------------
+set errchecks = 1
 op
 let vhi = v(vcmos)
 let ckh = v(vcc) - 0.85
@@ -139,8 +145,8 @@ alter vl4 dc = $vhi
 alter vl5 dc = $vhi
 alter @vckp[pulse] = [ $ckl $ckl 0 20p 20p 1n 2n ]
 alter @vckn[pulse] = [ $ckh $ckh 0 20p 20p 1n 2n ]
-alter @vsp[pwl] = [ 0 0 0.1n 0 5.1n 0.225 10.1n 0 ]
-alter @vsn[pwl] = [ 0 0 0.1n 0 5.1n 0.225 10.1n 0 ]
+alter @vsp[pwl] = [ 0 0 0.1n 0 5.1n 0.35 10.1n 0 ]
+alter @vsn[pwl] = [ 0 0 0.1n 0 5.1n 0.35 10.1n 0 ]
 tran 5p 10.1n
 let z = v(xdfe.zp) - v(xdfe.zn)
 let y = v(xdfe.sep) - v(xdfe.sen)
@@ -150,7 +156,46 @@ meas tran yzr find y at=tzr
 meas tran yzf find y at=tzf
 let dlev = 500 * (yzr + yzf)
 echo "dlev_mv = $&dlev"
+set dlev = "$&dlev"
+let vi = v(inp) - v(inn)
+meas tran vzr find vi at=tzr
+meas tran vzf find vi at=tzf
+let vzc = (vzr + vzf) / 2
+set vzc = "$&vzc"
 destroy $curplot
+
+*------------------------------------------------------------------------------
+* Error decision both ways at code 63
+*------------------------------------------------------------------------------
+* With the clock running, the input ramps from 30 mV below the DLEV crossing to
+* 30 mV above it and back, 2.5 mV a decision. The figures are the summer output
+* less DLEV where the error flop turns to 1 and back to 0. A flop that holds
+* still leaves them unprinted.
+if $errchecks > 0
+  let vlo = ($vzc - 0.03) / 2
+  alter vop dc = $&vlo
+  alter von dc = $&vlo
+  alter @vsp[pwl] = [ 0 0 0.2n 0 3.2n 0.03 6.2n 0 ]
+  alter @vsn[pwl] = [ 0 0 0.2n 0 3.2n 0.03 6.2n 0 ]
+  alter @vckp[pulse] = [ $ckl $ckh 90p 20p 20p 42.5p 125p ]
+  alter @vckn[pulse] = [ $ckh $ckl 90p 20p 20p 42.5p 125p ]
+  tran 2p 6.2n
+  let e = v(ep) - v(en)
+  let y = v(xdfe.sep) - v(xdfe.sen)
+  meas tran teu when e=0 rise=1 td=0.6n
+  meas tran ted when e=0 fall=1 td=3.3n
+  let tyu = teu - 100p
+  let tyd = ted - 100p
+  meas tran yeu find y at=$&tyu
+  meas tran yed find y at=$&tyd
+  let eu = 1000 * yeu - $dlev
+  let ed = 1000 * yed - $dlev
+  echo "error_up_mv = $&eu"
+  echo "error_down_mv = $&ed"
+  destroy $curplot
+  alter vop dc = 0
+  alter von dc = 0
+end
 alter vl0 dc = 0
 alter vl1 dc = 0
 alter vl2 dc = 0
@@ -202,6 +247,62 @@ let offt = off - offs
 echo "offset_mv = $&off"
 echo "summer_offset_mv = $&offs"
 echo "offset_total_mv = $&offt"
+
+*------------------------------------------------------------------------------
+* Sampling instants of the even and error decisions
+*------------------------------------------------------------------------------
+* The input steps from -50 to +50 mV at ts, and each decision on the rising
+* edge near 100 ps reads 1 when ts comes before its instant. Bisection of ts
+* over 20 to 180 ps finds each instant. Both see the same summer output, so the
+* difference of the two is the error decision's lead or lag at the summer
+* output. DLEV is at code 0, where the error threshold is near zero.
+if $errchecks > 0
+  alter vop dc = -0.0125
+  alter von dc = -0.0125
+  set which = 0
+  while $which < 2
+    set lo = 20e-12
+    set hi = 180e-12
+    set k = 0
+    while $k < 10
+      let ts = ($lo + $hi) / 2
+      let te = ts + 20e-12
+      set ts = "$&ts"
+      set te = "$&te"
+      alter @vsp[pwl] = [ 0 0 $ts 0 $te 0.025 ]
+      alter @vsn[pwl] = [ 0 0 $ts 0 $te 0.025 ]
+      tran 1p 185p
+      if $which = 0
+        let dd = v(dep) - v(den)
+      else
+        let dd = v(ep) - v(en)
+      end
+      meas tran dec find dd at=180p
+      if dec > 0
+        set lo = "$ts"
+      else
+        set hi = "$ts"
+      end
+      destroy $curplot
+      let kn = $k + 1
+      set k = "$&kn"
+    end
+    let tb = ($lo + $hi) / 2
+    if $which = 0
+      set tdata = "$&tb"
+    else
+      set terr = "$&tb"
+    end
+    let wn = $which + 1
+    set which = "$&wn"
+  end
+  let ei = 1e12 * ($terr - $tdata)
+  let di = 1e12 * ($tdata + 10e-12 - 100e-12)
+  echo "even_instant_ps = $&di"
+  echo "error_instant_ps = $&ei"
+  alter @vsp[pwl] = [ 0 0 1n 0 ]
+  alter @vsn[pwl] = [ 0 0 1n 0 ]
+end
 
 *------------------------------------------------------------------------------
 * h1 step at code 63

@@ -9,8 +9,26 @@
 *------------------------------------------------------------------------------
 XMB   IB    IB    VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
 +     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ 100 uA unit of every tail and DAC
-XRC1  VCC   VC    VSS  rhigh  w=0.5u  l=30u  b=0       $ DAC cascode gate at 0.68 VCC, 9 uA
-XRC2  VC    VSS   VSS  rhigh  w=0.5u  l=64u  b=0
+XRC1  VCC   VC    VSS  rhigh  w=1u  l=6u     b=0       $ DAC cascode gate at 0.68 VCC, 90 uA
+XRC2  VC    VSS   VSS  rhigh  w=1u  l=12.8u  b=0       $ stiff against the code steps
+
+* DLEV units are short, so they get a bias diode of their own length. Against
+* the 1 um diode above their current spread 2 to 1 over the corners. Their
+* cascode gate VCL sits one cascode Vgs above the diode, so the units work at
+* the diode's own Vds. Under VC their drains sat 0.28 V above it at ff_cold,
+* and DIBL put the full scale 31% above that of ss_cold.
+XMLN  NPL   IB    VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
++     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ 100 uA copy
+XMLK  NPC   VC    NPL  VSS  sg13_hv_nmos  w=8u  l=0.45u  ng=1
++     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ holds XMLN under 0.8 V
+XMLP  NPC   NPC   VCC  VCC  sg13_hv_pmos  w=16u  l=1u  ng=2
++     as=5.44p  ad=5.44p  ps=33.4u  pd=33.4u
+XMLQ  VCL   NPC   VCC  VCC  sg13_hv_pmos  w=16u  l=1u  ng=2
++     as=5.44p  ad=5.44p  ps=33.4u  pd=33.4u
+XMLR  VCL   VCL   VBL  VSS  sg13_hv_nmos  w=6u  l=0.45u  ng=1
++     as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u         $ DAC cascode density near code 63
+XMLB  VBL   VBL   VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=9
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ nine DLEV units, 11.1 uA each
 
 *------------------------------------------------------------------------------
 * Summers and h1 DACs
@@ -36,9 +54,23 @@ XOS   OMP   OMN   CK8N  CK8P  DOP  DON  IB  VCC  VSS  dfe_latch
 *------------------------------------------------------------------------------
 * Error path on the even summer, same latency as the even data
 *------------------------------------------------------------------------------
-XEP   SEP   SEN   ZP    ZN    ZL  IB  VCC  VSS  dfe_errpre
-XDL   ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  IB  VC  VSS  dfe_idac
-XRM   ZP    ZN    CK8N  CK8P  RMP  RMN  IB  VCC  VSS  dfe_latch
+XEP   SEP   SEN   ZP    ZN    ZL    ZI  IB  VCC  VSS  dfe_errpre
+
+* Four DACs give 2.8 mA at code 63, 364 mV across the 130 ohm degeneration.
+* Four idle copies load the other emitter alike.
+XDL0  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
+XDL1  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
+XDL2  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
+XDL3  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
+XDI0  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
+XDI1  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
+XDI2  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
+XDI3  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
+
+* The error master is a data sampler behind the preamp. Its clock comes through
+* a stage that delays it as the preamp delays the summer output.
+XCKR  CK8N  CK8P  CKRP  CKRN  IB  VCC  VSS  dfe_errclk
+XRM   ZP    ZN    CKRP  CKRN  RMP  RMN  IB  VCC  VSS  dfe_sampler
 XRS   RMP   RMN   CK8P  CK8N  EP   EN   IB  VCC  VSS  dfe_latch
 
 *------------------------------------------------------------------------------
@@ -58,6 +90,8 @@ XWOMP OMP   VSS  cparasitic  c=3f
 XWOMN OMN   VSS  cparasitic  c=3f
 XWZP  ZP    VSS  cparasitic  c=3f
 XWZN  ZN    VSS  cparasitic  c=3f
+XWCKP CKRP  VSS  cparasitic  c=3f
+XWCKN CKRN  VSS  cparasitic  c=3f
 XWRMP RMP   VSS  cparasitic  c=3f
 XWRMN RMN   VSS  cparasitic  c=3f
 

@@ -9,6 +9,7 @@ from lairrx.spice import ROOT, SpiceError
 
 FRONT_CELLS    = ("rx_pad", "term", "ctle", "dfe_core", "clkbuf")
 LATCH_CELLS    = ("dfe_sampler", "dfe_latch")
+CLOCKED_CELLS  = LATCH_CELLS + ("dfe_errclk",)
 BIAS_CURRENT   = 100e-6     # A into each IB pin, one copy of the bias block
 STEER_LEVEL    = 0.3        # V below VCC, QN of a resolved latch (2 mA in 150 ohm)
 STEER_GATE     = 2.0        # V above VCC on the steering switches
@@ -20,6 +21,9 @@ CLOCK_DELAY    = 0.1e-9
 CLOCK_STOP     = 1.2e-9
 CLOCK_SETTLED  = 0.6e-9
 CLOCK_SPREAD   = 0.5e-12    # largest spread of the settled delays
+
+# Starting levels of the DFE core's DLEV bias chain, as in the dfe deck
+DLEV_BIAS_START = {"npl": 0.65, "npc": 1.2, "vcl": 1.5, "vbl": 0.5}
 
 # ngspice falls back to a 10 us transient when gmin and source stepping fail.
 # The fallback is cut to ten 1 ps steps, and a log that shows it fails the run.
@@ -105,9 +109,15 @@ def front_deck(corner, title, subcircuits, codes):
     lines += [instance_line(instance) for instance in kept + wires]
     lines += bias_sources(subcircuits, kept)
     lines += steering_sources(held)
+    lines.append(dlev_bias_nodeset(core.name))
     # gmin steps of a third instead of a tenth, which the steered latches need
     lines.append(".option gminfactor=3")
     return lines, held
+
+
+def dlev_bias_nodeset(core):
+    """Nodeset of the DLEV bias chain below the DFE core instance named core."""
+    return ".nodeset " + " ".join(f"v({core.lower()}.{net})={volts}" for net, volts in DLEV_BIAS_START.items())
 
 
 def control_head():
@@ -155,15 +165,19 @@ EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den
 # Training reads the h1 step, its settling and DLEV from the dfe deck. The
 # deck's even-latch offset search (13 transients, about half of the deck's CPU)
 # is the dfe bench's own latch_offset row, which training does not read, so the
-# copy run here takes no step of it. Its offset_mv is then not a figure.
+# copy run here takes no step of it. Its offset_mv is then not a figure. The
+# error decision's checks (both ways and the sampling instant) are left out too.
 OFFSET_SEARCH  = "while $k < 13"
 NO_SEARCH      = "while $k < 0"
+ERROR_CHECKS   = "set errchecks = 1"
+NO_CHECKS      = "set errchecks = 0"
 TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
 
 
 def measure_dfe(corner, h1_sign=1.0):
-    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search."""
-    edits = [(OFFSET_SEARCH, NO_SEARCH)]
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search
+    and its error decision checks."""
+    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS)]
     if h1_sign < 0:
         edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
     values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)
@@ -276,8 +290,11 @@ def clock_delay(t, source, ck8, settled=CLOCK_SETTLED, spread=CLOCK_SPREAD):
 DAC_CODES      = 64
 DAC_INPUT      = ("XRSP pos inp 0 rppd w=4u l=2.062u b=0",      # 150 ohm, the CTLE's load
                   "XRSN cm inn 0 rppd w=4u l=2.062u b=0")
-DLEV_INPUTS    = (-0.02, 0.12, 0.26, 0.40)    # V at the summer input
-PATH_STEP      = 0.5        # of a code, in the DLEV sweep
+DLEV_INPUTS    = (-0.02, 0.18, 0.38, 0.58)    # V at the summer input
+# The DLEV sweep stops at whole codes only. At a fractional code a half-on
+# switch sits in series with its saturated unit, and the node between the two
+# is so steep that a third of those points needed gmin stepping at ff_cold.
+PATH_STEP      = 1          # of a code, in the DLEV sweep
 H1_STEP        = 0.1        # of a code, in the h1 sweep
 PATH_MOVE      = 4          # path units for each move of the input
 SETTLE_HOLD    = 24e-9      # each step of the settling run
@@ -366,7 +383,7 @@ def core_lines(corner, title, subcircuits):
               for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
                                                    ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
     kept = [instance for instance in core.instances
-            if instance.cell not in LATCH_CELLS and instance.cell != "cparasitic"]
+            if instance.cell not in CLOCKED_CELLS and instance.cell != "cparasitic"]
     nets = {net for instance in kept for net in instance.nets}
     kept += [instance for instance in core.instances
              if instance.cell == "cparasitic" and instance.nets[0] in nets]
@@ -375,6 +392,7 @@ def core_lines(corner, title, subcircuits):
     lines += [instance_line(instance) for instance in placed]
     cells = [instance for instance in placed if instance.cell in subcircuits]
     lines += thermal_nodesets(subcircuits, cells)
+    lines.append(dlev_bias_nodeset("xdfe"))
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 

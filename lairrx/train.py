@@ -300,6 +300,7 @@ def train(corner, clock_path=True):
         "dlev_top_mv": table.dlev_mv[-1],
         "main_cursor_max_mv": main_max,
         "dlev_top_over_main": table.dlev_mv[-1] / main_max,
+        "preamp_gain": measured["dac"]["preamp_gain"],
         "settled_frac": table.settled_frac,
         "settled_frac_measured": float(measured["dfe"]["settled_frac"]),
         "sampling_phase_ps": codes.phase_s * 1e12,

@@ -57,7 +57,8 @@ def test_levels_along_the_path():
     h1_y = -0.002 - H1_STEP * h1_sweep
     h1_mv, dlev_mv, gain = blocks.dac_levels(h1_sweep, h1_y, parameter, y, z, points)
     assert h1_mv == pytest.approx(1e3 * H1_STEP * codes, abs=1e-6)
-    assert dlev_mv == pytest.approx(1e3 * levels, abs=0.5)
+    # inputs 0.2 V apart leave up to 1.75 mV on this preamp, bent harder than the real one
+    assert dlev_mv == pytest.approx(1e3 * levels, abs=2.0)
     assert gain == pytest.approx(GAIN * 2 / np.tanh(2), rel=0.05)
 
 
@@ -77,7 +78,7 @@ def test_a_short_dlev_sweep_fails():
 
 
 def test_a_dlev_level_beyond_the_inputs_fails():
-    parameter, y, z, points = dlev_sweep(0.45 / 63 * np.arange(64))
+    parameter, y, z, points = dlev_sweep(0.65 / 63 * np.arange(64))
     h1_sweep = np.round(np.arange(0, 63.01, 0.1), 9)
     with pytest.raises(SpiceError, match="DLEV code 5[0-9]"):
         blocks.dac_levels(h1_sweep, -H1_STEP * h1_sweep, parameter, y, z, points)
@@ -102,7 +103,7 @@ def test_dac_deck_keeps_no_latch_and_holds_both_flops_at_one(tmp_path):
     assert not [line for line in lines if line.split()[-1:] in (["dfe_sampler"], ["dfe_latch"])]
     assert "VFLOP2 dop 0 {vdd}" in lines and "VFLOP3 don 0 {vdd-0.3}" in lines
     assert any(line.startswith("xhe_core xdfe.sep xdfe.sen dop don h10") for line in lines)
-    assert any(line.startswith("xdl_core xdfe.zl dl0") for line in lines)
+    assert any(line.startswith("xdl0_core xdfe.zl dl0") for line in lines)
 
 
 def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):
@@ -110,9 +111,11 @@ def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):
                     vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
     for lines in (blocks.dac_deck(corner, netlist.read_circuits(), tmp_path),
                   blocks.settle_deck(corner, netlist.read_circuits(), [(32, 16, 0.0)], tmp_path)):
-        held = [word for line in lines if line.startswith(".nodeset") for word in line.split()[1:]]
-        assert len(held) == 18 and all(word.endswith(".t)=0") for word in held)
-        assert "v(xse_core.xqa0.t)=0" in held and "v(xep_core.xqb.t)=0" in held
+        held = [word for line in lines if line.startswith(".nodeset") and "xdfe.vbl" not in line
+                for word in line.split()[1:]]
+        assert ".nodeset v(xdfe.npl)=0.65 v(xdfe.npc)=1.2 v(xdfe.vcl)=1.5 v(xdfe.vbl)=0.5" in lines
+        assert len(held) == 20 and all(word.endswith(".t)=0") for word in held)
+        assert "v(xse_core.xqa0.t)=0" in held and "v(xep_core.xqb1.t)=0" in held
         assert "v(xho_core.xqa.t)=0" in held
 
 

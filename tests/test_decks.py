@@ -148,9 +148,9 @@ def test_every_kick_ends_by_kick_stop(subcircuits):
 
 def test_hold_switch_width_follows_the_gate_area(subcircuits):
     widths = decks.hold_widths(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "xlane.xdfe.vc"])
-    # IBDFE carries about 1,900 um2 of tail gates, PC 416 um2, IBL0 39.6 um2 and VC 54 um2
+    # IBDFE carries about 1,900 um2 of tail gates, PC 416 um2, IBL0 39.6 um2 and VC 39.6 um2
     assert widths == pytest.approx({"xlane.ibdfe": 50.0, "xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9,
-                                    "xlane.xdfe.vc": 1.8})
+                                    "xlane.xdfe.vc": 1.3})
     lines = decks.hold_sources({"xlane.ibl0": 0.9, "xlane.xbias.pc": 0.2, "iref": 0.75},
                                {"xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9})
     sizes = [line.split()[6:9] for line in lines if line.startswith("XSW")]
@@ -165,8 +165,9 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     assert vectors == {"xlane.ibdfe": "v(ibdfe)", "xlane.xbias.pg": "v(xbias.pg)",
                        "iref": "v(iref)", "xlane.xdfe.vc": "v(xdfe_vc)"}
     inputs = [line.split() for line in lines if line.startswith("XIN")]
-    # the DFE core's diode and 27 tail and DAC gates on IBDFE, two divider resistors and three cascodes on VC
-    assert sum("ibdfe" in words for words in inputs) == 28
+    # the DFE core's diode and 23 tail, DAC and mirror gates on IBDFE, two divider resistors and three
+    # cascodes on VC
+    assert sum("ibdfe" in words for words in inputs) == 24
     assert sum("xdfe_vc" in words for words in inputs) == 5
     assert not any(words[-1].startswith("xlane") for words in inputs)
     switches = [line.split()[1] for line in lines if line.startswith("XSW")]

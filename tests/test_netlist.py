@@ -106,7 +106,9 @@ def test_lane_hierarchy_from_the_circuits():
     paths = [path for path, _, _ in netlist.walk(subcircuits, "lane", "xlane", {})]
     assert "xlane.xdfe.xes" in paths and "xlane.xdmxr.xla3" in paths
     assert netlist.pins(subcircuits, "lane", "xlane", {}, {"dfe_latch"}, "qp") == [
-        "xlane.dep", "xlane.dop", "xlane.xdfe.rmp", "xlane.ep"]
+        "xlane.dep", "xlane.dop", "xlane.ep"]
+    assert netlist.pins(subcircuits, "lane", "xlane", {}, {"dfe_sampler"}, "qp") == [
+        "xlane.xdfe.emp", "xlane.xdfe.omp", "xlane.xdfe.rmp"]
 
 
 # -----------------------------------------------------------------------------

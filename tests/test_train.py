@@ -49,7 +49,8 @@ def measured(settled=0.93, codes=range(64)):
             "settle_ns": 131.0, "code_settle_ns": 7.0, "located_trip": 30, "window_start": 27,
             "metastable": [], "resolve_ns": 0.9, "cpu_s": 40.0}
     return {"term": term, "dfe": {"settled_frac": settled},
-            "dac": {"h1_mv": 1.9 * levels, "dlev_mv": 4.7 * levels, "settle_s": 7e-9}}
+            "dac": {"h1_mv": 1.9 * levels, "dlev_mv": 4.7 * levels, "settle_s": 7e-9,
+                    "preamp_gain": 1.15}}
 
 
 def pulses():
