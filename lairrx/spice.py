@@ -59,8 +59,9 @@ class Corner:
 
 
 def spiceinit_text():
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    osdi = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for name in OSDI_MODELS:
         path = osdi / name

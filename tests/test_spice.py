@@ -40,6 +40,18 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
 
 
+def test_unset_pdk_root_fails_and_names_it(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.spiceinit_text()
+
+
+def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="kit model .* is missing"):
+        spice.spiceinit_text()
+
+
 # -----------------------------------------------------------------------------
 # Runs side by side
 # -----------------------------------------------------------------------------
