@@ -13,8 +13,18 @@ XMB0 IB IB VSS VSS sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * HF stage
 *------------------------------------------------------------------------------
 * input pair
-XQ1 MIDN INP E1P VSS npn13G2 Nx=2                                                           $ 1.1 mA an emitter
-XQ2 MIDP INN E1N VSS npn13G2 Nx=2
+* The kit draws one area mismatch for each npn13G2 instance whatever its Nx, and
+* this pair's offset reaches the output through the DC gain that GHF sets, so
+* each side is four Nx=1 instances rather than one larger device. The draw also
+* scales the ohmic emitter resistance, so less current a device cuts it further.
+XQ1A MIDN INP E1P VSS npn13G2 Nx=1                                                          $ 0.55 mA each, a third of the GHF offset shift of an Nx=2 pair
+XQ1B MIDN INP E1P VSS npn13G2 Nx=1
+XQ1C MIDN INP E1P VSS npn13G2 Nx=1
+XQ1D MIDN INP E1P VSS npn13G2 Nx=1
+XQ2A MIDP INN E1N VSS npn13G2 Nx=1
+XQ2B MIDP INN E1N VSS npn13G2 Nx=1
+XQ2C MIDP INN E1N VSS npn13G2 Nx=1
+XQ2D MIDP INN E1N VSS npn13G2 Nx=1
 XRL1P VCC MIDN VSS rppd w=4u l=4.21u b=0                                                    $ 290 ohm, 0.65 V drop sets the shelf stage input
 XRL1N VCC MIDP VSS rppd w=4u l=4.21u b=0
 XMT1P E1P IB VSS VSS sg13_lv_nmos w=44u l=0.4u ng=22 as=8.96p ad=8.36p ps=56.96u pd=52.36u  $ 2.2 mA, Vds 0.55 V at ss_cold
@@ -56,9 +66,11 @@ XMH3 HF3P GHF3L HF3N VSS sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43
 *------------------------------------------------------------------------------
 * Shelf stage
 *------------------------------------------------------------------------------
-* main pair
-XQ3 OUTN MIDP E2P VSS npn13G2 Nx=2                                                            $ 1.4 mA an emitter
-XQ4 OUTP MIDN E2N VSS npn13G2 Nx=2
+* main pair, two instances a side for two mismatch draws
+XQ3A OUTN MIDP E2P VSS npn13G2 Nx=1                                                         $ 1.4 mA each, four a side left 11.0 to 11.3 dB of boost at ss_hot
+XQ3B OUTN MIDP E2P VSS npn13G2 Nx=1
+XQ4A OUTP MIDN E2N VSS npn13G2 Nx=1
+XQ4B OUTP MIDN E2N VSS npn13G2 Nx=1
 XRL2P VCC OUTP VSS rppd w=4u l=1.84u b=0                                                      $ 136 ohm, 0.5 V drop, pole near 20 GHz into dfe_core
 XRL2N VCC OUTN VSS rppd w=4u l=1.84u b=0
 XRM2  E2P E2N  VSS rppd w=4u l=1.13u b=0                                                      $ 90 ohm, linear to 0.5 V differential
@@ -71,8 +83,10 @@ XRLPN MIDN LPN VSS rppd w=1u l=19.09u b=0
 XCLP LPP LPN cap_cmim w=9.42u l=9.42u      $ 133 fF
 
 * low-frequency pair, subtracts from the main pair
-XQ5 OUTP LPP E3P VSS npn13G2 Nx=1                                                          $ 0.9 mA
-XQ6 OUTN LPN E3N VSS npn13G2 Nx=1
+XQ5A OUTP LPP E3P VSS npn13G2 Nx=1                                                          $ 0.45 mA each, two mismatch draws a side
+XQ5B OUTP LPP E3P VSS npn13G2 Nx=1
+XQ6A OUTN LPN E3N VSS npn13G2 Nx=1
+XQ6B OUTN LPN E3N VSS npn13G2 Nx=1
 XMT3P E3P IB VSS VSS sg13_lv_nmos w=18u l=0.4u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u  $ 0.9 mA
 XMT3N E3N IB VSS VSS sg13_lv_nmos w=18u l=0.4u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XRA0 E3P E3N VSS rppd w=1u l=3.69u b=0                                                     $ 1020 ohm, 1 dB shelf at GLF 0
