@@ -1215,3 +1215,134 @@ Each step is listed in the following table with what was met and what was done.
 --------
 
 The lane's own best phase with fixed codes lies about 2 ps later than the scan's chosen phase, and the model's eye falls faster than the lane's on the late side. The model's phase reference (the clock path's delay and the samplers' aperture) and pulse shape against the lane's are not yet explained. The scan covers tt only.
+
+
+8 The DFE core made final
+=========================
+
+The rebuilt error path of section 4 and offset DACs lighter than those of section 5 are landed in this section's form, with the CTLE's pairs split, the core's bias nodes decoupled and the dfe bench loaded as the lane is. Figures are from the schematic and name their bench and corner. Runs of 2026-12-21 on a host shared with other simulations, so CPU figures carry the host's load.
+
+8.5 CTLE pairs split into separate instances
+--------------------------------------------
+
+The kit draws one area factor of 10% sigma for each npn13G2 instance whatever its Nx, and that factor scales the ohmic emitter resistance (7.13 ohm times 4/Nx) as well as the junction. A pair's Vbe offset is therefore about 0.1 times (Vt + Ic re) for each instance, averaged over the instances of a side. The HF input pair, one Nx=2 instance a side at 2.2 mA, reached the summer output through the DC gain that GHF sets. Each side of the HF input pair is now four Nx=1 instances at 0.55 mA, and the shelf main pair and the low-frequency pair are two Nx=1 instances a side (1.4 and 0.45 mA each). Currents, total emitter area and wiring are unchanged. Spreading the current over more devices cuts the offset by more than the square root of the device count, because the ohmic part falls with the current a device: at 0.55 mA a device the predicted ratio is 0.37 and the measured one 0.36.
+
+The offsets were measured in a scratch operating-point deck of the CTLE loaded by dfe_core, as in the ctle bench, with the pads idle at VTERM through 50 ohm, H1 and DLEV at code 0 and GLF 7. Operating points were taken at GHF 3, 7, 11 and 15 under 40 tt mismatch draws (the kit's mismatch libraries, seeds 1 to 40). The draws follow the deck's instance list, so the circuits before and after the change are compared as distributions, not sample by sample. These are not sign-off figures. The shift from GHF 3 was largest at GHF 15 in every draw. The following table gives the even summer's output offset (SEP less SEN) before and after the change, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, sigma
+     - Before, mean +- 3 sigma
+     - After, sigma
+     - After, mean +- 3 sigma
+   * - Offset at GHF 3
+     - 25.17
+     - -78.48 to 72.52
+     - 18.26
+     - -56.17 to 53.39
+   * - Offset at GHF 15
+     - 23.80
+     - -74.86 to 67.93
+     - 18.76
+     - -57.44 to 55.12
+   * - Shift from GHF 3 to GHF 15
+     - 5.92
+     - -18.26 to 17.29
+     - 2.12
+     - -6.13 to 6.58
+
+The largest shifts over the 40 draws were -12.65 and +11.01 mV before and -4.97 and +4.78 mV after. At the CTLE output the shift sigma was 5.96 mV before and 2.13 mV after. The history's offset bench gave 5.69 mV of shift sigma over its 11 tt samples before the change and 16.2 mV sigma for the even offset before calibration, less than this deck's 25 mV. The decks differ, and the offset bench was not rerun on the split CTLE.
+
+Runs with mismatch in one group of the unsplit CTLE alone (20 draws, CTLE output, the rest without mismatch) split its offset by source, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Offset sigma at GHF 3 (mV)
+     - Shift sigma, GHF 3 to 15 (mV)
+   * - HF input pair
+     - 9.08
+     - 5.13
+   * - HF tails, loads, degeneration and GHF switches
+     - 8.59
+     - 0.33
+   * - Shelf main pair
+     - 16.91 (19 draws)
+     - 0
+   * - Low-frequency pair
+     - 4.40
+     - 0
+   * - Shelf loads, tails, GLF network and low-pass
+     - 5.70
+     - 0
+
+The HF input pair alone sets the shift, and the shelf main pair most of the fixed offset, from which the offset DAC range follows.
+
+The variants tried are given in the following table (ctle bench, `signoff sim signoff/lane.toml ctle --corner C`, boost and peak at tt, ss_hot, ss_cold and ff_cold; shift sigma from the scratch deck's 40 draws).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 25 20 15
+
+   * - Variant
+     - Nx=1 instances a side (HF, shelf, low-frequency)
+     - ctle_boost (dB)
+     - ctle_peak (GHz)
+     - Shift sigma (mV)
+   * - before
+     - one Nx=2, one Nx=2, one Nx=1
+     - 13.11, 12.28, 12.72, 13.70
+     - 5.97, 5.26, 6.32, 6.70
+     - 5.92
+   * - A
+     - 2, Nx=2 kept, 1
+     - 13.10, 12.27, 12.71, 13.70
+     - 5.90, 5.26, 6.32, 6.62
+     - 4.41
+   * - B
+     - 2, 2, 1
+     - 13.07, 12.24, 12.67, 13.65
+     - 5.90, 5.26, 6.32, 6.62
+     - 4.40
+   * - C
+     - 4, 2, 1
+     - 13.08, 12.30, 12.75, 13.64
+     - 5.77, 5.14, 6.18, 6.47
+     - 2.19
+   * - D
+     - 3, 2, 1
+     - 13.12, 12.34, 12.78, 13.69
+     - 5.90, 5.20, 6.25, 6.62
+     - not run
+   * - E
+     - 4, 4, 2
+     - 12.09, 11.29, 11.67, 12.71
+     - 5.14, 4.53, 5.51, 5.77
+     - not run
+   * - F
+     - 4, 4, 1
+     - 11.77, 10.99, 11.26, 12.41 (missed at ss_hot)
+     - 5.14, 4.58, 5.51, 5.83
+     - not run
+   * - G
+     - 4, 3, 1
+     - 12.31, 11.54, 11.86, 12.91
+     - 5.44, 4.85, 5.83, 6.11
+     - not run
+   * - I
+     - 4, 3, 2
+     - 12.65, 11.86, 12.31, 13.24
+     - 5.44, 4.80, 5.77, 6.11
+     - not run
+   * - H (landed)
+     - 4, 2, 2
+     - 13.48, 12.68, 13.30, 14.03
+     - 5.77, 5.08, 6.18, 6.47
+     - 2.12
+
+Variant F missed ctle_boost at ss_hot: twice the shelf pair's area puts more junction capacitance on its middle node and outputs, and its lower emitter resistance raises the DC gain by about 1.4 dB. The shelf main pair therefore keeps its area in two instances a side. G and I left only 0.35 and 0.30 GHz of peak margin at ss_hot, so H was kept. One operating point of the unsplit CTLE in the scratch deck (seed 12, mismatch on the shelf pair alone) stopped on "Timestep too small" at the CTLE's input device, as tt sample 10 of the history's offset bench did. None of the 40 draws of the split CTLE failed.
+
+With the split, the train bench at the four corners (`--samples 0`) gave return_loss 9.56, 9.01, 8.98 and 10.06 dB (9.77, 9.21, 9.19 and 10.28 before), term_p and term_n 49.70, 49.48, 49.83 and 50.03 ohm, vertical_opening 303.19, 252.86, 229.06 and 338.88 mV (model, 311.57 mV at tt before on the same branch) and training in 26,157 to 30,513 word clocks, with TRIM 27, 47, 17 and 12 and GHF 11 at every corner. Under the 8 tt samples term_p_mismatch was 49.52 to 50.24 ohm and term_n_mismatch 49.52 to 50.33 ohm. The planted fault ctle_peaking_cap_pins still applies and gave ctle_boost 7.54 to 8.83 dB over the four corners. The CTLE now holds 20 npn13G2 instead of 6, and its AC step in the train bench took 33.6 s of CPU against 28.2 s.
