@@ -1346,3 +1346,126 @@ The variants tried are given in the following table (ctle bench, `signoff sim si
 Variant F missed ctle_boost at ss_hot: twice the shelf pair's area puts more junction capacitance on its middle node and outputs, and its lower emitter resistance raises the DC gain by about 1.4 dB. The shelf main pair therefore keeps its area in two instances a side. G and I left only 0.35 and 0.30 GHz of peak margin at ss_hot, so H was kept. One operating point of the unsplit CTLE in the scratch deck (seed 12, mismatch on the shelf pair alone) stopped on "Timestep too small" at the CTLE's input device, as tt sample 10 of the history's offset bench did. None of the 40 draws of the split CTLE failed.
 
 With the split, the train bench at the four corners (`--samples 0`) gave return_loss 9.56, 9.01, 8.98 and 10.06 dB (9.77, 9.21, 9.19 and 10.28 before), term_p and term_n 49.70, 49.48, 49.83 and 50.03 ohm, vertical_opening 303.19, 252.86, 229.06 and 338.88 mV (model, 311.57 mV at tt before on the same branch) and training in 26,157 to 30,513 word clocks, with TRIM 27, 47, 17 and 12 and GHF 11 at every corner. Under the 8 tt samples term_p_mismatch was 49.52 to 50.24 ohm and term_n_mismatch 49.52 to 50.33 ohm. The planted fault ctle_peaking_cap_pins still applies and gave ctle_boost 7.54 to 8.83 dB over the four corners. The CTLE now holds 20 npn13G2 instead of 6, and its AC step in the train bench took 33.6 s of CPU against 28.2 s.
+
+8.4 Memory split
+----------------
+
+The dfe bench prints each decision's memory split (split_even_mv, split_odd_mv and split_error_mv): the threshold after a held 0 less the threshold after a held 1, each taken as the summer output averaged over the period before the turning decision, so that a decision leaning toward its last one gives a positive split. A slow ramp up and down, centred on the even threshold of the offset search, finds both turns. A decision that turns outside the slow band gets a ramp centred on its own turns, at most three ramps in all. The error decision is judged on the even summer with DLEV at code 0, whose level cancels from the split. The train bench's copy of the deck and a mismatch sample skip the ramps, because no sampled row reads them. The ramp runs with the 2 ps step of the other clocked checks, because a 5 ps step stopped it on too small a time step at the summer's input device.
+
+The split came from the sampler's memory of its last decision. The sampler's outputs (150 ohm at 2 mA) kept about 6.2 mV of the held 300 mV swing at the sampling edge at tt and 14.6 mV at ss_hot, with a track gain of 3.6 (3.4), so about 1.7 mV (4.3 mV) each way at the summer output. The output pole was about 19 ps against a track half period of about 62 ps. The sampler's loads are now 100 ohm at 3 mA (30 bias units), with two Nx=1 clock devices a side at 1.5 mA each, because 3 mA in one Nx=1 device is near the kit's 3.5 mA limit. Diagnostic runs (scratch copies of the deck at tt, not kept) put the other causes at a few tenths of a mV: self-heating off on every npn13G2 of the core moved the splits by at most 0.3 mV, ideal buffers between the summer and the samplers (no kickback) by about 0.5 mV, and the h1 DAC steering pair at code 0, which carries the other half's slave glitch of about 190 mV into the summer output, by 0.9 to 1.3 mV.
+
+Each attempt is listed in the following table (even, odd and error split in mV, schematic, dfe bench or its split block on a scratch copy, 2026-12-21). The block's resolution is 0.4 mV of input a decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Change
+     - Figure (run)
+   * - 0
+     - Sampler 150 ohm at 2 mA, as before.
+     - tt 2.75, 2.75, 2.36. ss_hot 6.52, 6.90, 5.42 (block, 4 ps step).
+   * - 1
+     - h1 DAC steering pair neutralized by two base-emitter shorted devices cross-coupled to the summer outputs.
+     - tt 2.49, 2.50, 2.11 (block). Not kept.
+   * - 2
+     - Sampler loads 100 ohm at 2 mA (200 mV swing).
+     - tt 1.05, 1.08, 1.05. ss_hot 2.03, 1.65, 1.67 (block). Not kept, because the track gain falls and the hold pair's offset reaches the input more.
+   * - 3
+     - Sampler loads 120 ohm at 2 mA.
+     - tt 1.85, 1.89, 2.53 (block, 2 ps). Not kept.
+   * - 4
+     - Sampler loads 100 ohm at 3 mA, one clock device a side.
+     - tt 0.85, 0.86, 1.75. ss_hot 1.36, 1.34, 0.99 (block, 2 ps). Not kept, near the device's current limit.
+   * - 5
+     - Landed: 100 ohm at 3 mA, two clock devices a side.
+     - tt 0.68, 0.08, 1.00, ss_hot 2.45, 2.49, 2.45, ss_cold 0.68, 0.72, 1.33, ff_cold 0.59, 0.16, 0.59 (dfe bench, 2 ps).
+
+With the landed sampler the dfe bench gave settle_ps 30.46, 39.27, 31.81 and 24.16 ps (30.06, 38.61, 31.57 and 23.91 before), error_instant_ps +2.19, +2.97, +2.34 and +1.88, even_instant_ps -18.83, -21.95, -18.20 and -14.92, and icc_ma 27.66, 26.61, 26.65 and 28.88 (24.18, 23.26, 23.29 and 25.24 before) at tt, ss_hot, ss_cold and ff_cold. Each CK8 line now drives one more npn13G2 base. Over the 12 tt samples (a run of the split block in every sample, before the samples skipped it) the splits were 0.88, 1.14 and 0.52 mV on average, and 1.48, 2.43 and 4.38 mV at the mean plus three sigma. latch_offset was met at -4.74 to 5.57 mV against -2.86 to 4.60 mV before, because the lower track gain refers more of the hold pair's offset to the input.
+
+The error split misses 2.5 mV at the mean plus three sigma because of tt sample 12, whose split is -3.35 mV (it leans away from its last decision). Its thresholds lie about 3 mV from the even ones, so its up and down turns fall under different even decisions, and the even latch's kick on the shared summer output enters its split. The same draw with the 150 ohm sampler gave +2.41 mV (scratch). Without sample 12 the error split is 2.18 mV at the mean plus three sigma. The error split at ss_hot, 2.45 mV without mismatch, is within the 10 mV that architecture section 6.2 allows.
+
+8.6 Bias nodes, pad common mode and the dfe bench's loads
+----------------------------------------------------------
+
+The DAC bias nodes of the core are decoupled by MIM to their own rail: VC (the h1 DAC cascode gate, a divider of about 5.6 kohm) 8 pF to VSS in four cap_cmim, VCL 1 pF and VBL 2 pF to VSS, and NPC (the PMOS mirror gate of the DLEV chain) 1 pF to VCC. VC's time constant is then about 48 ns, so VC and the whole DLEV bias chain (NPL, NPC, VCL and VBL) are held through the lane's start with the other held nets. Their levels come from an operating-point deck of the core's own bias devices (every kit device of dfe_core whose terminals are all held nets, IB or a supply), which replaces the divider deck. The hold switch widths count MIM area as well as gate area (120 um2 of MIM for each um of switch), so VC's switch is 45.7 um wide. The lane prints the ripple (peak to peak over the compared window) and word-mean drift of each decoupled node, and the pads' common-mode drift.
+
+The capacitance was chosen on a scratch deck of dfe_core alone (PRBS7 at 16 Gb/s, 100 mV a side behind 150 ohm, h1 code 18, DLEV code 32, 8 to 30 ns, tt), as the following table gives (mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM
+     - VC p-p
+     - VC drift
+     - VCL p-p
+     - VCL drift
+     - VBL p-p
+     - VBL drift
+   * - none
+     - 16.70
+     - 0.485
+     - 12.88
+     - 0.588
+     - 2.46
+     - 0.187
+   * - VC 2 pF, VCL 1 pF, VBL 1 pF
+     - 1.37
+     - 0.523
+     - 3.59
+     - 0.432
+     - 0.59
+     - 0.135
+   * - VC 6 pF, VCL 1 pF, VBL 1 pF
+     - 0.44
+     - 0.153
+     - 3.62
+     - 0.456
+     - 0.60
+     - 0.143
+
+The tt lane had shown three times this deck's VC ripple, so VC got 8 pF and VBL 2 pF. After a code step of h1 and DLEV from 31 to 32 (every bit changes) VC's step fell from 74 mV to 1.1 mV and settled within 0.2 mV, while VCL and VBL, which start smaller, keep a tail of 0.5 to 2.5 mV from 8 to 16 ns. The train bench's DAC settling after a code step became 11.41 ns at tt and 14.18 ns at ss_hot, and the blanking count still covers it (latency_words 5). The first start with the DLEV chain free left VCL at 0.91 V 10 ns after the supply ramp against 1.52 V settled, which is why the chain is held.
+
+The pad's common mode still climbs through the compared window (drift_pad_common_mv 28.4 mV at tt and 31.3 mV at ss_hot, lane, against 5 mV). The slow node is not in the VTERM generator. On a scratch deck of the release deck's kind with the driver and the channel (tt, 30 ns, no pattern), VTERM was 11 mV below its settled 1.6307 V at 7.5 ns while the pads sat 43 mV below VTERM, so the pads are pulled down by the channel and VTERM follows them. The channel's 3.18 ns host section starts at 0 V and charges to the driver's common level through its lossy cells behind the 100 nF coupling capacitors, and its tail is the climb. Starting the whole channel, the driver and the pads at 1.630 V brought the drift to about 5 mV on that deck, but the whole lane with that start stopped at its first time step on a NaN in the npn13G2 self-heating, because the pads at 1.6 V forward-bias the CTLE input junctions and the pads' ESD diodes while VCC ramps from 0. That start was reverted. A driver common-mode waveform that cancels the channel's tail, or a later pattern and window, were not tried.
+
+The dfe bench loads the even and odd flops with the first latches of their demux_1to4 (two cml_latch a flop) and the error flop with the first latch of demux_err, clocked by CK4E and CK4O sources at the divider's follower levels behind 50 ohm rppd with the lane's CK4 wire loads, each demux with its own 100 uA diode and 150 fF of MIM. Its first operating point at ss_cold failed until the demux bias diodes got a nodeset of 0.55 V. With these loads h1_settle was 29.15, 37.19, 30.63 and 23.43 ps and error_instant_ps +2.03, +2.03, +2.03 and +2.19 at tt, ss_hot, ss_cold and ff_cold (dfe bench, before the sampler change of section 8.4).
+
+The lane with the decoupled core (before the offset DACs and the sampler change) gave the figures of the following table (lane bench, schematic, compared window 8.23 to 30.98 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - errors, bits
+     - 0, 334
+     - 0, 278
+   * - eye_height_mv, model_error_pct
+     - 358.9, 4.70
+     - 291.9, 9.70
+   * - error_wrong, error_compared
+     - 0, 32
+     - 0, 28
+   * - drift_vc_mv, ripple_vc_mv
+     - 0.008, 0.20
+     - 0.110, 0.31
+   * - drift_vcl_mv, ripple_vcl_mv
+     - 0.45, 4.51
+     - 1.22, 4.82
+   * - drift_vbl_mv, ripple_vbl_mv
+     - 0.18, 0.60
+     - 0.99, 1.48
+   * - drift_npc_mv
+     - 0.52
+     - 0.81
+   * - drift_ibterm_mv, drift_ibctle_mv
+     - 1.48, 1.99
+     - 2.75, 2.90
+   * - drift_pad_common_mv
+     - 28.4
+     - 31.3
+   * - release_residual_mv
+     - 1.80
+     - 2.19
