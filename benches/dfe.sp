@@ -112,7 +112,6 @@ XWEN  en    0     cparasitic  c=15f
 *------------------------------------------------------------------------------
 * Operating point, zero input and zero codes
 *------------------------------------------------------------------------------
-set errchecks = 1
 op
 let vhi = v(vcmos)
 let ckh = v(vcc) - 0.85
@@ -122,6 +121,13 @@ set ckh = "$&ckh"
 set ckl = "$&ckl"
 let ys = v(xdfe.sep) - v(xdfe.sen)
 set ysum = "$&ys"
+
+* A mismatch sample skips the error checks, which no sampled row reads, and
+* only mismatch moves the summer output off zero at zero input.
+set errchecks = 1
+if abs(ys) > 1e-6
+  set errchecks = 0
+end
 let icc = 1000 * vccd#branch
 echo "icc_ma = $&icc"
 
@@ -167,23 +173,23 @@ destroy $curplot
 *------------------------------------------------------------------------------
 * Error decision both ways at code 63
 *------------------------------------------------------------------------------
-* With the clock running, the input ramps from 30 mV below the DLEV crossing to
-* 30 mV above it and back, 2.5 mV a decision. The figures are the summer output
+* With the clock running, the input ramps from 15 mV below the DLEV crossing to
+* 15 mV above it and back, 2.5 mV a decision. The figures are the summer output
 * less DLEV where the error flop turns to 1 and back to 0. A flop that holds
 * still leaves them unprinted.
 if $errchecks > 0
-  let vlo = ($vzc - 0.03) / 2
+  let vlo = ($vzc - 0.015) / 2
   alter vop dc = $&vlo
   alter von dc = $&vlo
-  alter @vsp[pwl] = [ 0 0 0.2n 0 3.2n 0.03 6.2n 0 ]
-  alter @vsn[pwl] = [ 0 0 0.2n 0 3.2n 0.03 6.2n 0 ]
+  alter @vsp[pwl] = [ 0 0 0.2n 0 1.7n 0.015 3.2n 0 ]
+  alter @vsn[pwl] = [ 0 0 0.2n 0 1.7n 0.015 3.2n 0 ]
   alter @vckp[pulse] = [ $ckl $ckh 90p 20p 20p 42.5p 125p ]
   alter @vckn[pulse] = [ $ckh $ckl 90p 20p 20p 42.5p 125p ]
-  tran 2p 6.2n
+  tran 2p 3.2n
   let e = v(ep) - v(en)
   let y = v(xdfe.sep) - v(xdfe.sen)
-  meas tran teu when e=0 rise=1 td=0.6n
-  meas tran ted when e=0 fall=1 td=3.3n
+  meas tran teu when e=0 rise=1 td=0.45n
+  meas tran ted when e=0 fall=1 td=1.8n
   let tyu = teu - 100p
   let tyd = ted - 100p
   meas tran yeu find y at=$&tyu
@@ -253,18 +259,21 @@ echo "offset_total_mv = $&offt"
 *------------------------------------------------------------------------------
 * The input steps from -50 to +50 mV at ts, and each decision on the rising
 * edge near 100 ps reads 1 when ts comes before its instant. Bisection of ts
-* over 20 to 180 ps finds each instant. Both see the same summer output, so the
-* difference of the two is the error decision's lead or lag at the summer
-* output. DLEV is at code 0, where the error threshold is near zero.
+* over 20 to 180 ps finds the even instant to 0.6 ps, and a second one over
+* 10 ps either side of it the error instant to 0.3 ps. Both see the same
+* summer output, so the difference of the two is the error decision's lead or
+* lag at the summer output. DLEV is at code 0, where the error threshold is
+* near zero.
 if $errchecks > 0
   alter vop dc = -0.0125
   alter von dc = -0.0125
   set which = 0
+  set lo = 20e-12
+  set hi = 180e-12
+  set steps = 8
   while $which < 2
-    set lo = 20e-12
-    set hi = 180e-12
     set k = 0
-    while $k < 10
+    while $k < $steps
       let ts = ($lo + $hi) / 2
       let te = ts + 20e-12
       set ts = "$&ts"
@@ -290,6 +299,11 @@ if $errchecks > 0
     let tb = ($lo + $hi) / 2
     if $which = 0
       set tdata = "$&tb"
+      let wlo = tb - 10e-12
+      let whi = tb + 10e-12
+      set lo = "$&wlo"
+      set hi = "$&whi"
+      set steps = 6
     else
       set terr = "$&tb"
     end

@@ -17,8 +17,8 @@ XRC2  VC    VSS   VSS  rhigh  w=1u  l=12.8u  b=0       $ stiff against the code 
 * cascode gate VCL sits one cascode Vgs above the diode, so the units work at
 * the diode's own Vds. Under VC their drains sat 0.28 V above it at ff_cold,
 * and DIBL put the full scale 31% above that of ss_cold.
-XMLN  NPL   IB    VSS  VSS  sg13_lv_nmos  w=8u  l=1u  ng=1
-+     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ 100 uA copy
+XMLN  NPL   IB    VSS  VSS  sg13_lv_nmos  w=8.64u  l=1u  ng=1
++     as=2.94p  ad=2.94p  ps=17.96u  pd=17.96u         $ 108 uA, DLEV top 1.3 main cursors at ff_cold
 XMLK  NPC   VC    NPL  VSS  sg13_hv_nmos  w=8u  l=0.45u  ng=1
 +     as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u         $ holds XMLN under 0.8 V
 XMLP  NPC   NPC   VCC  VCC  sg13_hv_pmos  w=16u  l=1u  ng=2
@@ -28,7 +28,7 @@ XMLQ  VCL   NPC   VCC  VCC  sg13_hv_pmos  w=16u  l=1u  ng=2
 XMLR  VCL   VCL   VBL  VSS  sg13_hv_nmos  w=6u  l=0.45u  ng=1
 +     as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u         $ DAC cascode density near code 63
 XMLB  VBL   VBL   VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=9
-+     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ nine DLEV units, 11.1 uA each
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ nine DLEV units, 12 uA each
 
 *------------------------------------------------------------------------------
 * Summers and h1 DACs
@@ -56,16 +56,14 @@ XOS   OMP   OMN   CK8N  CK8P  DOP  DON  IB  VCC  VSS  dfe_latch
 *------------------------------------------------------------------------------
 XEP   SEP   SEN   ZP    ZN    ZL    ZI  IB  VCC  VSS  dfe_errpre
 
-* Four DACs give 2.8 mA at code 63, 364 mV across the 130 ohm degeneration.
-* Four idle copies load the other emitter alike.
-XDL0  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
-XDL1  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
-XDL2  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
-XDL3  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac
-XDI0  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
-XDI1  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
-XDI2  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
-XDI3  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
+* Four DACs in parallel give 3.0 mA at code 63, 393 mV across the 130 ohm
+* degeneration. The other emitter carries their cascode drains and always-on
+* units alone, which is the load the four idle copies used to put there.
+XDL0  ZL    DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5  VBL  VCL VSS  dfe_idac  scale=4
+XDIC  ZI    VCL   XI   VSS  sg13_hv_nmos  w=40u  l=0.45u  ng=4  m=4
++     as=10.6p  ad=7.6p  ps=62.12u  pd=41.52u          $ four DAC cascodes
+XDIK  XI    VBL   VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=16
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ four DACs' always-on units
 
 * The error master is a data sampler behind the preamp. Its clock comes through
 * a stage that delays it as the preamp delays the summer output.

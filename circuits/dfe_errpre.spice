@@ -25,7 +25,7 @@ XQB1  OUTP  INN   LEV  VSS  npn13G2  Nx=1
 * The DLEV current is drawn from the emitter of the INN side, so the outputs
 * cross where INP - INN equals that current times 130 ohm. The other emitter
 * carries an idle copy of the DAC drains, so both emitters see the same load.
-XREA  IDLE  ET    VSS  rppd  w=4u  l=1.751u  b=0     $ 130 ohm: 364 mV at 2.8 mA
+XREA  IDLE  ET    VSS  rppd  w=4u  l=1.751u  b=0     $ 130 ohm: 393 mV at 3.0 mA
 XREB  LEV   ET    VSS  rppd  w=4u  l=1.751u  b=0
 XRT   ET    ES    VSS  rppd  w=4u  l=2.84u   b=0     $ 200 ohm: sink Vds near 1 V at ff_cold
 XMT   ES    VB    VSS  VSS  sg13_lv_nmos  w=152u  l=1u  ng=19

@@ -31,6 +31,10 @@ SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe
 CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
 FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xlane.en"]
+# Self-heating rise in K of the even demux's last clock pair, the twin of the
+# error demux's pair that runs with selft=0 and a fixed dtemp
+RISE_NETS = {"demux_even_clock1_rise_k": "xlane.xdmxe.xla3.xqc1.t",
+             "demux_even_clock2_rise_k": "xlane.xdmxe.xla3.xqc2.t"}
 
 SNAPSHOT    = re.compile(r"^\s*snapshot at\s+(\S+)\s*$")
 TABLE_ROWS  = ("device", "model", "vbe", "vbc")
@@ -53,7 +57,8 @@ DRIFT_STEP     = 1e-12
 
 def lane_vectors():
     nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
-            + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)])
+            + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)]
+            + list(RISE_NETS.values()))
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
 
@@ -396,6 +401,21 @@ def h1_start_mv(values, bits, sent_index, count=START_BITS, pre=FIT_PRE, post=FI
 # -----------------------------------------------------------------------------
 # Lane figures
 # -----------------------------------------------------------------------------
+def edges_inside(t, v, level, window):
+    """Crossings of level, either way, strictly between the window's two instants."""
+    start, stop = window
+    if not start < stop:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is empty")
+    edges = measure.crossings(t, v, level, 0)
+    return edges[(edges > start) & (edges < stop)]
+
+
+def clock_pair_rise(t, data, window):
+    """Mean self-heating rise in K of each device of RISE_NETS over the window."""
+    return {name: measure.mean_level(t, data[f"v({net})"], window[0], window[1])
+            for name, net in RISE_NETS.items()}
+
+
 def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     """Figures of the compared window, from the first to the last compared summer sample.
 
@@ -433,13 +453,14 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
                                                      BIT_RATE)
     figures["pad_mean_mv"] = 1e3 * measure.mean_level(t, data["v(padp)"] - data["v(padn)"],
                                                       window[0], window[1])
+    figures.update(clock_pair_rise(t, data, window))
 
     inside = lambda edges: edges[(edges > window[0]) & (edges < window[1])]
     for name, pair, clock in (("even", "de", "ck4e"), ("odd", "do", "ck4o"), ("error", "e", "ck4e")):
         flop = data[f"v(xlane.{pair}p)"] - data[f"v(xlane.{pair}n)"]
-        data_edges = inside(measure.crossings(t, flop, 0.0, 0))
-        clock_edges = inside(measure.crossings(
-            t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0, 0))
+        data_edges = edges_inside(t, flop, 0.0, window)
+        clock_edges = edges_inside(t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0,
+                                   window)
         # the error flop may hold still for a whole window; it then sets no margin
         if name == "error":
             figures["error_flop_edges"] = data_edges.size
@@ -454,7 +475,7 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
                                        for net in PH_NETS]))
     worst_setup, worst_hold = np.inf, np.inf
     for net in SAMPLED_NETS + [ERROR_NET]:
-        line_edges = inside(measure.crossings(t, data[f"v({net})"], threshold, 0))
+        line_edges = edges_inside(t, data[f"v({net})"], threshold, window)
         # the error line may hold still for a whole window; it then sets no margin
         if net == ERROR_NET:
             figures["error_line_edges"] = line_edges.size

@@ -118,12 +118,23 @@ def kit_devices(subcircuits, top, path, nets, values=None):
 
 
 def _resolve(value, values, instance):
+    """A parameter's value, where {name} or a product such as {4*name} is worked out."""
     if not (value.startswith("{") and value.endswith("}")):
         return value
-    name = value[1:-1]
-    if name not in values:
-        raise SpiceError(f"{instance.name} takes {value}, which no instance above sets")
-    return values[name]
+    factors = [factor.strip() for factor in value[1:-1].split("*")]
+    if len(factors) == 1 and factors[0] in values:
+        return values[factors[0]]
+    product = 1.0
+    for factor in factors:
+        if factor in values:
+            factor = values[factor]
+        elif not factor or factor[0].isalpha() or factor[0] == "_":
+            raise SpiceError(f"{instance.name} takes {value}, which no instance above sets")
+        try:
+            product *= float(factor)
+        except ValueError:
+            raise SpiceError(f"{instance.name} takes {value}, which is not a plain product") from None
+    return f"{product:g}"
 
 
 def pins(subcircuits, top, path, nets, cells, port):

@@ -636,3 +636,46 @@ def test_thin_oxide_nets_of_one_capture_row_and_the_phase_divider():
     assert not any(".xcap1." in vector or "data1)" in vector for vector in vectors)
     with pytest.raises(SpiceError, match="xlane.xcapx"):
         figures.thin_oxide_vectors(subcircuits, top, ("xlane.xcap0", "xlane.xcapx"))
+
+
+# -----------------------------------------------------------------------------
+# Edges over the compared window
+# -----------------------------------------------------------------------------
+def test_edges_inside_count_a_known_square_wave():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t // 1e-9) % 2, 1.0, 0.0)
+    edges = figures.edges_inside(t, v, 0.5, (2.5e-9, 7.5e-9))
+    assert edges.size == 5
+    assert edges == pytest.approx([3e-9, 4e-9, 5e-9, 6e-9, 7e-9], abs=2e-12)
+
+
+def test_edges_inside_leave_out_edges_beyond_the_window():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where(t > 1e-9, 1.2, 0.0) - np.where(t > 9e-9, 1.2, 0.0)
+    assert figures.edges_inside(t, v, 0.6, (2e-9, 8e-9)).size == 0
+    assert figures.edges_inside(t, v, 0.6, (0.5e-9, 9.5e-9)).size == 2
+
+
+def test_edges_inside_an_empty_or_reversed_window_fail():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="empty"):
+        figures.edges_inside(t, np.zeros(11), 0.0, (0.8e-9, 0.2e-9))
+
+
+def test_edges_inside_a_garbled_trace_fail():
+    with pytest.raises(ValueError):
+        figures.edges_inside(np.linspace(0, 1e-9, 11), np.zeros(7), 0.0, (0.1e-9, 0.9e-9))
+
+
+def test_clock_pair_rise_is_the_mean_over_the_window():
+    t = np.linspace(0, 4e-9, 4001)
+    square = np.where((t // 0.125e-9) % 2, 2.9, 0.1)
+    data = {f"v({net})": square + index for index, net in enumerate(figures.RISE_NETS.values())}
+    rise = figures.clock_pair_rise(t, data, (1e-9, 3e-9))
+    assert list(rise.values()) == pytest.approx([1.5, 2.5], abs=5e-3)
+
+
+def test_clock_pair_rise_without_its_vector_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(KeyError):
+        figures.clock_pair_rise(t, {"v(xlane.xdmxe.xla3.xqc1.t)": np.zeros(11)}, (0.1e-9, 0.9e-9))

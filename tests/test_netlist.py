@@ -133,6 +133,19 @@ def test_kit_devices_take_parameters_from_above_or_the_default():
         ("x.x2.xm1", ["x.b", "x.b", "0", "0"], "3")]
 
 
+def test_kit_devices_work_out_a_product_of_parameters():
+    text = UNITS.replace("m={units}", "m={4*units}")
+    devices = list(netlist.kit_devices(netlist.parse(text), "top", "x", {"vss": "0"}))
+    assert [params["m"] for _, _, _, params in devices] == ["20", "12"]
+
+
+def test_kit_devices_refuse_an_expression_they_cannot_work_out():
+    for expression in ("{4*width}", "{units+1}", "{2*}"):
+        text = UNITS.replace("m={units}", f"m={expression}")
+        with pytest.raises(SpiceError, match="takes"):
+            list(netlist.kit_devices(netlist.parse(text), "top", "x", {}))
+
+
 def test_kit_devices_refuse_a_parameter_nobody_sets():
     text = UNITS.replace(" units=3", "")
     with pytest.raises(SpiceError, match="units"):
