@@ -13,6 +13,10 @@ from lairrx.decks import CLOCK_EDGE, PATTERN_START, UI
 from lairrx.spice import SpiceError
 
 LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
+
+# training figures of the error path, printed as the train bench gives them
+TRAINED_FIGURES = ("dlev_top_mv", "main_cursor_max_mv", "dlev_top_over_main", "preamp_gain",
+                   "dac_settle_ns", "dac_cpu_s", "dfe_cpu_s")
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 
 # DFE core nets set by kit resistor dividers alone. They are held with the bias
@@ -232,6 +236,8 @@ def main():
     figures_["model_opening_retrained_mv"], figures_["model_h1_retrained_code"] = retrained_opening(
         trained, sampled["pulse"], trained.dac_mv["h1"], trained.dac_mv["dlev"])
     figures_["h1_ratio"] = trained.h1_ratio
+    for name in TRAINED_FIGURES:
+        figures_[name] = trained.figures[name]
     figures_["settled_frac"] = trained.settled_frac
     figures_["h1_dac_mv"] = trained.h1_mv
     figures_["training_word_clocks"] = trained.word_clocks
