@@ -37,6 +37,7 @@ HOLD_WIDTH       = 50.0       # um, the widest hold switch
 HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+TRAP_DAMPING     = 0.4        # ngspice xmu of the lane transient, 0.5 is plain trapezoidal
 
 # Current drawn from one output of each latch while the clock is still, so that
 # no bistable node starts balanced
@@ -321,8 +322,11 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
-    lines += [".option klu", ".save " + " ".join(vectors), ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8"]
+    # Trapezoidal steps are damped a little. Undamped, the tt lane lost its time
+    # step at 8.75 ns on a NaN in the npn13G2 self-heating and a singular matrix,
+    # at whichever error demux device still self-heated, and in term without selft.
+    lines += [".option klu", f".option xmu={TRAP_DAMPING}", ".save " + " ".join(vectors), ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     # one breakpoint at a time, because a met condition stops every later step
     lines.append(f"stop when time > {snapshots[0]:.4e}")
     lines.append(f"tran 1p {stop_s:.4e} 0 5p uic")

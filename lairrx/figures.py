@@ -31,10 +31,6 @@ SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe
 CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
 FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xlane.en"]
-# Self-heating rise in K of the even demux's last clock pair, the twin of the
-# error demux's pair that runs with selft=0 and a fixed dtemp
-RISE_NETS = {"demux_even_clock1_rise_k": "xlane.xdmxe.xla3.xqc1.t",
-             "demux_even_clock2_rise_k": "xlane.xdmxe.xla3.xqc2.t"}
 
 SNAPSHOT    = re.compile(r"^\s*snapshot at\s+(\S+)\s*$")
 TABLE_ROWS  = ("device", "model", "vbe", "vbc")
@@ -57,8 +53,7 @@ DRIFT_STEP     = 1e-12
 
 def lane_vectors():
     nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
-            + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)]
-            + list(RISE_NETS.values()))
+            + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
 
@@ -410,12 +405,6 @@ def edges_inside(t, v, level, window):
     return edges[(edges > start) & (edges < stop)]
 
 
-def clock_pair_rise(t, data, window):
-    """Mean self-heating rise in K of each device of RISE_NETS over the window."""
-    return {name: measure.mean_level(t, data[f"v({net})"], window[0], window[1])
-            for name, net in RISE_NETS.items()}
-
-
 def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     """Figures of the compared window, from the first to the last compared summer sample.
 
@@ -453,7 +442,6 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
                                                      BIT_RATE)
     figures["pad_mean_mv"] = 1e3 * measure.mean_level(t, data["v(padp)"] - data["v(padn)"],
                                                       window[0], window[1])
-    figures.update(clock_pair_rise(t, data, window))
 
     inside = lambda edges: edges[(edges > window[0]) & (edges < window[1])]
     for name, pair, clock in (("even", "de", "ck4e"), ("odd", "do", "ck4o"), ("error", "e", "ck4e")):

@@ -1,12 +1,14 @@
 # =============================================================================
 # test_decks.py    lane deck sources on known values
 # =============================================================================
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from lairrx import decks, measure, netlist
+from lairrx import decks, measure, netlist, prbs
+from lairrx.spice import Corner
 from lairrx.decks import (CLOCK_EDGE, DRIVER_EDGE, HOLD_OPEN, HOLD_RELEASE, KICK_START, KICK_STOP,
                           PATTERN_START, SETTLED, SUPPLY_RAMP, UI)
 
@@ -173,3 +175,19 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     switches = [line.split()[1] for line in lines if line.startswith("XSW")]
     assert switches == ["ibdfe", "xbias.pg", "iref", "xdfe_vc"]
     assert any(line.startswith("tran ") and "6.6000e-09" in line for line in lines)
+
+
+# -----------------------------------------------------------------------------
+# Whole lane
+# -----------------------------------------------------------------------------
+def test_lane_deck_damps_its_trapezoidal_steps(tmp_path):
+    corner = Corner(name="tt", header=Path("/kit/h.spice"), netlist=Path("/kit/c.spice"),
+                    vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
+    subcircuits = netlist.read_circuits()
+    bits = prbs.prbs7(40)
+    lines = decks.lane_deck(corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9,
+                            {"xlane.ibdfe": 0.55}, 1.63, {tmp_path / "lane.txt": ["v(padp)"]},
+                            [7e-9])
+    assert f".option xmu={decks.TRAP_DAMPING}" in lines
+    assert 0.0 < decks.TRAP_DAMPING < 0.5
+    assert lines.index(f".option xmu={decks.TRAP_DAMPING}") < lines.index(".control")

@@ -666,16 +666,3 @@ def test_edges_inside_a_garbled_trace_fail():
     with pytest.raises(ValueError):
         figures.edges_inside(np.linspace(0, 1e-9, 11), np.zeros(7), 0.0, (0.1e-9, 0.9e-9))
 
-
-def test_clock_pair_rise_is_the_mean_over_the_window():
-    t = np.linspace(0, 4e-9, 4001)
-    square = np.where((t // 0.125e-9) % 2, 2.9, 0.1)
-    data = {f"v({net})": square + index for index, net in enumerate(figures.RISE_NETS.values())}
-    rise = figures.clock_pair_rise(t, data, (1e-9, 3e-9))
-    assert list(rise.values()) == pytest.approx([1.5, 2.5], abs=5e-3)
-
-
-def test_clock_pair_rise_without_its_vector_fails():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(KeyError):
-        figures.clock_pair_rise(t, {"v(xlane.xdmxe.xla3.xqc1.t)": np.zeros(11)}, (0.1e-9, 0.9e-9))
