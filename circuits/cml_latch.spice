@@ -2,7 +2,6 @@
 * cml_latch.spice    series-gated npn13G2 CML latch
 *==============================================================================
 .subckt cml_latch DP DN CKP CKN QP QN NB VCC VSS units=3
-+ clock_selft=1 clock_dtemp1=0 clock_dtemp2=0
 
 * loads
 XRP   VCC    QN     VSS  rppd          w=1u    l=11.4u  b=0  m={units}  $ 3 kohm a unit, 300 mV swing
@@ -17,10 +16,8 @@ XQH1  QN     QP     EHOLD  VSS  npn13G2  Nx=1
 XQH2  QP     QN     EHOLD  VSS  npn13G2  Nx=1
 
 * clock pair, transparent while CKP is high
-* An instance that stops a transient on a NaN in the self-heating model gets
-* clock_selft=0, with each device's mean rise in K as its dtemp.
-XQC1  EDATA  CKP    TAIL   VSS  npn13G2  Nx=1  selft={clock_selft}  dtemp={clock_dtemp1}
-XQC2  EHOLD  CKN    TAIL   VSS  npn13G2  Nx=1  selft={clock_selft}  dtemp={clock_dtemp2}
+XQC1  EDATA  CKP    TAIL   VSS  npn13G2  Nx=1
+XQC2  EHOLD  CKN    TAIL   VSS  npn13G2  Nx=1
 
 * tail
 XMT   TAIL   NB     VSS  VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1  m={units}

@@ -19,11 +19,6 @@ XLY3  Y2P  Y2N  CKAP  CKAN  YP   YN   IB  VCC  VSS  cml_latch  units=3
 * second stage, falling then rising CKB capture
 XLA1  YP   YN   CKBP  CKBN  A1P  A1N  IB  VCC  VSS  cml_latch  units=3
 XLA2  A1P  A1N  CKBN  CKBP  A2P  A2N  IB  VCC  VSS  cml_latch  units=3
-* The ff_cold lane and the x_ff_hot_low clock bench stopped at this latch's
-* clock pair on a NaN in the npn13G2 self-heating with every node in range, so
-* the pair runs with selft=0 and the mean rise of each device (clock bench, tt,
-* 16 to 80 ns).
 XLA3  A2P  A2N  CKBP  CKBN  QP   QN   IB  VCC  VSS  cml_latch  units=3
-+     clock_selft=0  clock_dtemp1=1.48  clock_dtemp2=1.48
 
 .ends demux_err
