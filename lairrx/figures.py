@@ -396,6 +396,15 @@ def h1_start_mv(values, bits, sent_index, count=START_BITS, pre=FIT_PRE, post=FI
 # -----------------------------------------------------------------------------
 # Lane figures
 # -----------------------------------------------------------------------------
+def edges_inside(t, v, level, window):
+    """Crossings of level, either way, strictly between the window's two instants."""
+    start, stop = window
+    if not start < stop:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is empty")
+    edges = measure.crossings(t, v, level, 0)
+    return edges[(edges > start) & (edges < stop)]
+
+
 def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     """Figures of the compared window, from the first to the last compared summer sample.
 
@@ -437,9 +446,9 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     inside = lambda edges: edges[(edges > window[0]) & (edges < window[1])]
     for name, pair, clock in (("even", "de", "ck4e"), ("odd", "do", "ck4o"), ("error", "e", "ck4e")):
         flop = data[f"v(xlane.{pair}p)"] - data[f"v(xlane.{pair}n)"]
-        data_edges = inside(measure.crossings(t, flop, 0.0, 0))
-        clock_edges = inside(measure.crossings(
-            t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0, 0))
+        data_edges = edges_inside(t, flop, 0.0, window)
+        clock_edges = edges_inside(t, data[f"v(xlane.{clock}p)"] - data[f"v(xlane.{clock}n)"], 0.0,
+                                   window)
         # the error flop may hold still for a whole window; it then sets no margin
         if name == "error":
             figures["error_flop_edges"] = data_edges.size
@@ -454,7 +463,7 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
                                        for net in PH_NETS]))
     worst_setup, worst_hold = np.inf, np.inf
     for net in SAMPLED_NETS + [ERROR_NET]:
-        line_edges = inside(measure.crossings(t, data[f"v({net})"], threshold, 0))
+        line_edges = edges_inside(t, data[f"v({net})"], threshold, window)
         # the error line may hold still for a whole window; it then sets no margin
         if net == ERROR_NET:
             figures["error_line_edges"] = line_edges.size
