@@ -70,24 +70,47 @@ XDFE  inp inn ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
 +     dep den dop don ep en ib vccd vcmos 0  dfe_core
 
 *------------------------------------------------------------------------------
-* Loads: demux_1to4 first-stage data pairs and wiring
+* Loads: first demux latches with the lane's wiring
 *------------------------------------------------------------------------------
-.subckt demux_input DP DN VCC VSS
-XQA   CAN   DP    EA   VSS  npn13G2  Nx=1
-XQB   CAP   DN    EA   VSS  npn13G2  Nx=1
-XRAP  VCC   CAP   VSS  rppd  w=1u  l=3.62u   b=0       $ 1 kohm, 0.3 mA pair
-XRAN  VCC   CAN   VSS  rppd  w=1u  l=3.62u   b=0
-XREA  EA    VSS   VSS  rppd  w=1u  l=19.2u   b=0       $ 5 kohm tail
-XQC   CCN   DP    EC   VSS  npn13G2  Nx=1
-XQD   CCP   DN    EC   VSS  npn13G2  Nx=1
-XRCP  VCC   CCP   VSS  rppd  w=1u  l=3.62u   b=0
-XRCN  VCC   CCN   VSS  rppd  w=1u  l=3.62u   b=0
-XREC  EC    VSS   VSS  rppd  w=1u  l=19.2u   b=0
-.ends demux_input
-XLDE  dep   den   vcc  0  demux_input
-XLDO  dop   don   vcc  0  demux_input
-XLER  ep    en    vcc  0  demux_input
-XWDEP dep   0     cparasitic  c=15f
+* Each data flop drives the two first latches of its demux_1to4 and the error
+* flop the first latch of demux_err. CK4E and CK4O come from sources at the
+* first divider's follower levels behind its output resistance, and cross in
+* the middle of the bits of their flops (CK4E 15 ps after each falling CK8
+* edge, CK4O 15 ps after each rising one), as in the lane. Each demux's first
+* latches run on a 100 uA bias diode of their own.
+VC4EP c4eps 0     PULSE({vdd-1.15} {vdd-0.85} 167.5p 20p 20p 105p 250p)
+VC4EN c4ens 0     PULSE({vdd-0.85} {vdd-1.15} 167.5p 20p 20p 105p 250p)
+VC4OP c4ops 0     PULSE({vdd-1.15} {vdd-0.85} 105p 20p 20p 105p 250p)
+VC4ON c4ons 0     PULSE({vdd-0.85} {vdd-1.15} 105p 20p 20p 105p 250p)
+XRC4EP c4eps ck4ep 0  rppd  w=8u  l=1.284u  b=0       $ 50 ohm, follower at 0.5 mA
+XRC4EN c4ens ck4en 0  rppd  w=8u  l=1.284u  b=0
+XRC4OP c4ops ck4op 0  rppd  w=8u  l=1.284u  b=0
+XRC4ON c4ons ck4on 0  rppd  w=8u  l=1.284u  b=0
+XWC4EP ck4ep 0    cparasitic  c=30f                    $ even and error demux, second divider
+XWC4EN ck4en 0    cparasitic  c=30f
+XWC4OP ck4op 0    cparasitic  c=15f
+XWC4ON ck4on 0    cparasitic  c=15f
+
+IIBE  vcc   ibde  100u
+IIBO  vcc   ibdo  100u
+IIBR  vcc   ibdr  100u
+XMBE  ibde  ibde  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ demux bias diode
+XMBO  ibdo  ibdo  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMBR  ibdr  ibdr  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XCBE  ibde  0     cap_cmim  w=10u  l=10u
+XCBO  ibdo  0     cap_cmim  w=10u  l=10u
+XCBR  ibdr  0     cap_cmim  w=10u  l=10u
+
+XLEY  dep   den   ck4ep ck4en ley1p ley1n ibde vcc 0  cml_latch  units=3
+XLEX  dep   den   ck4en ck4ep lex1p lex1n ibde vcc 0  cml_latch  units=3
+XLOY  dop   don   ck4op ck4on loy1p loy1n ibdo vcc 0  cml_latch  units=3
+XLOX  dop   don   ck4on ck4op lox1p lox1n ibdo vcc 0  cml_latch  units=3
+XLRY  ep    en    ck4ep ck4en lry1p lry1n ibdr vcc 0  cml_latch  units=3
+
+XWDEP dep   0     cparasitic  c=15f                    $ flop to demux, 60 um
 XWDEN den   0     cparasitic  c=15f
 XWDOP dop   0     cparasitic  c=15f
 XWDON don   0     cparasitic  c=15f

@@ -30,6 +30,17 @@ XMLR  VCL   VCL   VBL  VSS  sg13_hv_nmos  w=6u  l=0.45u  ng=1
 XMLB  VBL   VBL   VSS  VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1  m=9
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ nine DLEV units, 11.1 uA each
 
+* DAC bias decoupling, MIM to each node's own rail. The cascode gates couple
+* the data into VC, which moved 50 mV peak to peak on the divider alone.
+XCVC0 VC    VSS   cap_cmim  w=36.5u  l=36.5u           $ 8 pF in four
+XCVC1 VC    VSS   cap_cmim  w=36.5u  l=36.5u
+XCVC2 VC    VSS   cap_cmim  w=36.5u  l=36.5u
+XCVC3 VC    VSS   cap_cmim  w=36.5u  l=36.5u
+XCNP  NPC   VCC   cap_cmim  w=25.8u  l=25.8u           $ 1 pF, mirror gate to its source rail
+XCVL  VCL   VSS   cap_cmim  w=25.8u  l=25.8u           $ 1 pF
+XCVB0 VBL   VSS   cap_cmim  w=25.8u  l=25.8u           $ 2 pF in two, mirror gate of the DLEV units
+XCVB1 VBL   VSS   cap_cmim  w=25.8u  l=25.8u
+
 *------------------------------------------------------------------------------
 * Summers and h1 DACs
 *------------------------------------------------------------------------------

@@ -31,6 +31,8 @@ SUMMER_NETS = ["xlane.xdfe.sep", "xlane.xdfe.sen", "xlane.xdfe.sop", "xlane.xdfe
 CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
 FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xlane.en"]
+# DAC bias nodes of the DFE core, decoupled by MIM, whose drift and ripple are printed
+BIAS_NODES = ["xlane.xdfe.vc", "xlane.xdfe.vcl", "xlane.xdfe.vbl"]
 
 SNAPSHOT    = re.compile(r"^\s*snapshot at\s+(\S+)\s*$")
 TABLE_ROWS  = ("device", "model", "vbe", "vbc")
@@ -52,7 +54,7 @@ DRIFT_STEP     = 1e-12
 
 
 def lane_vectors():
-    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + SAMPLED_NETS + [ERROR_NET] + PH_NETS
+    nets = (["padp", "padn"] + SUMMER_NETS + CLOCK_NETS + FLOP_NETS + BIAS_NODES + SAMPLED_NETS + [ERROR_NET] + PH_NETS
             + [f"data{i}" for i in range(64)] + [f"err{p}" for p in range(ERROR_BITS)])
     return [f"v({net})" for net in nets] + ["i(vcc)", "i(vdd)"]
 
@@ -83,31 +85,56 @@ def _inside(t, window):
     return inside
 
 
-def held_drift_mv(data, nets, window, span=DRIFT_SPAN):
-    """Largest minus smallest of each held net's mean over span, inside the window, in mV.
+def word_mean_drift_mv(t, values, window, span=DRIFT_SPAN):
+    """Largest minus smallest mean over span of values(t), over every span wholly inside the window, in mV.
 
-    The mean is taken over every span that lies wholly inside the window, so
-    that the ripple of the clocks and the data on a bias net is not read as
-    drift. Returns the drift keyed by net.
+    The mean over a word leaves out the ripple of the clocks and the data, so
+    that only the net's drift is read.
     """
     if window[1] - window[0] < 2 * span:
         raise SpiceError(f"the window {window[0]:.4e} to {window[1]:.4e} s is shorter than two "
                          f"spans of {span:.1e} s")
-    _inside(data["time"], window)
+    _inside(t, window)
     grid = np.arange(window[0], window[1], DRIFT_STEP)
     points = int(round(span / DRIFT_STEP))
-    drift = {}
-    for net in nets:
-        vector = f"v({net})"
-        if vector not in data:
-            raise SpiceError(f"held net {net} was not saved ({vector} missing)")
-        values = np.interp(grid, data["time"], np.asarray(data[vector], dtype=float))
-        sums = np.concatenate([[0.0], np.cumsum(values)])
-        means = (sums[points:] - sums[:-points]) / points
-        drift[net] = float(means.max() - means.min()) * 1e3
+    sampled = np.interp(grid, t, np.asarray(values, dtype=float))
+    sums = np.concatenate([[0.0], np.cumsum(sampled)])
+    means = (sums[points:] - sums[:-points]) / points
+    return float(means.max() - means.min()) * 1e3
+
+
+def held_drift_mv(data, nets, window, span=DRIFT_SPAN):
+    """Word-mean drift of each held net inside the window, in mV, keyed by net."""
+    drift = {net: word_mean_drift_mv(data["time"], _saved(data, net), window, span) for net in nets}
     if not drift:
         raise SpiceError("no held net to judge")
     return drift
+
+
+def held_ripple_mv(data, nets, window):
+    """Peak-to-peak of each net inside the window, in mV, keyed by net."""
+    inside = _inside(data["time"], window)
+    ripple = {}
+    for net in nets:
+        values = np.asarray(_saved(data, net), dtype=float)[inside]
+        ripple[net] = float(values.max() - values.min()) * 1e3
+    if not ripple:
+        raise SpiceError("no net to judge")
+    return ripple
+
+
+def pad_common_drift_mv(data, window, span=DRIFT_SPAN):
+    """Word-mean drift of the pads' common mode, (PADP + PADN) / 2, inside the window, in mV."""
+    common = (np.asarray(_saved(data, "padp"), dtype=float)
+              + np.asarray(_saved(data, "padn"), dtype=float)) / 2
+    return word_mean_drift_mv(data["time"], common, window, span)
+
+
+def _saved(data, net):
+    vector = f"v({net})"
+    if vector not in data:
+        raise SpiceError(f"net {net} was not saved ({vector} missing)")
+    return data[vector]
 
 
 def largest_voltage(data, vectors, window):
@@ -468,13 +495,20 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     vce, device = vce_figures(log)
     figures.update(vce)
 
-    # held nets and thin oxide over the same window
+    # held nets, bias nodes, pad common mode and thin oxide over the same window
     notes = {"window": window}
     if held:
         drift = held_drift_mv(data, held, window)
         for net, value in drift.items():
             figures[f"drift_{net.split('.')[-1]}_mv"] = value
         figures["held_drift_max_mv"] = max(drift.values())
+    free = [net for net in BIAS_NODES if net not in held]
+    if free:
+        for net, value in held_drift_mv(data, free, window).items():
+            figures[f"drift_{net.split('.')[-1]}_mv"] = value
+    for net, value in held_ripple_mv(data, BIAS_NODES, window).items():
+        figures[f"ripple_{net.split('.')[-1]}_mv"] = value
+    figures["drift_pad_common_mv"] = pad_common_drift_mv(data, window)
     if thin is not None:
         table, vectors = thin
         figures["thin_vmax_v"], notes["thin_vmax_node"] = largest_voltage(table, vectors, window)

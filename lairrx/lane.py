@@ -15,12 +15,13 @@ from lairrx.spice import SpiceError
 LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 
-# DFE core nets set by kit resistor dividers alone. They are held with the bias
-# nets through the start, because the DAC cascode divider (about 56 kohm) charges
-# its gates with an 8 ns time constant. Left free, it held the h1 DAC 45 mV short
-# of its level at the first compared bits at ss_hot.
-DIVIDER_NETS   = ("vc",)
-RESISTOR_CELLS = ("rhigh", "rppd", "rsil")
+# DFE core bias nets held through the start. VC is set by a kit resistor
+# divider, whose gates and MIM charge with a time constant of tens of ns, and
+# the DLEV bias chain charges its MIM from one 100 uA copy. Left free, VC held
+# the h1 DAC 45 mV short of its level at the first compared bits at ss_hot.
+CORE_HELD_NETS = ("vc", "npl", "npc", "vcl", "vbl")
+KIT_CELLS      = ("rhigh", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos",
+                  "sg13_hv_nmos", "sg13_hv_pmos")
 
 # Phase scan only: the bench clock is moved from the chosen phase while the
 # codes stay as trained there. Sign-off never sets it.
@@ -101,35 +102,45 @@ def release_levels(corner, subcircuits, targets):
         levels = {net: levels[net] + targets[net] - after[net] for net in targets}
 
 
-def divider_deck(corner, subcircuits):
-    """The DFE core's divider resistors alone; their loads are MOS gates, which draw no current.
+def core_bias_deck(corner, subcircuits, ib_level):
+    """The DFE core's bias devices alone, with its IB pin at ib_level (V).
 
-    Returns the deck lines and each divider net's lane name.
+    The bias devices are the core's own kit devices whose every terminal is a
+    held net, IB or a supply. Their loads, the DAC gates, draw no current.
+    Returns the deck lines and each held net's lane name.
     """
     core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
     if core is None:
         raise SpiceError("the lane holds no dfe_core")
-    lines = decks.deck_head(corner, f"* DFE core dividers at {corner.name}", iref=False)
-    for net in DIVIDER_NETS:
-        resistors = [i for i in subcircuits["dfe_core"].instances
-                     if i.cell in RESISTOR_CELLS and net in i.nets]
-        if len(resistors) < 2:
-            raise SpiceError(f"dfe_core net {net} is not a resistor divider "
-                             f"({len(resistors)} kit resistor on it)")
-        for resistor in resistors:
-            nodes = decks.top_nets(resistor.nets)
-            if set(nodes) - {"vcc", "0", net}:
-                raise SpiceError(f"dfe_core {resistor.name} on {net} reaches {nodes}, not only VCC and VSS")
-            params = " ".join(f"{key}={value}" for key, value in resistor.params.items())
-            lines.append(f"{resistor.name}_{net} {' '.join(nodes)} {resistor.cell} {params}")
-    lines += [".control", "op"] + [f"print v({net})" for net in DIVIDER_NETS] + [".endc", ".end"]
-    return lines, {net: f"xlane.{core.name}.{net}" for net in DIVIDER_NETS}
+    allowed = set(CORE_HELD_NETS) | {"ib", "vcc", "vss"}
+    devices = [i for i in subcircuits["dfe_core"].instances
+               if i.cell in KIT_CELLS and set(i.nets) <= allowed]
+    lines = decks.deck_head(corner, f"* DFE core bias nets at {corner.name}", iref=False)
+    for net in CORE_HELD_NETS:
+        if not any(net in i.nets for i in devices):
+            raise SpiceError(f"dfe_core net {net} is on none of the core's bias devices")
+    if not any("ib" in i.nets for i in devices):
+        raise SpiceError("no bias device of dfe_core takes its IB pin")
+    for device in devices:
+        nodes = decks.top_nets(device.nets)
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"{device.name}_core {' '.join(nodes)} {device.cell} {params}".rstrip())
+    lines.append(f"VIB ib 0 {ib_level:.6f}")
+    lines += [".control", "op"] + [f"print v({net})" for net in CORE_HELD_NETS] + [".endc", ".end"]
+    return lines, {net: f"xlane.{core.name}.{net}" for net in CORE_HELD_NETS}
 
 
-def divider_levels(corner, subcircuits):
-    """Operating point of each divider net of the DFE core, keyed by its lane name."""
-    lines, names = divider_deck(corner, subcircuits)
-    levels, _ = operating_levels(corner, lines, "divider", {name: net for net, name in names.items()})
+def core_bias_levels(corner, subcircuits, bias_levels):
+    """Operating point of each held bias net of the DFE core, keyed by its lane name.
+
+    bias_levels holds the bias block's outputs, among them the core's IB net.
+    """
+    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    pin = dict(zip(subcircuits["dfe_core"].ports, core.nets))["ib"]
+    if f"xlane.{pin}" not in bias_levels:
+        raise SpiceError(f"the bias operating point gave no level of the DFE core's IB net {pin}")
+    lines, names = core_bias_deck(corner, subcircuits, bias_levels[f"xlane.{pin}"])
+    levels, _ = operating_levels(corner, lines, "core", {name: net for net, name in names.items()})
     return levels
 
 
@@ -137,14 +148,15 @@ def lane_start(corner, subcircuits):
     """Hold levels of the start aids, from the release deck; no code enters it."""
     started = spice.cpu_seconds()
     targets, common = start_levels(corner, subcircuits)
-    targets.update(divider_levels(corner, subcircuits))
+    targets.update(core_bias_levels(corner, subcircuits, targets))
     levels, residual = release_levels(corner, subcircuits, targets)
     start = {"release_residual_mv": residual * 1e3, "start_cpu_s": spice.cpu_seconds() - started}
     return levels, common, start
 
 
 def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common):
-    vectors = figures.lane_vectors() + [f"v({net})" for net in levels]
+    vectors = figures.lane_vectors()
+    vectors += [f"v({net})" for net in levels if f"v({net})" not in vectors]
     thin = figures.thin_oxide_vectors(subcircuits, dict(zip(subcircuits["lane"].ports,
                                                             decks.lane_top_nets())))
     out = corner.folder / "lane"
@@ -252,8 +264,9 @@ def main():
     print(f"lane at {corner.name}: transistors, PRBS7 through the emitted channel, "
           f"{simulated} bits driven, {LANE_STOP * 1e9:.1f} ns simulated")
     print("start aids (bench elements, all released before data reaches the pads): supplies and "
-          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets and the DFE core's "
-          f"{', '.join(DIVIDER_NETS)} divider held through kit NMOS switches, at levels that leave "
+          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, the channel, pads and driver started at "
+          "the driver's common level, bias nets, VTERM (from the first instant) and the DFE core's "
+          f"{', '.join(name.upper() for name in CORE_HELD_NETS)} held through kit NMOS switches, at levels that leave "
           "each at its operating point once open (release deck, release_residual_mv), opened "
           f"{decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "
           f"latch kicks {decks.KICK_START * 1e9:.1f} to {decks.KICK_STOP * 1e9:.1f} ns, clock from "
@@ -272,7 +285,9 @@ def main():
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "
-          f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns); thin_vmax_v: "
+          f"({notes['window'][0] * 1e9:.2f} to {notes['window'][1] * 1e9:.2f} ns), and the same of the "
+          "DFE core's DAC bias nodes and of the pads' common mode (drift_pad_common_mv); ripple_ "
+          "figures: peak to peak of each DAC bias node over that window; thin_vmax_v: "
           f"highest thin-oxide MOS net of xcap0 and xph ({len(thin)} nets) over that window, at "
           f"{notes['thin_vmax_node']}")
     print(f"error_wrong and error_compared: ERR[7:0] of the transistor lane against the sign of the even "

@@ -62,9 +62,30 @@ def test_driver_holds_the_mid_level_until_the_pattern():
     common = 1.1
     lines = decks.driver_sources([1, 0, 0, 1, 1, 0], common)
     p, n = pwl(source(lines, "VDRVp")), pwl(source(lines, "VDRVn"))
-    before = [SUPPLY_RAMP / 2, SUPPLY_RAMP, PATTERN_START - 1 * PS]
-    assert np.interp(before, *p) == pytest.approx([common / 2, common, common])
-    assert np.interp(before, *n) == pytest.approx([common / 2, common, common])
+    before = [0.0, SUPPLY_RAMP / 2, SUPPLY_RAMP, PATTERN_START - 1 * PS]
+    assert np.interp(before, *p) == pytest.approx([common] * 4)
+    assert np.interp(before, *n) == pytest.approx([common] * 4)
+
+
+def test_channel_starts_charged_to_the_common_level():
+    lines = decks.channel_lines(1.25)
+    lines_t = [line for line in lines if line.startswith("T")]
+    assert len(lines_t) == 8
+    assert all(line.endswith(" ic=1.25000,0,1.25000,0") for line in lines_t)
+    nodes = " ".join(line for line in lines if line.startswith(".ic"))
+    assert "v(xch.hostps0_1)=1.25000" in nodes and "v(xch.connp_cap)=1.25000" in nodes
+    assert "v(padp)=1.25000" in nodes and "v(drvn)=1.25000" in nodes
+    assert "v(xch.0)" not in nodes and "v(xch.outp)" not in nodes
+
+
+def test_a_net_held_from_the_start_starts_at_its_level():
+    lines = decks.hold_sources({"xlane.ibterm": 0.8, "xlane.xterm.vterm": 1.63}, None,
+                               ["xlane.xterm.vterm"])
+    assert source(lines, "VHOLD1").split()[3] == "1.630000"
+    gate = arguments(source(lines, "VHOLDG1"), "PWL")
+    assert gate[:2] == ["0", "{vdd+1.3}"] and float(gate[-1]) == pytest.approx(1.63)
+    assert ".ic v(xlane.xterm.vterm)=1.630000" in lines
+    assert pwl(source(lines, "VHOLD0"))[1][0] == 0.0
 
 
 def test_driver_swings_about_its_common_level():
@@ -147,10 +168,13 @@ def test_every_kick_ends_by_kick_stop(subcircuits):
 
 
 def test_hold_switch_width_follows_the_gate_area(subcircuits):
-    widths = decks.hold_widths(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "xlane.xdfe.vc"])
-    # IBDFE carries about 1,900 um2 of tail gates, PC 416 um2, IBL0 39.6 um2 and VC 39.6 um2
+    widths = decks.hold_widths(subcircuits, ["xlane.ibdfe", "xlane.ibl0", "xlane.xbias.pc", "xlane.xdfe.vc",
+                                             "xlane.ibdmxe", "xlane.xterm.vterm"])
+    # IBDFE carries about 1,900 um2 of tail gates, PC 416 um2, IBL0 39.6 um2 and VC 39.6 um2 with
+    # 5,329 um2 of MIM, IBDMXE about 92 um2 of gates and 100 um2 of MIM, and VTERM 10,000 um2 of MIM
     assert widths == pytest.approx({"xlane.ibdfe": 50.0, "xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9,
-                                    "xlane.xdfe.vc": 1.3})
+                                    "xlane.xdfe.vc": 45.7, "xlane.ibdmxe": 3.9,
+                                    "xlane.xterm.vterm": 50.0})
     lines = decks.hold_sources({"xlane.ibl0": 0.9, "xlane.xbias.pc": 0.2, "iref": 0.75},
                                {"xlane.ibl0": 1.3, "xlane.xbias.pc": 13.9})
     sizes = [line.split()[6:9] for line in lines if line.startswith("XSW")]
@@ -165,10 +189,10 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     assert vectors == {"xlane.ibdfe": "v(ibdfe)", "xlane.xbias.pg": "v(xbias.pg)",
                        "iref": "v(iref)", "xlane.xdfe.vc": "v(xdfe_vc)"}
     inputs = [line.split() for line in lines if line.startswith("XIN")]
-    # the DFE core's diode and 23 tail, DAC and mirror gates on IBDFE, two divider resistors and three
-    # cascodes on VC
+    # the DFE core's diode and 23 tail, DAC and mirror gates on IBDFE, two divider resistors, three
+    # cascodes and four MIM on VC
     assert sum("ibdfe" in words for words in inputs) == 24
-    assert sum("xdfe_vc" in words for words in inputs) == 5
+    assert sum("xdfe_vc" in words for words in inputs) == 9
     assert not any(words[-1].startswith("xlane") for words in inputs)
     switches = [line.split()[1] for line in lines if line.startswith("XSW")]
     assert switches == ["ibdfe", "xbias.pg", "iref", "xdfe_vc"]

@@ -518,49 +518,55 @@ def test_cursor_figures_set_the_model_beside_the_lane():
 
 
 # -----------------------------------------------------------------------------
-# DFE core divider held through the start
+# DFE core bias nets held through the start
 # -----------------------------------------------------------------------------
 def divider_corner():
     return Corner(name="ss_hot", header=Path("/kit/header.spice"), netlist=Path("/kit/cells.spice"),
                   vdd=2.375, vdd_cmos=1.14, temp=105.0, folder=Path("/tmp/unused"))
 
 
-def test_divider_deck_holds_the_dac_cascode_divider():
-    lines, names = lane.divider_deck(divider_corner(), netlist.read_circuits())
-    assert names == {"vc": "xlane.xdfe.vc"}
-    resistors = [line.split() for line in lines if line.lower().startswith("xrc")]
-    assert [words[1:4] for words in resistors] == [["vcc", "vc", "0"], ["vc", "0", "0"]]
-    assert all(words[4] == "rhigh" for words in resistors)
+def test_core_bias_deck_holds_the_divider_and_the_dlev_chain():
+    lines, names = lane.core_bias_deck(divider_corner(), netlist.read_circuits(), 0.56)
+    assert names == {net: f"xlane.xdfe.{net}" for net in ("vc", "npl", "npc", "vcl", "vbl")}
+    devices = {line.split()[0]: line.split() for line in lines if line.endswith("_core") is False
+               and line.split() and line.split()[0].endswith("_core")}
+    assert devices["xrc1_core"][1:5] == ["vcc", "vc", "0", "rhigh"]
+    assert devices["xrc2_core"][1:5] == ["vc", "0", "0", "rhigh"]
+    assert devices["xmlq_core"][1:6] == ["vcl", "npc", "vcc", "vcc", "sg13_hv_pmos"]
+    assert devices["xcnp_core"][1:4] == ["npc", "vcc", "cap_cmim"]
+    # no DAC, summer or latch of the core
+    assert not any(name.startswith(("xhe", "xdl", "xse", "xem")) for name in devices)
+    assert "VIB ib 0 0.560000" in lines
     assert not any(line.startswith("IREF ") for line in lines)
-    assert "print v(vc)" in lines
+    assert {"print v(vc)", "print v(vbl)"} <= set(lines)
 
 
-def test_divider_deck_refuses_a_net_that_is_no_divider():
+def test_core_bias_deck_refuses_a_net_on_no_bias_device():
     circuits = netlist.read_circuits()
     core = circuits["dfe_core"]
-    core.instances = [i for i in core.instances if i.name != "xrc2"]
-    with pytest.raises(SpiceError, match="not a resistor divider"):
-        lane.divider_deck(divider_corner(), circuits)
-    circuits = netlist.read_circuits()
-    for instance in circuits["dfe_core"].instances:
-        if instance.name == "xrc2":
-            instance.nets = ["vc", "ib", "vss"]
-    with pytest.raises(SpiceError, match="not only VCC and VSS"):
-        lane.divider_deck(divider_corner(), circuits)
+    core.instances = [i for i in core.instances if "vbl" not in i.nets or i.cell == "dfe_idac"]
+    with pytest.raises(SpiceError, match="net vbl is on none"):
+        lane.core_bias_deck(divider_corner(), circuits, 0.56)
 
 
-def test_divider_levels_are_keyed_by_their_lane_name(monkeypatch, tmp_path):
+def test_core_bias_levels_are_keyed_by_their_lane_name(monkeypatch, tmp_path):
     corner = divider_corner()
     corner.folder = tmp_path
     runs = []
 
     def run(deck, folder, name):
-        runs.append((folder.name, name))
-        return "v(vc) = 1.616000e+00\n"
+        runs.append((folder.name, name, "VIB ib 0 0.561000" in deck))
+        return "".join(f"v({net}) = {volts}\n" for net, volts in
+                       (("vc", 1.616), ("npl", 0.6), ("npc", 1.2), ("vcl", 1.5), ("vbl", 0.47)))
 
     monkeypatch.setattr(lane.spice, "run", run)
-    assert lane.divider_levels(corner, netlist.read_circuits()) == {"xlane.xdfe.vc": pytest.approx(1.616)}
-    assert runs == [("divider", "divider")]
+    levels = lane.core_bias_levels(corner, netlist.read_circuits(), {"xlane.ibdfe": 0.561})
+    assert levels == {"xlane.xdfe.vc": pytest.approx(1.616), "xlane.xdfe.npl": pytest.approx(0.6),
+                      "xlane.xdfe.npc": pytest.approx(1.2), "xlane.xdfe.vcl": pytest.approx(1.5),
+                      "xlane.xdfe.vbl": pytest.approx(0.47)}
+    assert runs == [("core", "core", True)]
+    with pytest.raises(SpiceError, match="IB net ibdfe"):
+        lane.core_bias_levels(corner, netlist.read_circuits(), {"xlane.ibctle": 0.5})
 
 
 def test_an_operating_point_without_a_held_net_fails(monkeypatch, tmp_path):
@@ -610,6 +616,39 @@ def test_held_drift_refuses_a_missing_net_or_a_short_window():
         figures.held_drift_mv(window_table(), ["xlane.ibdfe"], (40e-9, 50e-9))
     with pytest.raises(SpiceError):
         figures.held_drift_mv(window_table(), [], (8e-9, 28e-9))
+
+
+def test_ripple_is_the_peak_to_peak_inside_the_window():
+    table = window_table()
+    t = table["time"]
+    table["v(xlane.xdfe.vc)"] = 1.7 + 2.5e-3 * np.sin(2 * np.pi * 0.5e9 * t) + 0.02 * (t < 6e-9)
+    table["v(xlane.xdfe.vbl)"] = 0.47 + 0.4e-3 * np.sin(2 * np.pi * 0.5e9 * t)
+    ripple = figures.held_ripple_mv(table, ["xlane.xdfe.vbl", "xlane.xdfe.vc"], (8e-9, 28e-9))
+    # the 20 mV before the window is left out
+    assert ripple == pytest.approx({"xlane.xdfe.vc": 5.0, "xlane.xdfe.vbl": 0.8}, abs=0.01)
+    # the 2 mV step of IBDFE and the fall after it
+    assert figures.held_ripple_mv(table, ["xlane.ibdfe"], (8e-9, 28e-9))["xlane.ibdfe"] == pytest.approx(2.0)
+    with pytest.raises(SpiceError, match="xlane.xdfe.vcl"):
+        figures.held_ripple_mv(table, ["xlane.xdfe.vc", "xlane.xdfe.vcl"], (8e-9, 28e-9))
+    with pytest.raises(SpiceError, match="no time point"):
+        figures.held_ripple_mv(table, ["xlane.xdfe.vc"], (40e-9, 50e-9))
+
+
+def test_pad_common_drift_reads_the_common_mode_alone():
+    table = window_table()
+    t = table["time"]
+    swing = 0.2 * np.sign(np.sin(2 * np.pi * 4e9 * t + 0.1))
+    # the common mode rises 3 mV over the window under a 400 mV differential swing
+    common = 1.60 + 3e-3 * np.clip((t - 8e-9) / 20e-9, 0.0, 1.0)
+    table["v(padp)"], table["v(padn)"] = common + swing, common - swing
+    drift = figures.pad_common_drift_mv(table, (8e-9, 28e-9))
+    # word means centred from 10 to 26 ns
+    assert drift == pytest.approx(3.0 * 16 / 20, abs=0.02)
+    table["v(padp)"], table["v(padn)"] = common - swing, common + swing
+    assert figures.pad_common_drift_mv(table, (8e-9, 28e-9)) == pytest.approx(drift)
+    del table["v(padn)"]
+    with pytest.raises(SpiceError, match="padn"):
+        figures.pad_common_drift_mv(table, (8e-9, 28e-9))
 
 
 def test_largest_voltage_finds_the_peak_and_its_node():
