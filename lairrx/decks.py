@@ -40,11 +40,6 @@ HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 MIM_CELLS        = ("cap_cmim",)
 
-# The channel and the pads start charged at the driver's common level, and
-# VTERM is held at its level from the first instant, so that no common-mode
-# step enters the channel (see channel_lines).
-START_HELD       = ("xlane.xterm.vterm",)
-
 # Current drawn from one output of each latch while the clock is still, so that
 # no bistable node starts balanced
 KICKS         = {"cml_latch": 0.2e-3, "dfe_sampler": 1.0e-3, "dfe_latch": 1.0e-3}
@@ -69,17 +64,15 @@ class Codes:
 # -----------------------------------------------------------------------------
 # Deck pieces
 # -----------------------------------------------------------------------------
-def deck_head(corner, title, channel=None, ramp=False, iref=True):
+def deck_head(corner, title, channel=False, ramp=False, iref=True):
     """Title, models, cells and the bench supplies (ramped over SUPPLY_RAMP for a start from zero).
 
-    With channel, the driver's common level in V, the channel is added charged
-    to it. Decks that feed every IB pin from its own source leave IREF out
-    (iref=False).
+    Decks that feed every IB pin from its own source leave IREF out (iref=False).
     """
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     if channel:
-        lines += channel_lines(channel)
+        lines.append(f".include {ROOT / 'channel' / 'channel.spice'}")
     if ramp:
         lines += [f"VCC vcc 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
                   f"VDD vcmos 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd_cmos}})",
@@ -89,34 +82,6 @@ def deck_head(corner, title, channel=None, ramp=False, iref=True):
     if not iref:
         lines = [line for line in lines if not line.startswith("IREF ")]
     return lines + ["RREF rref vcc 50.0"]
-
-
-def channel_lines(common):
-    """The emitted channel, every node and line of it starting at common, and the pads with it.
-
-    The 100 nF coupling capacitors leave the pads' common mode to VTERM, but a
-    channel that starts from 0 V charges through its lossy sections for about
-    15 ns, and the pads' common mode climbed 50 mV through the compared window.
-    Each ideal line takes the level as its initial condition and every other
-    node an .ic, both applied by the transient's uic.
-    """
-    text = (ROOT / "channel" / "channel.spice").read_text().splitlines()
-    ports = {"inp", "inn", "outp", "outn"}
-    lines, nodes = [], set()
-    for line in text:
-        words = line.split()
-        if words and words[0][0] in "RLCT" and not line.startswith("*"):
-            terminals = words[1:5:2] + words[2:5:2] if words[0][0] == "T" else words[1:3]
-            nodes.update(node.lower() for node in terminals)
-            if words[0][0] == "T":
-                line += f" ic={common:.5f},0,{common:.5f},0"
-        lines.append(line)
-    inner = sorted(nodes - ports - {"0"})
-    if not inner:
-        raise SpiceError("the channel holds no node to start charged")
-    lines.append(".ic " + " ".join(f"v(xch.{node})={common:.5f}" for node in inner))
-    lines.append(".ic " + " ".join(f"v({net})={common:.5f}" for net in ("drvp", "drvn", "padp", "padn")))
-    return lines
 
 
 def finish(lines):
@@ -174,9 +139,9 @@ def clock_source(delay_s, ramp=False):
 
 
 def driver_sources(bits, common, start=PATTERN_START):
-    """Differential PWL driver at its mid level until start, on its common level from the first instant."""
+    """Differential PWL driver at its mid level until start; its common level ramps with VCC."""
     amplitude = DRIVER_SWING / 2          # open-circuit, each side
-    points = [(0.0, common, 0.0)]
+    points = [(0.0, 0.0, 0.0), (SUPPLY_RAMP, common, 0.0)]
     level = 0.0
     for k, bit in enumerate(bits):
         target = amplitude if bit else -amplitude
@@ -201,11 +166,9 @@ def driver_sources(bits, common, start=PATTERN_START):
 # A cold start needs about 130 ns, because 100 uA charges the bias block's
 # mirror gates. The lane starts from zero with these bench elements instead,
 # and every one of them is off before data reaches the pads:
-#   - the bias nodes, VTERM and the DFE core's DAC bias nets held through
-#     kit NMOS switches that open between HOLD_RELEASE and HOLD_OPEN, at levels
-#     that leave each net at its operating point once they are open,
-#   - the channel, the pads and the driver started at the driver's common
-#     level, with VTERM held there from the first instant,
+#   - the bias nodes and the DFE core's DAC bias nets held through kit NMOS
+#     switches that open between HOLD_RELEASE and HOLD_OPEN, at levels that
+#     leave each net at its operating point once they are open,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
 def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
@@ -220,7 +183,7 @@ def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
     lines.append(f"Xbias {' '.join(top_nets(bias.nets))} bias")
     lines.append(f"Xterm {' '.join(top_nets(term.nets))} term")
     lines += [f"V{net} {net} 0 0" for net in term.nets if net.startswith("trim") or net == "cmpclk"]
-    held = held_nets(bias, term)
+    held = held_nets(bias)
     if not loads:
         return lines, held
     count = 0
@@ -265,8 +228,7 @@ def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
     lines.append(f"VREST vrest 0 PWL(0 0 {SUPPLY_RAMP:.3e} {rest})")
     widths = hold_widths(subcircuits, list(levels))
     lines += hold_sources({names[net]: volts for net, volts in levels.items()},
-                          {names[net]: width for net, width in widths.items()},
-                          [names[net] for net in START_HELD if net in levels])
+                          {names[net]: width for net, width in widths.items()})
     vectors = [f"v({names[net]})" for net in levels]
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"tran 1p {stop_s:.4e} 0 5p uic", f"wrdata {wave_file} " + " ".join(vectors),
@@ -274,39 +236,30 @@ def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
     return lines, {net: f"v({names[net]})" for net in levels}
 
 
-def held_nets(bias, term):
+def held_nets(bias):
     """Lane nets held through the start, keyed by their name in the bias deck."""
     held = {f"xlane.{net}": net for net in bias.nets[:-2]}
     held["xlane.xbias.pg"] = "xbias.pg"
     held["xlane.xbias.pc"] = "xbias.pc"
-    held[f"xlane.{term.name.lower()}.vterm"] = f"{term.name.lower()}.vterm"
     held["iref"] = held.pop("xlane.iref")
     return held
 
 
-def hold_sources(levels, widths=None, from_start=()):
+def hold_sources(levels, widths=None):
     """Each lane net behind a kit NMOS switch to its hold level, opened by HOLD_OPEN.
 
     Each gate falls only to its own net's level, so that little of its swing
     couples into the net after the switch is off. widths gives each switch's
-    width in um (HOLD_WIDTH where not given), in fingers of at most 10 um. The
-    nets in from_start start at their level, with the switch on and an .ic,
-    where the others ramp with the supplies.
+    width in um (HOLD_WIDTH where not given), in fingers of at most 10 um.
     """
     widths = widths or {}
     lines = []
     for index, (net, volts) in enumerate(levels.items()):
         width = widths.get(net, HOLD_WIDTH)
         fingers = max(1, int(np.ceil(width / 10.0)))
-        if net in from_start:
-            lines.append(f"VHOLD{index} hold{index} 0 {volts:.6f}")
-            lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 {{vdd+{HOLD_GATE}}} "
-                         f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
-            lines.append(f".ic v({net})={volts:.6f}")
-        else:
-            lines.append(f"VHOLD{index} hold{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {volts:.6f})")
-            lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd+{HOLD_GATE}}} "
-                         f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
+        lines.append(f"VHOLD{index} hold{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {volts:.6f})")
+        lines.append(f"VHOLDG{index} holdg{index} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd+{HOLD_GATE}}} "
+                     f"{HOLD_RELEASE:.3e} {{vdd+{HOLD_GATE}}} {HOLD_OPEN:.3e} {volts:.6f})")
         lines.append(f"XSW{index} {net} holdg{index} hold{index} 0 sg13_hv_nmos "
                      f"w={width:.2f}u l=0.45u ng={fingers}")
     return lines
@@ -366,14 +319,13 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     npn13G2 is printed at each snapshot instant.
     """
     vectors = [vector for table in waves.values() for vector in table]
-    lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=common, ramp=True)
+    lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=True, ramp=True)
     lines += code_sources(codes)
     lines += driver_sources(bits, common)
     lines.append("XCH drvp drvn padp padn channel")
     lines += clock_source(clock_delay_s, ramp=True)
     lines.append(lane_instance())
-    lines += hold_sources(levels, hold_widths(subcircuits, list(levels)),
-                          [net for net in START_HELD if net in levels])
+    lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
     lines += [".option klu", ".save " + " ".join(vectors), ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8"]

@@ -264,8 +264,7 @@ def main():
     print(f"lane at {corner.name}: transistors, PRBS7 through the emitted channel, "
           f"{simulated} bits driven, {LANE_STOP * 1e9:.1f} ns simulated")
     print("start aids (bench elements, all released before data reaches the pads): supplies and "
-          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, the channel, pads and driver started at "
-          "the driver's common level, bias nets, VTERM (from the first instant) and the DFE core's "
+          f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets and the DFE core's "
           f"{', '.join(name.upper() for name in CORE_HELD_NETS)} held through kit NMOS switches, at levels that leave "
           "each at its operating point once open (release deck, release_residual_mv), opened "
           f"{decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "

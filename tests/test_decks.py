@@ -62,30 +62,9 @@ def test_driver_holds_the_mid_level_until_the_pattern():
     common = 1.1
     lines = decks.driver_sources([1, 0, 0, 1, 1, 0], common)
     p, n = pwl(source(lines, "VDRVp")), pwl(source(lines, "VDRVn"))
-    before = [0.0, SUPPLY_RAMP / 2, SUPPLY_RAMP, PATTERN_START - 1 * PS]
-    assert np.interp(before, *p) == pytest.approx([common] * 4)
-    assert np.interp(before, *n) == pytest.approx([common] * 4)
-
-
-def test_channel_starts_charged_to_the_common_level():
-    lines = decks.channel_lines(1.25)
-    lines_t = [line for line in lines if line.startswith("T")]
-    assert len(lines_t) == 8
-    assert all(line.endswith(" ic=1.25000,0,1.25000,0") for line in lines_t)
-    nodes = " ".join(line for line in lines if line.startswith(".ic"))
-    assert "v(xch.hostps0_1)=1.25000" in nodes and "v(xch.connp_cap)=1.25000" in nodes
-    assert "v(padp)=1.25000" in nodes and "v(drvn)=1.25000" in nodes
-    assert "v(xch.0)" not in nodes and "v(xch.outp)" not in nodes
-
-
-def test_a_net_held_from_the_start_starts_at_its_level():
-    lines = decks.hold_sources({"xlane.ibterm": 0.8, "xlane.xterm.vterm": 1.63}, None,
-                               ["xlane.xterm.vterm"])
-    assert source(lines, "VHOLD1").split()[3] == "1.630000"
-    gate = arguments(source(lines, "VHOLDG1"), "PWL")
-    assert gate[:2] == ["0", "{vdd+1.3}"] and float(gate[-1]) == pytest.approx(1.63)
-    assert ".ic v(xlane.xterm.vterm)=1.630000" in lines
-    assert pwl(source(lines, "VHOLD0"))[1][0] == 0.0
+    before = [SUPPLY_RAMP / 2, SUPPLY_RAMP, PATTERN_START - 1 * PS]
+    assert np.interp(before, *p) == pytest.approx([common / 2, common, common])
+    assert np.interp(before, *n) == pytest.approx([common / 2, common, common])
 
 
 def test_driver_swings_about_its_common_level():
