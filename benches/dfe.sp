@@ -104,6 +104,9 @@ XCBE  ibde  0     cap_cmim  w=10u  l=10u
 XCBO  ibdo  0     cap_cmim  w=10u  l=10u
 XCBR  ibdr  0     cap_cmim  w=10u  l=10u
 
+* The demux bias diodes start near their gate voltage too, as IB does above.
+.nodeset v(ibde)=0.55 v(ibdo)=0.55 v(ibdr)=0.55
+
 XLEY  dep   den   ck4ep ck4en ley1p ley1n ibde vcc 0  cml_latch  units=3
 XLEX  dep   den   ck4en ck4ep lex1p lex1n ibde vcc 0  cml_latch  units=3
 XLOY  dop   don   ck4op ck4on loy1p loy1n ibdo vcc 0  cml_latch  units=3
