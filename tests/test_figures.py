@@ -528,8 +528,8 @@ def divider_corner():
 def test_core_bias_deck_holds_the_divider_and_the_dlev_chain():
     lines, names = lane.core_bias_deck(divider_corner(), netlist.read_circuits(), 0.56)
     assert names == {net: f"xlane.xdfe.{net}" for net in ("vc", "npl", "npc", "vcl", "vbl")}
-    devices = {line.split()[0]: line.split() for line in lines if line.endswith("_core") is False
-               and line.split() and line.split()[0].endswith("_core")}
+    devices = {words[0]: words for words in (line.split() for line in lines)
+               if words and words[0].endswith("_core")}
     assert devices["xrc1_core"][1:5] == ["vcc", "vc", "0", "rhigh"]
     assert devices["xrc2_core"][1:5] == ["vc", "0", "0", "rhigh"]
     assert devices["xmlq_core"][1:6] == ["vcl", "npc", "vcc", "vcc", "sg13_hv_pmos"]
