@@ -36,8 +36,10 @@ HOLD_GATE        = 1.3        # V above VCC on the hold switches' gates
 HOLD_WIDTH       = 50.0       # um, the widest hold switch
 HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
+HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TRAP_DAMPING     = 0.4        # ngspice xmu of the lane transient, 0.5 is plain trapezoidal
+MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that
 # no bistable node starts balanced
@@ -165,9 +167,9 @@ def driver_sources(bits, common, start=PATTERN_START):
 # A cold start needs about 130 ns, because 100 uA charges the bias block's
 # mirror gates. The lane starts from zero with these bench elements instead,
 # and every one of them is off before data reaches the pads:
-#   - the bias nodes and the DFE core's DAC cascode divider held through kit
-#     NMOS switches that open between HOLD_RELEASE and HOLD_OPEN, at levels
-#     that leave each net at its operating point once they are open,
+#   - the bias nodes and the DFE core's DAC bias nets held through kit NMOS
+#     switches that open between HOLD_RELEASE and HOLD_OPEN, at levels that
+#     leave each net at its operating point once they are open,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
 def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
@@ -265,21 +267,25 @@ def hold_sources(levels, widths=None):
 
 
 def hold_widths(subcircuits, nets):
-    """Width in um of each held net's switch, in proportion to the MOS gate area on that net.
+    """Width in um of each held net's switch, in proportion to the MOS gate and MIM area on that net.
 
     The charge that the opening switch leaves on a net grows with its width, so
     a net with a small load gets a small switch. A small switch leaves its net
-    a few mV short at HOLD_RELEASE (the MIM filters on the divider and demux IB
-    nets are not counted), which the release deck takes into the hold level.
+    a few mV short at HOLD_RELEASE, which the release deck takes into the hold
+    level. A decoupled net gets a switch that can charge its MIM by then.
     """
     top = dict(zip(subcircuits["lane"].ports, lane_top_nets()))
     area = dict.fromkeys(nets, 0.0)
     for _, device, names, params in netlist.kit_devices(subcircuits, "lane", "xlane", top):
+        size = _microns(params["w"]) * _microns(params["l"]) * float(params.get("m", 1)) \
+            if device.cell in MOS_CELLS + MIM_CELLS else 0.0
         if device.cell in MOS_CELLS and names[1] in area:
-            area[names[1]] += (_microns(params["w"]) * _microns(params["l"])
-                               * float(params.get("m", 1)))
-    return {net: float(np.clip(round(gate / HOLD_AREA, 1), HOLD_MIN_WIDTH, HOLD_WIDTH))
-            for net, gate in area.items()}
+            area[names[1]] += size / HOLD_AREA
+        elif device.cell in MIM_CELLS:
+            for net in {names[0], names[1]} & set(area):
+                area[net] += size / HOLD_MIM_AREA
+    return {net: float(np.clip(round(width, 1), HOLD_MIN_WIDTH, HOLD_WIDTH))
+            for net, width in area.items()}
 
 
 def _microns(value):
