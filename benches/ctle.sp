@@ -36,6 +36,27 @@ VL2   dl2   0  0
 VL3   dl3   0  0
 VL4   dl4   0  0
 VL5   dl5   0  {vdd_cmos}
+VOE0  ofse0 0  0
+VOE1  ofse1 0  0
+VOE2  ofse2 0  0
+VOE3  ofse3 0  0
+VOE4  ofse4 0  0
+VOE5  ofse5 0  0
+VOE6  ofse6 0  0
+VOO0  ofso0 0  0
+VOO1  ofso1 0  0
+VOO2  ofso2 0  0
+VOO3  ofso3 0  0
+VOO4  ofso4 0  0
+VOO5  ofso5 0  0
+VOO6  ofso6 0  0
+VOR0  ofsr0 0  0
+VOR1  ofsr1 0  0
+VOR2  ofsr2 0  0
+VOR3  ofsr3 0  0
+VOR4  ofsr4 0  0
+VOR5  ofsr5 0  0
+VOR6  ofsr6 0  0
 
 *------------------------------------------------------------------------------
 * Differential source at VTERM, 50 ohm a side, into the pads
@@ -62,6 +83,9 @@ XWCN  ctlen 0      cparasitic  c=10f
 * Load: dfe_core with the lane's wiring
 *------------------------------------------------------------------------------
 XDFE  ctlep ctlen ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
++     ofse0 ofse1 ofse2 ofse3 ofse4 ofse5 ofse6
++     ofso0 ofso1 ofso2 ofso3 ofso4 ofso5 ofso6
++     ofsr0 ofsr1 ofsr2 ofsr3 ofsr4 ofsr5 ofsr6
 +     dep den dop don ep en ibdfe vcc vcmos 0  dfe_core
 
 XWDEP dep   0      cparasitic  c=15f
@@ -70,6 +94,14 @@ XWDOP dop   0      cparasitic  c=15f
 XWDON don   0      cparasitic  c=15f
 XWEP  ep    0      cparasitic  c=15f
 XWEN  en    0      cparasitic  c=15f
+
+* Offset DAC bias and sign gates start near their levels at code +0, which
+* spares the operating point most of its gmin stepping.
+.nodeset v(xdfe.oa)=1.29 v(xdfe.of)=0.42 v(xdfe.ow)=0.43 v(xdfe.ot)=1.29 v(xdfe.vro)=0.6
++        v(xdfe.vrr)=0.5 v(xdfe.vho)=1.59 v(xdfe.vzo)=0.6
+.nodeset v(xdfe.xofe.x)=0.9 v(xdfe.xofe.ga)=1.59 v(xdfe.xofe.gb)=0
++        v(xdfe.xofo.x)=0.9 v(xdfe.xofo.ga)=1.59 v(xdfe.xofo.gb)=0
++        v(xdfe.xofr.x)=0.9 v(xdfe.xofr.ga)=1.59 v(xdfe.xofr.gb)=0
 
 * CK8 still, CK8P low, through 50 ohm
 VCKP  ckps  0      {vdd-1.15}

@@ -22,6 +22,14 @@ IIB   vcc   ib    100u
 * stepping without them.
 .nodeset v(xdfe.npl)=0.65 v(xdfe.npc)=1.2 v(xdfe.vcl)=1.5 v(xdfe.vbl)=0.5
 
+* So do the offset DACs' bias and sign gates, at code +0. Without them each
+* operating point took about three times as long in gmin stepping.
+.nodeset v(xdfe.oa)=1.29 v(xdfe.of)=0.42 v(xdfe.ow)=0.43 v(xdfe.ot)=1.29 v(xdfe.vro)=0.6
++        v(xdfe.vrr)=0.5 v(xdfe.vho)=1.59 v(xdfe.vzo)=0.6
+.nodeset v(xdfe.xofe.x)=0.9 v(xdfe.xofe.ga)=1.59 v(xdfe.xofe.gb)=0
++        v(xdfe.xofo.x)=0.9 v(xdfe.xofo.ga)=1.59 v(xdfe.xofo.gb)=0
++        v(xdfe.xofr.x)=0.9 v(xdfe.xofr.ga)=1.59 v(xdfe.xofr.gb)=0
+
 *------------------------------------------------------------------------------
 * Data input behind the CTLE's collector load
 *------------------------------------------------------------------------------
@@ -62,11 +70,35 @@ VL2   dl2   0     0
 VL3   dl3   0     0
 VL4   dl4   0     0
 VL5   dl5   0     0
+VOE0  ofse0 0     0
+VOE1  ofse1 0     0
+VOE2  ofse2 0     0
+VOE3  ofse3 0     0
+VOE4  ofse4 0     0
+VOE5  ofse5 0     0
+VOE6  ofse6 0     0
+VOO0  ofso0 0     0
+VOO1  ofso1 0     0
+VOO2  ofso2 0     0
+VOO3  ofso3 0     0
+VOO4  ofso4 0     0
+VOO5  ofso5 0     0
+VOO6  ofso6 0     0
+VOR0  ofsr0 0     0
+VOR1  ofsr1 0     0
+VOR2  ofsr2 0     0
+VOR3  ofsr3 0     0
+VOR4  ofsr4 0     0
+VOR5  ofsr5 0     0
+VOR6  ofsr6 0     0
 
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
 XDFE  inp inn ck8p ck8n h10 h11 h12 h13 h14 h15 dl0 dl1 dl2 dl3 dl4 dl5
++     ofse0 ofse1 ofse2 ofse3 ofse4 ofse5 ofse6
++     ofso0 ofso1 ofso2 ofso3 ofso4 ofso5 ofso6
++     ofsr0 ofsr1 ofsr2 ofsr3 ofsr4 ofsr5 ofsr6
 +     dep den dop don ep en ib vccd vcmos 0  dfe_core
 
 *------------------------------------------------------------------------------
@@ -113,6 +145,7 @@ XWEN  en    0     cparasitic  c=15f
 * Operating point, zero input and zero codes
 *------------------------------------------------------------------------------
 set errchecks = 1
+set ofschecks = 1
 op
 let vhi = v(vcmos)
 let ckh = v(vcc) - 0.85
@@ -122,6 +155,10 @@ set ckh = "$&ckh"
 set ckl = "$&ckl"
 let ys = v(xdfe.sep) - v(xdfe.sen)
 set ysum = "$&ys"
+let yo = v(xdfe.sop) - v(xdfe.son)
+set yodd = "$&yo"
+let zs = v(xdfe.zp) - v(xdfe.zn)
+set zsum = "$&zs"
 let icc = 1000 * vccd#branch
 echo "icc_ma = $&icc"
 
@@ -131,6 +168,81 @@ echo "icc_ma = $&icc"
 ac lin 1 1g 1g
 let g = mag((v(xdfe.sep) - v(xdfe.sen)) / (v(inp) - v(inn)))
 echo "summer_gain = $&g"
+let gz = mag((v(xdfe.zp) - v(xdfe.zn)) / (v(xdfe.sep) - v(xdfe.sen)))
+set gzr = "$&gz"
+echo "preamp_gain = $&gz"
+
+*------------------------------------------------------------------------------
+* Offset DACs at full scale either way
+*------------------------------------------------------------------------------
+* The magnitude bits go to 63 and one DC sweep of the sign bits runs from +63 to
+* -63 on one solution. The even and odd DACs share no node and are swept
+* together, the error DAC after them on its own. Its figures are referred to
+* the summer output through the preamp gain of the AC run. Each step is the
+* full span over 126 codes.
+if $ofschecks > 0
+  alter voe0 dc = $vhi
+  alter voe1 dc = $vhi
+  alter voe2 dc = $vhi
+  alter voe3 dc = $vhi
+  alter voe4 dc = $vhi
+  alter voe5 dc = $vhi
+  alter voo0 dc = $vhi
+  alter voo1 dc = $vhi
+  alter voo2 dc = $vhi
+  alter voo3 dc = $vhi
+  alter voo4 dc = $vhi
+  alter voo5 dc = $vhi
+  dc voe6 0 $vhi $vhi voo6 0 $vhi $vhi
+  let ye = v(xdfe.sep) - v(xdfe.sen)
+  let yo = v(xdfe.sop) - v(xdfe.son)
+  let ep = 1000 * (ye[0] - $ysum)
+  let en = 1000 * ($ysum - ye[1])
+  let es = 1000 * (ye[0] - ye[1]) / 126
+  let op = 1000 * (yo[0] - $yodd)
+  let on = 1000 * ($yodd - yo[2])
+  let os = 1000 * (yo[0] - yo[2]) / 126
+  echo "ofse_pos_mv = $&ep"
+  echo "ofse_neg_mv = $&en"
+  echo "ofse_step_mv = $&es"
+  echo "ofso_pos_mv = $&op"
+  echo "ofso_neg_mv = $&on"
+  echo "ofso_step_mv = $&os"
+  destroy $curplot
+  alter voe0 dc = 0
+  alter voe1 dc = 0
+  alter voe2 dc = 0
+  alter voe3 dc = 0
+  alter voe4 dc = 0
+  alter voe5 dc = 0
+  alter voo0 dc = 0
+  alter voo1 dc = 0
+  alter voo2 dc = 0
+  alter voo3 dc = 0
+  alter voo4 dc = 0
+  alter voo5 dc = 0
+  alter vor0 dc = $vhi
+  alter vor1 dc = $vhi
+  alter vor2 dc = $vhi
+  alter vor3 dc = $vhi
+  alter vor4 dc = $vhi
+  alter vor5 dc = $vhi
+  dc vor6 0 $vhi $vhi
+  let z = v(xdfe.zp) - v(xdfe.zn)
+  let rp = 1000 * (z[0] - $zsum) / $gzr
+  let rn = 1000 * ($zsum - z[1]) / $gzr
+  let rs = 1000 * (z[0] - z[1]) / 126 / $gzr
+  echo "ofsr_pos_mv = $&rp"
+  echo "ofsr_neg_mv = $&rn"
+  echo "ofsr_step_mv = $&rs"
+  destroy $curplot
+  alter vor0 dc = 0
+  alter vor1 dc = 0
+  alter vor2 dc = 0
+  alter vor3 dc = 0
+  alter vor4 dc = 0
+  alter vor5 dc = 0
+end
 
 *------------------------------------------------------------------------------
 * DLEV at code 63: summer output where the error preamp crosses

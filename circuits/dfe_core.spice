@@ -2,7 +2,11 @@
 * dfe_core.spice    half-rate direct-feedback DFE core with error path
 *==============================================================================
 .subckt dfe_core INP INN CK8P CK8N H10 H11 H12 H13 H14 H15
-+ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5 DEP DEN DOP DON EP EN IB VCC VDD VSS
++ DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5
++ OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6
++ OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6
++ OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6
++ DEP DEN DOP DON EP EN IB VCC VDD VSS
 
 *------------------------------------------------------------------------------
 * Bias
@@ -72,6 +76,51 @@ XDI3  ZI    VSS   VSS   VSS   VSS   VSS   VSS    VBL  VCL VSS  dfe_idac
 XCKR  CK8N  CK8P  CKRP  CKRN  IB  VCC  VSS  dfe_errclk
 XRM   ZP    ZN    CKRP  CKRN  RMP  RMN  IB  VCC  VSS  dfe_sampler
 XRS   RMP   RMN   CK8P  CK8N  EP   EN   IB  VCC  VSS  dfe_latch
+
+*------------------------------------------------------------------------------
+* Offset DACs
+*------------------------------------------------------------------------------
+* The unit current is the voltage across XORS over its rppd, so the step
+* follows the rppd loads it works into and spreads with VCC alone. OA is a
+* divider of VCC, less the drop of a fixed copy of the bias unit at the tap.
+* That share of the step grows where rppd is high and VCC low, which takes the
+* spread of the full scale over the corners from 1.19 to 1.17.
+XORA  VCC   OA    VSS  rppd  w=1u  l=70u    b=0
+XORB  OA    OF    VSS  rppd  w=1u  l=60u    b=0
+XORC  OF    VSS   VSS  rppd  w=1u  l=45u    b=0
+XOMF  OF    IB    VSS  VSS  sg13_lv_nmos  w=2u  l=1u  ng=1
++     as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u            $ 25 uA copy
+
+* OT follows OA, because XOP0 and XOM1 carry the same current density and so
+* drop the same Vsg.
+XOP0  OW    OW    OA   OA   sg13_hv_pmos  w=5u  l=0.5u  ng=1
++     as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
+XOMS  OW    VRO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ one unit
+XORS  VCC   OT    VSS  rppd  w=1u  l=32.5u  b=0       $ 8.5 kohm sets the unit
+XOM1  VRO   OW    OT   OT   sg13_hv_pmos  w=5u  l=0.5u  ng=1  m=8
++     as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
+XOMD  VRO   VRO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1  m=8
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ eight units, 11 uA each at tt
+
+* The error DAC works into 200 ohm behind a gain near 1.2, so its units run at
+* 5/9 of the summers' unit current from a diode of their own.
+XOM2  VRR   OW    OT   OT   sg13_hv_pmos  w=5u  l=0.5u  ng=1  m=5
++     as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
+XOMR  VRR   VRR   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1  m=9
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* Sign gate level, one cascode Vgs above a unit diode, so that the cells' drains
+* sit near the bias diodes' level at mid-scale.
+XORH  VCC   VHO   VSS  rhigh  w=1u  l=9u     b=0
+XOHC  VHO   VHO   VZO  VSS  sg13_hv_nmos  w=4u  l=0.45u  ng=1
++     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XOHD  VZO   VZO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1  m=4
++     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  VRO  VHO  VSS  dfe_ofsdac
+XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  VRO  VHO  VSS  dfe_ofsdac
+XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  VRR  VHO  VSS  dfe_ofsdac
 
 *------------------------------------------------------------------------------
 * Wire loads

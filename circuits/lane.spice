@@ -4,6 +4,9 @@
 .subckt lane PADP PADN CKINP CKINN IREF RREF
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 GHF0 GHF1 GHF2 GHF3 GLF0 GLF1 GLF2
 + H10 H11 H12 H13 H14 H15 DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5
++ OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6
++ OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6
++ OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6
 + TRIMEN CMPCLK CMP
 + DATA0  DATA1  DATA2  DATA3  DATA4  DATA5  DATA6  DATA7
 + DATA8  DATA9  DATA10 DATA11 DATA12 DATA13 DATA14 DATA15
@@ -44,6 +47,9 @@ XWCTN   CTLEN VSS  cparasitic c=10f
 *------------------------------------------------------------------------------
 XDFE    CTLEP CTLEN CK8P CK8N H10 H11 H12 H13 H14 H15
 +       DLEV0 DLEV1 DLEV2 DLEV3 DLEV4 DLEV5
++       OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6
++       OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6
++       OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6
 +       DEP DEN DOP DON EP EN IBDFE VCC VDD VSS  dfe_core
 XWDEP   DEP VSS  cparasitic c=15f         $ flop to demux, 60 um
 XWDEN   DEN VSS  cparasitic c=15f

@@ -25,6 +25,13 @@ CLOCK_SPREAD   = 0.5e-12    # largest spread of the settled delays
 # Starting levels of the DFE core's DLEV bias chain, as in the dfe deck
 DLEV_BIAS_START = {"npl": 0.65, "npc": 1.2, "vcl": 1.5, "vbl": 0.5}
 
+# Starting levels of the offset DACs' bias and of each DAC's cascode source and
+# sign gates at code +0, as in the dfe deck
+OFFSET_BIAS_START = {"oa": 1.29, "of": 0.42, "ow": 0.43, "ot": 1.29, "vro": 0.6, "vrr": 0.5,
+                     "vho": 1.59, "vzo": 0.6}
+OFFSET_DAC_START  = {"x": 0.9, "ga": 1.59, "gb": 0.0}
+OFFSET_DAC_CELL   = "dfe_ofsdac"
+
 # ngspice falls back to a 10 us transient when gmin and source stepping fail.
 # The fallback is cut to ten 1 ps steps, and a log that shows it fails the run.
 OP_FALLBACK    = "optran 1 1 1 1p 10p 0"
@@ -110,6 +117,7 @@ def front_deck(corner, title, subcircuits, codes):
     lines += bias_sources(subcircuits, kept)
     lines += steering_sources(held)
     lines.append(dlev_bias_nodeset(core.name))
+    lines += offset_dac_nodesets(subcircuits, core.name)
     # gmin steps of a third instead of a tenth, which the steered latches need
     lines.append(".option gminfactor=3")
     return lines, held
@@ -118,6 +126,22 @@ def front_deck(corner, title, subcircuits, codes):
 def dlev_bias_nodeset(core):
     """Nodeset of the DLEV bias chain below the DFE core instance named core."""
     return ".nodeset " + " ".join(f"v({core.lower()}.{net})={volts}" for net, volts in DLEV_BIAS_START.items())
+
+
+def offset_dac_nodesets(subcircuits, core, placed=False):
+    """Nodesets of the offset DACs' bias and of every offset DAC of the DFE core instance named core.
+
+    With placed set the DACs are the deck's own instances, named as core_lines names them.
+    """
+    core = core.lower()
+    dacs = [instance.name.lower() for instance in subcircuits["dfe_core"].instances
+            if instance.cell == OFFSET_DAC_CELL]
+    if not dacs:
+        raise SpiceError(f"dfe_core holds no {OFFSET_DAC_CELL}")
+    paths = [f"{dac}_core" if placed else f"{core}.{dac}" for dac in dacs]
+    nodes = [f"v({core}.{net})={volts}" for net, volts in OFFSET_BIAS_START.items()]
+    nodes += [f"v({path}.{net})={volts}" for path in paths for net, volts in OFFSET_DAC_START.items()]
+    return [".nodeset " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
 
 
 def control_head():
@@ -166,18 +190,21 @@ EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den
 # deck's even-latch offset search (13 transients, about half of the deck's CPU)
 # is the dfe bench's own latch_offset row, which training does not read, so the
 # copy run here takes no step of it. Its offset_mv is then not a figure. The
-# error decision's checks (both ways and the sampling instant) are left out too.
+# error decision's checks (both ways and the sampling instant) and the offset
+# DACs' full-scale points are left out too.
 OFFSET_SEARCH  = "while $k < 13"
 NO_SEARCH      = "while $k < 0"
 ERROR_CHECKS   = "set errchecks = 1"
 NO_CHECKS      = "set errchecks = 0"
+OFFSET_DACS    = "set ofschecks = 1"
+NO_OFFSET_DACS = "set ofschecks = 0"
 TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
 
 
 def measure_dfe(corner, h1_sign=1.0):
-    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search
-    and its error decision checks."""
-    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS)]
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search,
+    its error decision checks and its offset DAC points."""
+    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS), (OFFSET_DACS, NO_OFFSET_DACS)]
     if h1_sign < 0:
         edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
     values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)
@@ -300,8 +327,9 @@ PATH_MOVE      = 4          # path units for each move of the input
 SETTLE_HOLD    = 24e-9      # each step of the settling run
 SETTLE_DLEV    = (16, 48)
 SETTLE_EDGE    = 20e-12
+OFFSET_NETS    = [f"{bus}{bit}" for bus in ("ofse", "ofso", "ofsr") for bit in range(7)]
 CORE_NETS      = (["inp", "inn", "ck8p", "ck8n"] + [f"h1{bit}" for bit in range(6)]
-                  + [f"dl{bit}" for bit in range(6)]
+                  + [f"dl{bit}" for bit in range(6)] + OFFSET_NETS
                   + ["dep", "den", "dop", "don", "ep", "en", "ib", "vcc", "vcmos", "0"])
 HBT_CELL       = "npn13g2"
 THERMAL_NODE   = "t"        # self-heating node inside the kit's npn13G2, rise above ambient
@@ -379,6 +407,7 @@ def core_lines(corner, title, subcircuits):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}",
              "VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IIB vcc ib 100u",
              "VCM cm 0 {vdd-0.5}", *DAC_INPUT]
+    lines += [f"V{net} {net} 0 0" for net in OFFSET_NETS]
     lines += [f"VFLOP{side} {net} 0 {{vdd{level}}}"
               for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
                                                    ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
@@ -393,6 +422,7 @@ def core_lines(corner, title, subcircuits):
     cells = [instance for instance in placed if instance.cell in subcircuits]
     lines += thermal_nodesets(subcircuits, cells)
     lines.append(dlev_bias_nodeset("xdfe"))
+    lines += offset_dac_nodesets(subcircuits, "xdfe", placed=True)
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 

@@ -44,7 +44,8 @@ KICKS         = {"cml_latch": 0.2e-3, "dfe_sampler": 1.0e-3, "dfe_latch": 1.0e-3
 COUNTER_KICK  = 20e-6
 COUNTER_NODES = ["m0", "m1", "m2", "m3", "q0", "q1", "q2", "q3"]
 
-CODE_BITS = {"TRIM": 6, "GHF": 4, "GLF": 3, "H1": 6, "DLEV": 6}
+CODE_BITS = {"TRIM": 6, "GHF": 4, "GLF": 3, "H1": 6, "DLEV": 6, "OFSE": 7, "OFSO": 7, "OFSR": 7}
+OFFSET_TOP = 63             # largest offset magnitude; bit 6 is the sign
 PARENTS = ("dfe_core", "cml_div2", "demux_1to4", "demux_err", "lane")
 
 
@@ -55,6 +56,9 @@ class Codes:
     glf: int = 7
     h1: int = 0
     dlev: int = 32
+    ofse: int = 0             # signed offset codes, -63 to +63
+    ofso: int = 0
+    ofsr: int = 0
     phase_s: float = 0.0
     source: dict = field(default_factory=dict)
 
@@ -92,10 +96,19 @@ def top_nets(nets):
     return [{"vss": "0", "vdd": "vcmos"}.get(net, net) for net in nets]
 
 
+def offset_register(value):
+    """Sign-magnitude register of a signed offset code; zero is written as +0."""
+    value = int(value)
+    if abs(value) > OFFSET_TOP:
+        raise SpiceError(f"offset code {value} is beyond +-{OFFSET_TOP}")
+    return 64 - value if value < 0 else value
+
+
 def code_sources(codes):
     """Static codes, with TRIMEN and CMPCLK held low outside trim."""
     values = {"TRIM": codes.trim, "GHF": codes.ghf, "GLF": codes.glf,
-              "H1": codes.h1, "DLEV": codes.dlev}
+              "H1": codes.h1, "DLEV": codes.dlev, "OFSE": offset_register(codes.ofse),
+              "OFSO": offset_register(codes.ofso), "OFSR": offset_register(codes.ofsr)}
     lines = []
     for bus, width in CODE_BITS.items():
         for bit in range(width):

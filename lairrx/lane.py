@@ -241,7 +241,7 @@ def main():
     figures_["clock_phase_ps"] = (codes.phase_s + offset) * 1e12
     figures_["driver_common_v"] = common
     figures_.update(start)
-    for name in ("trim", "ghf", "glf", "h1", "dlev"):
+    for name in ("trim", "ghf", "glf", "h1", "dlev", "ofse", "ofso", "ofsr"):
         figures_[f"{name}_code"] = getattr(codes, name)
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
     figures_["bits_simulated"] = simulated

@@ -268,7 +268,8 @@ def train(corner, clock_path=True):
     trained = values["fw_status"] == 0
 
     codes = decks.Codes(trim=values["trim"], ghf=values["ghf"], glf=values["glf"],
-                        h1=values["h1"], dlev=values["dlev"])
+                        h1=values["h1"], dlev=values["dlev"],
+                        **{name: linktable.offset_code(values[name]) for name in ("ofse", "ofso", "ofsr")})
     if codes.ghf not in pulses:
         raise TrainingError(f"training left GHF {codes.ghf}, where no cursors were measured "
                             f"(GHF {', '.join(str(code) for code in sorted(pulses))} only)")
@@ -277,7 +278,7 @@ def train(corner, clock_path=True):
     source = "logic on the model (RTL and firmware under Verilator, trained at this corner)"
     if not trained:
         source = f"left by the logic on the model after {firmware_verdict(values['fw_status'])}"
-    for key in ("trim", "ctle", "h1", "dlev"):
+    for key in ("trim", "ctle", "h1", "dlev", "offset"):
         codes.source[key] = source
     h1_mv = table.h1_mv[codes.h1]
     opening = linkmodel.opening(chosen, h1_mv, table.settled_frac)
@@ -288,7 +289,7 @@ def train(corner, clock_path=True):
     figures.update({"h1_ratio": model.h1_ratio(chosen["cursors"], chosen["main"]),
                     "trim_code": codes.trim, "ghf_code": codes.ghf, "glf_code": codes.glf,
                     "h1_code": codes.h1, "dlev_code": codes.dlev,
-                    **{f"{name}_code": linktable.offset_code(values[name]) for name in ("ofse", "ofso", "ofsr")}})
+                    "ofse_code": codes.ofse, "ofso_code": codes.ofso, "ofsr_code": codes.ofsr})
     figures.update(trained_term(measured["term"], codes.trim))
     main_max = max(pulse["cursors"][pulse["main"]] for pulse in pulses.values())
     figures.update({
@@ -384,8 +385,8 @@ def main():
           "at the trained codes")
     print("term_p_ohm, term_n_ohm and rl_min_db are transistor figures at the trained TRIM code, "
           "from the comparator's own run; word_clocks and the codes come from the harness")
-    print("ofse_code, ofso_code and ofsr_code are the offset engine's codes on the link table's offset terms, "
-          "which are the writer's defaults (offset_terms_default), because the lane has no offset DAC yet")
+    print("ofse_code, ofso_code and ofsr_code are the offset engine's codes, which the lane applies; they "
+          "are trained on the link table's offset terms, the writer's defaults (offset_terms_default)")
     print("sampling_phase_ps is the phase of the widest model eye at 1e-12 over the main lobe in "
           f"{linkmodel.PHASE_STEP * 1e12:.0f} ps steps, with h1 and DLEV where LMS settles at each phase; "
           "phase_opening_mv is that eye, phase_h1_code and phase_dlev_code those codes, and "

@@ -98,6 +98,22 @@ def test_each_block_ib_pin_gets_100_microamperes_and_iref_is_gone(front):
     assert not [line for line in lines if "nmos" in line and not line.startswith("XSTEER")]
 
 
+def test_the_offset_dacs_start_near_their_levels(front, subcircuits):
+    lines, _ = front
+    words = [word for line in lines if line.startswith(".nodeset") for word in line.split()[1:]]
+    for dac in ("xofe", "xofo", "xofr"):
+        assert f"v(xdfe.{dac}.ga)=1.59" in words and f"v(xdfe.{dac}.gb)=0.0" in words
+    assert "v(xdfe.vro)=0.6" in words
+
+
+def test_offset_nodesets_without_an_offset_dac_fail(subcircuits):
+    core = subcircuits["dfe_core"]
+    bare = dict(subcircuits, dfe_core=netlist.Subcircuit(core.name, core.ports, [
+        instance for instance in core.instances if instance.cell != blocks.OFFSET_DAC_CELL]))
+    with pytest.raises(SpiceError, match="holds no dfe_ofsdac"):
+        blocks.offset_dac_nodesets(bare, "xdfe")
+
+
 def test_ac_deck_runs_every_ghf_code_after_an_operating_point_check(corner, subcircuits, tmp_path):
     lines, held = blocks.ac_deck(corner, subcircuits, decks.Codes(), (3, 15), tmp_path)
     text = "\n".join(lines)
@@ -201,6 +217,12 @@ def test_the_copy_takes_no_step_of_the_offset_search(corner, monkeypatch):
     deck = captured_dfe_deck(corner, monkeypatch, 118.0)
     assert blocks.NO_SEARCH in deck and blocks.OFFSET_SEARCH not in deck
     assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.OFFSET_SEARCH) == 1
+
+
+def test_the_copy_skips_the_offset_dac_points(corner, monkeypatch):
+    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
+    assert blocks.NO_OFFSET_DACS in deck and blocks.OFFSET_DACS not in deck
+    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.OFFSET_DACS) == 1
 
 
 def test_the_copy_returns_no_offset(corner, monkeypatch):

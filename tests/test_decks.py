@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lairrx import decks, measure, netlist
+from lairrx import decks, linktable, measure, netlist
+from lairrx.spice import SpiceError
 from lairrx.decks import (CLOCK_EDGE, DRIVER_EDGE, HOLD_OPEN, HOLD_RELEASE, KICK_START, KICK_STOP,
                           PATTERN_START, SETTLED, SUPPLY_RAMP, UI)
 
@@ -165,11 +166,30 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     assert vectors == {"xlane.ibdfe": "v(ibdfe)", "xlane.xbias.pg": "v(xbias.pg)",
                        "iref": "v(iref)", "xlane.xdfe.vc": "v(xdfe_vc)"}
     inputs = [line.split() for line in lines if line.startswith("XIN")]
-    # the DFE core's diode and 23 tail, DAC and mirror gates on IBDFE, two divider resistors and three
-    # cascodes on VC
-    assert sum("ibdfe" in words for words in inputs) == 24
+    # the DFE core's diode, 23 tail, DAC and mirror gates and the offset DACs' fixed copy on IBDFE, two
+    # divider resistors and three cascodes on VC
+    assert sum("ibdfe" in words for words in inputs) == 25
     assert sum("xdfe_vc" in words for words in inputs) == 5
     assert not any(words[-1].startswith("xlane") for words in inputs)
     switches = [line.split()[1] for line in lines if line.startswith("XSW")]
     assert switches == ["ibdfe", "xbias.pg", "iref", "xdfe_vc"]
     assert any(line.startswith("tran ") and "6.6000e-09" in line for line in lines)
+
+
+def test_offset_register_is_sign_and_magnitude():
+    assert [decks.offset_register(value) for value in (0, 1, 63, -1, -63)] == [0, 1, 63, 65, 127]
+    for value in (-5, 0, 17):
+        assert linktable.offset_code(decks.offset_register(value)) == value
+    with pytest.raises(SpiceError):
+        decks.offset_register(64)
+    with pytest.raises(SpiceError):
+        decks.offset_register(-64)
+
+
+def test_code_sources_drive_the_offset_buses_bit_by_bit():
+    lines = decks.code_sources(decks.Codes(ofse=-3, ofso=5, ofsr=0))
+    levels = {line.split()[1]: line.split()[3] for line in lines}
+    assert [levels[f"ofse{bit}"] for bit in range(7)] == ["{vdd_cmos}", "{vdd_cmos}", "0", "0", "0", "0",
+                                                          "{vdd_cmos}"]
+    assert [levels[f"ofso{bit}"] for bit in range(7)] == ["{vdd_cmos}", "0", "{vdd_cmos}", "0", "0", "0", "0"]
+    assert all(levels[f"ofsr{bit}"] == "0" for bit in range(7))
