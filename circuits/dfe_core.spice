@@ -97,7 +97,7 @@ XOP0  OW    OW    OA   OA   sg13_hv_pmos  w=5u  l=0.5u  ng=1
 +     as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
 XOMS  OW    VRO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u            $ one unit
-XORS  VCC   OT    VSS  rppd  w=1u  l=32.5u  b=0       $ 8.5 kohm sets the unit
+XORS  VCC   OT    VSS  rppd  w=1u  l=33.2u  b=0       $ 8.6 kohm sets the unit
 XOM1  VRO   OW    OT   OT   sg13_hv_pmos  w=5u  l=0.5u  ng=1  m=8
 +     as=1.7p  ad=1.7p  ps=10.68u  pd=10.68u
 XOMD  VRO   VRO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1  m=8

@@ -28,9 +28,10 @@ XMCB  OUTP  GB    X    VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=2
 *------------------------------------------------------------------------------
 * Each switch sits above its cell, so a cell's source is at VSS as its bias
 * diode's is. The bleeder holds X below 1 V at magnitude 0, where every cell is
-* off and X would float towards VH. It carries about 4% of a step, so +0 and
-* -0 differ by about 8% of one.
-XMK   X     VR    VSS  VSS  sg13_lv_nmos  w=0.15u  l=10u  ng=1
+* off and X would float towards VH. It carries about 1% of a step, so +0 and
+* -0 differ by about 2% of one, and the step from -1 to +0 stays within the
+* largest step of the code range.
+XMK   X     VR    VSS  VSS  sg13_lv_nmos  w=0.15u  l=40u  ng=1
 +     as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 XMS0  X     D0    S0   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 +     as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
