@@ -128,19 +128,21 @@ def dlev_bias_nodeset(core):
     return ".nodeset " + " ".join(f"v({core.lower()}.{net})={volts}" for net, volts in DLEV_BIAS_START.items())
 
 
-def offset_dac_nodesets(subcircuits, core, placed=False):
-    """Nodesets of the offset DACs' bias and of every offset DAC of the DFE core instance named core.
+def offset_instance(instance):
+    """True for an offset DAC of the DFE core and for the devices of its bias."""
+    return (instance.cell == OFFSET_DAC_CELL
+            or any(net.lower() in OFFSET_BIAS_START for net in instance.nets))
 
-    With placed set the DACs are the deck's own instances, named as core_lines names them.
-    """
+
+def offset_dac_nodesets(subcircuits, core):
+    """Nodesets of the offset DACs' bias and of every offset DAC of the DFE core instance named core."""
     core = core.lower()
     dacs = [instance.name.lower() for instance in subcircuits["dfe_core"].instances
             if instance.cell == OFFSET_DAC_CELL]
     if not dacs:
         raise SpiceError(f"dfe_core holds no {OFFSET_DAC_CELL}")
-    paths = [f"{dac}_core" if placed else f"{core}.{dac}" for dac in dacs]
     nodes = [f"v({core}.{net})={volts}" for net, volts in OFFSET_BIAS_START.items()]
-    nodes += [f"v({path}.{net})={volts}" for path in paths for net, volts in OFFSET_DAC_START.items()]
+    nodes += [f"v({core}.{dac}.{net})={volts}" for dac in dacs for net, volts in OFFSET_DAC_START.items()]
     return [".nodeset " + " ".join(nodes[index:index + 6]) for index in range(0, len(nodes), 6)]
 
 
@@ -401,18 +403,22 @@ def core_lines(corner, title, subcircuits):
     stall on the steered latches within a few code steps, so the flop outputs
     are bench sources at the latch levels (VCC and 0.3 V below, as the steered
     latches hold them). Each summer then subtracts its h1 DAC's whole current.
+    The offset DACs and their bias are left out too. Training measures h1 and
+    DLEV at offset code 0, where each offset DAC carries only its bleeder
+    (about 1% of a step), and their 60 kit MOS made the DAC sweep cost two
+    thirds more.
     """
     core = subcircuits["dfe_core"]
     ports = dict(zip(core.ports, CORE_NETS))
     lines = [title, f".include {corner.header}", f".include {corner.netlist}",
              "VCC vcc 0 {vdd}", "VDD vcmos 0 {vdd_cmos}", "IIB vcc ib 100u",
              "VCM cm 0 {vdd-0.5}", *DAC_INPUT]
-    lines += [f"V{net} {net} 0 0" for net in OFFSET_NETS]
     lines += [f"VFLOP{side} {net} 0 {{vdd{level}}}"
               for side, (net, level) in enumerate((("dep", ""), ("den", f"-{STEER_LEVEL}"),
                                                    ("dop", ""), ("don", f"-{STEER_LEVEL}")))]
     kept = [instance for instance in core.instances
-            if instance.cell not in CLOCKED_CELLS and instance.cell != "cparasitic"]
+            if instance.cell not in CLOCKED_CELLS and instance.cell != "cparasitic"
+            and not offset_instance(instance)]
     nets = {net for instance in kept for net in instance.nets}
     kept += [instance for instance in core.instances
              if instance.cell == "cparasitic" and instance.nets[0] in nets]
@@ -422,7 +428,6 @@ def core_lines(corner, title, subcircuits):
     cells = [instance for instance in placed if instance.cell in subcircuits]
     lines += thermal_nodesets(subcircuits, cells)
     lines.append(dlev_bias_nodeset("xdfe"))
-    lines += offset_dac_nodesets(subcircuits, "xdfe", placed=True)
     # without a 1 Gohm shunt on every node the first operating point fails at ss_hot
     return lines + [".option rshunt=1e9"]
 

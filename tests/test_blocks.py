@@ -235,3 +235,11 @@ def test_an_edit_the_deck_does_not_hold_fails(corner, monkeypatch):
     monkeypatch.setattr(blocks, "EVEN_AT_ONE", "v(xdfe.absent)={vdd}")
     with pytest.raises(SpiceError, match="0 times"):
         blocks.measure_dfe(corner, h1_sign=-1.0)
+
+
+def test_the_dac_deck_leaves_out_the_offset_dacs_and_their_bias_only(subcircuits):
+    core = {instance.name: instance for instance in subcircuits["dfe_core"].instances}
+    assert blocks.offset_instance(core["xofr"]) and blocks.offset_instance(core["xom1"])
+    assert blocks.offset_instance(core["xora"]) and blocks.offset_instance(core["xohd"])
+    assert not blocks.offset_instance(core["xom"]) and not blocks.offset_instance(core["xse"])
+    assert not blocks.offset_instance(core["xmb"]) and not blocks.offset_instance(core["xdl0"])

@@ -113,11 +113,9 @@ def test_dac_deck_holds_every_hbt_thermal_node_at_ambient(tmp_path):
                   blocks.settle_deck(corner, netlist.read_circuits(), [(32, 16, 0.0)], tmp_path)):
         held = [word for line in lines if line.startswith(".nodeset") and "xdfe.vbl" not in line
                 for word in line.split()[1:] if word.endswith(".t)=0")]
-        bias = {f"v(xdfe.{net})" for net in blocks.OFFSET_BIAS_START}
-        offsets = [word for line in lines if line.startswith(".nodeset") for word in line.split()[1:]
-                   if word.split("=")[0] in bias or word.startswith("v(xof")]
-        # eight bias nodes and three nodes of each of the three DACs
-        assert len(offsets) == 8 + 9 and "v(xofr_core.ga)=1.59" in offsets
+        # the offset DACs and their bias are left out, with no nodeset of theirs
+        assert not any(line.lower().startswith(("xof", "xom1", "xora", "xohc")) for line in lines)
+        assert not any("xdfe.vro" in line or "xof" in line for line in lines)
         assert ".nodeset v(xdfe.npl)=0.65 v(xdfe.npc)=1.2 v(xdfe.vcl)=1.5 v(xdfe.vbl)=0.5" in lines
         assert len(held) == 20 and all(word.endswith(".t)=0") for word in held)
         assert "v(xse_core.xqa0.t)=0" in held and "v(xep_core.xqb1.t)=0" in held
