@@ -249,6 +249,135 @@ echo "summer_offset_mv = $&offs"
 echo "offset_total_mv = $&offt"
 
 *------------------------------------------------------------------------------
+* Memory split of the even, odd and error decisions
+*------------------------------------------------------------------------------
+* With the clock running, the input ramps up across the thresholds and back
+* down, 0.4 mV a decision within 5 mV of a centre and 4 mV a decision out to
+* 25 mV.
+* A decision turns to 1 at its threshold after a held 0 and back to 0 at its
+* threshold after a held 1, each taken as the summer output averaged over the
+* period before the turning decision. The split is the first less the second,
+* so a decision that leans toward its last one gives a positive split. The
+* first ramp is centred on the even threshold found above. A decision that
+* turns outside the slow band gets a ramp centred on its own turns, at most
+* three ramps in all. The error decision is judged on the even summer with
+* DLEV at code 0, whose level cancels from the split. A decision held for one
+* to four ns carries part of its thermal memory only (5 ns for an Nx=1
+* npn13G2). A decision that holds still leaves its split unprinted.
+set splitchecks = 1
+if $splitchecks > 0
+  alter vop dc = 0
+  alter von dc = 0
+  let sc = 500 * ($lo + $hi)
+  set centre = "$&sc"
+  set owner = 0
+  set donee = 0
+  set doneo = 0
+  set doner = 0
+  set pass = 0
+  while $pass < 3
+    let a0 = ($centre - 25) / 2000
+    let a1 = ($centre - 5) / 2000
+    let a2 = ($centre + 5) / 2000
+    let a3 = ($centre + 25) / 2000
+    set a0 = "$&a0"
+    set a1 = "$&a1"
+    set a2 = "$&a2"
+    set a3 = "$&a3"
+    alter vsp dc = $a0
+    alter vsn dc = $a0
+    alter @vsp[pwl] = [ 0 $a0 0.25n $a0 0.875n $a1 4n $a2 4.625n $a3 4.75n $a3 5.375n $a2 8.5n $a1 9.125n $a0 ]
+    alter @vsn[pwl] = [ 0 $a0 0.25n $a0 0.875n $a1 4n $a2 4.625n $a3 4.75n $a3 5.375n $a2 8.5n $a1 9.125n $a0 ]
+    tran 2p 9.125n
+    let vi = v(inp) - v(inn)
+    let ye = v(xdfe.sep) - v(xdfe.sen)
+    let yo = v(xdfe.sop) - v(xdfe.son)
+    set next = -1
+    set k = 0
+    while $k < 3
+      if $k = 0
+        let dd = v(dep) - v(den)
+        let yy = ye
+        let t0 = 100e-12
+        set done = $donee
+      end
+      if $k = 1
+        let dd = v(dop) - v(don)
+        let yy = yo
+        let t0 = 162.5e-12
+        set done = $doneo
+      end
+      if $k = 2
+        let dd = v(ep) - v(en)
+        let yy = ye
+        let t0 = 100e-12
+        set done = $doner
+      end
+      if $done = 0
+        let tu = -1
+        let tf = -1
+        meas tran tu when dd=0 rise=1 td=0.3n
+        meas tran tf when dd=0 fall=1 td=4.75n
+        if tu > 0 & tf > 0 & tu < 4.75e-9
+          let u2 = t0 + 125e-12 * floor((tu - t0) / 125e-12) - 25e-12
+          let u1 = u2 - 125e-12
+          let f2 = t0 + 125e-12 * floor((tf - t0) / 125e-12) - 25e-12
+          let f1 = f2 - 125e-12
+          meas tran yu avg yy from=$&u1 to=$&u2
+          meas tran yf avg yy from=$&f1 to=$&f2
+          meas tran xu avg vi from=$&u1 to=$&u2
+          meas tran xf avg vi from=$&f1 to=$&f2
+          let sp = 1000 * (yu - yf)
+          let mid = 500 * (xu + xf)
+          let inside = mag(1000 * xu - $centre) lt 4.6 and mag(1000 * xf - $centre) lt 4.6
+          if inside > 0 | $owner = $k
+            set done = "$&sp"
+          else
+            if $next < 0
+              set next = $k
+              set nextcentre = "$&mid"
+            end
+          end
+        end
+      end
+      if $k = 0
+        set donee = "$done"
+      end
+      if $k = 1
+        set doneo = "$done"
+      end
+      if $k = 2
+        set doner = "$done"
+      end
+      let kn = $k + 1
+      set k = "$&kn"
+    end
+    destroy $curplot
+    if $next < 0
+      set pass = 3
+    else
+      set owner = $next
+      set centre = "$nextcentre"
+      let pn = $pass + 1
+      set pass = "$&pn"
+    end
+  end
+  if $donee ne 0
+    echo "split_even_mv = $donee"
+  end
+  if $doneo ne 0
+    echo "split_odd_mv = $doneo"
+  end
+  if $doner ne 0
+    echo "split_error_mv = $doner"
+  end
+  alter vsp dc = 0
+  alter vsn dc = 0
+  alter @vsp[pwl] = [ 0 0 1n 0 ]
+  alter @vsn[pwl] = [ 0 0 1n 0 ]
+end
+
+*------------------------------------------------------------------------------
 * Sampling instants of the even and error decisions
 *------------------------------------------------------------------------------
 * The input steps from -50 to +50 mV at ts, and each decision on the rising

@@ -6,15 +6,18 @@
 *------------------------------------------------------------------------------
 * Loads
 *------------------------------------------------------------------------------
-XRP   VCC   QP    VSS  rppd  w=6u  l=3.23u   b=0     $ 150 ohm, wide for 0.3% matching
-XRN   VCC   QN    VSS  rppd  w=6u  l=3.23u   b=0
+* Low loads let the outputs forget the held decision within the track half
+* period. With 150 ohm at 2 mA about 6 mV of the held swing was left at the
+* sampling edge, which leaned each decision toward its last one by 1.7 mV.
+XRP   VCC   QP    VSS  rppd  w=6u  l=2.064u  b=0     $ 100 ohm, 300 mV at 3 mA, wide for matching
+XRN   VCC   QN    VSS  rppd  w=6u  l=2.064u  b=0
 
 *------------------------------------------------------------------------------
 * Data pair, transparent while CKP is high
 *------------------------------------------------------------------------------
 * Each side is eight separate Nx=1 devices. The kit draws one area mismatch per
 * instance whatever its Nx, so the offset falls only with the instance count.
-XQDA0 QN    DP    ED   VSS  npn13G2  Nx=1         $ 0.125 mA each
+XQDA0 QN    DP    ED   VSS  npn13G2  Nx=1         $ 0.19 mA each
 XQDA1 QN    DP    ED   VSS  npn13G2  Nx=1
 XQDA2 QN    DP    ED   VSS  npn13G2  Nx=1
 XQDA3 QN    DP    ED   VSS  npn13G2  Nx=1
@@ -71,9 +74,11 @@ XQXB3 QP    QN    EX   VSS  npn13G2  Nx=1
 *------------------------------------------------------------------------------
 * Clock pair and tail
 *------------------------------------------------------------------------------
-XQCT  ED    CKP   ET   VSS  npn13G2  Nx=1            $ 2 mA, near peak fT
-XQCH  EX    CKN   ET   VSS  npn13G2  Nx=1
-XMT   ET    VB    VSS  VSS  sg13_lv_nmos  w=152u  l=1u  ng=19
-+     as=30.08p  ad=30.08p  ps=167.5u  pd=167.5u       $ 19 bias units, 2 mA
+XQCT0 ED    CKP   ET   VSS  npn13G2  Nx=1            $ 1.5 mA each, near peak fT
+XQCT1 ED    CKP   ET   VSS  npn13G2  Nx=1
+XQCH0 EX    CKN   ET   VSS  npn13G2  Nx=1
+XQCH1 EX    CKN   ET   VSS  npn13G2  Nx=1
+XMT   ET    VB    VSS  VSS  sg13_lv_nmos  w=240u  l=1u  ng=30
++     as=47.5p  ad=47.5p  ps=264.5u  pd=264.5u         $ 30 bias units, 3 mA
 
 .ends dfe_sampler

@@ -166,18 +166,21 @@ EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den
 # deck's even-latch offset search (13 transients, about half of the deck's CPU)
 # is the dfe bench's own latch_offset row, which training does not read, so the
 # copy run here takes no step of it. Its offset_mv is then not a figure. The
-# error decision's checks (both ways and the sampling instant) are left out too.
+# error decision's checks (both ways and the sampling instant) and the memory
+# split ramps are left out too.
 OFFSET_SEARCH  = "while $k < 13"
 NO_SEARCH      = "while $k < 0"
 ERROR_CHECKS   = "set errchecks = 1"
 NO_CHECKS      = "set errchecks = 0"
+SPLIT_CHECKS   = "set splitchecks = 1"
+NO_SPLITS      = "set splitchecks = 0"
 TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
 
 
 def measure_dfe(corner, h1_sign=1.0):
-    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search
-    and its error decision checks."""
-    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS)]
+    """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search,
+    its error decision checks and its memory splits."""
+    edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS), (SPLIT_CHECKS, NO_SPLITS)]
     if h1_sign < 0:
         edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
     values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)
