@@ -261,9 +261,11 @@ echo "offset_total_mv = $&offt"
 * first ramp is centred on the even threshold found above. A decision that
 * turns outside the slow band gets a ramp centred on its own turns, at most
 * three ramps in all. The error decision is judged on the even summer with
-* DLEV at code 0, whose level cancels from the split. A decision held for one
-* to four ns carries part of its thermal memory only (5 ns for an Nx=1
-* npn13G2). A decision that holds still leaves its split unprinted.
+* DLEV at code 0, whose level cancels from the split. Where its thresholds lie
+* apart from the even ones, its two turns fall under different even decisions,
+* and the even latch's kick on the shared summer enters its split. A decision
+* held for one to four ns carries part of its thermal memory only (5 ns for an
+* Nx=1 npn13G2). A decision that holds still leaves its split unprinted.
 set splitchecks = 1
 if $splitchecks > 0
   alter vop dc = 0
