@@ -185,11 +185,14 @@ set yodd = "$&yo"
 let zs = v(xdfe.zp) - v(xdfe.zn)
 set zsum = "$&zs"
 
-* A mismatch sample skips the error checks, which no sampled row reads, and
-* only mismatch moves the summer output off zero at zero input.
+* A mismatch sample skips the error checks and the split ramps, which no
+* sampled row reads, and only mismatch moves the summer output off zero at
+* zero input.
 set errchecks = 1
+set sampled = 0
 if abs(ys) > 1e-6
   set errchecks = 0
+  set sampled = 1
 end
 let icc = 1000 * vccd#branch
 echo "icc_ma = $&icc"
@@ -411,6 +414,9 @@ echo "offset_total_mv = $&offt"
 * held for one to four ns carries part of its thermal memory only (5 ns for an
 * Nx=1 npn13G2). A decision that holds still leaves its split unprinted.
 set splitchecks = 1
+if $sampled > 0
+  set splitchecks = 0
+end
 if $splitchecks > 0
   alter vop dc = 0
   alter von dc = 0
