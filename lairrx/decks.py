@@ -38,7 +38,7 @@ HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-TRAP_DAMPING     = 0.4        # ngspice xmu of the lane transient, 0.5 is plain trapezoidal
+LANE_METHOD      = "gear"     # integration of the lane transient
 MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that
@@ -341,10 +341,10 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
-    # Trapezoidal steps are damped a little. Undamped, the tt lane lost its time
-    # step at 8.75 ns on a NaN in the npn13G2 self-heating and a singular matrix,
-    # at whichever error demux device still self-heated, and in term without selft.
-    lines += [".option klu", f".option xmu={TRAP_DAMPING}", ".save " + " ".join(vectors), ".control",
+    # Gear, because trapezoidal steps lost the time step on a NaN in the npn13G2
+    # self-heating at whichever error demux device still self-heated, with
+    # selft=0 on the failing latch's devices or xmu damping alike.
+    lines += [".option klu", f".option method={LANE_METHOD}", ".save " + " ".join(vectors), ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     # one breakpoint at a time, because a met condition stops every later step
     lines.append(f"stop when time > {snapshots[0]:.4e}")

@@ -183,7 +183,7 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
 # -----------------------------------------------------------------------------
 # Whole lane
 # -----------------------------------------------------------------------------
-def test_lane_deck_damps_its_trapezoidal_steps(tmp_path):
+def test_lane_deck_integrates_by_gear(tmp_path):
     corner = Corner(name="tt", header=Path("/kit/h.spice"), netlist=Path("/kit/c.spice"),
                     vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
     subcircuits = netlist.read_circuits()
@@ -191,9 +191,9 @@ def test_lane_deck_damps_its_trapezoidal_steps(tmp_path):
     lines = decks.lane_deck(corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9,
                             {"xlane.ibdfe": 0.55}, 1.63, {tmp_path / "lane.txt": ["v(padp)"]},
                             [7e-9])
-    assert f".option xmu={decks.TRAP_DAMPING}" in lines
-    assert 0.0 < decks.TRAP_DAMPING < 0.5
-    assert lines.index(f".option xmu={decks.TRAP_DAMPING}") < lines.index(".control")
+    assert ".option method=gear" in lines
+    assert not any("xmu" in line for line in lines)
+    assert lines.index(".option method=gear") < lines.index(".control")
 
 
 def test_offset_register_is_sign_and_magnitude():
