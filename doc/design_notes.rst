@@ -479,7 +479,7 @@ Earlier runs of 2026-12-20, before the changes above: the clock bench met every 
 4 Error path rebuilt, kept in the history and not landed
 ========================================================
 
-The rebuilt error path below was run on the schematic and is kept in the project's history (the branch merged without its changes at the commit that says so), because the tt lane on it stops on too small a time step at the error demux's last latch. The landed error path is the earlier one (preamp gain 0.52). The commits named below are in that history.
+The rebuilt error path below was run on the schematic and first kept in the project's history, because the tt lane on it stopped on too small a time step at the error demux's last latch. It is now landed, with the changes of section 8.1. The commits named below are in that history.
 
 
 4.1 Design
@@ -649,7 +649,7 @@ The DLEV bias nodes VBL and VCL are not held through the lane's start. VBL carri
 5 Offset DACs and offset bench, kept in the history and not landed
 ==================================================================
 
-The offset DACs and the offset bench below were built and run on the schematic and are kept in the project's history (the merge of the offset DAC branch and its revert), because they put CI on two cores beyond its 120 minutes (section 2, ci_time attempt 3). The landed lane has no offset DAC, and the offset rows stay on the pending list.
+The offset DACs and the offset bench below were built and run on the schematic and are kept in the project's history (the merge of the offset DAC branch and its revert), because they put CI on two cores beyond its 120 minutes (section 2, ci_time attempt 3). Lighter offset DACs are landed in their place (section 8.3). The offset bench is not landed, and the offset rows stay on the pending list.
 
 
 5.1 Offset DACs
@@ -1222,6 +1222,211 @@ The lane's own best phase with fixed codes lies about 2 ps later than the scan's
 
 The rebuilt error path of section 4 and offset DACs lighter than those of section 5 are landed in this section's form, with the CTLE's pairs split, the core's bias nodes decoupled and the dfe bench loaded as the lane is. Figures are from the schematic and name their bench and corner. Runs of 2026-12-21 on a host shared with other simulations, so CPU figures carry the host's load.
 
+8.1 Error path
+--------------
+
+The error path of section 4 is landed with a lighter DLEV DAC. The four DLEV DACs and their four idle copies held 112 kit MOS. The DAC is now one dfe_idac with a scale parameter, each binary weight one kit instance with m of its weight times the scale and the cascode m of the scale, placed once with scale=4. The other emitter carries the same load in two devices, the four cascodes as one instance with m=4 and the 16 always-on units. An m=4 on the subcircuit's instance line did not make four DACs, because ngspice took it as the m of every device inside, which gave 311 uA at code 63 against 2.69 mA (scratch operating point, tt), so the scale is a parameter and the deck reader works out products such as {4*scale}. The scaled DAC gave the currents of four separate DACs to eight digits at code 63 and across a code step, and the dfe bench's figures at tt moved by at most 0.05 mV. The core holds 265 kit devices against 361 with the four DACs and 212 at commit 611e889, before the offset DACs.
+
+DLEV at code 63 reached only 1.24 times the largest main cursor at ff_cold. The DLEV bias copy XMLN is now 8.64 um wide (108 uA, 12 uA a unit), and the ratio is 1.52 at tt, 1.83 at ss_hot, 1.54 at ss_cold and 1.32 at ff_cold (train bench, `--samples 0`), with preamp gains of 1.24, 1.20, 1.19 and 1.26 at the crossings, openings of 311.0, 267.4, 234.5 and 348.1 mV (model) and training in 30,427, 30,121, 25,985 and 32,335 word clocks. The DAC sweep converged with no fallback at every corner. A unit set across rppd was not built, because the wider copy met the ratio.
+
+The dfe bench's error checks added 92 of the deck's 154 s of analysis at tt (the 6.2 ns ramp 39.8 s, the 20 instant transients about 52 s), and every transient of the deck starts with an operating point that needs dynamic gmin stepping, three of them true gmin at about 15 s each. The ramp now covers 15 mV either side of DLEV at 2.5 mV a decision (3.2 ns), the even instant is bisected in 8 steps over 20 to 180 ps and the error instant in 6 steps within 10 ps of it (14 transients). A mismatch sample skips the checks, because no sampled row reads them, and it is known as one because only mismatch moves the summer output more than 1 uV off zero at zero input.
+
+The lane prints the error flop's edges and the captured error line's edges over the compared window, counted by one helper of lairrx/figures.py with known-answer tests.
+
+8.2 Self-heating NaN and the lane's integration
+-----------------------------------------------
+
+The tt lane on the rebuilt path stopped at 30.87 ns, and in scratch copies at 8.75 ns, on "The temperature limiting function received NaN" and then too small a time step at the error demux's last latch (xdmxr.xla3). The node voltages at 8.5 ns were in range and matched the even demux's twin latch, so no device was driven where it should not be. The kit's selft=0 was set on the failing instances and their pair partners, with dtemp at each one's mean rise (clock bench, tt, 16 to 80 ns: clock pair xqc1 and xqc2 1.476 and 1.484 K, hold pair 0.444 and 0.435 K, data pair 0.459 and 0.467 K), as the following table gives (lane bench or scratch copies of its deck, tt unless named, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - #
+     - Change
+     - Result
+   * - 1
+     - selft=0 on xdmxr.xla3.xqc1 and xqc2, dtemp 1.09 and 1.19 K (clock bench, 12 to 24 ns).
+     - Stopped at 8.75 ns on xdmxr.xla3.xqh2.
+   * - 2
+     - selft=0 on the clock and hold pairs of that latch.
+     - Stopped at 8.7461 ns on xdmxr.xla3.xqd2.
+   * - 3
+     - No selft=0, and a 1e12 ohm rshunt.
+     - Stopped at 8.7461 ns, on xterm.xqt0 without the rshunt, with singular-matrix warnings across the lane.
+   * - 4
+     - The four separate DLEV DACs of the history.
+     - Passed 8.75 ns, stopped by hand at 18 ns.
+   * - 5
+     - Trapezoidal steps damped by xmu=0.4, no selft=0.
+     - tt, ss_hot and ss_cold ran through. ff_cold stopped at 5.74 ns on xdmxr.xla3.xqc2, and with selft=0 and 1.48 K on that clock pair at 8.74 ns on xqh2.
+   * - 6
+     - Gear integration, no selft=0.
+     - tt ran the whole 31 ns.
+
+The instant of the failure does not depend on selft, and selft=0 on one device moves it to the next, so it is a failure of trapezoidal integration at that latch rather than of one instance, and selft=0 is not kept. The bench's PULSE and PWL sources restart the integration at first order at each of their corners, and that restart keeps the latch stable: with the driver and clock written as B sources of time, which set no breakpoints, the lane of commit 611e889 stopped at 9.17 ns on the same NaN at the same device, and with the clock alone as a B source at 13.98 ns. With damping (xmu=0.45) and B sources that lane ran through, but the damping compressed the summer samples by 3.6 mV rms, so the eye fell from 359.04 to 347.48 mV and model_error_pct rose from 6.77 to 10.32%. The damped lanes of attempt 5 gave model_error_pct 9.16, 14.70 and 14.59% at tt, ss_hot and ss_cold, against 4.7 to 9.7% on the undamped lanes of the same core. The lane transient is therefore integrated by gear, which known-traps puts at about 22% more CPU than trapezoidal steps. The lanes of attempt 5 are given in the following table (lane bench, schematic, before the offset DACs and the sampler change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - errors, bits compared
+     - 0, 326
+     - 0, 278
+     - 0, 334
+   * - error_wrong, error_compared
+     - 0, 36
+     - 0, 29
+     - 0, 34
+   * - error_flop_edges, error_line_edges
+     - 16, 0
+     - 26, 3
+     - 23, 3
+   * - eye_height_mv, model_error_pct
+     - 343.7, 9.16
+     - 279.1, 14.70
+     - 260.1, 14.59
+   * - lane and model main cursor (mV)
+     - 206.6, 221.2
+     - 179.5, 190.4
+     - 171.0, 183.7
+   * - energy (pJ/bit), vce_max_v, thin_vmax_v
+     - 11.47, 1.188, 1.315
+     - 10.40, 1.187, 1.249
+     - 10.38, 1.238, 1.289
+   * - cpu_s_per_bit
+     - 2.21
+     - 1.97
+     - 2.28
+
+In the tt lane of attempt 5 the captured error line held still while the error flop toggled 16 times, because DLEV trained at 223.8 mV on the model's main cursor of 221.2 mV against the lane's 206.6 mV, so the error decision was rarely 1 on the one even bit in four that the line retimes.
+
+8.3 Offset DACs
+---------------
+
+Each decision has a sign and magnitude current DAC (dfe_ofsdac) at its stage's outputs: OFSE at SEP and SEN, OFSO at SOP and SON, OFSR at the error preamp's ZP and ZN. Each of its six binary cells is one unit instance (1 by 2 um, m of 1 to 32) with one switch instance above it, so that a cell's source sits at VSS as its bias diode's does. The sign is steered once, by two thick-oxide cascodes whose gates switch between VH and ground through 200 kohm rhigh and thick-oxide pulldowns driven by bit 6 and by the other gate. Bit 6 low pulls the current from OUTN, so a positive code moves the decision toward 1, as the offset engine steps. At magnitude 0 every cell is off, and a bleeder of about 1% of a step holds the cascode source at 0.90 to 0.99 V, below the thin-oxide switches' limit, so +0 and -0 differ by about 2% of a step. A DAC holds 17 kit MOS and 2 resistors against 42 devices in the history's, and the shared bias in dfe_core adds 9 MOS and 5 resistors.
+
+The unit current is the voltage across an rppd (XORS, 8.6 kohm) in a bias loop of the section's own, so the step follows the rppd loads it works into and spreads with VCC alone. A fixed 25 uA copy of the bias unit at the divider tap trims the full scale's spread over the corners from 1.19 to 1.17. The error DAC works into 200 ohm behind a gain near 1.2, so its units run at 5/9 of the summers' unit current from a diode of their own. VH sits one cascode Vgs above a unit diode (1.5 to 1.6 V), so that the cells' drains sit near the diodes' level at mid-scale. The train bench's DAC sweep and settling decks leave the offset DACs out, because at code 0 they carry only their bleeders and moved DLEV by 0.014 mV. The trained offset codes drive the DACs in the lane, and the link table's offset terms stay the writer's defaults.
+
+The dfe bench prints each DAC's range either way and its mean step over the 126 codes, referred to the summer output, the error DAC's through the preamp's small-signal gain from the deck's AC run, as the following table gives (dfe bench, `--samples 0`, schematic, 2026-12-21, before the sampler change of section 8.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - even range +/- (mV), step (mV)
+     - 64.84 / 64.86, 1.029
+     - 59.29 / 59.33, 0.941
+     - 59.70 / 59.72, 0.948
+     - 69.82 / 69.85, 1.109
+   * - odd range +/- (mV), step (mV)
+     - 65.10 / 65.13, 1.034
+     - 59.94 / 59.97, 0.952
+     - 60.00 / 60.02, 0.953
+     - 69.93 / 69.96, 1.110
+   * - error range +/- (mV), step (mV)
+     - 63.97 / 64.00, 1.016
+     - 61.76 / 61.79, 0.981
+     - 61.17 / 61.19, 0.971
+     - 67.31 / 67.35, 1.069
+   * - preamp gain, AC at zero input
+     - 1.165
+     - 1.116
+     - 1.114
+     - 1.194
+   * - settle_ps, error_instant_ps
+     - 31.71, +0.62
+     - 40.38, +0.63
+     - 33.05, +0.78
+     - 25.35, +0.94
+   * - icc_ma
+     - 24.45
+     - 23.49
+     - 23.57
+     - 25.58
+
+The largest single step, from -1 to +0 of the even DAC at ff_cold, is 1.176 mV, and +0 gives +0.014 mV there (scratch operating-point deck of the DACs and their bias with rppd loads). After a code step (scratch transient, tt, each code held 20 ns) the output is within 0.1 mV after 1.06 ns from +0 to +1, 7.7 ns from -1 to +0 and 9.4 ns across the carry from +31 to +32, each within the offset engine's blanking of 13 cycles (104 ns). A 30-code jump overshoots and is still 0.33 mV off after 20 ns.
+
+The ranges meet 48 mV either way at every corner. The range they must also meet is 1.1 times the largest three-sigma offset of each decision before calibration at any searched GHF code. The history's offset bench measured 52.7 mV at three sigma for the even decision at GHF 3, so about 58 mV. The error decision's was not simulated. From the even decision's 16.23 mV sigma, the sampler's own (about 4 mV behind the preamp gain of 1.2) and the preamp's own (about 4.0 mV from its input pair, degeneration, loads and idle DLEV units) it is estimated at 16.6 mV sigma, about 54 mV at three sigma, which needs about 59 mV. The GHF shift of the unsplit CTLE (5.7 mV sigma), taken as independent, would raise the need at the other searched codes to about 62 to 63 mV, above the ss_hot ranges. With the CTLE's pairs split (section 8.5) the shift is 2.1 mV sigma in a scratch deck. The offset bench must confirm the need.
+
+Each failure met while the DACs were built is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - dfe_ofsdac
+     - Sign cascodes gated at the 1.2 V code levels left a 20 by 0.45 um thick-oxide cascode's source at 0.046 V at 0.7 mA (tt, scratch operating point), with no headroom for the cells.
+     - The cascode gates switch between VH and ground.
+   * - dfe_ofsdac
+     - At magnitude 0 the cascode source would float toward VH less a threshold, above 1.2 V on the thin-oxide switches.
+     - A bleeder of about 1% of a step.
+   * - dfe_ofsdac
+     - The first bleeder (0.15 by 10 um, 4.4% of a step) made the step from -1 to +0 1.278 mV at ff_cold.
+     - Bleeder 0.15 by 40 um and the unit 2% lower: 1.176 mV.
+   * - dfe_core
+     - Units mirrored from the core's 100 uA bias unit gave a full scale of 42.3 mV at ss_cold and 57.8 mV at ss_hot (1.37).
+     - Unit current set across rppd in a bias loop of its own.
+   * - dfe_core
+     - The first bias loop with 1.8 by 1 um units gave 65.3 to 83.6 mV over the corners (1.28), because the cells' Vds moved away from their diode's.
+     - 2 by 2 um units and a 30 um cascode (1.21), VH one cascode Vgs above a unit diode with 2 by 4 um units (1.19), 1 by 2 um units (1.19, a quarter of the gate load), then the 25 uA copy at the tap (1.17).
+   * - dfe bench
+     - With the bias loop and the sign gates every operating point took about three times as long in gmin stepping (41.5 s against 15.9 s for 5 operating points and 2 short transients).
+     - Nodesets on the bias nodes and on each DAC's cascode source and sign gates in the dfe, ctle and block decks (11.5 s).
+
+The tt lane on trained offset codes (OFSE +1, OFSO 0, OFSR 0, trapezoidal steps, before the sampler change) gave 0 errors in 326 bits, eye_height 355.0 mV, model_error_pct 4.73, 11.49 pJ/bit, vce_max_v 1.187 V, error_wrong 0 of 33, error_flop_edges 22, error_line_edges 1 and thin_vmax_v 1.3162 V, at 2.18 CPU s a bit, and did not stop at the error demux (lane bench, schematic, 2026-12-21).
+
+The offset DACs' bias nodes (VRO, VRR and VHO) are not decoupled by MIM. With MIM they would settle from the supply ramp over tens of ns and would have to be held through the lane's start as VC is, with their own operating-point levels, which was not built.
+
+8.4 Memory split
+----------------
+
+The dfe bench prints each decision's memory split (split_even_mv, split_odd_mv and split_error_mv): the threshold after a held 0 less the threshold after a held 1, each taken as the summer output averaged over the period before the turning decision, so that a decision leaning toward its last one gives a positive split. A slow ramp up and down, centred on the even threshold of the offset search, finds both turns. A decision that turns outside the slow band gets a ramp centred on its own turns, at most three ramps in all. The error decision is judged on the even summer with DLEV at code 0, whose level cancels from the split. The train bench's copy of the deck and a mismatch sample skip the ramps, because no sampled row reads them. The ramp runs with the 2 ps step of the other clocked checks, because a 5 ps step stopped it on too small a time step at the summer's input device.
+
+The split came from the sampler's memory of its last decision. The sampler's outputs (150 ohm at 2 mA) kept about 6.2 mV of the held 300 mV swing at the sampling edge at tt and 14.6 mV at ss_hot, with a track gain of 3.6 (3.4), so about 1.7 mV (4.3 mV) each way at the summer output. The output pole was about 19 ps against a track half period of about 62 ps. The sampler's loads are now 100 ohm at 3 mA (30 bias units), with two Nx=1 clock devices a side at 1.5 mA each, because 3 mA in one Nx=1 device is near the kit's 3.5 mA limit. Diagnostic runs (scratch copies of the deck at tt, not kept) put the other causes at a few tenths of a mV: self-heating off on every npn13G2 of the core moved the splits by at most 0.3 mV, ideal buffers between the summer and the samplers (no kickback) by about 0.5 mV, and the h1 DAC steering pair at code 0, which carries the other half's slave glitch of about 190 mV into the summer output, by 0.9 to 1.3 mV.
+
+Each attempt is listed in the following table (even, odd and error split in mV, schematic, dfe bench or its split block on a scratch copy, 2026-12-21). The block's resolution is 0.4 mV of input a decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Change
+     - Figure (run)
+   * - 0
+     - Sampler 150 ohm at 2 mA, as before.
+     - tt 2.75, 2.75, 2.36. ss_hot 6.52, 6.90, 5.42 (block, 4 ps step).
+   * - 1
+     - h1 DAC steering pair neutralized by two base-emitter shorted devices cross-coupled to the summer outputs.
+     - tt 2.49, 2.50, 2.11 (block). Not kept.
+   * - 2
+     - Sampler loads 100 ohm at 2 mA (200 mV swing).
+     - tt 1.05, 1.08, 1.05. ss_hot 2.03, 1.65, 1.67 (block). Not kept, because the track gain falls and the hold pair's offset reaches the input more.
+   * - 3
+     - Sampler loads 120 ohm at 2 mA.
+     - tt 1.85, 1.89, 2.53 (block, 2 ps). Not kept.
+   * - 4
+     - Sampler loads 100 ohm at 3 mA, one clock device a side.
+     - tt 0.85, 0.86, 1.75. ss_hot 1.36, 1.34, 0.99 (block, 2 ps). Not kept, near the device's current limit.
+   * - 5
+     - Landed: 100 ohm at 3 mA, two clock devices a side.
+     - tt 0.68, 0.08, 1.00, ss_hot 2.45, 2.49, 2.45, ss_cold 0.68, 0.72, 1.33, ff_cold 0.59, 0.16, 0.59 (dfe bench, 2 ps).
+
+With the landed sampler the dfe bench gave settle_ps 30.46, 39.27, 31.81 and 24.16 ps (30.06, 38.61, 31.57 and 23.91 before), error_instant_ps +2.19, +2.97, +2.34 and +1.88, even_instant_ps -18.83, -21.95, -18.20 and -14.92, and icc_ma 27.66, 26.61, 26.65 and 28.88 (24.18, 23.26, 23.29 and 25.24 before) at tt, ss_hot, ss_cold and ff_cold. Each CK8 line now drives one more npn13G2 base. Over the 12 tt samples (a run of the split block in every sample, before the samples skipped it) the splits were 0.88, 1.14 and 0.52 mV on average, and 1.48, 2.43 and 4.38 mV at the mean plus three sigma. latch_offset was met at -4.74 to 5.57 mV against -2.86 to 4.60 mV before, because the lower track gain refers more of the hold pair's offset to the input.
+
+The error split misses 2.5 mV at the mean plus three sigma because of tt sample 12, whose split is -3.35 mV (it leans away from its last decision). Its thresholds lie about 3 mV from the even ones, so its up and down turns fall under different even decisions, and the even latch's kick on the shared summer output enters its split. The same draw with the 150 ohm sampler gave +2.41 mV (scratch). Without sample 12 the error split is 2.18 mV at the mean plus three sigma. The error split at ss_hot, 2.45 mV without mismatch, is within the 10 mV that architecture section 6.2 allows.
+
 8.5 CTLE pairs split into separate instances
 --------------------------------------------
 
@@ -1347,45 +1552,6 @@ Variant F missed ctle_boost at ss_hot: twice the shelf pair's area puts more jun
 
 With the split, the train bench at the four corners (`--samples 0`) gave return_loss 9.56, 9.01, 8.98 and 10.06 dB (9.77, 9.21, 9.19 and 10.28 before), term_p and term_n 49.70, 49.48, 49.83 and 50.03 ohm, vertical_opening 303.19, 252.86, 229.06 and 338.88 mV (model, 311.57 mV at tt before on the same branch) and training in 26,157 to 30,513 word clocks, with TRIM 27, 47, 17 and 12 and GHF 11 at every corner. Under the 8 tt samples term_p_mismatch was 49.52 to 50.24 ohm and term_n_mismatch 49.52 to 50.33 ohm. The planted fault ctle_peaking_cap_pins still applies and gave ctle_boost 7.54 to 8.83 dB over the four corners. The CTLE now holds 20 npn13G2 instead of 6, and its AC step in the train bench took 33.6 s of CPU against 28.2 s.
 
-8.4 Memory split
-----------------
-
-The dfe bench prints each decision's memory split (split_even_mv, split_odd_mv and split_error_mv): the threshold after a held 0 less the threshold after a held 1, each taken as the summer output averaged over the period before the turning decision, so that a decision leaning toward its last one gives a positive split. A slow ramp up and down, centred on the even threshold of the offset search, finds both turns. A decision that turns outside the slow band gets a ramp centred on its own turns, at most three ramps in all. The error decision is judged on the even summer with DLEV at code 0, whose level cancels from the split. The train bench's copy of the deck and a mismatch sample skip the ramps, because no sampled row reads them. The ramp runs with the 2 ps step of the other clocked checks, because a 5 ps step stopped it on too small a time step at the summer's input device.
-
-The split came from the sampler's memory of its last decision. The sampler's outputs (150 ohm at 2 mA) kept about 6.2 mV of the held 300 mV swing at the sampling edge at tt and 14.6 mV at ss_hot, with a track gain of 3.6 (3.4), so about 1.7 mV (4.3 mV) each way at the summer output. The output pole was about 19 ps against a track half period of about 62 ps. The sampler's loads are now 100 ohm at 3 mA (30 bias units), with two Nx=1 clock devices a side at 1.5 mA each, because 3 mA in one Nx=1 device is near the kit's 3.5 mA limit. Diagnostic runs (scratch copies of the deck at tt, not kept) put the other causes at a few tenths of a mV: self-heating off on every npn13G2 of the core moved the splits by at most 0.3 mV, ideal buffers between the summer and the samplers (no kickback) by about 0.5 mV, and the h1 DAC steering pair at code 0, which carries the other half's slave glitch of about 190 mV into the summer output, by 0.9 to 1.3 mV.
-
-Each attempt is listed in the following table (even, odd and error split in mV, schematic, dfe bench or its split block on a scratch copy, 2026-12-21). The block's resolution is 0.4 mV of input a decision.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 45 50
-
-   * - #
-     - Change
-     - Figure (run)
-   * - 0
-     - Sampler 150 ohm at 2 mA, as before.
-     - tt 2.75, 2.75, 2.36. ss_hot 6.52, 6.90, 5.42 (block, 4 ps step).
-   * - 1
-     - h1 DAC steering pair neutralized by two base-emitter shorted devices cross-coupled to the summer outputs.
-     - tt 2.49, 2.50, 2.11 (block). Not kept.
-   * - 2
-     - Sampler loads 100 ohm at 2 mA (200 mV swing).
-     - tt 1.05, 1.08, 1.05. ss_hot 2.03, 1.65, 1.67 (block). Not kept, because the track gain falls and the hold pair's offset reaches the input more.
-   * - 3
-     - Sampler loads 120 ohm at 2 mA.
-     - tt 1.85, 1.89, 2.53 (block, 2 ps). Not kept.
-   * - 4
-     - Sampler loads 100 ohm at 3 mA, one clock device a side.
-     - tt 0.85, 0.86, 1.75. ss_hot 1.36, 1.34, 0.99 (block, 2 ps). Not kept, near the device's current limit.
-   * - 5
-     - Landed: 100 ohm at 3 mA, two clock devices a side.
-     - tt 0.68, 0.08, 1.00, ss_hot 2.45, 2.49, 2.45, ss_cold 0.68, 0.72, 1.33, ff_cold 0.59, 0.16, 0.59 (dfe bench, 2 ps).
-
-With the landed sampler the dfe bench gave settle_ps 30.46, 39.27, 31.81 and 24.16 ps (30.06, 38.61, 31.57 and 23.91 before), error_instant_ps +2.19, +2.97, +2.34 and +1.88, even_instant_ps -18.83, -21.95, -18.20 and -14.92, and icc_ma 27.66, 26.61, 26.65 and 28.88 (24.18, 23.26, 23.29 and 25.24 before) at tt, ss_hot, ss_cold and ff_cold. Each CK8 line now drives one more npn13G2 base. Over the 12 tt samples (a run of the split block in every sample, before the samples skipped it) the splits were 0.88, 1.14 and 0.52 mV on average, and 1.48, 2.43 and 4.38 mV at the mean plus three sigma. latch_offset was met at -4.74 to 5.57 mV against -2.86 to 4.60 mV before, because the lower track gain refers more of the hold pair's offset to the input.
-
-The error split misses 2.5 mV at the mean plus three sigma because of tt sample 12, whose split is -3.35 mV (it leans away from its last decision). Its thresholds lie about 3 mV from the even ones, so its up and down turns fall under different even decisions, and the even latch's kick on the shared summer output enters its split. The same draw with the 150 ohm sampler gave +2.41 mV (scratch). Without sample 12 the error split is 2.18 mV at the mean plus three sigma. The error split at ss_hot, 2.45 mV without mismatch, is within the 10 mV that architecture section 6.2 allows.
-
 8.6 Bias nodes, pad common mode and the dfe bench's loads
 ----------------------------------------------------------
 
@@ -1469,3 +1635,34 @@ The lane with the decoupled core (before the offset DACs and the sampler change)
    * - release_residual_mv
      - 1.80
      - 2.19
+
+8.7 Simulation cost
+-------------------
+
+The decks that hold the core were measured against commit 611e889 on this host, which was shared with other simulations (load 8 to 11 on 8 cores), so a single CPU figure carries 15 to 20% of spread. Paired runs close in time are given in the following table (CPU s at tt, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - 611e889
+     - Rebuilt error path as first brought in
+     - Landed parts, before the demux loads and sampler change
+   * - dfe bench, one nominal run
+     - 39.7 to 46.1
+     - 180.9
+     - 132.7 (error path lightened), 240.8 with the offset DACs (168.2 without, paired)
+   * - train bench, block_cpu_s
+     - 73.3 to 85.6
+     - 127.4
+     - 138.1 with the offset DACs
+   * - lane, cpu_s_per_bit
+     - 1.996
+     - about 2.7 (estimate, the run stopped at 30.87 ns)
+     - 2.18 to 2.28 (trapezoidal steps)
+
+Every deck that holds the core therefore takes far more than the 10% over commit 611e889 that architecture section 6.7 allows. The dfe bench's nominal run grew most, from the error decision's checks (both ways and the sampling instant, 14 transients), the offset DACs' 60 PSP devices and their operating points, and the demux first latches that now load its flops. A mismatch sample of the dfe bench skips the error checks and the split ramps and costs about 45 to 52 s. The figures of the whole CI run are given in the README.
+
+Where the tt lane's CPU goes was found by removing one group of blocks at a time from a copy of its deck over 0 to 8.5 ns (each row about 10% spread, scratch, not a sign-off deck): the nine capture8 about 47%, term about 25%, phase_div8 about 17% and the ten cml2cmos about 7%. The PSP103 model takes 51% of the lane's CPU and the math library 16% (perf profile of the 611e889 lane). Device evaluation is about 80% of the analysis, factorisation 6% and solution 1.5%. Each npn13G2 `show` snapshot costs 3 to 5 s. From 0 to 5.5 ns the step sits at its 5 ps maximum. Once the clock and data run there are about 23 time points a bit, because after each corner of the PULSE clock and PWL driver ngspice drops to first order with a tenth of the step. Without those corners the same window took 302 time points and 1,612 iterations instead of 550 and 2,313, 70% of the saving from the clock.
+
+No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
