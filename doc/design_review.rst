@@ -236,3 +236,93 @@ Revision 4 of the plan (offset calibration, the error path, the DFE core floorpl
      - moderate
      - The offset DACs (not landed) copy the core's bias unit with 63 codes either way and gave steps of 0.79 to 1.10 mV and ranges of at least 49.9 mV either way at the four corners. A unit set across rppd spread by 1.43 over corners, more than the loads, so it was not kept.
      - The offset bench's DAC range and step at every corner, pending with the bench.
+
+6 Review of the calibration work
+================================
+
+The work on the error path and offset calibration (the landed logic, firmware and harness, and the DACs, offset bench and rebuilt error path then kept in the project's history) was read with the design notes, and CI was repeated on a clean clone pinned to two cores. Revision 5 of the plan carries the fixes. C1 is repaired with the offset bench and the offset engine's table of codes, which are not built yet, and the table marks it so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Calibrated at GHF 3 only, the decisions missed 6 mV at the other searched codes (-20.6 to +21.0 mV even, -23.7 to +23.9 mV error at three sigma over 11 tt samples), because the HF pair's area mismatch reaches the summer output through the DC gain that GHF sets.
+     - serious
+     - The CTLE's HF input pair is four Nx=1 instances a side and its shelf and low-frequency pairs two, with every CTLE and termination row still met (design notes, section 8.5). The shift from GHF 3 to 15 fell from 5.9 to 2.1 mV sigma in a scratch deck. Calibration at each of the four searched GHF codes into a table of codes is not built yet.
+     - The decision_offset rows on the offset bench, pending (not built). ctle_boost, ctle_peak and return_loss at every corner.
+   * - C2
+     - The offset DACs of 42 kit devices each doubled the CPU of every deck that holds the core, and with the offset bench CI on two cores reached about 121 minutes.
+     - serious
+     - One kit instance a binary weight and the sign steered once: 17 MOS and 2 resistors a DAC (design notes, section 8.3). The DLEV DAC is one instance a weight too. The decks that hold the core still take far more than 10% over commit 611e889, mostly from the dfe bench's error checks and the offset DACs' devices, so the allowance is missed and stays on the pending list.
+     - The CI run pinned to two cores, its time and CPU table in the README.
+   * - C3
+     - The rebuilt error path's tt lane stopped on too small a time step at the error demux's last latch after the self-heating NaN.
+     - serious
+     - selft=0 on the failing instances and their partners moved the failure to the next device of the latch, and the instant did not depend on it, so the failure is one of trapezoidal integration. The lane is integrated by gear (design notes, section 8.2).
+     - The lane at the four corners and at x_ff_hot_low.
+   * - C4
+     - The DAC cascode gate VC moved with the data by 50 mV peak to peak over a tt lane's compared window, and its word mean by up to 6.1 mV.
+     - moderate
+     - 8 pF of MIM on VC, 1 pF on VCL, 2 pF on VBL and 1 pF on NPC, each to its own rail, with the DLEV bias chain held through the start. VC drifted 0.008 mV at tt and 0.110 mV at ss_hot with 0.20 and 0.31 mV of ripple. The offset DACs' bias nodes are not decoupled (pending).
+     - The lane's printed drift and ripple of each decoupled node.
+   * - C5
+     - The error decision's memory split reached 10.2 mV at tt once the error DAC's long units loaded its stage.
+     - moderate
+     - The samplers' loads are 100 ohm at 3 mA, and the error DAC's units are short cells behind one cascode a side. The dfe bench gave error splits of 1.00 mV at tt and 2.45 mV at ss_hot.
+     - split_error_mv on the dfe bench at every corner; decision_offset_error, pending.
+   * - C6
+     - The dfe bench loaded the data and error flops with a stand-in pair, not the first demux latches.
+     - moderate
+     - The flops drive the first latches of demux_1to4 and demux_err, clocked as in the lane.
+     - h1_settle and error_instant_ps on the dfe bench at every corner.
+   * - C7
+     - The pads' common mode climbs about 50 mV through every lane's compared window.
+     - moderate
+     - Not mended. The slow node is the channel's host section, which charges from 0 V to the driver's common level behind the coupling capacitors, and VTERM follows the pads. A precharged channel cannot start the lane (design notes, section 8.6).
+     - The lane's drift_pad_common_mv, pending.
+
+7 Reading of revision 5
+=======================
+
+Revision 5 was read by a reviewer who had no part in it, hunting faults at limits, errors and mode changes and against the budgets. Q3 and Q5 are repaired in the offset engine, firmware and harness, which are not built yet, and the table marks them so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The decision_offset rows take each sample's threshold farthest from zero, so the 12 figures fall near plus and minus (residual + split/2), and an 8 mV split bound would give about 10 mV at three sigma.
+     - serious
+     - The samplers' memory split was cut to 0.68, 0.08 and 1.00 mV (even, odd, error) at tt and 2.45 mV or less at ss_hot. Over the 12 tt samples the splits were 1.48, 2.43 and 4.38 mV at the mean plus three sigma, the error one set by one sample whose thresholds lie apart from the even ones (design notes, section 8.4).
+     - split_even_mv, split_odd_mv and split_error_mv on the dfe bench; the decision_offset rows, pending.
+   * - Q2
+     - The draft's CPU allowances add about 3,900 CPU s to the measured 8,980, about 113 minutes of two cores.
+     - serious
+     - The allowances are held against the CI run pinned to two cores. No cut of the lane's cost per bit was kept (design notes, section 8.7).
+     - The CI run pinned to two cores, recorded in the README.
+   * - Q3
+     - After a reset or a retry the far end may already send PRBS7, and the walk stores codes with no offset in them.
+     - serious
+     - Not built: the step of nine codes either side with unanimous and opposite windows, and the far-end-active status and its firmware code.
+     - Logic bench cases with the pattern started early and a reset during the search, pending.
+   * - Q4
+     - A latch device is on or off at the operating point, so dtemp from its operating-point power heats one side of a pair by about 11 K and the other by none.
+     - moderate
+     - Each device's dtemp was taken from its mean rise over the clock bench's window, and selft=0 was tried on whole pairs. It is not kept, because the lane is integrated by gear instead (C3).
+     - The lane at every corner.
+   * - Q5
+     - GHF codes 5, 9 and 13 lie equally near two searched codes, so the nearest entry is undefined.
+     - moderate
+     - Not built: the lower searched code on a tie.
+     - A logic bench read-back case, pending.
