@@ -38,7 +38,7 @@ HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-LANE_METHOD      = "gear"     # integration of the lane transient
+LANE_METHODS     = ("trap", "gear")   # integration of the lane transient, tried in turn
 MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that
@@ -325,7 +325,7 @@ def kick_sources(subcircuits):
 # Whole lane
 # -----------------------------------------------------------------------------
 def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common,
-              waves, snapshots):
+              waves, snapshots, method=LANE_METHODS[0]):
     """The corner's whole transistor lane, PRBS7 through the channel, started from zero.
 
     levels are the level of every held net, common the driver's common level,
@@ -341,10 +341,9 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
-    # Gear, because trapezoidal steps lost the time step on a NaN in the npn13G2
-    # self-heating at whichever error demux device still self-heated, with
-    # selft=0 on the failing latch's devices or xmu damping alike.
-    lines += [".option klu", f".option method={LANE_METHOD}", ".save " + " ".join(vectors), ".control",
+    if method not in LANE_METHODS:
+        raise SpiceError(f"lane integration method {method!r} is not one of {LANE_METHODS}")
+    lines += [".option klu", f".option method={method}", ".save " + " ".join(vectors), ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     # one breakpoint at a time, because a met condition stops every later step
     lines.append(f"stop when time > {snapshots[0]:.4e}")

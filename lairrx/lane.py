@@ -18,6 +18,7 @@ LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
 TRAINED_FIGURES = ("dlev_top_mv", "main_cursor_max_mv", "dlev_top_over_main", "preamp_gain",
                    "dac_settle_ns", "dac_cpu_s", "dfe_cpu_s")
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
+TIMESTEP_STOP = "Timestep too small"
 
 # DFE core bias nets held through the start. VC is set by a kit resistor
 # divider, whose gates and MIM charge with a time constant of tens of ns, and
@@ -167,13 +168,29 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, co
     out.mkdir(parents=True, exist_ok=True)
     waves = {out / "lane.txt": vectors, out / "thin.txt": thin}
     snapshots = [decks.SETTLED] + list(np.linspace(decks.SETTLED + 1.5e-9, stop_s - UI, VCE_SNAPSHOTS))
-    lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
-                            common, waves, snapshots)
-    before = spice.cpu_seconds()
-    log = spice.run(decks.finish(lines), out, "lane")
-    cpu = spice.cpu_seconds() - before
+
+    # A lane can stop on "Timestep too small" after a NaN in the npn13G2
+    # self-heating at one instant of one integration method's step sequence,
+    # with every node in range, so the run is repeated with the next method.
+    stopped = []
+    for method in decks.LANE_METHODS:
+        lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
+                                common, waves, snapshots, method)
+        before = spice.cpu_seconds()
+        try:
+            log = spice.run(decks.finish(lines), out, "lane")
+        except SpiceError as error:
+            if TIMESTEP_STOP not in str(error) or method == decks.LANE_METHODS[-1]:
+                raise
+            stopped.append((method, str(error), spice.cpu_seconds() - before))
+            log_file = out / "lane.log"
+            if log_file.exists():
+                log_file.rename(out / f"lane_{method}.log")
+            continue
+        cpu = spice.cpu_seconds() - before
+        break
     tables = [waveform.read_wrdata(path, table) for path, table in waves.items()]
-    return log, tables, list(levels), thin, cpu
+    return log, tables, list(levels), thin, cpu, method, stopped
 
 
 def sampled_model(trained, offset_s):
@@ -230,7 +247,7 @@ def main():
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
     delay = sampling_delay(codes.phase_s + offset, trained.clock_path_s)
     started = time.time()
-    log, (data, thin_table), held, thin, lane_seconds = run_lane(
+    log, (data, thin_table), held, thin, lane_seconds, method, stopped = run_lane(
         corner, subcircuits, codes, bits, delay, LANE_STOP, levels, common)
     dlev_mv = trained.figures["dlev_dac_mv"]
     figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
@@ -264,6 +281,8 @@ def main():
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
     figures_["bits_simulated"] = simulated
     figures_["cpu_s_per_bit"] = lane_seconds / (LANE_STOP / UI)
+    figures_["lane_gear"] = int(method == "gear")
+    figures_["stopped_run_cpu_s"] = sum(cpu for _, _, cpu in stopped)
     figures_["wall_s"] = time.time() - started
     figures_["block_cpu_s"] = measured
 
@@ -287,6 +306,10 @@ def main():
               "settle there")
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
+    print(f"lane transient integrated by {method} (lane_gear = 1 for gear); cpu_s_per_bit is that "
+          "run's, stopped_run_cpu_s the CPU of a run that stopped before it")
+    for tried, message, _ in stopped:
+        print(f"the {tried} run stopped and was repeated: {message.splitlines()[0]}")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "

@@ -183,17 +183,19 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
 # -----------------------------------------------------------------------------
 # Whole lane
 # -----------------------------------------------------------------------------
-def test_lane_deck_integrates_by_gear(tmp_path):
+def test_lane_deck_writes_the_integration_method(tmp_path):
     corner = Corner(name="tt", header=Path("/kit/h.spice"), netlist=Path("/kit/c.spice"),
                     vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
     subcircuits = netlist.read_circuits()
     bits = prbs.prbs7(40)
-    lines = decks.lane_deck(corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9,
-                            {"xlane.ibdfe": 0.55}, 1.63, {tmp_path / "lane.txt": ["v(padp)"]},
-                            [7e-9])
-    assert ".option method=gear" in lines
-    assert not any("xmu" in line for line in lines)
-    assert lines.index(".option method=gear") < lines.index(".control")
+    arguments = (corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9, {"xlane.ibdfe": 0.55}, 1.63,
+                 {tmp_path / "lane.txt": ["v(padp)"]}, [7e-9])
+    assert decks.LANE_METHODS == ("trap", "gear")
+    lines = decks.lane_deck(*arguments)
+    assert ".option method=trap" in lines and lines.index(".option method=trap") < lines.index(".control")
+    assert ".option method=gear" in decks.lane_deck(*arguments, method="gear")
+    with pytest.raises(SpiceError, match="not one of"):
+        decks.lane_deck(*arguments, method="euler")
 
 
 def test_offset_register_is_sign_and_magnitude():

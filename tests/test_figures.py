@@ -705,3 +705,46 @@ def test_edges_inside_a_garbled_trace_fail():
     with pytest.raises(ValueError):
         figures.edges_inside(np.linspace(0, 1e-9, 11), np.zeros(7), 0.0, (0.1e-9, 0.9e-9))
 
+
+
+# -----------------------------------------------------------------------------
+# Lane transient repeated with the next integration method
+# -----------------------------------------------------------------------------
+def lane_run_with(monkeypatch, tmp_path, failures):
+    corner = Corner(name="tt", header=Path("/kit/h.spice"), netlist=Path("/kit/c.spice"),
+                    vdd=2.5, vdd_cmos=1.2, temp=27.0, folder=tmp_path)
+    decks_run = []
+
+    def run(text, folder, name):
+        method = "gear" if ".option method=gear" in text else "trap"
+        decks_run.append(method)
+        (folder / f"{name}.log").write_text(method)
+        if failures:
+            raise SpiceError(failures.pop(0))
+        return "log"
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane.waveform, "read_wrdata", lambda path, table: {})
+    result = lane.run_lane(corner, netlist.read_circuits(), decks.Codes(), prbs.prbs7(40), 5.6e-9, 8e-9,
+                           {"xlane.ibdfe": 0.55}, 1.63)
+    return result, decks_run
+
+
+def test_a_lane_that_stops_on_its_time_step_is_repeated_by_gear(monkeypatch, tmp_path):
+    (_, _, _, _, _, method, stopped), runs = lane_run_with(
+        monkeypatch, tmp_path, ["ngspice failed: Timestep too small; time = 9.1e-09"])
+    assert runs == ["trap", "gear"] and method == "gear"
+    assert [tried for tried, _, _ in stopped] == ["trap"]
+    assert (tmp_path / "lane" / "lane_trap.log").read_text() == "trap"
+
+
+def test_a_lane_that_runs_through_takes_trapezoidal_steps_once(monkeypatch, tmp_path):
+    (_, _, _, _, _, method, stopped), runs = lane_run_with(monkeypatch, tmp_path, [])
+    assert runs == ["trap"] and method == "trap" and stopped == []
+
+
+def test_a_lane_stopped_by_another_error_or_at_every_method_fails(monkeypatch, tmp_path):
+    with pytest.raises(SpiceError, match="singular"):
+        lane_run_with(monkeypatch, tmp_path, ["ngspice failed: singular matrix"])
+    with pytest.raises(SpiceError, match="Timestep too small; time = 2"):
+        lane_run_with(monkeypatch, tmp_path, ["Timestep too small; time = 1", "Timestep too small; time = 2"])
