@@ -38,7 +38,7 @@ HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-LANE_METHODS     = ("trap", "gear")   # integration of the lane transient, tried in turn
+LANE_METHODS     = ("gear", "trap")   # integration of the lane transient, tried in turn
 MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that

@@ -281,7 +281,7 @@ def main():
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
     figures_["bits_simulated"] = simulated
     figures_["cpu_s_per_bit"] = lane_seconds / (LANE_STOP / UI)
-    figures_["lane_gear"] = int(method == "gear")
+    figures_["lane_trap"] = int(method == "trap")
     figures_["stopped_run_cpu_s"] = sum(cpu for _, _, cpu in stopped)
     figures_["wall_s"] = time.time() - started
     figures_["block_cpu_s"] = measured
@@ -306,7 +306,7 @@ def main():
               "settle there")
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
-    print(f"lane transient integrated by {method} (lane_gear = 1 for gear); cpu_s_per_bit is that "
+    print(f"lane transient integrated by {method} (lane_trap = 1 for trapezoidal steps); cpu_s_per_bit is that "
           "run's, stopped_run_cpu_s the CPU of a run that stopped before it")
     for tried, message, _ in stopped:
         print(f"the {tried} run stopped and was repeated: {message.splitlines()[0]}")

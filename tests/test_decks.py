@@ -190,10 +190,10 @@ def test_lane_deck_writes_the_integration_method(tmp_path):
     bits = prbs.prbs7(40)
     arguments = (corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9, {"xlane.ibdfe": 0.55}, 1.63,
                  {tmp_path / "lane.txt": ["v(padp)"]}, [7e-9])
-    assert decks.LANE_METHODS == ("trap", "gear")
+    assert decks.LANE_METHODS == ("gear", "trap")
     lines = decks.lane_deck(*arguments)
-    assert ".option method=trap" in lines and lines.index(".option method=trap") < lines.index(".control")
-    assert ".option method=gear" in decks.lane_deck(*arguments, method="gear")
+    assert ".option method=gear" in lines and lines.index(".option method=gear") < lines.index(".control")
+    assert ".option method=trap" in decks.lane_deck(*arguments, method="trap")
     with pytest.raises(SpiceError, match="not one of"):
         decks.lane_deck(*arguments, method="euler")
 

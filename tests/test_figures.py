@@ -730,17 +730,17 @@ def lane_run_with(monkeypatch, tmp_path, failures):
     return result, decks_run
 
 
-def test_a_lane_that_stops_on_its_time_step_is_repeated_by_gear(monkeypatch, tmp_path):
+def test_a_lane_that_stops_on_its_time_step_is_repeated_by_trapezoidal_steps(monkeypatch, tmp_path):
     (_, _, _, _, _, method, stopped), runs = lane_run_with(
         monkeypatch, tmp_path, ["ngspice failed: Timestep too small; time = 9.1e-09"])
-    assert runs == ["trap", "gear"] and method == "gear"
-    assert [tried for tried, _, _ in stopped] == ["trap"]
-    assert (tmp_path / "lane" / "lane_trap.log").read_text() == "trap"
+    assert runs == ["gear", "trap"] and method == "trap"
+    assert [tried for tried, _, _ in stopped] == ["gear"]
+    assert (tmp_path / "lane" / "lane_gear.log").read_text() == "gear"
 
 
-def test_a_lane_that_runs_through_takes_trapezoidal_steps_once(monkeypatch, tmp_path):
+def test_a_lane_that_runs_through_is_integrated_once(monkeypatch, tmp_path):
     (_, _, _, _, _, method, stopped), runs = lane_run_with(monkeypatch, tmp_path, [])
-    assert runs == ["trap"] and method == "trap" and stopped == []
+    assert runs == ["gear"] and method == "gear" and stopped == []
 
 
 def test_a_lane_stopped_by_another_error_or_at_every_method_fails(monkeypatch, tmp_path):
