@@ -38,7 +38,8 @@ HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-LANE_METHODS     = ("gear", "trap")   # integration of the lane transient, tried in turn
+# Integration method and largest step of the lane transient, tried in turn
+LANE_RUNS        = (("gear", 5e-12), ("trap", 5e-12), ("trap", 4e-12))
 MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that
@@ -325,7 +326,7 @@ def kick_sources(subcircuits):
 # Whole lane
 # -----------------------------------------------------------------------------
 def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, common,
-              waves, snapshots, method=LANE_METHODS[0]):
+              waves, snapshots, run=LANE_RUNS[0]):
     """The corner's whole transistor lane, PRBS7 through the channel, started from zero.
 
     levels are the level of every held net, common the driver's common level,
@@ -341,13 +342,14 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
-    if method not in LANE_METHODS:
-        raise SpiceError(f"lane integration method {method!r} is not one of {LANE_METHODS}")
+    if run not in LANE_RUNS:
+        raise SpiceError(f"lane integration {run!r} is not one of {LANE_RUNS}")
+    method, step = run
     lines += [".option klu", f".option method={method}", ".save " + " ".join(vectors), ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     # one breakpoint at a time, because a met condition stops every later step
     lines.append(f"stop when time > {snapshots[0]:.4e}")
-    lines.append(f"tran 1p {stop_s:.4e} 0 5p uic")
+    lines.append(f"tran 1p {stop_s:.4e} 0 {step * 1e12:g}p uic")
     for index, instant in enumerate(snapshots):
         lines += [f"echo snapshot at {instant:.4e}", "show q : vbe vbc", "delete all"]
         if index + 1 < len(snapshots):

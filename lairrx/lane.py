@@ -170,27 +170,27 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, co
     snapshots = [decks.SETTLED] + list(np.linspace(decks.SETTLED + 1.5e-9, stop_s - UI, VCE_SNAPSHOTS))
 
     # A lane can stop on "Timestep too small" after a NaN in the npn13G2
-    # self-heating at one instant of one integration method's step sequence,
-    # with every node in range, so the run is repeated with the next method.
+    # self-heating at one instant of one step sequence, with every node in
+    # range, so the run is repeated with the next method and step.
     stopped = []
-    for method in decks.LANE_METHODS:
+    for index, run in enumerate(decks.LANE_RUNS):
         lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
-                                common, waves, snapshots, method)
+                                common, waves, snapshots, run)
         before = spice.cpu_seconds()
         try:
             log = spice.run(decks.finish(lines), out, "lane")
         except SpiceError as error:
-            if TIMESTEP_STOP not in str(error) or method == decks.LANE_METHODS[-1]:
+            if TIMESTEP_STOP not in str(error) or run == decks.LANE_RUNS[-1]:
                 raise
-            stopped.append((method, str(error), spice.cpu_seconds() - before))
+            stopped.append((run, str(error), spice.cpu_seconds() - before))
             log_file = out / "lane.log"
             if log_file.exists():
-                log_file.rename(out / f"lane_{method}.log")
+                log_file.rename(out / f"lane_run{index}.log")
             continue
         cpu = spice.cpu_seconds() - before
         break
     tables = [waveform.read_wrdata(path, table) for path, table in waves.items()]
-    return log, tables, list(levels), thin, cpu, method, stopped
+    return log, tables, list(levels), thin, cpu, run, stopped
 
 
 def sampled_model(trained, offset_s):
@@ -247,7 +247,7 @@ def main():
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
     delay = sampling_delay(codes.phase_s + offset, trained.clock_path_s)
     started = time.time()
-    log, (data, thin_table), held, thin, lane_seconds, method, stopped = run_lane(
+    log, (data, thin_table), held, thin, lane_seconds, run, stopped = run_lane(
         corner, subcircuits, codes, bits, delay, LANE_STOP, levels, common)
     dlev_mv = trained.figures["dlev_dac_mv"]
     figures_, device, (sent_index, eye_values), notes = figures.lane_figures(
@@ -281,7 +281,7 @@ def main():
     simulated = int(round((LANE_STOP - PATTERN_START) / UI))
     figures_["bits_simulated"] = simulated
     figures_["cpu_s_per_bit"] = lane_seconds / (LANE_STOP / UI)
-    figures_["lane_trap"] = int(method == "trap")
+    figures_["lane_run"] = decks.LANE_RUNS.index(run)
     figures_["stopped_run_cpu_s"] = sum(cpu for _, _, cpu in stopped)
     figures_["wall_s"] = time.time() - started
     figures_["block_cpu_s"] = measured
@@ -306,10 +306,12 @@ def main():
               "settle there")
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
-    print(f"lane transient integrated by {method} (lane_trap = 1 for trapezoidal steps); cpu_s_per_bit is that "
-          "run's, stopped_run_cpu_s the CPU of a run that stopped before it")
-    for tried, message, _ in stopped:
-        print(f"the {tried} run stopped and was repeated: {message.splitlines()[0]}")
+    print(f"lane transient integrated by {run[0]} with a {run[1] * 1e12:g} ps largest step (lane_run "
+          f"{decks.LANE_RUNS.index(run)} of {len(decks.LANE_RUNS)}); cpu_s_per_bit is that run's, "
+          "stopped_run_cpu_s the CPU of the runs that stopped before it")
+    for (method, step), message, _ in stopped:
+        print(f"the run by {method} with a {step * 1e12:g} ps step stopped and was repeated: "
+              f"{message.splitlines()[0]}")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "

@@ -190,12 +190,15 @@ def test_lane_deck_writes_the_integration_method(tmp_path):
     bits = prbs.prbs7(40)
     arguments = (corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9, {"xlane.ibdfe": 0.55}, 1.63,
                  {tmp_path / "lane.txt": ["v(padp)"]}, [7e-9])
-    assert decks.LANE_METHODS == ("gear", "trap")
+    assert decks.LANE_RUNS == (("gear", 5e-12), ("trap", 5e-12), ("trap", 4e-12))
     lines = decks.lane_deck(*arguments)
     assert ".option method=gear" in lines and lines.index(".option method=gear") < lines.index(".control")
-    assert ".option method=trap" in decks.lane_deck(*arguments, method="trap")
+    assert any(line.startswith("tran ") and line.endswith(" 0 5p uic") for line in lines)
+    lines = decks.lane_deck(*arguments, run=("trap", 4e-12))
+    assert ".option method=trap" in lines
+    assert any(line.startswith("tran ") and line.endswith(" 0 4p uic") for line in lines)
     with pytest.raises(SpiceError, match="not one of"):
-        decks.lane_deck(*arguments, method="euler")
+        decks.lane_deck(*arguments, run=("euler", 5e-12))
 
 
 def test_offset_register_is_sign_and_magnitude():

@@ -717,7 +717,8 @@ def lane_run_with(monkeypatch, tmp_path, failures):
 
     def run(text, folder, name):
         method = "gear" if ".option method=gear" in text else "trap"
-        decks_run.append(method)
+        step = "4p" if " 0 4p uic" in text else "5p"
+        decks_run.append(f"{method} {step}")
         (folder / f"{name}.log").write_text(method)
         if failures:
             raise SpiceError(failures.pop(0))
@@ -730,21 +731,24 @@ def lane_run_with(monkeypatch, tmp_path, failures):
     return result, decks_run
 
 
-def test_a_lane_that_stops_on_its_time_step_is_repeated_by_trapezoidal_steps(monkeypatch, tmp_path):
-    (_, _, _, _, _, method, stopped), runs = lane_run_with(
-        monkeypatch, tmp_path, ["ngspice failed: Timestep too small; time = 9.1e-09"])
-    assert runs == ["gear", "trap"] and method == "trap"
-    assert [tried for tried, _, _ in stopped] == ["gear"]
-    assert (tmp_path / "lane" / "lane_gear.log").read_text() == "gear"
+def test_a_lane_that_stops_on_its_time_step_is_repeated_by_the_next_run(monkeypatch, tmp_path):
+    (_, _, _, _, _, run, stopped), runs = lane_run_with(
+        monkeypatch, tmp_path, ["ngspice failed: Timestep too small; time = 9.1e-09",
+                                "ngspice failed: Timestep too small; time = 2.3e-08"])
+    assert runs == ["gear 5p", "trap 5p", "trap 4p"] and run == ("trap", 4e-12)
+    assert [tried for tried, _, _ in stopped] == [("gear", 5e-12), ("trap", 5e-12)]
+    assert (tmp_path / "lane" / "lane_run0.log").read_text() == "gear"
+    assert (tmp_path / "lane" / "lane_run1.log").read_text() == "trap"
 
 
 def test_a_lane_that_runs_through_is_integrated_once(monkeypatch, tmp_path):
-    (_, _, _, _, _, method, stopped), runs = lane_run_with(monkeypatch, tmp_path, [])
-    assert runs == ["gear"] and method == "gear" and stopped == []
+    (_, _, _, _, _, run, stopped), runs = lane_run_with(monkeypatch, tmp_path, [])
+    assert runs == ["gear 5p"] and run == ("gear", 5e-12) and stopped == []
 
 
-def test_a_lane_stopped_by_another_error_or_at_every_method_fails(monkeypatch, tmp_path):
+def test_a_lane_stopped_by_another_error_or_at_every_run_fails(monkeypatch, tmp_path):
     with pytest.raises(SpiceError, match="singular"):
         lane_run_with(monkeypatch, tmp_path, ["ngspice failed: singular matrix"])
-    with pytest.raises(SpiceError, match="Timestep too small; time = 2"):
-        lane_run_with(monkeypatch, tmp_path, ["Timestep too small; time = 1", "Timestep too small; time = 2"])
+    with pytest.raises(SpiceError, match="Timestep too small; time = 3"):
+        lane_run_with(monkeypatch, tmp_path, ["Timestep too small; time = 1", "Timestep too small; time = 2",
+                                              "Timestep too small; time = 3"])
