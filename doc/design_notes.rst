@@ -1261,10 +1261,41 @@ The tt lane on the rebuilt path stopped at 30.87 ns, and in scratch copies at 8.
      - Trapezoidal steps damped by xmu=0.4, no selft=0.
      - tt, ss_hot and ss_cold ran through. ff_cold stopped at 5.74 ns on xdmxr.xla3.xqc2, and with selft=0 and 1.48 K on that clock pair at 8.74 ns on xqh2.
    * - 6
-     - Gear integration, no selft=0.
+     - Gear integration, no selft=0, before the offset DACs.
      - tt ran the whole 31 ns.
 
-The instant of the failure does not depend on selft, and selft=0 on one device moves it to the next, so it is a failure of trapezoidal integration at that latch rather than of one instance, and selft=0 is not kept. The bench's PULSE and PWL sources restart the integration at first order at each of their corners, and that restart keeps the latch stable: with the driver and clock written as B sources of time, which set no breakpoints, the lane of commit 611e889 stopped at 9.17 ns on the same NaN at the same device, and with the clock alone as a B source at 13.98 ns. With damping (xmu=0.45) and B sources that lane ran through, but the damping compressed the summer samples by 3.6 mV rms, so the eye fell from 359.04 to 347.48 mV and model_error_pct rose from 6.77 to 10.32%. The damped lanes of attempt 5 gave model_error_pct 9.16, 14.70 and 14.59% at tt, ss_hot and ss_cold, against 4.7 to 9.7% on the undamped lanes of the same core. The lane transient is therefore integrated by gear, which known-traps puts at about 22% more CPU than trapezoidal steps. The lanes of attempt 5 are given in the following table (lane bench, schematic, before the offset DACs and the sampler change).
+The instant of the failure does not depend on selft, and selft=0 on one device moves it to the next, so it is a failure of the integration at that instant rather than of one instance, and selft=0 is not kept. The bench's PULSE and PWL sources restart the integration at first order at each of their corners, and that restart keeps the latch stable: with the driver and clock written as B sources of time, which set no breakpoints, the lane of commit 611e889 stopped at 9.17 ns on the same NaN at the same device, and with the clock alone as a B source at 13.98 ns. With damping (xmu=0.45) and B sources that lane ran through, but the damping compressed the summer samples by 3.6 mV rms, so the eye fell from 359.04 to 347.48 mV and model_error_pct rose from 6.77 to 10.32%. The damped lanes of attempt 5 gave model_error_pct 9.16, 14.70 and 14.59% at tt, ss_hot and ss_cold, against 4.7 to 9.7% on the undamped lanes of the same core. Gear was then tried at every corner on the landed core (offset DACs, split samplers, decoupled bias nodes). It ran the tt, ss_hot and ss_cold lanes through, but stopped the ff_cold lane at 9.118 ns and the x_ff_hot_low lane at 7.365 ns, each at xdmxr.xla3.xqc2 after the same NaN. Copies of the ff_cold deck, each with one change, gave the results of the following table (lane deck of that corner's run, trained codes as in it, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - Gear, without the npn13G2 snapshots
+     - Stopped at 9.118 ns, the same instant.
+   * - Gear, without KLU
+     - Stopped at 9.118 ns.
+   * - Gear, minbreak 0.1 ps
+     - Stopped at 9.118 ns.
+   * - Gear, 4 ps largest step
+     - Stopped at 15.12 ns.
+   * - Gear, trtol 1 and 2.5 ps largest step
+     - Past 18 and 21 ns, not run to the end.
+   * - Trapezoidal steps of at most 5 ps
+     - Stopped at 22.86 ns (with minbreak 0.1 ps too).
+   * - Trapezoidal steps, xmu 0.45
+     - Stopped at 10.37 ns.
+   * - Trapezoidal steps, trtol 1
+     - Stopped at 8.87 ns.
+   * - Trapezoidal steps of at most 4 ps
+     - Ran the whole 31 ns.
+   * - x_ff_hot_low, trapezoidal steps of at most 5 ps
+     - Stopped at 5.74 ns.
+
+The failure follows the step sequence alone: with the same sequence it strikes at the same instant whatever the solver, the snapshots or the breakpoint merging, and any change of the sequence moves it. Its cause was not found. The lane therefore integrates by gear with a 5 ps largest step, and a run that stops on its time step is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps. The lane prints which run it kept (lane_run 0, 1 or 2) and the CPU of the runs that stopped. Gear is about 22% dearer than trapezoidal steps (known-traps, section 6). On the landed core gear gave the tt, ss_hot and ss_cold lanes and trapezoidal steps of at most 4 ps the ff_cold lane. x_ff_hot_low stops with every run tried and stays on the pending list.
+
+The lanes of attempt 5 are given in the following table (lane bench, schematic, before the offset DACs and the sampler change).
 
 .. list-table::
    :header-rows: 1
