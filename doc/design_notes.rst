@@ -1220,7 +1220,7 @@ The lane's own best phase with fixed codes lies about 2 ps later than the scan's
 8 The DFE core made final
 =========================
 
-The rebuilt error path of section 4 and offset DACs lighter than those of section 5 are landed in this section's form, with the CTLE's pairs split, the core's bias nodes decoupled and the dfe bench loaded as the lane is. Figures are from the schematic and name their bench and corner. Runs of 2026-12-21 on a host shared with other simulations, so CPU figures carry the host's load.
+The rebuilt error path of section 4 and offset DACs lighter than those of section 5 are landed in this section's form, with the CTLE's pairs split, the core's bias nodes decoupled and the dfe bench loaded as the lane is. Figures are from the schematic and name their bench and corner. The runs of 2026-12-21 shared their host with other simulations, so a CPU figure carries the host's load.
 
 8.1 Error path
 --------------
