@@ -7,7 +7,7 @@ Lair-rx is a 16 Gb/s NRZ receiver slice in IHP SG13G2, from pad to 64-bit word, 
 The lane is built from the blocks below, one subcircuit a file in `circuits/`, joined in `circuits/lane.spice`. The logic in `rtl/` retimes the word, runs the training engines and holds the registers of `doc/register_map.rst`, and the C code in `fw/` sequences the training through those registers.
 
 ```
- PADP/PADN --[rx_pad]--[term]--[ctle]--[dfe_core: summers, h1 DACs, flops, error latch]
+ PADP/PADN --[rx_pad]--[term]--[ctle]--[dfe_core: summers, h1 DACs, flops, error path, offset DACs]
                          |                   | DE          | DO          | E
                     trim, replica,      [demux_1to4]  [demux_1to4]  [demux_err]
                     comparator               | 4 lines      | 4 lines      | 1 line
@@ -70,9 +70,11 @@ The sampling phase is the one at which the model's statistical eye, with h1 and 
 The lane bench first runs everything that the train bench runs at its corner, beside the release deck of its own start, which takes no code, and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 31 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
 
 - the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
-- the bias block's IREF, PG and PC nodes, its 19 IB outputs and the DFE core's DAC cascode gate VC are held through kit NMOS switches, each sized to its net's gate load, which open between 4.5 and 5.5 ns. The hold levels are set on a release deck of the bias block, term and every device on a held net, started and released as the lane is, so that each net sits at its own operating point 1 ns after the switches open,
+- the bias block's IREF, PG and PC nodes, its 19 IB outputs, the DFE core's DAC cascode gate VC and its DLEV bias chain (NPL, NPC, VCL and VBL), which carry MIM to their rails, are held through kit NMOS switches, each sized to its net's gate and MIM load, which open between 4.5 and 5.5 ns. The hold levels are set on a release deck of the bias block, term and every device on a held net, started and released as the lane is, so that each net sits at its own operating point 1 ns after the switches open, and the core's bias levels come from an operating point of its own bias devices,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
+
+The lane transient is integrated by gear with a 5 ps largest step. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps, because that failure follows the step sequence alone (design notes, section 8.2). The lane prints the run it kept (lane_run) and the CPU of any run that stopped.
 
 The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 31 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
 
@@ -130,7 +132,7 @@ That run took 80.1 minutes on two cores (CI time 4,806 s, `CI time` line of `.ci
 
 ## 3 Set-up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with read_slang, a C and C++ compiler and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (which must be set, or the CI script and every bench stop with an error that names it), Python 3.11, Verilator 5, Icarus Verilog 13, Yosys with read_slang, a C and C++ compiler and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 The typical-corner lane, the main job, is run by
 
