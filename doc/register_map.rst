@@ -343,7 +343,7 @@ A decision is calibrated when its reading has changed twice. Its code is then se
 
 With the reset settings a step takes 23 cycles (1 to write, 13 of blanking and 9 of judging). A decision beyond the DAC's reach never changes its reading, so its code holds at a clamp until OFS_TIMEOUT, which then leaves every code where it is. The reset time-out of 3000 cycles (6,000 word clocks) allows 130 steps in all, for example 49 for data decisions 40 codes out and 70 for an error decision 60 codes out, each with a band of 6 codes.
 
-The offset codes are sign and magnitude, bit 6 the sign (1 for negative) and bits 5 to 0 the magnitude. The engine always writes 0 as +0 (0x00). A -0 (0x40) written by the bus is held and read back as written, and the DAC gives no current for it, as for +0.
+The offset codes are sign and magnitude, bit 6 the sign (1 for negative) and bits 5 to 0 the magnitude. The engine always writes 0 as +0 (0x00). A -0 (0x40) written by the bus is held and read back as written. At either zero the DAC's cells are off and only its bleeder, about 1% of a step, flows on the side that the sign selects, so +0 and -0 lie about 2% of a step apart. One step is 0.94 to 1.11 mV at the summer output over the corners (dfe bench, schematic).
 
 4.2 Termination trim
 --------------------
