@@ -70,27 +70,29 @@ VL2   dl2   0     0
 VL3   dl3   0     0
 VL4   dl4   0     0
 VL5   dl5   0     0
-VOE0  ofse0 0     0
-VOE1  ofse1 0     0
-VOE2  ofse2 0     0
-VOE3  ofse3 0     0
-VOE4  ofse4 0     0
-VOE5  ofse5 0     0
+VOE0  ofse0 ofsm  0
+VOE1  ofse1 ofsm  0
+VOE2  ofse2 ofsm  0
+VOE3  ofse3 ofsm  0
+VOE4  ofse4 ofsm  0
+VOE5  ofse5 ofsm  0
 VOE6  ofse6 0     0
-VOO0  ofso0 0     0
-VOO1  ofso1 0     0
-VOO2  ofso2 0     0
-VOO3  ofso3 0     0
-VOO4  ofso4 0     0
-VOO5  ofso5 0     0
+VOO0  ofso0 ofsm  0
+VOO1  ofso1 ofsm  0
+VOO2  ofso2 ofsm  0
+VOO3  ofso3 ofsm  0
+VOO4  ofso4 ofsm  0
+VOO5  ofso5 ofsm  0
 VOO6  ofso6 0     0
-VOR0  ofsr0 0     0
-VOR1  ofsr1 0     0
-VOR2  ofsr2 0     0
-VOR3  ofsr3 0     0
-VOR4  ofsr4 0     0
-VOR5  ofsr5 0     0
+VOR0  ofsr0 ofsrm 0
+VOR1  ofsr1 ofsrm 0
+VOR2  ofsr2 ofsrm 0
+VOR3  ofsr3 ofsrm 0
+VOR4  ofsr4 ofsrm 0
+VOR5  ofsr5 ofsrm 0
 VOR6  ofsr6 0     0
+VOFM  ofsm  0     0
+VOFRM ofsrm 0     0
 
 *------------------------------------------------------------------------------
 * Device under test
@@ -186,11 +188,11 @@ let zs = v(xdfe.zp) - v(xdfe.zn)
 set zsum = "$&zs"
 
 * A mismatch sample skips the error checks and the split ramps, which no
-* sampled row reads, and only mismatch moves the summer output off zero at
-* zero input.
+* sampled row reads. Only mismatch moves the summer output more than 0.1 mV
+* off zero at zero input, because the offset DACs' bleeders give about 0.01 mV.
 set errchecks = 1
 set sampled = 0
-if abs(ys) > 1e-6
+if abs(ys) > 1e-4
   set errchecks = 0
   set sampled = 1
 end
@@ -210,33 +212,36 @@ echo "preamp_gain = $&gz"
 *------------------------------------------------------------------------------
 * Offset DACs at full scale either way
 *------------------------------------------------------------------------------
-* The magnitude bits go to 63 and one DC sweep of the sign bits runs from +63 to
-* -63 on one solution. The even and odd DACs share no node and are swept
-* together, the error DAC after them on its own. Its figures are referred to
-* the summer output through the preamp gain of the AC run. Each step is the
-* full span over 126 codes.
+* Each magnitude bit sits on a common ramp node, which one DC sweep takes from
+* code 0 to 63 at each sign, so every point starts from the solution before it.
+* An operating point at full scale from scratch failed at ss_hot. The even and
+* odd DACs share no node and are swept together, the error DAC after them on
+* its own. Its figures are referred to the summer output through the preamp
+* gain of the AC run. Each step is the full span over 126 codes.
 if $ofschecks > 0
-  alter voe0 dc = $vhi
-  alter voe1 dc = $vhi
-  alter voe2 dc = $vhi
-  alter voe3 dc = $vhi
-  alter voe4 dc = $vhi
-  alter voe5 dc = $vhi
-  alter voo0 dc = $vhi
-  alter voo1 dc = $vhi
-  alter voo2 dc = $vhi
-  alter voo3 dc = $vhi
-  alter voo4 dc = $vhi
-  alter voo5 dc = $vhi
-  dc voe6 0 $vhi $vhi voo6 0 $vhi $vhi
+  let ramp = $vhi / 24
+  set ramp = "$&ramp"
+  dc vofm 0 $vhi $ramp
   let ye = v(xdfe.sep) - v(xdfe.sen)
   let yo = v(xdfe.sop) - v(xdfe.son)
-  let ep = 1000 * (ye[0] - $ysum)
-  let en = 1000 * ($ysum - ye[1])
-  let es = 1000 * (ye[0] - ye[1]) / 126
-  let op = 1000 * (yo[0] - $yodd)
-  let on = 1000 * ($yodd - yo[2])
-  let os = 1000 * (yo[0] - yo[2]) / 126
+  let last = ye[length(ye) - 1]
+  set ye1 = "$&last"
+  let last = yo[length(yo) - 1]
+  set yo1 = "$&last"
+  destroy $curplot
+  alter voe6 dc = $vhi
+  alter voo6 dc = $vhi
+  dc vofm 0 $vhi $ramp
+  let ye = v(xdfe.sep) - v(xdfe.sen)
+  let yo = v(xdfe.sop) - v(xdfe.son)
+  let ye0 = ye[length(ye) - 1]
+  let yo0 = yo[length(yo) - 1]
+  let ep = 1000 * ($ye1 - $ysum)
+  let en = 1000 * ($ysum - ye0)
+  let es = 1000 * ($ye1 - ye0) / 126
+  let op = 1000 * ($yo1 - $yodd)
+  let on = 1000 * ($yodd - yo0)
+  let os = 1000 * ($yo1 - yo0) / 126
   echo "ofse_pos_mv = $&ep"
   echo "ofse_neg_mv = $&en"
   echo "ofse_step_mv = $&es"
@@ -244,39 +249,25 @@ if $ofschecks > 0
   echo "ofso_neg_mv = $&on"
   echo "ofso_step_mv = $&os"
   destroy $curplot
-  alter voe0 dc = 0
-  alter voe1 dc = 0
-  alter voe2 dc = 0
-  alter voe3 dc = 0
-  alter voe4 dc = 0
-  alter voe5 dc = 0
-  alter voo0 dc = 0
-  alter voo1 dc = 0
-  alter voo2 dc = 0
-  alter voo3 dc = 0
-  alter voo4 dc = 0
-  alter voo5 dc = 0
-  alter vor0 dc = $vhi
-  alter vor1 dc = $vhi
-  alter vor2 dc = $vhi
-  alter vor3 dc = $vhi
-  alter vor4 dc = $vhi
-  alter vor5 dc = $vhi
-  dc vor6 0 $vhi $vhi
+  alter voe6 dc = 0
+  alter voo6 dc = 0
+  dc vofrm 0 $vhi $ramp
   let z = v(xdfe.zp) - v(xdfe.zn)
-  let rp = 1000 * (z[0] - $zsum) / $gzr
-  let rn = 1000 * ($zsum - z[1]) / $gzr
-  let rs = 1000 * (z[0] - z[1]) / 126 / $gzr
+  let last = z[length(z) - 1]
+  set z1 = "$&last"
+  destroy $curplot
+  alter vor6 dc = $vhi
+  dc vofrm 0 $vhi $ramp
+  let z = v(xdfe.zp) - v(xdfe.zn)
+  let z0 = z[length(z) - 1]
+  let rp = 1000 * ($z1 - $zsum) / $gzr
+  let rn = 1000 * ($zsum - z0) / $gzr
+  let rs = 1000 * ($z1 - z0) / 126 / $gzr
   echo "ofsr_pos_mv = $&rp"
   echo "ofsr_neg_mv = $&rn"
   echo "ofsr_step_mv = $&rs"
   destroy $curplot
-  alter vor0 dc = 0
-  alter vor1 dc = 0
-  alter vor2 dc = 0
-  alter vor3 dc = 0
-  alter vor4 dc = 0
-  alter vor5 dc = 0
+  alter vor6 dc = 0
 end
 
 *------------------------------------------------------------------------------
