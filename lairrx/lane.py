@@ -2,6 +2,7 @@
 # lane.py    transistor lane at one corner, PRBS7 through the channel
 # =============================================================================
 import os
+import re
 import sys
 import time
 import traceback
@@ -193,6 +194,14 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, co
     return log, tables, list(levels), thin, cpu, run, stopped
 
 
+def stop_instant(message):
+    """Instant in s at which ngspice gave up its time step, from its message."""
+    found = re.search(r"time = ([-+0-9.eE]+)", message)
+    if not found:
+        raise SpiceError(f"no stop instant in the ngspice message {message.splitlines()[0]!r}")
+    return float(found.group(1))
+
+
 def sampled_model(trained, offset_s):
     """The trained model's pulse at the bench clock's phase, with the codes fixed as trained."""
     moved = linkmodel.at_phase(trained.pulse, trained.codes.phase_s + offset_s)
@@ -282,7 +291,7 @@ def main():
     figures_["bits_simulated"] = simulated
     figures_["cpu_s_per_bit"] = lane_seconds / (LANE_STOP / UI)
     figures_["lane_run"] = decks.LANE_RUNS.index(run)
-    figures_["stopped_run_cpu_s"] = sum(cpu for _, _, cpu in stopped)
+    figures_["earlier_runs_cpu_s"] = sum(cpu for _, _, cpu in stopped)
     figures_["wall_s"] = time.time() - started
     figures_["block_cpu_s"] = measured
 
@@ -308,10 +317,10 @@ def main():
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
     print(f"lane transient integrated by {run[0]} with a {run[1] * 1e12:g} ps largest step (lane_run "
           f"{decks.LANE_RUNS.index(run)} of {len(decks.LANE_RUNS)}); cpu_s_per_bit is that run's, "
-          "stopped_run_cpu_s the CPU of the runs that stopped before it")
+          "earlier_runs_cpu_s the CPU of the runs that ended early before it")
     for (method, step), message, _ in stopped:
-        print(f"the run by {method} with a {step * 1e12:g} ps step stopped and was repeated: "
-              f"{message.splitlines()[0]}")
+        print(f"the run by {method} with a {step * 1e12:g} ps largest step ended at "
+              f"{stop_instant(message) * 1e9:.3f} ns and was repeated")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "

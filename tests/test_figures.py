@@ -752,3 +752,10 @@ def test_a_lane_stopped_by_another_error_or_at_every_run_fails(monkeypatch, tmp_
     with pytest.raises(SpiceError, match="Timestep too small; time = 3"):
         lane_run_with(monkeypatch, tmp_path, ["Timestep too small; time = 1", "Timestep too small; time = 2",
                                               "Timestep too small; time = 3"])
+
+
+def test_the_stop_instant_is_read_from_the_ngspice_message():
+    message = "ngspice failed on lane.sp: Timestep too small; time = 9.11803e-09, timestep = 6.25e-24: trouble"
+    assert lane.stop_instant(message) == pytest.approx(9.11803e-9)
+    with pytest.raises(SpiceError, match="no stop instant"):
+        lane.stop_instant("ngspice failed on lane.sp: singular matrix")
