@@ -1383,6 +1383,32 @@ The dfe bench prints each DAC's range either way and its mean step over the 126 
      - 23.57
      - 25.58
 
+In the merged core (split samplers and demux loads on the dfe bench) the full-scale operating points of the first measurement failed gmin and source stepping and the transient operating point at ss_hot, so that run's dfe deck printed ngspice errors and gave no h1_settle figure (CI run of commit 3f41ed2). Every magnitude bit of a DAC now sits on a common ramp node, and one DC sweep takes that node from code 0 to 63 at each sign in 24 points, so every point starts from the one before. The committed deck gave the ranges of the following table, within 0.6 mV of the first measurement's (dfe bench, `--samples 0`, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - even range +/- (mV), step (mV)
+     - 64.72 / 64.75, 1.028
+     - 59.01 / 59.07, 0.937
+     - 59.57 / 59.60, 0.946
+     - 69.77 / 69.80, 1.108
+   * - odd range +/- (mV), step (mV)
+     - 65.10 / 65.14, 1.034
+     - 59.94 / 59.99, 0.952
+     - 60.00 / 60.03, 0.953
+     - 69.93 / 69.97, 1.110
+   * - error range +/- (mV), step (mV)
+     - 63.95 / 63.98, 1.015
+     - 61.75 / 61.78, 0.980
+     - 61.14 / 61.17, 0.971
+     - 67.28 / 67.31, 1.068
+
 The largest single step, from -1 to +0 of the even DAC at ff_cold, is 1.176 mV, and +0 gives +0.014 mV there (scratch operating-point deck of the DACs and their bias with rppd loads). After a code step (scratch transient, tt, each code held 20 ns) the output is within 0.1 mV after 1.06 ns from +0 to +1, 7.7 ns from -1 to +0 and 9.4 ns across the carry from +31 to +32, each within the offset engine's blanking of 13 cycles (104 ns). A 30-code jump overshoots and is still 0.33 mV off after 20 ns.
 
 The ranges meet 48 mV either way at every corner. The range they must also meet is 1.1 times the largest three-sigma offset of each decision before calibration at any searched GHF code. The history's offset bench measured 52.7 mV at three sigma for the even decision at GHF 3, so about 58 mV. The error decision's was not simulated. From the even decision's 16.23 mV sigma, the sampler's own (about 4 mV behind the preamp gain of 1.2) and the preamp's own (about 4.0 mV from its input pair, degeneration, loads and idle DLEV units) it is estimated at 16.6 mV sigma, about 54 mV at three sigma, which needs about 59 mV. The GHF shift of the unsplit CTLE (5.7 mV sigma), taken as independent, would raise the need at the other searched codes to about 62 to 63 mV, above the ss_hot ranges. With the CTLE's pairs split (section 8.5) the shift is 2.1 mV sigma in a scratch deck. The offset bench must confirm the need.
@@ -1455,6 +1481,8 @@ Each attempt is listed in the following table (even, odd and error split in mV, 
      - tt 0.68, 0.08, 1.00, ss_hot 2.45, 2.49, 2.45, ss_cold 0.68, 0.72, 1.33, ff_cold 0.59, 0.16, 0.59 (dfe bench, 2 ps).
 
 With the landed sampler the dfe bench gave settle_ps 30.46, 39.27, 31.81 and 24.16 ps (30.06, 38.61, 31.57 and 23.91 before), error_instant_ps +2.19, +2.97, +2.34 and +1.88, even_instant_ps -18.83, -21.95, -18.20 and -14.92, and icc_ma 27.66, 26.61, 26.65 and 28.88 (24.18, 23.26, 23.29 and 25.24 before) at tt, ss_hot, ss_cold and ff_cold. Each CK8 line now drives one more npn13G2 base. Over the 12 tt samples (a run of the split block in every sample, before the samples skipped it) the splits were 0.88, 1.14 and 0.52 mV on average, and 1.48, 2.43 and 4.38 mV at the mean plus three sigma. latch_offset was met at -4.74 to 5.57 mV against -2.86 to 4.60 mV before, because the lower track gain refers more of the hold pair's offset to the input.
+
+In the merged core (offset DACs, demux loads) the committed dfe deck gave splits of 0.45, 0.37 and 0.96 mV at tt, 2.86, 2.84 and 2.42 mV at ss_hot, 0.62, 0.63 and 0.88 mV at ss_cold and 0.55, 0.13 and 0.95 mV at ff_cold (even, odd, error), settle_ps 31.02, 39.58, 32.26 and 25.01 ps and error_instant_ps +1.09, +1.72, +1.41 and +0.78 ps (dfe bench, `--samples 0`, schematic, 2026-12-21). latch_offset was -5.54 to 6.39 mV at three sigma over the 12 tt samples in the CI run of commit 3f41ed2, which misses 6 mV, so the row stands on the pending list. The split's cut of the samplers' track gain is its cause, and no attempt on the sampler's own offset was made after the change.
 
 The error split misses 2.5 mV at the mean plus three sigma because of tt sample 12, whose split is -3.35 mV (it leans away from its last decision). Its thresholds lie about 3 mV from the even ones, so its up and down turns fall under different even decisions, and the even latch's kick on the shared summer output enters its split. The same draw with the 150 ohm sampler gave +2.41 mV (scratch). Without sample 12 the error split is 2.18 mV at the mean plus three sigma. The error split at ss_hot, 2.45 mV without mismatch, is within the 10 mV that architecture section 6.2 allows.
 
@@ -1695,5 +1723,7 @@ The decks that hold the core were measured against commit 611e889 on this host, 
 Every deck that holds the core therefore takes far more than the 10% over commit 611e889 that architecture section 6.7 allows. The dfe bench's nominal run grew most, from the error decision's checks (both ways and the sampling instant, 14 transients), the offset DACs' 60 PSP devices and their operating points, and the demux first latches that now load its flops. A mismatch sample of the dfe bench skips the error checks and the split ramps and costs about 45 to 52 s. The figures of the whole CI run are given in the README.
 
 Where the tt lane's CPU goes was found by removing one group of blocks at a time from a copy of its deck over 0 to 8.5 ns (each row about 10% spread, scratch, not a sign-off deck): the nine capture8 about 47%, term about 25%, phase_div8 about 17% and the ten cml2cmos about 7%. The PSP103 model takes 51% of the lane's CPU and the math library 16% (perf profile of the 611e889 lane). Device evaluation is about 80% of the analysis, factorisation 6% and solution 1.5%. Each npn13G2 `show` snapshot costs 3 to 5 s. From 0 to 5.5 ns the step sits at its 5 ps maximum. Once the clock and data run there are about 23 time points a bit, because after each corner of the PULSE clock and PWL driver ngspice drops to first order with a tenth of the step. Without those corners the same window took 302 time points and 1,612 iterations instead of 550 and 2,313, 70% of the saving from the clock.
+
+The CI run of commit 3f41ed2 (eight cores, shared with an earlier CI run of the same design for its first 30 minutes) spent about 11,900 CPU s, given by run in the README. The lane transients took 2.03 to 2.55 CPU s a bit by gear, and the ff_cold lane 1,187 CPU s more in its two runs that ended early. That run's lane printed the message of a run that ended early, whose ngspice text signoff reads as a failed run, so its ff_cold rows had no figure. The lane now prints only the instant at which such a run ended.
 
 No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
