@@ -264,8 +264,8 @@ The work on the error path and offset calibration (the landed logic, firmware an
    * - C3
      - The rebuilt error path's tt lane stopped on too small a time step at the error demux's last latch after the self-heating NaN.
      - serious
-     - selft=0 on the failing instances and their partners moved the failure to the next device of the latch, and the instant did not depend on it, so the failure is one of trapezoidal integration. The lane is integrated by gear (design notes, section 8.2).
-     - The lane at the four corners and at x_ff_hot_low.
+     - selft=0 on the failing instances and their partners moved the failure to the next device of the latch at the same instant, and the instant follows the step sequence alone, so selft=0 is not kept. The lane integrates by gear and repeats a run that ends early by trapezoidal steps of at most 5 ps and then 4 ps, which ran the four corners through. x_ff_hot_low stops with every run tried (design notes, section 8.2).
+     - The lane at the four corners. x_ff_hot_low, pending (crossed_corners, lane_integration).
    * - C4
      - The DAC cascode gate VC moved with the data by 50 mV peak to peak over a tt lane's compared window, and its word mean by up to 6.1 mV.
      - moderate
@@ -274,7 +274,7 @@ The work on the error path and offset calibration (the landed logic, firmware an
    * - C5
      - The error decision's memory split reached 10.2 mV at tt once the error DAC's long units loaded its stage.
      - moderate
-     - The samplers' loads are 100 ohm at 3 mA, and the error DAC's units are short cells behind one cascode a side. The dfe bench gave error splits of 1.00 mV at tt and 2.45 mV at ss_hot.
+     - The samplers' loads are 100 ohm at 3 mA, and the error DAC's cells are short units behind one steering cascode on each output. The dfe bench gave error splits of 0.96 mV at tt and 2.42 mV at ss_hot. The samplers' change widened latch_offset to 6.39 mV at three sigma, which is pending.
      - split_error_mv on the dfe bench at every corner; decision_offset_error, pending.
    * - C6
      - The dfe bench loaded the data and error flops with a stand-in pair, not the first demux latches.
@@ -319,7 +319,7 @@ Revision 5 was read by a reviewer who had no part in it, hunting faults at limit
    * - Q4
      - A latch device is on or off at the operating point, so dtemp from its operating-point power heats one side of a pair by about 11 K and the other by none.
      - moderate
-     - Each device's dtemp was taken from its mean rise over the clock bench's window, and selft=0 was tried on whole pairs. It is not kept, because the lane is integrated by gear instead (C3).
+     - Each device's dtemp was taken from its mean rise over the clock bench's window, and selft=0 was tried on whole pairs. It is not kept, because the failure it was meant for follows the step sequence (C3).
      - The lane at every corner.
    * - Q5
      - GHF codes 5, 9 and 13 lie equally near two searched codes, so the nearest entry is undefined.
