@@ -73,7 +73,7 @@ The trained offset codes (OFSE 1, OFSO 0 and OFSR 0 at tt, ss_hot and ss_cold, O
 
 The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL), and VC drifted 0.007 to 0.104 mV over the compared window with 0.16 to 0.30 mV of ripple (lane, word means and peak to peak). The pads' common mode still climbs by 25.6 to 31.3 mV through the compared window, because the channel's host section charges from 0 V behind the coupling capacitors (pending, pad_common_drift). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
 
-The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 41, 47 and 47 and DLEV 36, 31, 36 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.93, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than before the core was made final, mostly from the samplers' 3 mA. The largest Vce over the compared window was 1.30 to 1.42 V. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
+The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 41, 47 and 47 and DLEV 36, 31, 36 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.93, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than at commit 611e889, from the rebuilt error path's preamp and clock stage, the samplers' 3 mA and the offset DACs' bias. The largest Vce over the compared window was 1.30 to 1.42 V. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
 
 The sampling phase is the one at which the model's statistical eye, with h1 and DLEV where LMS settles at that phase, is widest over the pulse's main lobe, and a code whose eye is closed at every phase is reported closed. On the specified channel it lies within 1 ps of the former peak-distortion choice (3728.67, 3734.37, 3729.37 and 3724.56 ps). A scan of the tt lane with the bench clock moved by -10 to +10 ps and the codes fixed gave 0 errors at every phase, with the widest lane eye between 0 and +5 ps (runs at commit 9b3f21f, whose search chose 3729.27 ps on the same block runs, `doc/phase_scan_tt.txt`, written by `make phase_scan`, outside CI, design notes, section 7).
 
