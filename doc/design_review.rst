@@ -164,12 +164,12 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
    * - T1
      - The error latch sits behind a preamp of gain 0.52 and never decides a 1 after holding a 0, so the lane's error line holds still. Training passes only because the harness's error decision is ideal.
      - serious
-     - Rebuilt and not landed. A preamp of 200 ohm loads over 130 ohm (gain 1.18 to 1.26), four DLEV DACs on a bias diode of their own units, and a data sampler as the error master clocked through a delay stage decided both ways at every corner and sampled within 2.2 ps of the even data sampler (dfe bench, schematic). The tt lane on it stopped on too small a time step at the error demux's last latch after a NaN in the npn13G2 self-heating, and DLEV reached 1.24 times the largest main cursor at ff_cold against 1.3, so the landed core keeps the earlier path. The design is kept in the history and described in the design notes, section 4.
-     - Rows error_decisions and error_compared. The lane reads ERR[7:0] and prints error_wrong and error_compared at every corner, with known-answer tests of the comparison. error_decisions stays on the pending list with the landed path.
+     - Rebuilt and landed. A preamp of 200 ohm loads over 130 ohm (gain 1.19 to 1.26), a DLEV DAC of one instance a binary weight at four times the unit on a bias diode of its own units, and a data sampler as the error master clocked through a delay stage decide both ways and sample within 2 ps of the even data sampler (dfe bench). DLEV at code 63 reaches 1.32 to 1.85 times the largest main cursor (design notes, sections 4 and 8.1).
+     - Rows error_decisions and error_compared, met at every corner (0 wrong of 29 to 34). The lane prints the error flop's and the captured line's edges. The line holds still because DLEV trains on the model's main cursor (pending, error_line_still).
    * - T2
      - latch_offset is met on the even sampler alone. All three decisions referred to the summer output from both previous states gave -19.6 to +27.2 mV at 3 sigma over 12 tt samples against 6 mV.
      - serious
-     - Offset calibration is built in the logic (offset_engine, its registers, a firmware step with its own error code, the harness's offset terms) and landed. The offset DACs (7-bit, bit 6 the sign) and the offset bench were built and run, and are kept in the history and not landed, because with them CI on two cores would exceed its 120 minutes. They gave -20.6 to +21.0 mV (even), -22.4 to +23.2 mV (odd) and -23.7 to +23.9 mV (error) at 3 sigma over 11 of the 12 tt samples, set mostly by the CTLE's offset, which moves by up to 12.4 mV with GHF (design notes, section 5).
+     - Offset calibration is built in the logic (offset_engine, its registers, a firmware step with its own error code, the harness's offset terms) and landed. Lighter offset DACs (7-bit, bit 6 the sign, 17 MOS each) are landed in dfe_core and driven by the trained codes (design notes, section 8.3). The offset bench of the history gave -20.6 to +21.0 mV (even), -22.4 to +23.2 mV (odd) and -23.7 to +23.9 mV (error) at 3 sigma over 11 of the 12 tt samples, set mostly by the CTLE's offset, which moves with GHF (design notes, section 5). The bench and the calibration at every searched GHF code are not built.
      - Rows decision_offset_even, decision_offset_odd and decision_offset_error, on the pending list. The logic bench's offset cases.
    * - T3
      - CI took 3,091 s on eight cores and needs about two and a half hours on two, against CI's 120 minutes.
@@ -184,7 +184,7 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
    * - T5
      - After the start aids release, IBDFE is still 2.7 mV below its operating point at 30 ns at ss_hot, so the DFE core's currents are about 10% off through the compared window.
      - moderate
-     - Each hold switch is sized to its net's gate load, and each hold level is set on a release deck, started and released as the lane is, so that the net sits at its operating point 1 ns after the switches open. IBDFE then drifts 0.28 mV (ss_hot) and 0.34 mV (tt) over the compared window, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV. Those three (up to 2.90 mV, and 6.13 mV on VC, which moves with the data through the DAC cascode gates) are on the pending list (held_net_drift).
+     - Each hold switch is sized to its net's gate load, and each hold level is set on a release deck, started and released as the lane is, so that the net sits at its operating point 1 ns after the switches open. IBDFE then drifts 0.28 mV (ss_hot) and 0.34 mV (tt) over the compared window, and every held net but IBTERM, IBCTLE and VC stays within 0.5 mV. IBTERM and IBCTLE (up to 2.86 mV) are on the pending list (held_net_drift). VC, decoupled by MIM since (C4), drifts 0.007 to 0.104 mV.
      - The lane's printed drift of every held net, and row model_agreement.
    * - T6
      - At the crossed corners the lane and clock bench stop at x_ff_hot_low on a NaN in the npn13G2 self-heating, the dfe deck loses its operating point at x_ff_slow_passives, and at x_sf_hot_low the replica comparator does not resolve at its exact trip code, which the train bench refused. Under other mismatch draws at tt the same comparator case and a lost DAC sweep operating point struck in 4 of 8 samples.
@@ -224,8 +224,8 @@ Revision 4 of the plan (offset calibration, the error path, the DFE core floorpl
    * - P3
      - An error master behind the preamp's loads sees the summer output about 18 ps early, 22 to 50 mV off where neighbouring bits differ.
      - serious
-     - The rebuilt error path (T1) samples within 2.2 ps of the even data sampler at every corner on the dfe bench, and is not landed.
-     - Row error_decisions on the lane, pending. The dfe bench of the rebuilt path printed error_instant_ps.
+     - The rebuilt error path (T1), landed, samples within 2 ps of the even data sampler at every corner on the dfe bench.
+     - Row error_decisions on the lane, met. The dfe bench prints error_instant_ps.
    * - P4
      - The even offset DAC also moves the error stage's input, so an error code frozen before the even code finishes is left 2.4 to 5 mV off.
      - moderate
