@@ -200,7 +200,7 @@ The trained lane (every block on transistors, the RTL and firmware trained on th
 5 Reading of revision 4
 =======================
 
-Revision 4 of the plan (offset calibration, the error path, the DFE core floorplan) was read by a reviewer who had no part in it. The offset engine and its firmware step are landed. The offset DACs, the offset bench and the rebuilt error path were built and run and are not landed. Each open fix stands on the pending list with the row that covers it, as the table below gives.
+Revision 4 of the plan (offset calibration, the error path, the DFE core floorplan) was read by a reviewer who had no part in it. The offset engine and its firmware step, the rebuilt error path and lighter offset DACs are landed. The offset bench is not built. Each open fix stands on the pending list with the row that covers it, as the table below gives.
 
 .. list-table::
    :header-rows: 1
