@@ -26,8 +26,7 @@ TIMESTEP_STOP = "Timestep too small"
 # the DLEV bias chain charges its MIM from one 100 uA copy. Left free, VC held
 # the h1 DAC 45 mV short of its level at the first compared bits at ss_hot.
 CORE_HELD_NETS = ("vc", "npl", "npc", "vcl", "vbl")
-KIT_CELLS      = ("rhigh", "rppd", "rsil", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos",
-                  "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_CELLS      = ("rhigh", "rppd", "rsil") + decks.MIM_CELLS + decks.MOS_CELLS
 
 # Phase scan only: the bench clock is moved from the chosen phase while the
 # codes stay as trained there. Sign-off never sets it.
