@@ -305,16 +305,18 @@ destroy $curplot
 *------------------------------------------------------------------------------
 * Error decision both ways at code 63
 *------------------------------------------------------------------------------
-* With the clock running, the input ramps from 15 mV below the DLEV crossing to
-* 15 mV above it and back, 2.5 mV a decision. The figures are the summer output
+* With the clock running, the input ramps from 30 mV below the DLEV crossing to
+* 30 mV above it and back, 5 mV a decision. The summer is compressed here and
+* sits a few mV lower than in the held ramp, so 15 mV either side missed the
+* error thresholds at ss_hot and ff_cold. The figures are the summer output
 * less DLEV where the error flop turns to 1 and back to 0. A flop that holds
 * still leaves them unprinted.
 if $errchecks > 0
-  let vlo = ($vzc - 0.015) / 2
+  let vlo = ($vzc - 0.030) / 2
   alter vop dc = $&vlo
   alter von dc = $&vlo
-  alter @vsp[pwl] = [ 0 0 0.2n 0 1.7n 0.015 3.2n 0 ]
-  alter @vsn[pwl] = [ 0 0 0.2n 0 1.7n 0.015 3.2n 0 ]
+  alter @vsp[pwl] = [ 0 0 0.2n 0 1.7n 0.030 3.2n 0 ]
+  alter @vsn[pwl] = [ 0 0 0.2n 0 1.7n 0.030 3.2n 0 ]
   alter @vckp[pulse] = [ $ckl $ckh 90p 20p 20p 42.5p 125p ]
   alter @vckn[pulse] = [ $ckh $ckl 90p 20p 20p 42.5p 125p ]
   tran 2p 3.2n

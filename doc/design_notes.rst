@@ -1727,3 +1727,142 @@ Where the tt lane's CPU goes was found by removing one group of blocks at a time
 The CI run of commit 3f41ed2 (eight cores, shared with an earlier CI run of the same design for its first 30 minutes) spent about 11,900 CPU s, given by run in the README. The lane transients took 2.03 to 2.55 CPU s a bit by gear, and the ff_cold lane 1,187 CPU s more in its two runs that ended early. That run's lane printed the message of a run that ended early, whose ngspice text signoff reads as a failed run, so its ff_cold rows had no figure. The lane now prints only the instant at which such a run ended.
 
 No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
+
+8.8 Sampler offset
+------------------
+
+The even sampler's offset before calibration (latch_offset) is set almost wholly by the sampler's data pair. The pair is now twelve Nx=1 instances a side at 0.125 mA each, against eight before, and its neutralization is two Nx=6 instances a side, which match the data pair's collector-base capacitance with far fewer instances. Loads, hold pair, clock pair and tail are as in section 8.4. Each sampler holds 40 npn13G2 against 44, so the core has 12 fewer. latch_offset is met at -4.05 to +4.75 mV against 6 mV, from -5.41 to +6.28 mV on the deck as committed (signoff sim, dfe, tt, 12 samples, schematic, 2026-12-21). The aim of about -2.9 to +4.6 mV, the figure of the 150 ohm sampler, is not reached.
+
+The sources were split on a scratch copy of the dfe deck that keeps the operating point and the 13-step offset search alone, with the kit's mismatch off. One group of the even sampler had every device of one side enlarged by 5% in area (one load 1% longer), and the shift of the offset gives each device's share. Each group's sigma then follows from the kit's 10% area sigma per instance and the rppd sigma of 0.47% (200 draws of a 6 by 2.064 um rppd in an operating-point deck), as the following table gives (mV at the summer output, tt, schematic, scratch decks, 2026-12-21). The neutralization and clock figures are close to the repeatability of the search and carry about 0.1 mV of doubt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Committed, 8 data devices a side
+     - 16 a side, 2 Nx=8 neutralization
+     - Landed, 12 a side, 2 Nx=6 neutralization
+   * - Data pair
+     - 1.54
+     - 0.88
+     - 1.19
+   * - Hold pair (4 a side)
+     - 0.57
+     - 0.61
+     - 0.84
+   * - Loads (100 ohm, 6 by 2.064 um)
+     - 0.40
+     - 0.64
+     - 0.46
+   * - Neutralization
+     - 0.07
+     - 0.32
+     - 0.40
+   * - Clock pair
+     - 0.06
+     - not run
+     - not run
+   * - Root sum of squares
+     - 1.70
+     - 1.28
+     - 1.58
+
+The data pair dominates, and the hold pair, which section 8.4 took for the cause, is second. A data device's share is about 0.1 times (Vt + Ic re), as in section 8.5, so it falls with the instance count and a little with the current a device. The hold pair's and the loads' shares grow as the outputs slow, because they reach the input through the gain the outputs have built by the sampling edge. The areas drawn in each of the committed deck's 12 tt samples were read from the deck and weighted by these shares. The data pair's part of the 12 samples came to +0.98, -0.05, +1.74, -1.56, +0.15, -0.19, -0.95, +1.97, -1.56, +1.69, +2.06 and +0.02 mV, and the measured offsets less the data, hold and neutralization parts left 0.81 mV rms. About 0.40 mV of that is the loads, so about 0.7 mV rms comes from outside the sampler (the slave latch and the kicks of the other blocks onto the summer output at the sampling edge), which no sampler size removes.
+
+Each attempt is listed in the following table (dfe bench at tt, schematic, 2026-12-21, latch_offset over the 12 tt samples, splits even, odd and error from the nominal run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Change
+     - Figure (run)
+   * - 0
+     - Committed: 8 data and 8 neutralization devices a side, all Nx=1.
+     - latch_offset -5.41 to +6.28 mV (mean 0.44, sigma 1.95). Splits 0.45, 0.37, 0.96 mV. settle_ps 31.02.
+   * - 1
+     - 16 data devices a side, 2 Nx=8 neutralization devices a side, loads 12 by 4.39 um (four times the area).
+     - latch_offset -3.64 to +2.41 mV (sigma 1.01). Splits 2.59, 2.59, 2.20 mV. settle_ps 43.14. The error decision did not turn within the ramp. Not kept, because the summer and the sampler outputs slow too much.
+   * - 2
+     - Landed: 12 data devices a side, 2 Nx=6 neutralization devices a side, loads as committed.
+     - latch_offset -4.05 to +4.75 mV (mean 0.35, sigma 1.47). Splits 1.49, 1.52, 1.49 mV. settle_ps 37.01.
+
+Larger loads were not kept, because at 1.58 mV the loads' 0.46 mV adds little and their capacitance slows the outputs. A hold pair of six a side with three Nx=4 neutralization devices a side was estimated at about 1.44 mV from the landed shares scaled by the instance counts (not run). It was not built, because it adds output load and 6 instances a sampler for about 8%.
+
+With the landed sampler the error ramp at code 63 no longer found the error thresholds at ss_hot and ff_cold. The summer is compressed there (at ss_hot a 30 mV input step moved its output by about 10.5 mV), and it sits a few mV lower with the clock running than in the held DLEV ramp, so the ramp of 15 mV either side of the DLEV crossing at the input did not reach the thresholds (at ss_hot the summer output spanned -9.6 to +0.9 mV of DLEV, against thresholds of +5.4 and +9.0 mV). The dfe bench's error ramp now spans 30 mV either side at the input in the same 3.2 ns, 5 mV a decision, so the error figures are coarser than before (about 1.8 mV a decision at the summer output at ss_hot). The committed deck's error figures in the following table come from the old ramp.
+
+The dfe bench gave the figures of the following table for the committed deck and the landed one (nominal run, `--samples 0` at the corners other than tt, schematic, 2026-12-21). The committed deck at ss_hot, ss_cold and ff_cold was run as a copy of the signoff deck with the committed sampler, outside signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - settle_ps, committed
+     - 31.02
+     - 39.58
+     - 32.26
+     - 25.01
+   * - settle_ps, landed
+     - 37.01
+     - 46.64
+     - 38.17
+     - 29.65
+   * - split_even_mv, split_odd_mv, split_error_mv, committed
+     - 0.45, 0.37, 0.96
+     - 2.86, 2.84, 2.42
+     - 0.62, 0.63, 0.88
+     - 0.55, 0.13, 0.95
+   * - split_even_mv, split_odd_mv, split_error_mv, landed
+     - 1.49, 1.52, 1.49
+     - 3.89, 4.29, 3.52
+     - 1.32, 1.34, 1.88
+     - 0.95, 0.11, 0.95
+   * - error_up_mv, error_down_mv, committed
+     - +0.73, +0.00
+     - +6.17, +3.84
+     - -0.01, -0.91
+     - -1.67, -1.80
+   * - error_up_mv, error_down_mv, landed
+     - +2.68, +1.47
+     - +8.99, +5.42
+     - +1.61, -0.03
+     - +0.03, -0.20
+   * - even_instant_ps, committed
+     - -19.69
+     - -22.81
+     - -19.06
+     - -15.94
+   * - even_instant_ps, landed
+     - -22.81
+     - -27.81
+     - -23.44
+     - -19.69
+   * - error_instant_ps, committed
+     - +1.09
+     - +1.72
+     - +1.41
+     - +0.78
+   * - error_instant_ps, landed
+     - -3.91
+     - -3.91
+     - -3.59
+     - -2.66
+   * - offset_mv without mismatch, committed
+     - -0.04
+     - -0.11
+     - -0.01
+     - +0.34
+   * - offset_mv without mismatch, landed
+     - -0.01
+     - -0.27
+     - -0.29
+     - -0.07
+
+h1_settle is met at every corner, with 16 ps of margin left at ss_hot. The splits at tt stay below 2 mV on average, and the error split at ss_hot (3.52 mV) within 10 mV, but the splits have grown by up to 1.5 mV (least at ff_cold), because the twelve data devices load the outputs. The error decision now samples 2.7 to 3.9 ps ahead of the even one, against 0.8 to 1.7 ps behind it, still within the 5 ps of architecture section 6.2, because the larger sampler loads the error preamp. icc_ma moved by less than 0.01 mA.
+
+The dfe bench's nominal run at tt took 142.3 CPU s (142.7 s wall) with the landed sampler against 210.3 CPU s (211.2 s wall) with the committed one, in runs side by side on a host shared with other simulations (load about 7 on 8 cores, 2026-12-21). Most of the saving is in the operating points, of which 10 needed true gmin stepping against 19, so it depends on the path ngspice takes and may not hold for other changes. The run of the 13 tt runs on two cores took 1,166 CPU s against 1,347 CPU s (the landed sampler before the error ramp change, which the samples skip). The train and lane benches, which also hold the sampler, were not timed.
