@@ -1783,12 +1783,15 @@ Each attempt is listed in the following table (dfe bench at tt, schematic, 2026-
      - latch_offset -5.41 to +6.28 mV (mean 0.44, sigma 1.95). Splits 0.45, 0.37, 0.96 mV. settle_ps 31.02.
    * - 1
      - 16 data devices a side, 2 Nx=8 neutralization devices a side, loads 12 by 4.39 um (four times the area).
-     - latch_offset -3.64 to +2.41 mV (sigma 1.01). Splits 2.59, 2.59, 2.20 mV. settle_ps 43.14. The error decision did not turn within the ramp. Not kept, because the summer and the sampler outputs slow too much.
+     - latch_offset -3.64 to +2.41 mV (sigma 1.01). Splits 2.59, 2.59, 2.20 mV. settle_ps 43.14. The error decision did not turn within the ramp of 15 mV either side. Not kept, because the summer and the sampler outputs slow too much.
    * - 2
      - Landed: 12 data devices a side, 2 Nx=6 neutralization devices a side, loads as committed.
      - latch_offset -4.05 to +4.75 mV (mean 0.35, sigma 1.47). Splits 1.49, 1.52, 1.49 mV. settle_ps 37.01.
+   * - 3
+     - As 2 with six hold devices a side and 3 Nx=4 neutralization devices a side (46 npn13G2 a sampler).
+     - latch_offset -3.82 to +4.03 mV (mean 0.11, sigma 1.31). Splits 2.28, 2.29, 1.90 mV. settle_ps 37.04. Not kept, because the splits exceed 2 mV on average and the 13 runs took 1,401 CPU s against 1,166 s for attempt 2.
 
-Larger loads were not kept, because at 1.58 mV the loads' 0.46 mV adds little and their capacitance slows the outputs. A hold pair of six a side with three Nx=4 neutralization devices a side was estimated at about 1.44 mV from the landed shares scaled by the instance counts (not run). It was not built, because it adds output load and 6 instances a sampler for about 8%.
+Larger loads were not kept, because at 1.58 mV the loads' 0.46 mV adds little and their capacitance slows the outputs. Attempt 3 was estimated at about 1.44 mV of sampler sigma from the landed shares scaled by the instance counts, and the 12 samples gave 1.31 mV, but the hold devices load the outputs, which raised the splits by about 0.8 mV.
 
 With the landed sampler the error ramp at code 63 no longer found the error thresholds at ss_hot and ff_cold. The summer is compressed there (at ss_hot a 30 mV input step moved its output by about 10.5 mV), and it sits a few mV lower with the clock running than in the held DLEV ramp, so the ramp of 15 mV either side of the DLEV crossing at the input did not reach the thresholds (at ss_hot the summer output spanned -9.6 to +0.9 mV of DLEV, against thresholds of +5.4 and +9.0 mV). The dfe bench's error ramp now spans 30 mV either side at the input in the same 3.2 ns, 5 mV a decision, so the error figures are coarser than before (about 1.8 mV a decision at the summer output at ss_hot). The committed deck's error figures in the following table come from the old ramp.
 
@@ -1863,6 +1866,8 @@ The dfe bench gave the figures of the following table for the committed deck and
      - -0.29
      - -0.07
 
-h1_settle is met at every corner, with 16 ps of margin left at ss_hot. The splits at tt stay below 2 mV on average, and the error split at ss_hot (3.52 mV) within 10 mV, but the splits have grown by up to 1.5 mV (least at ff_cold), because the twelve data devices load the outputs. The error decision now samples 2.7 to 3.9 ps ahead of the even one, against 0.8 to 1.7 ps behind it, still within the 5 ps of architecture section 6.2, because the larger sampler loads the error preamp. icc_ma moved by less than 0.01 mA.
+h1_settle is met at every corner, with 16 ps of margin left at ss_hot. The splits at tt stay below 2 mV on average, and the error split at ss_hot (3.52 mV) within 10 mV, but the splits have grown by up to 1.5 mV (least at ff_cold), because the twelve data devices load the outputs. Because the larger sampler loads the error preamp, the error decision now samples 2.7 to 3.9 ps ahead of the even one, against 0.8 to 1.7 ps behind it before, which is still within the 5 ps of architecture section 6.2. icc_ma moved by less than 0.01 mA.
 
-The dfe bench's nominal run at tt took 142.3 CPU s (142.7 s wall) with the landed sampler against 210.3 CPU s (211.2 s wall) with the committed one, in runs side by side on a host shared with other simulations (load about 7 on 8 cores, 2026-12-21). Most of the saving is in the operating points, of which 10 needed true gmin stepping against 19, so it depends on the path ngspice takes and may not hold for other changes. The run of the 13 tt runs on two cores took 1,166 CPU s against 1,347 CPU s (the landed sampler before the error ramp change, which the samples skip). The train and lane benches, which also hold the sampler, were not timed.
+The train bench at tt (`--samples 0`) gave vertical_opening 282.54 mV against 297.53 mV with the committed sampler (model), with the main cursor at the summer output at 212.59 against 217.59 mV, h1_ratio 0.423 against 0.400 and training in 25,419 against 28,493 word clocks (train bench, schematic blocks, 2026-12-21). The train bench at the other corners and under its mismatch samples, and the lane bench at any corner, were not run with the landed sampler.
+
+The dfe bench's nominal run at tt took 142.3 and 140.7 CPU s (142.7 and 141.0 s wall) with the landed sampler against 210.3 and 205.1 CPU s (211.2 and 205.5 s wall) with the committed one, in two pairs of runs side by side on a host shared with other simulations (load about 4 to 7 on 8 cores, 2026-12-21). Most of the saving is in the operating points, of which 10 needed true gmin stepping against 19, so it depends on the path ngspice takes and may not hold for other changes. The run of the 13 tt runs on two cores took 1,166 CPU s against 1,347 CPU s (the landed sampler before the error ramp change, which the samples skip). The train bench's block runs at tt took 68.3 CPU s against 67.3 s (block_cpu_s, consecutive runs, 2026-12-21). The lane bench was not timed.
