@@ -1793,7 +1793,7 @@ Each attempt is listed in the following table (dfe bench at tt, schematic, 2026-
 
 Larger loads were not kept, because at 1.58 mV the loads' 0.46 mV adds little and their capacitance slows the outputs. Attempt 3 was estimated at about 1.44 mV of sampler sigma from the landed shares scaled by the instance counts, and the 12 samples gave 1.31 mV, but the hold devices load the outputs, which raised the splits by about 0.8 mV.
 
-With the landed sampler the error ramp at code 63 no longer found the error thresholds at ss_hot and ff_cold. The summer is compressed there (at ss_hot a 30 mV input step moved its output by about 10.5 mV), and it sits a few mV lower with the clock running than in the held DLEV ramp, so the ramp of 15 mV either side of the DLEV crossing at the input did not reach the thresholds (at ss_hot the summer output spanned -9.6 to +0.9 mV of DLEV, against thresholds of +5.4 and +9.0 mV). The dfe bench's error ramp now spans 30 mV either side at the input in the same 3.2 ns, 5 mV a decision, so the error figures are coarser than before (about 1.8 mV a decision at the summer output at ss_hot). The committed deck's error figures in the following table come from the old ramp.
+With the landed sampler the error ramp at code 63 no longer found the error thresholds at ss_hot and ff_cold. The summer is compressed there (at ss_hot a 30 mV input step moved its output by about 10.5 mV), and it sits a few mV lower with the clock running than in the held DLEV ramp, so the ramp of 15 mV either side of the DLEV crossing at the input did not reach the thresholds (at ss_hot the summer output spanned -9.6 to +0.9 mV of DLEV, against thresholds of +5.4 and +9.0 mV). The dfe bench's error ramp now spans 30 mV either side at the input in the same 3.2 ns, 5 mV a decision, so the error figures are coarser than before (about 1.8 mV a decision at the summer output at ss_hot). The committed deck's error figures in the following table come from the old ramp. With the new ramp the committed deck gave error_up_mv and error_down_mv of +5.57 and +5.36 mV at ss_hot and -1.54 and -1.95 mV at ff_cold (copies of the signoff deck, 2026-12-21), so the landed sampler raises the error thresholds by up to 3.4 mV against DLEV, which the error decision's offset DAC trims.
 
 The dfe bench gave the figures of the following table for the committed deck and the landed one (nominal run, `--samples 0` at the corners other than tt, schematic, 2026-12-21). The committed deck at ss_hot, ss_cold and ff_cold was run as a copy of the signoff deck with the committed sampler, outside signoff.
 
