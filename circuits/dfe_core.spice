@@ -127,6 +127,13 @@ XOHC  VHO   VHO   VZO  VSS  sg13_hv_nmos  w=4u  l=0.45u  ng=1
 XOHD  VZO   VZO   VSS  VSS  sg13_lv_nmos  w=1u  l=2u  ng=1  m=4
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
+* Offset DAC bias decoupling, MIM to VSS, on which every unit's source sits.
+* Without it VHO, about 12 kohm of rhigh above a diode pair, moved 1.6 mV peak
+* to peak with the data coupled through the sign gates' resistors.
+XCRO  VRO   VSS   cap_cmim  w=36.5u  l=36.5u           $ 2 pF, unit gate of the even and odd DACs
+XCRR  VRR   VSS   cap_cmim  w=36.5u  l=36.5u           $ 2 pF, unit gate of the error DAC
+XCHO  VHO   VSS   cap_cmim  w=36.5u  l=36.5u           $ 2 pF, sign gate level
+
 XOFE  SEP   SEN   OFSE0 OFSE1 OFSE2 OFSE3 OFSE4 OFSE5 OFSE6  VRO  VHO  VSS  dfe_ofsdac
 XOFO  SOP   SON   OFSO0 OFSO1 OFSO2 OFSO3 OFSO4 OFSO5 OFSO6  VRO  VHO  VSS  dfe_ofsdac
 XOFR  ZP    ZN    OFSR0 OFSR1 OFSR2 OFSR3 OFSR4 OFSR5 OFSR6  VRR  VHO  VSS  dfe_ofsdac

@@ -1727,3 +1727,143 @@ Where the tt lane's CPU goes was found by removing one group of blocks at a time
 The CI run of commit 3f41ed2 (eight cores, shared with an earlier CI run of the same design for its first 30 minutes) spent about 11,900 CPU s, given by run in the README. The lane transients took 2.03 to 2.55 CPU s a bit by gear, and the ff_cold lane 1,187 CPU s more in its two runs that ended early. That run's lane printed the message of a run that ended early, whose ngspice text signoff reads as a failed run, so its ff_cold rows had no figure. The lane now prints only the instant at which such a run ended.
 
 No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
+
+8.10 Offset DAC bias nodes
+--------------------------
+
+The offset DACs' bias nodes carry MIM to VSS, on which every unit's source sits: 2 pF on VRO (the unit gate of the even and odd DACs), 2 pF on VRR (the error DAC's unit gate) and 2 pF on VHO (the sign gate level), each one cap_cmim of 36.5 by 36.5 um. VRO and VRR are the diodes of the bias loop, and VHO hangs on about 12 kohm of rhigh above a diode pair, so with the MIM each node moves 2.48, 2.50 and 4.57 mV for each uA drawn from it and reaches 63% of a step in 5.5, 5.3 and 9.4 ns and 99% in 25, 24 and 43 ns (scratch transient of the core's bias deck with a 1 uA step into each node, tt, schematic, 2026-12-21). Left free, the nodes would still be settling from the supply ramp through the compared window, so the whole bias loop (OA, OF, OW, OT, VRO, VRR, VHO and VZO) and the two sign gates of every DAC (GA and GB) are held through the lane's start with the other held nets. The hold switches are 20.5, 16.1 and 11.2 um wide on VRO, VRR and VHO, and 1.0 to 1.2 um on the loop's inner nodes and the sign gates.
+
+The levels come from the core's bias deck, which takes every kit device of dfe_core whose terminals are all held nets, IB or a supply, and now covers the loop as well. Each DAC pulls exactly one of its two sign gates down at either sign, so about 8 uA of VHO's current flows through one 200 kohm rhigh a DAC whatever the code. The deck therefore holds each DAC's resistor and pulldown on GB with GA at VH, which is the positive sign, and gives GA VHO's level and GB its pulled-down level. The lane swaps the two levels of a DAC on a negative code. The release deck grounds the drains of the DAC units, below their switches, where it left them on its rest node before, because the units of a cell that is off sit at VSS in the lane.
+
+The MIM was chosen on a scratch deck of dfe_core alone like that of section 8.6 (PRBS7 at 16 Gb/s, 100 mV a side behind 150 ohm, h1 code 18, DLEV code 32, OFSE +1, OFSO 0 and OFSR 0 as trained, 8 to 30 ns, started from its operating point, tt, schematic, 2026-12-21), as the following table gives (mV, word-mean drift as the lane prints it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM
+     - VRO p-p
+     - VRO drift
+     - VRR p-p
+     - VRR drift
+     - VHO p-p
+     - VHO drift
+   * - none
+     - 0.012
+     - 0.005
+     - 0.015
+     - 0.008
+     - 1.572
+     - 0.397
+   * - 1 pF each
+     - 0.014
+     - 0.008
+     - 0.014
+     - 0.009
+     - 0.571
+     - 0.382
+   * - 2 pF each
+     - 0.016
+     - 0.010
+     - 0.011
+     - 0.006
+     - 0.251
+     - 0.166
+
+VRO and VRR already met both figures on this deck, and VHO, which the sign gates couple to the data, needed 2 pF for its drift. The same deck's sign gates moved far more than VHO: GA of the even DAC by 54 mV peak to peak and 24.6 mV of drift, because each sits behind its 200 kohm on a cascode gate and follows the cascode's rectified coupling. GA sets only the cascode source X, and the cells' current moves little with their drain, so this was not pursued.
+
+The offset DAC's settling after a code step was taken on the same deck with the clock running, zero input and every other code at 0, as the time after the code edge from which the even summer output, averaged over one CK8 period, stays within 0.1 mV of its level at the end of a 20 ns hold (scratch, tt, schematic, 2026-12-21). The following table gives it in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - No MIM
+     - 2 pF each, landed
+   * - +0 to +1
+     - 1.26
+     - 1.26
+   * - +1 to -1
+     - 12.50
+     - 12.35
+   * - -1 to +0
+     - 7.76
+     - 7.85
+   * - +0 to +31
+     - 17.93
+     - 17.76
+   * - +31 to +32, from a settled +31
+     - 0.74
+     - 0.74
+   * - +32 to +2
+     - 11.02
+     - 10.17
+
+The MIM leaves the settling as it was, because its slow part is the sign gates and the cascode source, not the bias nodes. The longest step, 17.8 ns, is well within the offset engine's blanking of 13 cycles (104 ns). Transients by trapezoidal steps of at most 5 ps stopped on the npn13G2 self-heating NaN at 80.1 and 30.1 ns, and by gear at 8.6 and 25.4 ns, each at the summer's input device, so the steps from +31 and the step to +31 with the MIM were run with steps of at most 4 ps. 4 pF on each node gave 0.71 and 9.36 ns for the last two steps. The train bench's DAC settling (dac_settle_ns 10.703 at tt) does not change, because its deck leaves the offset DACs and their bias out.
+
+The lane was run three times at tt on the way to this start, as the following table gives (lane bench, `signoff sim signoff/lane.toml lane --corner tt`, schematic, 2026-12-21, mV over the compared window of 8.23 to 30.98 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - #
+     - Start
+     - drift of VRO, VRR, VHO
+     - ripple of VRO, VRR, VHO
+   * - 1
+     - Loop held, sign gates free, the release deck's sign gates tied to VHO and ground.
+     - 1.05, 0.50, 6.65
+     - 1.32, 0.62, 7.37
+   * - 2
+     - Sign gates held as well.
+     - 0.53, 0.47, 0.089
+     - 0.66, 0.60, 0.16
+   * - 3 (landed)
+     - The release deck's unit drains grounded as well.
+     - 0.036, 0.090, 0.089
+     - 0.049, 0.119, 0.158
+
+In run 1 VHO sagged by up to 10 mV in word means at 14 ns and recovered through the window, with VZO below it. The sign gates that sit at VH charge from 0 V through their 200 kohm, and draw current from VHO long after the switches open. Holding them took VHO's drift to 0.089 mV. In run 2 VRO stood 0.9 mV above its level at the release and relaxed through the window. The release deck had left the units' drains on its rest node of 0.4 V, where a unit is saturated and loads VRO with about a third less gate charge than the unit of an off cell in the lane, which sits in triode at VSS. The hold levels it found therefore overcompensated the switch's charge. The same deck with those drains grounded put VRO 0.87 mV higher 1 ns after the release, close to the 0.9 mV of the lane. With the drains grounded the lane's VRO and VRR drift 0.036 and 0.090 mV.
+
+Run 3 gave the figures of the following table beside those of the CI run of commit 3f41ed2 (README, section 2), which was integrated by gear. Every run of this section stopped by gear at 11.122 ns on the self-heating NaN of section 8.2 (at xdmxr.xla3.xqc2, in run 2 at xterm.xqt0), and runs 2 and 3 kept their trapezoidal run of at most 5 ps (lane_run 1), while run 1 stopped there too at 12.50 ns and kept its 4 ps run (lane_run 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run 3
+     - CI run, 3f41ed2
+   * - errors, bits
+     - 0, 334
+     - 0, 334
+   * - eye_height_mv, model_error_pct
+     - 348.3, 6.17
+     - 342.7, 7.9
+   * - energy (pJ/bit), vce_max_v, thin_vmax_v
+     - 12.063, 1.1905, 1.3162
+     - 12.04, 1.19, 1.316
+   * - error_wrong, error_compared
+     - 0, 29
+     - 0, 30
+   * - error_flop_edges, error_line_edges
+     - 22, 0
+     - 22, 0
+   * - drift_vc_mv, ripple_vc_mv
+     - 0.0068, 0.21
+     - 0.007, within 0.16 to 0.30
+   * - drift_vcl_mv, drift_vbl_mv, drift_npc_mv
+     - 0.53, 0.12, 0.61
+     - not given
+   * - drift_ibterm_mv, drift_ibctle_mv, drift_ibdfe_mv
+     - 1.48, 1.92, 0.16
+     - not given
+   * - drift_pad_common_mv
+     - 28.4
+     - within 25.6 to 31.3
+   * - release_residual_mv
+     - 4.91
+     - not given
+
+The loop's inner nodes drifted 0.084 (OA), 0.19 (OF), 0.061 (OW), 0.054 (OT) and 0.046 mV (VZO). The sign gates that sit at VH drifted 9.9, 9.0 and 13.0 mV (even, odd and error DAC) and the pulled-down gates 1.5 to 2.1 mV, as GA of the scratch deck did, and held_drift_max_mv is now theirs (12.99 mV). The effect of GA's drift on the DAC's current was not measured. release_residual_mv rose from 1.80 mV (section 8.6) to 4.91 mV, which is OW 1 ns after the release. Each inner node falls by about 20 mV as its 1 um switch opens, and the release deck's six passes took OW's residual only from 6.6 to 4.9 mV, because the loop rather than its hold level sets it 1 ns after the release. OW is still 0.65 mV low at 8 ns. The VHO, VRO and VRR of the release deck are within 0.08 mV of their levels 1 ns after the release.
+
+The dfe bench at tt (`signoff sim signoff/lane.toml dfe --corner tt --samples 0`, schematic, 2026-12-21) gave every figure of a run of the deck before the MIM on the same day within 0.01 mV (h1_settle 31.02 ps, DAC ranges 64.71 / 64.75, 65.10 / 65.14 and 63.95 / 63.98 mV, steps 1.027, 1.034 and 1.015 mV, error_instant_ps +1.09, icc_ma 27.994 against 27.992), except the memory splits, 0.47, 0.42 and 0.55 mV (even, odd, error) against 0.45, 0.37 and 0.96 mV, a change of one decision of the split ramp's 0.4 mV at the most. The dfe bench was not run at the other corners, and the lane at ss_cold and ff_cold was not run.

@@ -215,13 +215,14 @@ def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
     return lines, held
 
 
-def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
+def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4, tied=()):
     """The lane's start and release with the bias block, term and every held net's input network.
 
     levels maps each held lane net to its hold level. The input network is
     every kit device of the other blocks with a terminal on a held net, and
     each of its terminals that is not a held net or a supply sits on the
-    bench node vrest. Returns the deck lines and each held net's deck name.
+    bench node vrest, or on ground where tied names it. Returns the deck
+    lines and each held net's deck name.
     """
     lines, names = bias_operating_point_deck(corner, subcircuits, loads=False, ramp=True)
     names = {**names, **{net: net.removeprefix("xlane.").replace(".", "_")
@@ -235,8 +236,8 @@ def release_deck(corner, subcircuits, levels, stop_s, wave_file, rest=0.4):
     for path, device, nets, params in netlist.kit_devices(subcircuits, "lane", "xlane", top):
         if path.startswith(("xlane.xbias.", "xlane.xterm.")) or not set(nets) & set(inputs):
             continue
-        nodes = [names[net] if net in inputs else net if net in ("0", "vcc", "vcmos") else "vrest"
-                 for net in nets]
+        nodes = [names[net] if net in inputs else net if net in ("0", "vcc", "vcmos")
+                 else "0" if net in tied else "vrest" for net in nets]
         values = " ".join(f"{key}={value}" for key, value in params.items())
         lines.append(f"XIN{count} {' '.join(nodes)} {device.cell} {values}")
         count += 1

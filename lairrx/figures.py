@@ -32,7 +32,8 @@ CLOCK_NETS = ["xlane.ck8p", "xlane.ck8n", "xlane.ck4ep", "xlane.ck4en",
               "xlane.ck4op", "xlane.ck4on"]
 FLOP_NETS = ["xlane.dep", "xlane.den", "xlane.dop", "xlane.don", "xlane.ep", "xlane.en"]
 # DAC bias nodes of the DFE core, decoupled by MIM, whose drift and ripple are printed
-BIAS_NODES = ["xlane.xdfe.vc", "xlane.xdfe.vcl", "xlane.xdfe.vbl"]
+BIAS_NODES = ["xlane.xdfe.vc", "xlane.xdfe.vcl", "xlane.xdfe.vbl",
+              "xlane.xdfe.vro", "xlane.xdfe.vrr", "xlane.xdfe.vho"]
 
 SNAPSHOT    = re.compile(r"^\s*snapshot at\s+(\S+)\s*$")
 TABLE_ROWS  = ("device", "model", "vbe", "vbc")
@@ -109,6 +110,12 @@ def held_drift_mv(data, nets, window, span=DRIFT_SPAN):
     if not drift:
         raise SpiceError("no held net to judge")
     return drift
+
+
+def figure_name(net):
+    """A lane net as its figures name it: the net, below its block's instance where it is deeper."""
+    parts = net.split(".")
+    return "_".join(parts[2:]) if len(parts) > 2 else parts[-1]
 
 
 def held_ripple_mv(data, nets, window):
@@ -509,14 +516,14 @@ def lane_figures(corner, data, bits, log, held=(), thin=None, dlev_mv=None):
     if held:
         drift = held_drift_mv(data, held, window)
         for net, value in drift.items():
-            figures[f"drift_{net.split('.')[-1]}_mv"] = value
+            figures[f"drift_{figure_name(net)}_mv"] = value
         figures["held_drift_max_mv"] = max(drift.values())
     free = [net for net in BIAS_NODES if net not in held]
     if free:
         for net, value in held_drift_mv(data, free, window).items():
-            figures[f"drift_{net.split('.')[-1]}_mv"] = value
+            figures[f"drift_{figure_name(net)}_mv"] = value
     for net, value in held_ripple_mv(data, BIAS_NODES, window).items():
-        figures[f"ripple_{net.split('.')[-1]}_mv"] = value
+        figures[f"ripple_{figure_name(net)}_mv"] = value
     figures["drift_pad_common_mv"] = pad_common_drift_mv(data, window)
     if thin is not None:
         table, vectors = thin

@@ -25,8 +25,18 @@ TIMESTEP_STOP = "Timestep too small"
 # divider, whose gates and MIM charge with a time constant of tens of ns, and
 # the DLEV bias chain charges its MIM from one 100 uA copy. Left free, VC held
 # the h1 DAC 45 mV short of its level at the first compared bits at ss_hot.
-CORE_HELD_NETS = ("vc", "npl", "npc", "vcl", "vbl")
+# The offset DACs' bias loop (OA to VZO) is held whole, so that the release
+# deck loads each of its nets with every device of the loop at its level.
+CORE_HELD_NETS = ("vc", "npl", "npc", "vcl", "vbl",
+                  "oa", "of", "ow", "ot", "vro", "vrr", "vho", "vzo")
 KIT_CELLS      = ("rhigh", "rppd", "rsil") + decks.MIM_CELLS + decks.MOS_CELLS
+
+# Each offset DAC pulls exactly one of its sign gates down at either sign,
+# and the other charges to VHO through 200 kohm over tens of ns, drawing VHO
+# down as it does. Both gates of every DAC are held with the loop, at the
+# positive sign's levels (GA at VHO, GB pulled down), swapped for a negative
+# code.
+OFFSET_DAC_CELL = "dfe_ofsdac"
 
 # Phase scan only: the bench clock is moved from the chosen phase while the
 # codes stay as trained there. Sign-off never sets it.
@@ -97,7 +107,8 @@ def release_levels(corner, subcircuits, targets):
     for index in range(RELEASE_PASSES):
         name = f"release{index}"
         wave = corner.folder / name / "release.txt"
-        lines, vectors = decks.release_deck(corner, subcircuits, levels, instant + 0.1e-9, wave)
+        lines, vectors = decks.release_deck(corner, subcircuits, levels, instant + 0.1e-9, wave,
+                                            tied=unit_drains(subcircuits))
         spice.run(decks.finish(lines), corner.folder / name, "release")
         data = waveform.read_wrdata(wave, list(vectors.values()))
         after = {net: float(np.interp(instant, data["time"], data[vectors[net]])) for net in targets}
@@ -107,32 +118,94 @@ def release_levels(corner, subcircuits, targets):
         levels = {net: levels[net] + targets[net] - after[net] for net in targets}
 
 
+def sign_gates(subcircuits):
+    """Each offset DAC of the DFE core as (instance, its code's name, lane nets of GA and GB)."""
+    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    cell = subcircuits[OFFSET_DAC_CELL]
+    gates = []
+    for dac in (i for i in subcircuits["dfe_core"].instances if i.cell == OFFSET_DAC_CELL):
+        sign = dict(zip(cell.ports, dac.nets))["d6"]
+        gates.append((dac, sign[:-1], f"xlane.{core.name}.{dac.name}.ga", f"xlane.{core.name}.{dac.name}.gb"))
+    if not gates:
+        raise SpiceError(f"dfe_core holds no {OFFSET_DAC_CELL}")
+    return gates
+
+
+def sign_gate_loads(subcircuits):
+    """Each offset DAC's kit devices on its pulled-down sign gate GB, GA at VH.
+
+    The cascode on GB, whose gate alone is on it, is left out. Returns
+    (name, core nets, cell, parameters) of each, GB named after its DAC.
+    """
+    cell = subcircuits[OFFSET_DAC_CELL]
+    loads = []
+    for dac, _, _, _ in sign_gates(subcircuits):
+        ports = dict(zip(cell.ports, dac.nets))
+        ports.update({"ga": ports["vh"], "gb": f"{dac.name}_gb"})
+        for device in cell.instances:
+            if device.cell in KIT_CELLS and "gb" in device.nets and set(device.nets) <= set(ports):
+                loads.append((f"{dac.name}_{device.name}", [ports[net] for net in device.nets],
+                              device.cell, device.params))
+    if not any("vh" in device.nets and "gb" in device.nets for device in cell.instances):
+        raise SpiceError(f"{OFFSET_DAC_CELL} holds no sign gate resistor from VH to GB")
+    return loads
+
+
+def unit_drains(subcircuits):
+    """Lane nets of the offset DAC units' drains, below their switches.
+
+    A cell that is off leaves its units' drains at VSS, where their gates load
+    VRO and VRR with their whole channel. On the release deck's rest node they
+    carried a third less gate charge, and the hold levels it found left VRO
+    0.9 mV high at the release in the tt lane.
+    """
+    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    cell = subcircuits[OFFSET_DAC_CELL]
+    units = {device.nets[0] for device in cell.instances if device.cell in KIT_CELLS
+             and device.nets[1:2] == ["vr"] and device.nets[0] not in cell.ports + ["x"]}
+    return [f"xlane.{core.name}.{dac.name}.{net}" for dac, _, _, _ in sign_gates(subcircuits)
+            for net in sorted(units)]
+
+
+def signed_gate_levels(subcircuits, levels, codes):
+    """The hold levels with GA and GB swapped for each offset DAC on a negative code."""
+    levels = dict(levels)
+    for _, bus, ga, gb in sign_gates(subcircuits):
+        if getattr(codes, bus) < 0:
+            levels[ga], levels[gb] = levels[gb], levels[ga]
+    return levels
+
+
 def core_bias_deck(corner, subcircuits, ib_level):
     """The DFE core's bias devices alone, with its IB pin at ib_level (V).
 
     The bias devices are the core's own kit devices whose every terminal is a
-    held net, IB or a supply. Their loads, the DAC gates, draw no current.
-    Returns the deck lines and each held net's lane name.
+    held net, IB or a supply. Their loads, the DAC gates, draw no current,
+    apart from the offset DACs' sign gate resistors on VHO. Returns the deck
+    lines and the deck node of each held lane net, the sign gates among them.
     """
     core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
     if core is None:
         raise SpiceError("the lane holds no dfe_core")
     allowed = set(CORE_HELD_NETS) | {"ib", "vcc", "vss"}
-    devices = [i for i in subcircuits["dfe_core"].instances
+    devices = [(i.name, i.nets, i.cell, i.params) for i in subcircuits["dfe_core"].instances
                if i.cell in KIT_CELLS and set(i.nets) <= allowed]
     lines = decks.deck_head(corner, f"* DFE core bias nets at {corner.name}", iref=False)
     for net in CORE_HELD_NETS:
-        if not any(net in i.nets for i in devices):
+        if not any(net in nets for _, nets, _, _ in devices):
             raise SpiceError(f"dfe_core net {net} is on none of the core's bias devices")
-    if not any("ib" in i.nets for i in devices):
+    if not any("ib" in nets for _, nets, _, _ in devices):
         raise SpiceError("no bias device of dfe_core takes its IB pin")
-    for device in devices:
-        nodes = decks.top_nets(device.nets)
-        params = " ".join(f"{key}={value}" for key, value in device.params.items())
-        lines.append(f"{device.name}_core {' '.join(nodes)} {device.cell} {params}".rstrip())
+    for name, nets, cell, values in devices + sign_gate_loads(subcircuits):
+        params = " ".join(f"{key}={value}" for key, value in values.items())
+        lines.append(f"{name}_core {' '.join(decks.top_nets(nets))} {cell} {params}".rstrip())
     lines.append(f"VIB ib 0 {ib_level:.6f}")
-    lines += [".control", "op"] + [f"print v({net})" for net in CORE_HELD_NETS] + [".endc", ".end"]
-    return lines, {net: f"xlane.{core.name}.{net}" for net in CORE_HELD_NETS}
+    held = {f"xlane.{core.name}.{net}": net for net in CORE_HELD_NETS}
+    for dac, _, ga, gb in sign_gates(subcircuits):
+        vh = dict(zip(subcircuits[OFFSET_DAC_CELL].ports, dac.nets))["vh"]
+        held.update({ga: vh, gb: f"{dac.name}_gb"})
+    lines += [".control", "op"] + [f"print v({node})" for node in dict.fromkeys(held.values())]
+    return lines + [".endc", ".end"], held
 
 
 def core_bias_levels(corner, subcircuits, bias_levels):
@@ -144,8 +217,8 @@ def core_bias_levels(corner, subcircuits, bias_levels):
     pin = dict(zip(subcircuits["dfe_core"].ports, core.nets))["ib"]
     if f"xlane.{pin}" not in bias_levels:
         raise SpiceError(f"the bias operating point gave no level of the DFE core's IB net {pin}")
-    lines, names = core_bias_deck(corner, subcircuits, bias_levels[f"xlane.{pin}"])
-    levels, _ = operating_levels(corner, lines, "core", {name: net for net, name in names.items()})
+    lines, held = core_bias_deck(corner, subcircuits, bias_levels[f"xlane.{pin}"])
+    levels, _ = operating_levels(corner, lines, "core", held)
     return levels
 
 
@@ -250,6 +323,7 @@ def main():
     (trained, measured), (levels, common, start) = spice.in_parallel(
         training, lambda: lane_start(corner, subcircuits))
     codes = trained.codes
+    levels = signed_gate_levels(subcircuits, levels, codes)
     sampled = sampled_model(trained, offset)
 
     bits = prbs.prbs7(int((LANE_STOP - PATTERN_START) / UI) + 1)
@@ -298,7 +372,8 @@ def main():
           f"{simulated} bits driven, {LANE_STOP * 1e9:.1f} ns simulated")
     print("start aids (bench elements, all released before data reaches the pads): supplies and "
           f"IREF ramped over {decks.SUPPLY_RAMP * 1e9:.1f} ns, bias nets and the DFE core's "
-          f"{', '.join(name.upper() for name in CORE_HELD_NETS)} held through kit NMOS switches, at levels that leave "
+          f"{', '.join(name.upper() for name in CORE_HELD_NETS)} and offset DAC sign gates held through kit NMOS "
+          "switches, at levels that leave "
           "each at its operating point once open (release deck, release_residual_mv), opened "
           f"{decks.HOLD_RELEASE * 1e9:.1f} to {decks.HOLD_OPEN * 1e9:.1f} ns, "
           f"latch kicks {decks.KICK_START * 1e9:.1f} to {decks.KICK_STOP * 1e9:.1f} ns, clock from "

@@ -180,6 +180,18 @@ def test_release_deck_loads_every_held_net_with_its_input_network(subcircuits, t
     assert any(line.startswith("tran ") and "6.6000e-09" in line for line in lines)
 
 
+def test_release_deck_grounds_a_tied_terminal(subcircuits, tmp_path):
+    corner = SimpleNamespace(name="tt", header=tmp_path / "h.spice", netlist=tmp_path / "n.spice")
+    levels = {"xlane.ibdfe": 0.56, "xlane.xdfe.vro": 0.59}
+    tied = [f"xlane.xdfe.xofe.s{bit}" for bit in range(6)]
+    lines, _ = decks.release_deck(corner, subcircuits, levels, 6.6e-9, tmp_path / "w.txt", tied=tied)
+    units = [line.split()[1:6] for line in lines if line.startswith("XIN") and " w=1u l=2u " in line
+             and line.split()[2] == "xdfe_vro"]
+    # the even DAC's six units at ground, the odd DAC's six and the bias loop's XOMS on vrest
+    assert units.count(["0", "xdfe_vro", "0", "0", "sg13_lv_nmos"]) == 6
+    assert units.count(["vrest", "xdfe_vro", "0", "0", "sg13_lv_nmos"]) == 7
+
+
 # -----------------------------------------------------------------------------
 # Whole lane
 # -----------------------------------------------------------------------------

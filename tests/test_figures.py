@@ -525,20 +525,36 @@ def divider_corner():
                   vdd=2.375, vdd_cmos=1.14, temp=105.0, folder=Path("/tmp/unused"))
 
 
-def test_core_bias_deck_holds_the_divider_and_the_dlev_chain():
-    lines, names = lane.core_bias_deck(divider_corner(), netlist.read_circuits(), 0.56)
-    assert names == {net: f"xlane.xdfe.{net}" for net in ("vc", "npl", "npc", "vcl", "vbl")}
+CORE_LEVELS = (("vc", 1.616), ("npl", 0.6), ("npc", 1.2), ("vcl", 1.5), ("vbl", 0.47),
+               ("oa", 1.29), ("of", 0.42), ("ow", 0.44), ("ot", 1.3), ("vro", 0.59),
+               ("vrr", 0.5), ("vho", 1.59), ("vzo", 0.6))
+
+
+def test_core_bias_deck_holds_the_divider_the_dlev_chain_and_the_offset_loop():
+    lines, held = lane.core_bias_deck(divider_corner(), netlist.read_circuits(), 0.56)
+    gates = {f"xlane.xdfe.{dac}.{gate}": node for dac in ("xofe", "xofo", "xofr")
+             for gate, node in (("ga", "vho"), ("gb", f"{dac}_gb"))}
+    assert held == {**{f"xlane.xdfe.{net}": net for net, _ in CORE_LEVELS}, **gates}
     devices = {words[0]: words for words in (line.split() for line in lines)
                if words and words[0].endswith("_core")}
     assert devices["xrc1_core"][1:5] == ["vcc", "vc", "0", "rhigh"]
     assert devices["xrc2_core"][1:5] == ["vc", "0", "0", "rhigh"]
     assert devices["xmlq_core"][1:6] == ["vcl", "npc", "vcc", "vcc", "sg13_hv_pmos"]
     assert devices["xcnp_core"][1:4] == ["npc", "vcc", "cap_cmim"]
+    assert devices["xomf_core"][1:6] == ["of", "ib", "0", "0", "sg13_lv_nmos"]
+    assert devices["xom1_core"][1:6] == ["vro", "ow", "ot", "ot", "sg13_hv_pmos"]
+    assert devices["xohc_core"][1:5] == ["vho", "vho", "vzo", "0"]
+    assert devices["xcro_core"][1:4] == ["vro", "0", "cap_cmim"]
+    # one sign gate resistor and its pulldown a DAC on VHO, and no cascode or unit of a DAC
+    assert devices["xofr_xrgb_core"][1:5] == ["vho", "xofr_gb", "0", "rhigh"]
+    assert devices["xofe_xmgb_core"][1:6] == ["xofe_gb", "vho", "0", "0", "sg13_hv_nmos"]
+    assert sum(name.startswith("xof") for name in devices) == 6
     # no DAC, summer or latch of the core
     assert not any(name.startswith(("xhe", "xdl", "xse", "xem")) for name in devices)
     assert "VIB ib 0 0.560000" in lines
     assert not any(line.startswith("IREF ") for line in lines)
-    assert {"print v(vc)", "print v(vbl)"} <= set(lines)
+    assert {"print v(vc)", "print v(vbl)", "print v(xofr_gb)"} <= set(lines)
+    assert sum(line == "print v(vho)" for line in lines) == 1
 
 
 def test_core_bias_deck_refuses_a_net_on_no_bias_device():
@@ -557,16 +573,35 @@ def test_core_bias_levels_are_keyed_by_their_lane_name(monkeypatch, tmp_path):
     def run(deck, folder, name):
         runs.append((folder.name, name, "VIB ib 0 0.561000" in deck))
         return "".join(f"v({net}) = {volts}\n" for net, volts in
-                       (("vc", 1.616), ("npl", 0.6), ("npc", 1.2), ("vcl", 1.5), ("vbl", 0.47)))
+                       CORE_LEVELS + tuple((f"{dac}_gb", 0.02) for dac in ("xofe", "xofo", "xofr")))
 
     monkeypatch.setattr(lane.spice, "run", run)
     levels = lane.core_bias_levels(corner, netlist.read_circuits(), {"xlane.ibdfe": 0.561})
-    assert levels == {"xlane.xdfe.vc": pytest.approx(1.616), "xlane.xdfe.npl": pytest.approx(0.6),
-                      "xlane.xdfe.npc": pytest.approx(1.2), "xlane.xdfe.vcl": pytest.approx(1.5),
-                      "xlane.xdfe.vbl": pytest.approx(0.47)}
+    gates = {f"xlane.xdfe.{dac}.{gate}": volts for dac in ("xofe", "xofo", "xofr")
+             for gate, volts in (("ga", 1.59), ("gb", 0.02))}
+    assert levels == pytest.approx({**{f"xlane.xdfe.{net}": volts for net, volts in CORE_LEVELS}, **gates})
     assert runs == [("core", "core", True)]
     with pytest.raises(SpiceError, match="IB net ibdfe"):
         lane.core_bias_levels(corner, netlist.read_circuits(), {"xlane.ibctle": 0.5})
+
+
+def test_sign_gate_levels_swap_for_a_negative_code():
+    circuits = netlist.read_circuits()
+    levels = {"xlane.xdfe.vho": 1.59}
+    for dac in ("xofe", "xofo", "xofr"):
+        levels.update({f"xlane.xdfe.{dac}.ga": 1.59, f"xlane.xdfe.{dac}.gb": 0.02})
+    signed = lane.signed_gate_levels(circuits, levels, decks.Codes(ofse=1, ofso=0, ofsr=-3))
+    assert signed["xlane.xdfe.xofe.ga"] == 1.59 and signed["xlane.xdfe.xofo.ga"] == 1.59
+    assert signed["xlane.xdfe.xofr.ga"] == 0.02 and signed["xlane.xdfe.xofr.gb"] == 1.59
+    assert levels["xlane.xdfe.xofr.ga"] == 1.59
+
+
+def test_figure_names_keep_the_block_below_the_core():
+    assert figures.figure_name("xlane.xdfe.xofe.ga") == "xofe_ga"
+    assert figures.figure_name("xlane.xdfe.vho") == "vho"
+    assert figures.figure_name("xlane.xbias.pg") == "pg"
+    assert figures.figure_name("xlane.ibdfe") == "ibdfe"
+    assert figures.figure_name("iref") == "iref"
 
 
 def test_an_operating_point_without_a_held_net_fails(monkeypatch, tmp_path):
