@@ -1443,7 +1443,7 @@ Each failure met while the DACs were built is listed in the following table.
 
 The tt lane on trained offset codes (OFSE +1, OFSO 0, OFSR 0, trapezoidal steps, before the sampler change) gave 0 errors in 326 bits, eye_height 355.0 mV, model_error_pct 4.73, 11.49 pJ/bit, vce_max_v 1.187 V, error_wrong 0 of 33, error_flop_edges 22, error_line_edges 1 and thin_vmax_v 1.3162 V, at 2.18 CPU s a bit, and did not stop at the error demux (lane bench, schematic, 2026-12-21).
 
-The offset DACs' bias nodes (VRO, VRR and VHO) are not decoupled by MIM. With MIM they would settle from the supply ramp over tens of ns and would have to be held through the lane's start as VC is, with their own operating-point levels, which was not built.
+The offset DACs' bias nodes (VRO, VRR and VHO) were first left without MIM, because with MIM they settle from the supply ramp over tens of ns and must be held through the lane's start as VC is. Section 8.10 decouples and holds them.
 
 8.4 Memory split
 ----------------
@@ -1823,9 +1823,9 @@ The lane was run three times at tt on the way to this start, as the following ta
      - 0.036, 0.090, 0.089
      - 0.049, 0.119, 0.158
 
-In run 1 VHO sagged by up to 10 mV in word means at 14 ns and recovered through the window, with VZO below it. The sign gates that sit at VH charge from 0 V through their 200 kohm, and draw current from VHO long after the switches open. Holding them took VHO's drift to 0.089 mV. In run 2 VRO stood 0.9 mV above its level at the release and relaxed through the window. The release deck had left the units' drains on its rest node of 0.4 V, where a unit is saturated and loads VRO with about a third less gate charge than the unit of an off cell in the lane, which sits in triode at VSS. The hold levels it found therefore overcompensated the switch's charge. The same deck with those drains grounded put VRO 0.87 mV higher 1 ns after the release, close to the 0.9 mV of the lane. With the drains grounded the lane's VRO and VRR drift 0.036 and 0.090 mV.
+In run 1 VHO sagged by up to 10 mV in word means at 14 ns and recovered through the window, with VZO below it. The sign gates that sit at VH charge from 0 V through their 200 kohm, and draw current from VHO long after the switches open. Holding them took VHO's drift to 0.089 mV. In run 2 VRO stood 0.9 mV above its level at the release and relaxed through the window. The release deck had left the units' drains on its rest node of 0.4 V, where a unit is saturated and loads VRO with about a third less gate charge than the unit of an off cell in the lane, which sits in triode at VSS. The hold levels it found therefore overcompensated the switch's charge. Run 2's last release deck with those drains grounded and its hold levels kept put VRO 0.87 mV higher 1 ns after the release, close to the 0.9 mV of the lane. With the drains grounded the lane's VRO and VRR drift 0.036 and 0.090 mV.
 
-Run 3 gave the figures of the following table beside those of the CI run of commit 3f41ed2 (README, section 2), which was integrated by gear. Every run of this section stopped by gear at 11.122 ns on the self-heating NaN of section 8.2 (at xdmxr.xla3.xqc2, in run 2 at xterm.xqt0), and runs 2 and 3 kept their trapezoidal run of at most 5 ps (lane_run 1), while run 1 stopped there too at 12.50 ns and kept its 4 ps run (lane_run 2).
+Run 3 gave the figures of the following table beside those of the CI run of commit 3f41ed2 (README, section 2), which was integrated by gear. Every tt run of this section stopped by gear at 11.122 ns on the self-heating NaN of section 8.2 (at xdmxr.xla3.xqc2, in run 2 at xterm.xqt0), and runs 2 and 3 kept their trapezoidal run of at most 5 ps (lane_run 1), while run 1 stopped there too at 12.50 ns and kept its 4 ps run (lane_run 2).
 
 .. list-table::
    :header-rows: 1
@@ -1864,6 +1864,8 @@ Run 3 gave the figures of the following table beside those of the CI run of comm
      - 4.91
      - not given
 
-The loop's inner nodes drifted 0.084 (OA), 0.19 (OF), 0.061 (OW), 0.054 (OT) and 0.046 mV (VZO). The sign gates that sit at VH drifted 9.9, 9.0 and 13.0 mV (even, odd and error DAC) and the pulled-down gates 1.5 to 2.1 mV, as GA of the scratch deck did, and held_drift_max_mv is now theirs (12.99 mV). The effect of GA's drift on the DAC's current was not measured. release_residual_mv rose from 1.80 mV (section 8.6) to 4.91 mV, which is OW 1 ns after the release. Each inner node falls by about 20 mV as its 1 um switch opens, and the release deck's six passes took OW's residual only from 6.6 to 4.9 mV, because the loop rather than its hold level sets it 1 ns after the release. OW is still 0.65 mV low at 8 ns. The VHO, VRO and VRR of the release deck are within 0.08 mV of their levels 1 ns after the release.
+The ss_hot lane on the landed start (gear, lane_run 0, same date) gave drifts of 0.42, 0.15 and 0.10 mV and ripples of 0.52, 0.18 and 0.15 mV on VRO, VRR and VHO. VRO stood about 0.9 mV below its level at the release there and relaxed through the window, so the grounded unit drains do not cancel the kick at every corner. Its other figures against the CI run's were errors 0 in 278 bits (0 in 278), eye_height_mv 281.7 (282.0), model_error_pct 7.45 (7.4), 10.948 pJ/bit (10.93), vce_max_v 1.259 (1.26), thin_vmax_v 1.2502 (1.250), error_wrong 0 of 28 (0 of 29), error_flop_edges 30 and error_line_edges 0, drift_vc_mv 0.105 (0.104), drift_ibterm_mv and drift_ibctle_mv 2.75 and 2.86, drift_ibdfe_mv 0.59, drift_vcl_mv 1.30, drift_pad_common_mv 31.3 (31.3) and release_residual_mv 5.40. Its inner nodes drifted 0.51 (OA), 0.71 (OF), 0.73 (OW), 0.64 (OT) and 0.053 mV (VZO), and its sign gates 8.6 to 11.7 mV (GA) and 1.8 to 2.3 mV (GB).
 
-The dfe bench at tt (`signoff sim signoff/lane.toml dfe --corner tt --samples 0`, schematic, 2026-12-21) gave every figure of a run of the deck before the MIM on the same day within 0.01 mV (h1_settle 31.02 ps, DAC ranges 64.71 / 64.75, 65.10 / 65.14 and 63.95 / 63.98 mV, steps 1.027, 1.034 and 1.015 mV, error_instant_ps +1.09, icc_ma 27.994 against 27.992), except the memory splits, 0.47, 0.42 and 0.55 mV (even, odd, error) against 0.45, 0.37 and 0.96 mV, a change of one decision of the split ramp's 0.4 mV at the most. The dfe bench was not run at the other corners, and the lane at ss_cold and ff_cold was not run.
+At tt the loop's inner nodes drifted 0.084 (OA), 0.19 (OF), 0.061 (OW), 0.054 (OT) and 0.046 mV (VZO). The sign gates that sit at VH drifted 9.9, 9.0 and 13.0 mV (even, odd and error DAC) and the pulled-down gates 1.5 to 2.1 mV, as GA of the scratch deck did, and held_drift_max_mv is now theirs (12.99 mV at tt, 11.73 mV at ss_hot). The effect of GA's drift on the DAC's current was not measured. release_residual_mv rose from 1.80 mV (section 8.6) to 4.91 mV, which is OW 1 ns after the release. Each inner node falls by about 20 mV as its 1 um switch opens, and the release deck's six passes took OW's residual only from 6.6 to 4.9 mV, because the loop rather than its hold level sets it 1 ns after the release. OW is still 0.65 mV low at 8 ns. The VHO, VRO and VRR of the release deck are within 0.08 mV of their levels 1 ns after the release.
+
+The dfe bench at tt (`signoff sim signoff/lane.toml dfe --corner tt --samples 0`, schematic, 2026-12-21) gave every figure of a run of the deck before the MIM on the same day within 0.01 mV (h1_settle 31.02 ps, DAC ranges 64.71 / 64.75, 65.10 / 65.14 and 63.95 / 63.98 mV, steps 1.027, 1.034 and 1.015 mV, error_instant_ps +1.09, icc_ma 27.994 against 27.992), except the memory splits, 0.47, 0.42 and 0.55 mV (even, odd, error) against 0.45, 0.37 and 0.96 mV, a change of one decision of the split ramp's 0.4 mV at the most. The dfe bench was not run at the other corners, and the lane was not run at ss_cold or ff_cold on this start, so the MIM and hold are not checked there.
