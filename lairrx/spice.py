@@ -14,11 +14,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# ngspice prints these for a broken deck and still exits 0 in batch mode
+# ngspice prints these for a broken deck and still exits 0 in batch mode. A
+# time step that fails in the first tran command is followed by "simulation(s)
+# aborted", so the time step is searched first to keep its instant in the error.
 FATAL_PATTERNS = (
     re.compile(r"^\s*Error[: ]", re.IGNORECASE | re.MULTILINE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"Timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"no such (vector|device)", re.IGNORECASE),
 )
 

@@ -29,6 +29,15 @@ def test_error_line_fails_the_run(tmp_path):
         spice.run(DIVIDER.format(extra="echo Error: planted"), tmp_path, "divider")
 
 
+def test_a_time_step_stop_names_its_instant_ahead_of_the_abort(tmp_path, monkeypatch):
+    stderr = ("doAnalyses: TRAN:  Timestep too small; time = 5.6025e-09, timestep = 6.25e-24: trouble\n"
+              "tran simulation(s) aborted\n")
+    monkeypatch.setattr(spice.shutil, "which", lambda name: name)
+    monkeypatch.setattr(spice, "call", lambda command, cwd=None: (0, "", stderr))
+    with pytest.raises(SpiceError, match="Timestep too small; time = 5.6025e-09"):
+        spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+
+
 def test_bad_element_fails(tmp_path):
     with pytest.raises(SpiceError):
         spice.run(DIVIDER.replace("R2 out 0 1k", "D2 out 0 nomodel"), tmp_path, "divider")
