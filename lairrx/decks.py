@@ -20,6 +20,9 @@ DRIVER_IMPEDANCE = 50.0
 CLOCK_EDGE       = 20e-12
 CLOCK_SWING      = 0.6        # V single-ended behind 50 ohm, half of it at the pins
 CLOCK_OFFSET     = 0.4        # V below VCC
+# A raised-cosine edge as long as this times a linear ramp has the ramp's 10 to
+# 90% rise time and, within 0.3%, its content at 8 GHz.
+EDGE_STRETCH     = 0.8 * np.pi / (np.arccos(-0.8) - np.arccos(0.8))
 
 # -----------------------------------------------------------------------------
 # Start of a transient from zero
@@ -38,8 +41,10 @@ HOLD_MIN_WIDTH   = 1.0        # um
 HOLD_AREA        = 30.0       # um2 of MOS gate on a held net for each um of switch
 HOLD_MIM_AREA    = 120.0      # um2 of MIM, the same charge
 MOS_CELLS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-# Integration method and largest step of the lane transient, tried in turn
-LANE_RUNS        = (("gear", 5e-12), ("trap", 5e-12), ("trap", 4e-12))
+# Integration method, largest step and bench source form of the lane transient,
+# tried in turn. Gear takes the PWL and PULSE sources alone, because without
+# their breakpoints its 5 ps steps damp the summer output's main cursor by 1.3%.
+LANE_RUNS        = (("trap", 5e-12, "smooth"), ("gear", 5e-12, "pwl"), ("trap", 4e-12, "pwl"))
 MIM_CELLS        = ("cap_cmim",)
 
 # Current drawn from one output of each latch while the clock is still, so that
@@ -169,6 +174,61 @@ def driver_sources(bits, common, start=PATTERN_START):
     for side, sign in (("p", 1), ("n", -1)):
         pairs = " ".join(f"{t:.5e} {c + sign * v:.5f}" for t, c, v in points)
         lines.append(f"VDRV{side} drvs{side} 0 PWL({pairs})")
+        lines.append(f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}")
+        lines.append(f"XDRVPAD{side} drv{side} vbench 0 rx_pad")
+    lines.append("VBENCH vbench 0 {vdd}")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Smooth bench sources
+# -----------------------------------------------------------------------------
+# A PULSE or PWL corner is a breakpoint, after which ngspice restarts at first
+# order with a tenth of the step, about 23 time points a bit on the lane. These
+# B sources of time set no breakpoint. Each edge is a raised cosine centred on
+# the midpoint of the ramp it replaces, EDGE_STRETCH times as long.
+def raised_edge(begin, width, variable="time"):
+    """B-source expression rising from 0 to 1 as variable goes from begin over width (s)."""
+    return f"(0.5-0.5*cos({np.pi:.12f}*min(max(({variable}-{begin:.6e})/{width:.6e},0),1)))"
+
+
+def smooth_clock_source(delay_s, ramp=False):
+    """clock_source with raised-cosine edges: the same levels, crossings and period."""
+    period = 2 * UI
+    width = CLOCK_EDGE * EDGE_STRETCH
+    swing = CLOCK_SWING / 2
+    lines = clock_source(delay_s, ramp)[:1]
+
+    # one period from the middle of the low level before each rising crossing;
+    # floor() wraps it where the wave is flat
+    start = delay_s + CLOCK_EDGE / 2 - period / 4
+    shifted = f"max(time-{start:.6e},0)"
+    phase = f"({shifted}-{period:.6e}*floor({shifted}/{period:.6e}))"
+    rising = raised_edge(period / 4 - width / 2, width, phase)
+    falling = raised_edge(3 * period / 4 - width / 2, width, phase)
+    wave = f"(2*{rising}-2*{falling}-1)"
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"BCK{side} cks{side} ckcm V={sign * swing:g}*{wave}")
+        lines.append(f"RCK{side} cks{side} ckin{side} 50")
+    return lines
+
+
+def smooth_driver_sources(bits, common, start=PATTERN_START):
+    """driver_sources with raised-cosine edges, its common level a source of its own."""
+    amplitude = DRIVER_SWING / 2
+    width = DRIVER_EDGE * EDGE_STRETCH
+    terms = []
+    level = 0
+    for k, bit in enumerate(bits):
+        target = 1 if bit else -1
+        if target != level:
+            begin = start + k * UI + DRIVER_EDGE / 2 - width / 2
+            terms.append(f"{target - level:+d}*{raised_edge(begin, width)}")
+            level = target
+    wave = "\n+ ".join(terms) if terms else "0"
+    lines = [f"VDRVCM drvcm 0 PWL(0 0 {SUPPLY_RAMP:.5e} {common:.5f})"]
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"BDRV{side} drvs{side} drvcm V={sign * amplitude:g}*(\n+ {wave})")
         lines.append(f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}")
         lines.append(f"XDRVPAD{side} drv{side} vbench 0 rx_pad")
     lines.append("VBENCH vbench 0 {vdd}")
@@ -335,16 +395,21 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
     """
     vectors = [vector for table in waves.values() for vector in table]
     lines = deck_head(corner, f"* Lair-rx lane, PRBS7 at {corner.name}", channel=True, ramp=True)
+    if run not in LANE_RUNS:
+        raise SpiceError(f"lane integration {run!r} is not one of {LANE_RUNS}")
+    method, step, form = run
     lines += code_sources(codes)
-    lines += driver_sources(bits, common)
-    lines.append("XCH drvp drvn padp padn channel")
-    lines += clock_source(clock_delay_s, ramp=True)
+    if form == "smooth":
+        lines += smooth_driver_sources(bits, common)
+        lines.append("XCH drvp drvn padp padn channel")
+        lines += smooth_clock_source(clock_delay_s, ramp=True)
+    else:
+        lines += driver_sources(bits, common)
+        lines.append("XCH drvp drvn padp padn channel")
+        lines += clock_source(clock_delay_s, ramp=True)
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)
-    if run not in LANE_RUNS:
-        raise SpiceError(f"lane integration {run!r} is not one of {LANE_RUNS}")
-    method, step = run
     lines += [".option klu", f".option method={method}", ".save " + " ".join(vectors), ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     # one breakpoint at a time, because a met condition stops every later step

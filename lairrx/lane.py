@@ -20,6 +20,8 @@ TRAINED_FIGURES = ("dlev_top_mv", "main_cursor_max_mv", "dlev_top_over_main", "p
                    "dac_settle_ns", "dac_cpu_s", "dfe_cpu_s")
 VCE_SNAPSHOTS = 8           # npn13G2 tables over the compared window
 TIMESTEP_STOP = "Timestep too small"
+SOURCE_FORMS  = {"smooth": "the bench driver and clock as B sources with raised-cosine edges",
+                 "pwl": "the bench driver and clock as PWL and PULSE sources"}
 
 # DFE core bias nets held through the start. VC is set by a kit resistor
 # divider, whose gates and MIM charge with a time constant of tens of ns, and
@@ -171,7 +173,7 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, co
 
     # A lane can stop on "Timestep too small" after a NaN in the npn13G2
     # self-heating at one instant of one step sequence, with every node in
-    # range, so the run is repeated with the next method and step.
+    # range, so the run is repeated with the next method, step and source form.
     stopped = []
     for index, run in enumerate(decks.LANE_RUNS):
         lines = decks.lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels,
@@ -314,12 +316,12 @@ def main():
               "settle there")
     print("model_eye_mv, model_opening_mv, h1_ratio and the model_ cursors come from the model; every "
           "other figure from the transistor lane (schematic), the lane_ cursors fitted to its summer samples")
-    print(f"lane transient integrated by {run[0]} with a {run[1] * 1e12:g} ps largest step (lane_run "
-          f"{decks.LANE_RUNS.index(run)} of {len(decks.LANE_RUNS)}); cpu_s_per_bit is that run's, "
-          "earlier_runs_cpu_s the CPU of the runs that ended early before it")
-    for (method, step), message, _ in stopped:
-        print(f"the run by {method} with a {step * 1e12:g} ps largest step ended at "
-              f"{stop_instant(message) * 1e9:.3f} ns and was repeated")
+    print(f"lane transient integrated by {run[0]} with a {run[1] * 1e12:g} ps largest step and "
+          f"{SOURCE_FORMS[run[2]]} (lane_run {decks.LANE_RUNS.index(run)} of {len(decks.LANE_RUNS)}); "
+          "cpu_s_per_bit is that run's, earlier_runs_cpu_s the CPU of the runs that ended early before it")
+    for (method, step, form), message, _ in stopped:
+        print(f"the run by {method} with a {step * 1e12:g} ps largest step and {SOURCE_FORMS[form]} "
+              f"ended at {stop_instant(message) * 1e9:.3f} ns and was repeated")
     print(f"largest npn13G2 Vce of the settled lane before data: {device}")
     print("drift_ figures: largest minus smallest of each held net's mean over one word (64 UI), "
           "for every word from the first to the last compared summer sample "

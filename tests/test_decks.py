@@ -38,6 +38,13 @@ def pulse(line, t):
     return np.where(t < delay, v1, value)
 
 
+def b_source(line, t):
+    """Value of a B source of time, its expression evaluated with numpy."""
+    expression = line.split("V=", 1)[1]
+    functions = {"cos": np.cos, "floor": np.floor, "min": np.minimum, "max": np.maximum, "time": t}
+    return eval(expression, {"__builtins__": {}}, functions)
+
+
 @pytest.fixture(scope="module")
 def subcircuits():
     return netlist.read_circuits()
@@ -83,6 +90,33 @@ def test_driver_swings_about_its_common_level():
     assert source(lines, "RDRVp").split()[1:] == ["drvsp", "drvp", "50.0"]
 
 
+def test_smooth_driver_keeps_the_levels_and_crossings():
+    common, bits = 1.1, prbs.prbs7(40)
+    lines = decks.driver_sources(bits, common)
+    smooth = [netlist.logical_lines(line)[0] for line in decks.smooth_driver_sources(bits, common)]
+    assert pwl(source(smooth, "VDRVCM"))[1][-1] == pytest.approx(common)
+    assert source(smooth, "BDRVp").split()[1:3] == ["drvsp", "drvcm"]
+    assert source(smooth, "RDRVp").split()[1:] == ["drvsp", "drvp", "50.0"]
+
+    t = np.arange(0.0, PATTERN_START + 41 * UI, 0.05 * PS)
+    p, n = pwl(source(lines, "VDRVp")), pwl(source(lines, "VDRVn"))
+    ramp = np.interp(t, *p) - np.interp(t, *n)
+    wave = b_source(source(smooth, "BDRVp"), t) - b_source(source(smooth, "BDRVn"), t)
+    middle = PATTERN_START + (np.arange(40) + 0.5) * UI
+    assert np.interp(middle, t, wave) == pytest.approx(np.interp(middle, t, ramp), abs=1e-9)
+    assert np.interp(PATTERN_START - 5 * PS, t, wave) == pytest.approx(0.0, abs=1e-12)
+    for sense in (+1, -1):
+        assert measure.crossings(t, wave, 0.0, sense) == pytest.approx(
+            measure.crossings(t, ramp, 0.0, sense), abs=0.05 * PS)
+
+    # the same 10 to 90% rise time as the 25 ps ramp
+    edge = t[(t > PATTERN_START + 5.5 * UI) & (t < PATTERN_START + 6.5 * UI)]
+    for trace in (ramp, wave):
+        rise = np.interp(edge, t, trace)
+        times = [measure.crossings(edge, rise, level, +1)[0] for level in (-0.64, 0.64)]
+        assert times[1] - times[0] == pytest.approx(0.8 * DRIVER_EDGE, abs=0.1 * PS)
+
+
 # -----------------------------------------------------------------------------
 # Clock
 # -----------------------------------------------------------------------------
@@ -101,6 +135,22 @@ def test_clock_rises_first_at_its_delay():
     assert falling[0] == pytest.approx(delay + 72.5 * PS, abs=0.1 * PS)
     assert source(lines, "VCKCM").split()[3] == "{vdd-0.4}"
     assert source(lines, "RCKp").split()[1:] == ["cksp", "ckinp", "50"]
+
+
+def test_smooth_clock_keeps_the_crossings_of_the_pulse():
+    delay = 5.53e-9
+    t = np.arange(0.0, delay + 1.5e-9, 0.05 * PS)
+    lines, smooth = decks.clock_source(delay), decks.smooth_clock_source(delay)
+    assert source(smooth, "VCKCM") == source(lines, "VCKCM")
+    assert source(smooth, "RCKn").split()[1:] == ["cksn", "ckinn", "50"]
+    p, n = pulse(source(lines, "VCKp"), t), pulse(source(lines, "VCKn"), t)
+    wave = b_source(source(smooth, "BCKp"), t)
+    assert wave == pytest.approx(-b_source(source(smooth, "BCKn"), t))
+    levels = np.interp([delay - 5 * PS, delay + 40 * PS, delay + 110 * PS], t, wave)
+    assert levels == pytest.approx([-0.3, 0.3, -0.3])
+    for sense in (+1, -1):
+        assert measure.crossings(t, wave, 0.0, sense) == pytest.approx(
+            measure.crossings(t, p - n, 0.0, sense), abs=0.05 * PS)
 
 
 # -----------------------------------------------------------------------------
@@ -190,15 +240,21 @@ def test_lane_deck_writes_the_integration_method(tmp_path):
     bits = prbs.prbs7(40)
     arguments = (corner, subcircuits, decks.Codes(), bits, 5.6e-9, 8e-9, {"xlane.ibdfe": 0.55}, 1.63,
                  {tmp_path / "lane.txt": ["v(padp)"]}, [7e-9])
-    assert decks.LANE_RUNS == (("gear", 5e-12), ("trap", 5e-12), ("trap", 4e-12))
+    assert decks.LANE_RUNS == (("trap", 5e-12, "smooth"), ("gear", 5e-12, "pwl"), ("trap", 4e-12, "pwl"))
     lines = decks.lane_deck(*arguments)
-    assert ".option method=gear" in lines and lines.index(".option method=gear") < lines.index(".control")
+    assert ".option method=trap" in lines and lines.index(".option method=trap") < lines.index(".control")
     assert any(line.startswith("tran ") and line.endswith(" 0 5p uic") for line in lines)
-    lines = decks.lane_deck(*arguments, run=("trap", 4e-12))
-    assert ".option method=trap" in lines
+    assert {"BDRVp", "BDRVn", "BCKp", "BCKn", "VDRVCM"} <= {line.split()[0] for line in lines}
+    assert not any(line.startswith(("VDRVp", "VCKp")) for line in lines)
+    decks.finish(lines)
+    lines = decks.lane_deck(*arguments, run=("gear", 5e-12, "pwl"))
+    assert ".option method=gear" in lines
+    assert {"VDRVp", "VDRVn", "VCKp", "VCKn"} <= {line.split()[0] for line in lines}
+    lines = decks.lane_deck(*arguments, run=("trap", 4e-12, "pwl"))
     assert any(line.startswith("tran ") and line.endswith(" 0 4p uic") for line in lines)
+    assert not any(line.startswith("B") for line in lines)
     with pytest.raises(SpiceError, match="not one of"):
-        decks.lane_deck(*arguments, run=("euler", 5e-12))
+        decks.lane_deck(*arguments, run=("euler", 5e-12, "pwl"))
 
 
 def test_offset_register_is_sign_and_magnitude():

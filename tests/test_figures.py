@@ -735,15 +735,15 @@ def test_a_lane_that_stops_on_its_time_step_is_repeated_by_the_next_run(monkeypa
     (_, _, _, _, _, run, stopped), runs = lane_run_with(
         monkeypatch, tmp_path, ["ngspice failed: Timestep too small; time = 9.1e-09",
                                 "ngspice failed: Timestep too small; time = 2.3e-08"])
-    assert runs == ["gear 5p", "trap 5p", "trap 4p"] and run == ("trap", 4e-12)
-    assert [tried for tried, _, _ in stopped] == [("gear", 5e-12), ("trap", 5e-12)]
-    assert (tmp_path / "lane" / "lane_run0.log").read_text() == "gear"
-    assert (tmp_path / "lane" / "lane_run1.log").read_text() == "trap"
+    assert runs == ["trap 5p", "gear 5p", "trap 4p"] and run == ("trap", 4e-12, "pwl")
+    assert [tried for tried, _, _ in stopped] == [("trap", 5e-12, "smooth"), ("gear", 5e-12, "pwl")]
+    assert (tmp_path / "lane" / "lane_run0.log").read_text() == "trap"
+    assert (tmp_path / "lane" / "lane_run1.log").read_text() == "gear"
 
 
 def test_a_lane_that_runs_through_is_integrated_once(monkeypatch, tmp_path):
     (_, _, _, _, _, run, stopped), runs = lane_run_with(monkeypatch, tmp_path, [])
-    assert runs == ["gear 5p"] and run == ("gear", 5e-12) and stopped == []
+    assert runs == ["trap 5p"] and run == ("trap", 5e-12, "smooth") and stopped == []
 
 
 def test_a_lane_stopped_by_another_error_or_at_every_run_fails(monkeypatch, tmp_path):
