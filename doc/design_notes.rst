@@ -1293,7 +1293,7 @@ The instant of the failure does not depend on selft, and selft=0 on one device m
    * - x_ff_hot_low, trapezoidal steps of at most 5 ps
      - Stopped at 5.74 ns.
 
-The failure follows the step sequence alone: with the same sequence it strikes at the same instant whatever the solver, the snapshots or the breakpoint merging, and any change of the sequence moves it. Its cause was not found. The lane therefore integrates by gear with a 5 ps largest step, and a run that stops on its time step is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps. The lane prints which run it kept (lane_run 0, 1 or 2) and the CPU of the runs that stopped. Gear is about 22% dearer than trapezoidal steps (known-traps, section 6). On the landed core gear gave the tt, ss_hot and ss_cold lanes and trapezoidal steps of at most 4 ps the ff_cold lane. x_ff_hot_low stops with every run tried and stays on the pending list.
+The failure follows the step sequence alone: with the same sequence it strikes at the same instant whatever the solver, the snapshots or the breakpoint merging, and any change of the sequence moves it. Its cause was not found. The lane therefore integrates by gear with a 5 ps largest step, and a run that stops on its time step is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps. The lane prints which run it kept (lane_run 0, 1 or 2) and the CPU of the runs that stopped. Gear is about 22% dearer than trapezoidal steps (known-traps, section 6). On the landed core gear gave the tt, ss_hot and ss_cold lanes and trapezoidal steps of at most 4 ps the ff_cold lane. x_ff_hot_low stops with every run tried and stays on the pending list. Section 8.9 changes the order of the runs, and with it the x_ff_hot_low lane runs through.
 
 The lanes of attempt 5 are given in the following table (lane bench, schematic, before the offset DACs and the sampler change).
 
@@ -1727,3 +1727,188 @@ Where the tt lane's CPU goes was found by removing one group of blocks at a time
 The CI run of commit 3f41ed2 (eight cores, shared with an earlier CI run of the same design for its first 30 minutes) spent about 11,900 CPU s, given by run in the README. The lane transients took 2.03 to 2.55 CPU s a bit by gear, and the ff_cold lane 1,187 CPU s more in its two runs that ended early. That run's lane printed the message of a run that ended early, whose ngspice text signoff reads as a failed run, so its ff_cold rows had no figure. The lane now prints only the instant at which such a run ended.
 
 No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
+
+8.9 Lane sources and cost
+-------------------------
+
+The lane deck can write its bench driver and bench clock as B sources of time, which set no breakpoints. Each edge is a raised cosine centred on the midpoint of the linear ramp it replaces and 1.355 times as long (33.9 ps for the driver's 25 ps ramp, 27.1 ps for the clock's 20 ps ramp), so that it keeps the ramp's 10 to 90% rise time of 20 and 16 ps. The levels, the 50% crossings, the clock period and the bit timing are those of the PWL and PULSE sources, and the clock's phase is folded by floor() in the middle of its low level, where the wave is flat. The driver's common level is a PWL source of its own (VDRVCM) that ramps with VCC, and the two differential B sources sit on it, so that a change of the common-mode start touches that element alone. The release deck and the block decks keep their PWL and PULSE sources. These are bench elements, and no block left the deck.
+
+The sources were first checked on scratch decks (not sign-off decks, schematic, 2026-12-21). Driven into resistors, the B sources crossed zero within 0.001 ps of the PWL and PULSE sources, gave the same level at every bit centre and carried 0.5% less power near 8 GHz. Driving the channel into 50 ohm and 200 fF a side (trapezoidal steps of at most 0.5 ps, samples from 9 to 30.5 ns) they gave a main cursor of 143.86 mV at the pads against 143.96 mV with the PWL driver, so the edge shape itself moves the pulse by less than 0.1%. On the same deck gear with a 5 ps largest step lowered the main cursor by 0.33 mV with the PWL driver and by 0.70 mV with the B sources, because without the driver's breakpoints gear's steps sit at the largest step.
+
+The committed design's figures below are those of the CI run of 2026-12-21 (lane bench, schematic). Its lane decks are those of this design. The PWL deck written at tt is the CI run's deck line for line but for the method, and the committed lane rerun at ss_cold gave the CI run's figures to the last digit. Every run below is `signoff sim signoff/lane.toml lane --corner C` on the schematic, 2026-12-21, on a host shared with other simulations, with the committed figure in parentheses. The CI run's host was slower, and the committed ss_cold lane took 1.520 CPU s a bit in a rerun against 2.547 s in the CI run, so CPU figures are compared only between runs made side by side or through block_cpu_s, the CPU of the same training runs in each bench.
+
+B sources under gear integration with a 5 ps largest step (attempt 1) gave the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gear run with B sources
+     - stopped at 11.122 ns
+     - ran through
+     - ran through
+     - stopped at 20.497 ns
+   * - errors, bits
+     -
+     - 0, 278 (0, 278)
+     - 0, 334 (0, 334)
+     -
+   * - eye_height_mv
+     -
+     - 273.77 (281.96)
+     - 255.51 (264.41)
+     -
+   * - model_error_pct
+     -
+     - 10.56 (7.35)
+     - 14.30 (10.46)
+     -
+   * - lane_main_mv
+     -
+     - 179.14 (181.40)
+     - 170.81 (173.05)
+     -
+   * - lane_pre_mv, lane_h1_residue_mv
+     -
+     - 16.36, 6.89 (15.33, 5.52)
+     - 12.21, 9.38 (11.20, 8.02)
+     -
+   * - error_wrong, error_compared
+     -
+     - 0, 30 (0, 29)
+     - 0, 34 (0, 34)
+     -
+   * - energy_pj
+     -
+     - 10.923 (10.929)
+     - 10.899 (10.904)
+     -
+   * - vce_max_v, thin_vmax_v
+     -
+     - 1.261, 1.248 (1.259, 1.250)
+     - 1.244, 1.288 (1.242, 1.288)
+     -
+   * - largest change of a drift_ figure (mV)
+     -
+     - 0.017
+     - 0.012
+     -
+   * - cpu_s_per_bit, block_cpu_s
+     -
+     - 1.005, 166 (2.033, 259)
+     - 1.138, 130 (2.547, 213)
+     -
+
+Both stops were on "The temperature limiting function received NaN" and then too small a time step at xdmxr.xla3.xqc2, as in section 8.2. The ff_cold gear run now ends at 20.497 ns instead of 9.118 ns, so ff_cold still does not run through on gear. At tt the lane then repeated the run by trapezoidal steps of at most 5 ps with the PWL sources, which stopped at 12.247 ns at the same device, and by trapezoidal steps of at most 4 ps, which ran through (lane_run 2, earlier_runs_cpu_s 460.1). The ff_cold bench was stopped after its gear run, because its later runs are the committed design's.
+
+Where they ran through, the B sources under gear cut the CPU a bit by about a quarter (0.77 and 0.73 of the committed run once scaled by block_cpu_s), but they lowered the main cursor by 2.26 and 2.24 mV, raised the first pre-cursor and the h1 residue by 1.0 to 1.4 mV and closed the eye by 8.2 and 8.9 mV, the same shift at both corners. The shift is gear's numerical damping at its 5 ps step, which the PWL and PULSE breakpoints had held off by keeping the steps near 2.7 ps. The tt deck integrated by trapezoidal steps of at most 4 ps gave a main cursor 1.33 mV above gear's and an eye 5.9 mV wider (the tt column of the following table), so gear with B sources lies about 3.5 mV below trapezoidal integration in a cursor fitted over about 300 samples, far beyond the 0.8 mV spread of a single summer sample between step sizes (known-traps, section 6). Attempt 1 was not kept. Its saving comes from the larger steps. A gear step small enough to keep the figures is estimated at about 3 ps from this shift, which would take about as many time points as the PWL sources do, and it was not run.
+
+B sources under trapezoidal steps of at most 5 ps (attempt 2) have no such damping. They gave the figures of the following table, beside the tt deck integrated by trapezoidal steps of at most 4 ps with the PWL sources (the committed third run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt, trapezoidal 4 ps, PWL
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - trapezoidal run with B sources
+     - stopped at 8.7475 ns
+     - stopped at 5.6175 ns
+     - ran through
+     - ran through
+   * - errors, bits
+     - 0, 334 (0, 334)
+     -
+     - 0, 334 (0, 334)
+     - 0, 326 (0, 326)
+   * - eye_height_mv
+     - 348.66 (342.71)
+     -
+     - 266.93 (264.41)
+     - 390.38 (394.36)
+   * - model_error_pct
+     - 6.08 (7.92)
+     -
+     - 9.42 (10.46)
+     - 4.84 (3.78)
+   * - lane_main_mv
+     - 209.23 (207.90)
+     -
+     - 173.60 (173.05)
+     - 224.08 (225.10)
+   * - lane_pre_mv, lane_h1_residue_mv
+     - 13.09, 3.13 (14.13, 4.04)
+     -
+     - 10.86, 7.37 (11.20, 8.02)
+     - 11.89, -0.35 (11.21, -0.81)
+   * - error_wrong, error_compared
+     - 0, 29 (0, 30)
+     -
+     - 0, 34 (0, 34)
+     - 0, 33 (0, 32)
+   * - energy_pj
+     - 12.039 (12.044)
+     -
+     - 10.902 (10.904)
+     - 13.330 (13.329)
+   * - vce_max_v, thin_vmax_v
+     - 1.190, 1.316 (1.195, 1.316)
+     -
+     - 1.240, 1.288 (1.242, 1.288)
+     - 1.199, 1.386 (1.200, 1.386)
+   * - largest change of a drift_ figure (mV)
+     - 0.022
+     -
+     - 0.016
+     - 0.002
+   * - cpu_s_per_bit, block_cpu_s
+     - 1.493, 109 (2.187, 175)
+     -
+     - 1.146, 114 (2.547, 213)
+     - 1.178, 109 (2.501, 201)
+
+The committed ff_cold figures come from its trapezoidal run of at most 4 ps, after 1,187 CPU s in its two runs that ended early, and the others from gear. The B sources under trapezoidal steps stay within the spread of the two integrations that the committed lane already mixes. Against gear the main cursor moved by +0.55 mV at ss_cold, and against trapezoidal steps of at most 4 ps by -1.02 mV at ff_cold. Energy moved by at most 0.005 pJ/bit, vce_max_v by at most 0.005 V, thin_vmax_v by at most 0.0002 V and every drift_ figure by at most 0.022 mV. A second ss_cold run gave the same figures to the last digit at 1.074 CPU s a bit, and the committed ss_cold lane run beside it took 1.520 CPU s a bit with the same block_cpu_s (112.9 and 111.2 s), so the B sources under trapezoidal steps cost 29% less CPU a bit. ff_cold now runs through on its first run.
+
+The stops at ss_hot and tt are the failure of section 8.2, at the same device. The tt stop at 8.7475 ns lies within 1.4 ps of the 8.7461 ns at which trapezoidal steps with the PWL sources stopped the tt lane of section 8.2 on an earlier core, although the landed core's PWL deck under trapezoidal steps stopped at 12.247 ns. The npn13G2 snapshots of the tt run that went through (trapezoidal steps of at most 4 ps) show that latch in the same state at all nine instants from 7.0 to 30.9 ns, and the cause is still not found.
+
+The lane now tries trapezoidal steps of at most 5 ps with B sources first, then gear with a 5 ps largest step and the PWL and PULSE sources, then trapezoidal steps of at most 4 ps with the PWL and PULSE sources (lairrx/decks.py, LANE_RUNS). Gear takes only the PWL and PULSE sources, for the damping above. Trapezoidal steps of at most 5 ps with the PWL and PULSE sources were dropped from the order, because on the landed core they ran no lane through (tt 12.247 ns, ff_cold 22.86 ns and x_ff_hot_low 5.74 ns). The lane prints which run it kept and, for each run, its method, largest step and source form.
+
+Switching the order brought out a failure of the repeat. A run that stops before the first snapshot instant (7.0 ns) ends inside the first tran command, and ngspice then prints "simulation(s) aborted" as well. The runner reported that line rather than the time step, so the lane did not take it for a stop on the time step and failed without repeating it. This was met on the x_ff_hot_low lane (trapezoidal steps with B sources, stopped at 5.6025 ns), and the ss_hot lane would have failed the same way at 5.6175 ns. Under the committed order the trapezoidal 5 ps run at x_ff_hot_low, which stopped at 5.74 ns, would likewise have ended that lane before its 4 ps run. The runner now searches for "Timestep too small" ahead of the abort, and a unit test holds that order.
+
+With the runner mended, the new order was run at tt and ss_hot. At both the first run stopped (tt at 8.747 ns after 142.0 CPU s, ss_hot at 5.617 ns after 90.1 CPU s) and gear with the PWL and PULSE sources then ran through with every figure equal to the CI run's to the last digit (lane_run 1, 1.377 and 1.347 CPU s a bit). ss_cold and ff_cold run through on the first run, as above. On the decks of this design the order therefore changes no tt or ss_hot figure and moves the ss_cold and ff_cold figures within the spread of the two integrations, as the second table gives.
+
+Scaled to the CI run's host by the ratio of each corner's gear run to the CI run's, the lane transients of a CI run would take about 1,310 CPU s at tt, 1,140 at ss_hot, 890 at ss_cold and 930 at ff_cold, about 4,300 CPU s against 5,783 (4,596 in the four kept runs and 1,187 in the ff_cold runs that ended early). The saving of about 1,500 CPU s is about 13 minutes on two cores, which brings the two-core estimate of the README, section 2.3, from 106 minutes (about 112 with the dfe bench's error checks at the nominal corners) to about 93 (about 99). This is an estimate from single bench runs, not a CI run. Because the stop follows the step sequence, any change of the lane deck draws again which corners stop on which run, a change of the driver's common-mode start included, so the saving holds for the decks of this design and must be checked after such a change.
+
+The x_ff_hot_low lane, which stopped on every run before, was run with the new order and the mended runner on a scratch configuration that adds that corner (ff, 105 C, 2.375 and 1.14 V, all bcs). Its first run stopped at 5.603 ns and its gear run at 7.365 ns, the committed gear run's instant, both at xdmxr.xla3.xqc2, and its trapezoidal run of at most 4 ps ran through (lane_run 2, 1.590 CPU s a bit, earlier_runs_cpu_s 229.7). It met every lane row, as the following table gives (lane bench, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - x_ff_hot_low
+   * - errors, bits
+     - 0, 326
+   * - eye_height_mv, model_error_pct
+     - 333.51, 6.80
+   * - lane and model main cursor (mV)
+     - 192.88, 202.11
+   * - error_wrong, error_compared
+     - 0, 30
+   * - error_flop_edges, error_line_edges
+     - 6, 0
+   * - energy (pJ/bit), vce_max_v, thin_vmax_v
+     - 11.53, 1.111, 1.248
+   * - held_drift_max_mv, drift_pad_common_mv
+     - 3.01, 28.54
+   * - TRIM, H1 and DLEV codes
+     - 16, 39, 37
+
+What was not done: no CI run was made with the new order, the B sources were not tried in the release deck or the block decks, gear with B sources at a step below 5 ps was not run, and the cause of the NaN was not found. The clock bench at x_ff_hot_low, which stops at 14.08 ns, was not rerun.

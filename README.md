@@ -86,7 +86,7 @@ The lane bench first runs everything that the train bench runs at its corner, be
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
 
-The lane transient is integrated by gear with a 5 ps largest step. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps, because that failure follows the step sequence alone (design notes, section 8.2). The lane prints the run it kept (lane_run) and the CPU of any run that stopped.
+The lane transient is first integrated by trapezoidal steps of at most 5 ps, with the bench driver and clock written as B sources of time whose raised-cosine edges keep the levels, crossings and 10 to 90% rise times of the PWL and PULSE sources but set no breakpoints. Where it runs through it costs 29% less CPU a bit than gear with the PWL and PULSE sources. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by gear with a 5 ps largest step and then by trapezoidal steps of at most 4 ps, both with the PWL and PULSE sources, because that failure follows the step sequence (design notes, sections 8.2 and 8.9). Gear never takes the B sources, because without their breakpoints its 5 ps steps lower the summer output's main cursor by about 1.3%. The lane prints the run it kept (lane_run) and the CPU of any run that stopped. The CI run of section 2 was made with the earlier order, gear first.
 
 The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 31 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
 
@@ -142,7 +142,7 @@ The core made final costs more. The CI run of commit 3f41ed2 named at the head o
 | dfe bench, four corners and 12 samples | 16 | 3,472 (wall) |
 | total, with the ctle, logic and reset benches and their faults | | about 11,900 |
 
-Signoff's spec checks took 47.4 minutes and its fault checks 3.0 minutes. On two cores, at about 112 CPU s a minute, this is about 106 minutes, beyond the plan of 100 minutes and within CI's 120. The run's dfe bench skipped its error checks and split ramps at the nominal corners, which the deck as committed runs, and these add about 150 s a corner. The decks that hold the core take far more than 10% over commit 611e889 (pending, core_deck_cpu), and no cut of the lane's cost per bit was kept (design notes, section 8.7). The specification's aim of 30 minutes stands on the pending list (ci_time).
+Signoff's spec checks took 47.4 minutes and its fault checks 3.0 minutes. On two cores, at about 112 CPU s a minute, this is about 106 minutes, beyond the plan of 100 minutes and within CI's 120. The run's dfe bench skipped its error checks and split ramps at the nominal corners, which the deck as committed runs, and these add about 150 s a corner. The decks that hold the core take far more than 10% over commit 611e889 (pending, core_deck_cpu). After that run the lane's first run became trapezoidal steps with B sources (section 2.1). On the decks of this design it runs the ss_cold and ff_cold lanes through, with no ff_cold run ending early, and stops the tt and ss_hot lanes within 9 ns, which gear then runs through with the CI run's figures. Scaled to this run's host, the four lane benches' transients would take about 4,300 CPU s against 5,783, which brings the two-core estimate to about 93 to 99 minutes (design notes, section 8.9). That figure is an estimate from single bench runs of 2026-12-21, and no CI run was made with the new order. The specification's aim of 30 minutes stands on the pending list (ci_time).
 
 ## 3 Set-up
 
