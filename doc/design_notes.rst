@@ -1793,7 +1793,7 @@ B sources under gear integration with a 5 ps largest step (attempt 1) gave the f
      - 1.261, 1.248 (1.259, 1.250)
      - 1.244, 1.288 (1.242, 1.288)
      -
-   * - largest change of a drift_ figure (mV)
+   * - largest change of a drift figure (mV)
      -
      - 0.017
      - 0.012
@@ -1864,7 +1864,7 @@ B sources under trapezoidal steps of at most 5 ps (attempt 2) have no such dampi
      -
      - 1.240, 1.288 (1.242, 1.288)
      - 1.199, 1.386 (1.200, 1.386)
-   * - largest change of a drift_ figure (mV)
+   * - largest change of a drift figure (mV)
      - 0.022
      -
      - 0.016
@@ -1875,7 +1875,7 @@ B sources under trapezoidal steps of at most 5 ps (attempt 2) have no such dampi
      - 1.146, 114 (2.547, 213)
      - 1.178, 109 (2.501, 201)
 
-The committed ff_cold figures come from its trapezoidal run of at most 4 ps, after 1,187 CPU s in its two runs that ended early, and the others from gear. The B sources under trapezoidal steps stay within the spread of the two integrations that the committed lane already mixes. Against gear the main cursor moved by +0.55 mV at ss_cold, and against trapezoidal steps of at most 4 ps by -1.02 mV at ff_cold. Energy moved by at most 0.005 pJ/bit, vce_max_v by at most 0.005 V, thin_vmax_v by at most 0.0002 V and every drift_ figure by at most 0.022 mV. A second ss_cold run gave the same figures to the last digit at 1.074 CPU s a bit, and the committed ss_cold lane run beside it took 1.520 CPU s a bit with the same block_cpu_s (112.9 and 111.2 s), so the B sources under trapezoidal steps cost 29% less CPU a bit. ff_cold now runs through on its first run.
+The committed ff_cold figures come from its trapezoidal run of at most 4 ps, after 1,187 CPU s in its two runs that ended early, and the others from gear. The B sources under trapezoidal steps stay within the spread of the two integrations that the committed lane already mixes. Against gear the main cursor moved by +0.55 mV at ss_cold, and against trapezoidal steps of at most 4 ps by -1.02 mV at ff_cold. Energy moved by at most 0.005 pJ/bit, vce_max_v by at most 0.005 V, thin_vmax_v by at most 0.0002 V and every drift figure by at most 0.022 mV. A second ss_cold run gave the same figures to the last digit at 1.074 CPU s a bit, and the committed ss_cold lane run beside it took 1.520 CPU s a bit with the same block_cpu_s (112.9 and 111.2 s), so the B sources under trapezoidal steps cost 29% less CPU a bit. ff_cold now runs through on its first run.
 
 The stops at ss_hot and tt are the failure of section 8.2, at the same device. The tt stop at 8.7475 ns lies within 1.4 ps of the 8.7461 ns at which trapezoidal steps with the PWL sources stopped the tt lane of section 8.2 on an earlier core, although the landed core's PWL deck under trapezoidal steps stopped at 12.247 ns. The npn13G2 snapshots of the tt run that went through (trapezoidal steps of at most 4 ps) show that latch in the same state at all nine instants from 7.0 to 30.9 ns, and the cause is still not found.
 
