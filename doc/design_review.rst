@@ -264,17 +264,17 @@ The work on the error path and offset calibration (the landed logic, firmware an
    * - C3
      - The rebuilt error path's tt lane stopped on too small a time step at the error demux's last latch after the self-heating NaN.
      - serious
-     - selft=0 on the failing instances and their partners moved the failure to the next device of the latch at the same instant, and the instant follows the step sequence alone, so selft=0 is not kept. The lane integrates by gear and repeats a run that ends early by trapezoidal steps of at most 5 ps and then 4 ps, which ran the four corners through. x_ff_hot_low stops with every run tried (design notes, section 8.2).
-     - The lane at the four corners. x_ff_hot_low, pending (crossed_corners, lane_integration).
+     - selft=0 on the failing instances and their partners moved the failure to the next device of the latch at the same instant, and the instant follows the step sequence alone, so selft=0 is not kept. The lane's first run takes trapezoidal steps of at most 5 ps on B-source driver and clock, and a run that ends early is repeated by gear and then by trapezoidal steps of at most 4 ps on the PWL and PULSE sources, which ran the four corners and x_ff_hot_low through (design notes, sections 8.2 and 8.9).
+     - The lane at the four corners. x_ff_hot_low on a scratch configuration with that corner, and the clock bench there, pending (crossed_corners, lane_integration).
    * - C4
      - The DAC cascode gate VC moved with the data by 50 mV peak to peak over a tt lane's compared window, and its word mean by up to 6.1 mV.
      - moderate
-     - 8 pF of MIM on VC, 1 pF on VCL, 2 pF on VBL and 1 pF on NPC, each to its own rail, with the DLEV bias chain held through the start. VC drifted 0.008 mV at tt and 0.110 mV at ss_hot with 0.20 and 0.31 mV of ripple. The offset DACs' bias nodes are not decoupled (pending).
+     - 8 pF of MIM on VC, 1 pF on VCL, 2 pF on VBL and 1 pF on NPC, each to its own rail, with the DLEV bias chain held through the start. VC drifted 0.008 mV at tt and 0.110 mV at ss_hot with 0.20 and 0.31 mV of ripple. The offset DACs' VRO, VRR and VHO carry 2 pF each and are held with their whole bias loop and sign gates, and drifted 0.036 to 0.42 mV with 0.05 to 0.52 mV of ripple at tt and ss_hot (design notes, section 8.10). The sign gates at VH drift 9 to 13 mV behind their 200 kohm (pending, held_net_drift).
      - The lane's printed drift and ripple of each decoupled node.
    * - C5
      - The error decision's memory split reached 10.2 mV at tt once the error DAC's long units loaded its stage.
      - moderate
-     - The samplers' loads are 100 ohm at 3 mA, and the error DAC's cells are short units behind one steering cascode on each output. The dfe bench gave error splits of 0.96 mV at tt and 2.42 mV at ss_hot. The samplers' change widened latch_offset to 6.39 mV at three sigma, which is pending.
+     - The samplers' loads are 100 ohm at 3 mA, and the error DAC's cells are short units behind one steering cascode on each output. The samplers' change widened latch_offset to 6.39 mV at three sigma, so their data pair is now twelve Nx=1 instances a side, and latch_offset is met at -4.05 to +4.75 mV. The dfe bench gave error splits of 1.49 mV at tt and 3.52 mV at ss_hot (design notes, section 8.8).
      - split_error_mv on the dfe bench at every corner; decision_offset_error, pending.
    * - C6
      - The dfe bench loaded the data and error flops with a stand-in pair, not the first demux latches.
@@ -304,12 +304,12 @@ Revision 5 was read by a reviewer who had no part in it, hunting faults at limit
    * - Q1
      - The decision_offset rows take each sample's threshold farthest from zero, so the 12 figures fall near plus and minus (residual + split/2), and an 8 mV split bound would give about 10 mV at three sigma.
      - serious
-     - The samplers' memory split was cut to 0.68, 0.08 and 1.00 mV (even, odd, error) at tt and 2.45 mV or less at ss_hot. Over the 12 tt samples the splits were 1.48, 2.43 and 4.38 mV at the mean plus three sigma, the error one set by one sample whose thresholds lie apart from the even ones (design notes, section 8.4).
+     - The samplers' memory split was cut to 0.68, 0.08 and 1.00 mV (even, odd, error) at tt and 2.45 mV or less at ss_hot. Over the 12 tt samples the splits were 1.48, 2.43 and 4.38 mV at the mean plus three sigma, the error one set by one sample whose thresholds lie apart from the even ones (design notes, section 8.4). The twelve-device data pair that restored latch_offset raised the splits to 1.49, 1.52 and 1.49 mV at tt and at most 4.29 mV at ss_hot (dfe bench, schematic, design notes, section 8.8), and the 12-sample figures were not taken again.
      - split_even_mv, split_odd_mv and split_error_mv on the dfe bench; the decision_offset rows, pending.
    * - Q2
      - The draft's CPU allowances add about 3,900 CPU s to the measured 8,980, about 113 minutes of two cores.
      - serious
-     - The allowances are held against the CI run pinned to two cores. No cut of the lane's cost per bit was kept (design notes, section 8.7).
+     - The allowances are held against the CI run pinned to two cores. The lane's first run takes trapezoidal steps on B-source driver and clock, 29% less CPU a bit where it runs through, and the samplers' smaller device count cut the dfe bench's nominal run by about 31% (design notes, sections 8.8 and 8.9).
      - The CI run pinned to two cores, recorded in the README.
    * - Q3
      - After a reset or a retry the far end may already send PRBS7, and the walk stores codes with no offset in them.
