@@ -1727,3 +1727,131 @@ Where the tt lane's CPU goes was found by removing one group of blocks at a time
 The CI run of commit 3f41ed2 (eight cores, shared with an earlier CI run of the same design for its first 30 minutes) spent about 11,900 CPU s, given by run in the README. The lane transients took 2.03 to 2.55 CPU s a bit by gear, and the ff_cold lane 1,187 CPU s more in its two runs that ended early. That run's lane printed the message of a run that ended early, whose ngspice text signoff reads as a failed run, so its ff_cold rows had no figure. The lane now prints only the instant at which such a run ended.
 
 No cut of the lane was kept. Driver and clock written as B sources of time, which set no breakpoints, cut about 30% of the Newton iterations where data runs and changed every figure of the 209c963 lane by less than its numerical spread (summer samples 0.79 mV rms, instants 0.10 ps, eye 359.41 against 355.39 mV, energy 11.4648 against 11.4649 pJ/bit over the window to 29.67 ns), but with trapezoidal steps they stopped the lane on the self-heating NaN (section 8.2). With damping they compressed the summer samples. Cutting the saved vectors from about 290 to 2 changed neither the iterations nor the CPU. B sources under gear integration were not tried. They are the first cut to try, because gear does not need the restarts at the sources' corners.
+
+8.11 Pad common mode
+--------------------
+
+The lane's pattern now starts at 11.5 ns at the driver instead of 3.5 ns, and the run ends at 39 ns instead of 31 ns, so the compared window (16.23 to 38.98 ns at tt) begins two words later and holds the same bits. The start aids and their instants are unchanged, and every one of them is off before data reaches the pads, now at about 15.1 ns. The driver's common level still ramps to VTERM with VCC over 2 ns, and the channel starts at 0 V. The first npn13G2 snapshot stays at 7.0 ns, and the later snapshots keep their place relative to the data (from 5 ns after the pattern start).
+
+While VCC and VTERM ramp, the pads rise and launch a wave of about half of VTERM into the empty channel. The coupling capacitors hold their voltage for about 10 us (100 nF behind 100 ohm), so the far end of the host section follows the pads. The four lossy cells of the host section sit at the driver's end. Their shunt dielectric branches (1.48 kohm and 1.03 pF in each) charge with a time constant of about 1.5 ns, and their series resistance at DC (about 5.6 ohm) lies above the driver's 50 ohm. The pads' wave therefore returns from the driver's end with a reflection that reaches the pads from about 7.5 ns and still rises for several ns, and the driver's own step is slowed by the same branches. VTERM follows the pads, whose legs load it. On a deck of the channel alone, with 50 ohm at both ends and the pads' side driven by an ideal VTERM ramp (0 to 1.63 V in 2 ns), the pads' common mode drifted by 18.40 mV over the old window. At 8.23 ns the pads' own wave was 29 mV short of its settled level there and the driver's 7 mV (scratch deck, linear channel, ngspice, 2026-12-21).
+
+The channel cannot be started charged. A coupling capacitor keeps its starting voltage through the run, so with the pads at 0 V at the start the host section must start at 0 V too, or the difference stays across the capacitor and offsets the pads (a host section started at 1.63 V would leave the pads near 0.8 V). The pads' side cannot start at its level either, because pads at 1.6 V with VCC at 0 V forward-bias the CTLE input junctions and the ESD diodes (section 8.6). Every start therefore launches the pads' wave while VTERM ramps, and its reflection leaves the driver's end after the pattern has started. A driver common-mode waveform that cancels it would have to run under the data, so it would be a start aid still on when data reaches the pads, and it was not built.
+
+The attempts were made on two scratch decks. The linear deck is the channel alone as described above. The lane-start deck is of the release deck's kind: the bias block, term, every held net's input network and the hold switches at the final release levels of the committed lane run, the CTLE (GHF 11, GLF 7) with its output wire loads, both rx_pad cells with the pads' wire loads, the channel and the bench driver at its mid level, run to 42 ns. Each drift in the following table is the lane's figure (word means over the window 8.23 to 30.98 ns, or that window moved later where stated), and every run is a scratch run of 2026-12-21, schematic where the lane-start deck was used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 42
+
+   * - #
+     - Change
+     - Pad common-mode drift (mV)
+   * - 0
+     - None, lane-start deck at tt and ss_hot.
+     - 30.71 and 33.91 (the lane: 28.37 and 31.30).
+   * - 0
+     - None, linear deck.
+     - 18.40.
+   * - 1
+     - Dielectric branches of the host section started at 1.63 V by .ic (linear deck, p side).
+     - 15.87.
+   * - 2
+     - Driver's open-circuit common level 3.26 V until 1.5, 2.0, 2.5 and 3.3 ns, then 1.63 V (linear deck).
+     - 14.72, 13.33, 11.38 and 6.35, with the pads at 2.30 V from 5 to 7 ns.
+   * - 3
+     - Driver's common level 2.5 V until 3.3 ns, and 4.0 V until 2.0 ns (linear deck).
+     - 11.24 and 11.64.
+   * - 4
+     - Common-mode current into both pads from 2.5 to 7 ns, 19 points fitted by least squares (linear deck).
+     - 6.47 at best, with currents of several hundred mA. Not practical.
+   * - 5
+     - Driver resistance 44.4 ohm, which matches the host section at DC (linear deck, a diagnostic, because it changes the data path).
+     - 10.65.
+   * - 6
+     - Driver's common level held the driver's end at 1.63 V while the pads' wave arrived (3.26 V to 3.2 ns, falling to 1.63 V at 5.2 ns), window 2 ns later (linear deck).
+     - 1.28, with the pads at 2.35 V from 3 to 8 ns. Not built, because the pads would sit 0.7 V above VTERM while the bias nets are released, and the pattern would still have to start later.
+   * - 7
+     - Window later by 3, 4, 5, 6, 7 and 8 ns, lane-start deck at tt.
+     - 10.98, 7.24, 4.63, 2.93, 1.85 and 1.19. IBTERM 0.94 to 0.43, IBCTLE 0.74 to 0.16.
+   * - 8
+     - The same at ss_hot.
+     - 13.82, 9.49, 6.27, 4.09, 2.67 and 1.78. IBTERM 1.64 to 0.77, IBCTLE 1.18 to 0.28.
+
+A shift of 8 ns (128 UI, two words) was kept, because 6 ns left only 0.9 mV of margin at ss_hot on the scratch deck and a whole number of words keeps every bit in its place in the words. A shift of 5 to 6 ns would have met 5 mV at tt alone.
+
+The lane with the later pattern gave the figures of the following table beside the committed lane's, both run on the same host on the same day (`signoff sim signoff/lane.toml lane --corner C`, schematic, 2026-12-21). The training and its codes are unchanged. Of the figures not in the table, the capture flops' setup and hold at tt moved by 0.7 and 0.8 ps (281.51 to 282.21 ps, 210.31 to 209.46 ps), lane_pre_mv at tt by 1.05 mV (14.13 to 13.08 mV), the demux setup and hold times by at most 0.16 ps and pad_mean_mv by 0.007 mV, and the drift of every other held net fell or stayed within 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, pattern 8 ns later
+     - ss_hot, before
+     - ss_hot, pattern 8 ns later
+   * - drift_pad_common_mv
+     - 28.37
+     - 0.90
+     - 31.30
+     - 1.46
+   * - drift_ibterm_mv, drift_ibctle_mv
+     - 1.48, 1.92
+     - 0.45, 0.15
+     - 2.75, 2.86
+     - 0.87, 0.27
+   * - drift_ibdfe_mv, drift_npc_mv, drift_vcl_mv, drift_vbl_mv
+     - 0.17, 0.62, 0.51, 0.11
+     - 0.14, 0.19, 0.25, 0.08
+     - 0.59, 0.92, 1.30, 0.73
+     - 0.24, 0.81, 0.20, 0.14
+   * - ripple_vcl_mv, ripple_vbl_mv
+     - 5.29, 0.62
+     - 5.34, 0.59
+     - 5.89, 1.35
+     - 4.45, 0.64
+   * - errors, bits
+     - 0, 334
+     - 0, 334
+     - 0, 278
+     - 0, 278
+   * - eye_height_mv, model_error_pct
+     - 342.71, 7.92
+     - 348.22, 6.21
+     - 281.96, 7.35
+     - 281.90, 7.37
+   * - lane_main_mv, lane_h1_residue_mv, lane_h1_start_mv
+     - 207.90, 4.04, 1.34
+     - 208.58, 2.77, 0.42
+     - 181.40, 5.52, 2.18
+     - 180.63, 4.81, 0.53
+   * - error_wrong, error_compared, error_flop_edges
+     - 0, 30, 22
+     - 0, 29, 20
+     - 0, 29, 30
+     - 0, 29, 28
+   * - demux_error_setup_ps
+     - 61.02
+     - 73.87
+     - 57.39
+     - 61.18
+   * - energy_pj, vce_max_v, thin_vmax_v
+     - 12.04, 1.195, 1.3160
+     - 12.01, 1.190, 1.3162
+     - 10.93, 1.259, 1.2502
+     - 10.91, 1.261, 1.2502
+   * - lane_run, earlier_runs_cpu_s
+     - 0, 0
+     - 2, 980
+     - 0, 0
+     - 0, 0
+   * - cpu_s_per_bit, lane transient CPU (s)
+     - 1.466, 727
+     - 1.469, 917
+     - 1.299, 644
+     - 1.294, 807
+
+word_latency_bits rose by exactly 128 (98 to 226 at tt, 90 to 218 at ss_hot), because it counts from the first captured word, which the clock frames from 5.5 ns in both runs. error_flop_edges and the error setup time are taken on the edges that occur, and their changes follow the two edges fewer. The eye at tt widened by 5.5 mV and the h1 residue and h1 start figures fell at both corners. Their cause was not traced further, and the likely one is the CTLE input's common mode, which no longer moves through the window.
+
+The later pattern costs 128 more bits of transient, about 26% of each lane run (the lane prints cpu_s_per_bit over the whole 39 ns). At tt the gear run stopped at 26.492 ns and the run by trapezoidal steps of at most 5 ps at 20.247 ns, each on the self-heating NaN at xdmxr.xla3.xqc2 (section 8.2), and the run by trapezoidal steps of at most 4 ps ran through, so that lane spent 980 CPU s more. The committed tt lane had run through by gear. That failure follows the step sequence, and the driver's breakpoints now fall at other instants.
+
+drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both corners and IBTERM at tt. IBTERM still drifts 0.87 mV at ss_hot. On the lane-start deck at ss_hot IBTERM settles on its own with a time constant of about 8 ns after the pads have settled (0.7993 V at 8 ns, 0.7961 V at 24 ns, 0.7958 V at 42 ns), so the rest of its drift is not the pads'. The ss_cold and ff_cold lanes were not run with the later pattern for this section.

@@ -30,7 +30,7 @@ KICK_STOP        = 4.5e-9
 HOLD_RELEASE     = 4.5e-9
 HOLD_OPEN        = 5.5e-9
 CLOCK_START      = 5.5e-9
-PATTERN_START    = 3.5e-9     # at the driver; the channel adds about 3.6 ns
+PATTERN_START    = 11.5e-9    # at the driver; the channel adds about 3.6 ns
 SETTLED          = 7.0e-9     # lane settled, data not yet at the pads
 HOLD_GATE        = 1.3        # V above VCC on the hold switches' gates
 HOLD_WIDTH       = 50.0       # um, the widest hold switch
@@ -186,6 +186,12 @@ def driver_sources(bits, common, start=PATTERN_START):
 #     leave each net at its operating point once they are open,
 #   - a current kick on one side of every latch while the clock is still,
 #   - the clock from CLOCK_START and the pattern from PATTERN_START.
+# The pattern starts 8 ns (two words) later than the lane itself needs,
+# because the pads' common mode settles slowly. While VTERM ramps with VCC, the
+# pads launch a wave into the empty channel, and the lossy cells of its host
+# section reflect it with a tail of about 2 ns. No start aid that is off before
+# data reaches the pads can cancel that tail, and the channel cannot start
+# charged, because the pads must start at 0 V with VCC.
 def bias_operating_point_deck(corner, subcircuits, loads=True, ramp=False):
     """The bias block with the lane's term block and the other blocks' IB input diodes.
 

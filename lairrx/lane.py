@@ -13,7 +13,7 @@ from lairrx import decks, figures, linkmodel, measure, model, netlist, prbs, spi
 from lairrx.decks import CLOCK_EDGE, PATTERN_START, UI
 from lairrx.spice import SpiceError
 
-LANE_STOP = 31e-9           # 334 bits compared at tt, 254 needed
+LANE_STOP = 39e-9           # 334 bits compared at tt, 254 needed
 
 # training figures of the error path, printed as the train bench gives them
 TRAINED_FIGURES = ("dlev_top_mv", "main_cursor_max_mv", "dlev_top_over_main", "preamp_gain",
@@ -167,7 +167,7 @@ def run_lane(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, co
     out = corner.folder / "lane"
     out.mkdir(parents=True, exist_ok=True)
     waves = {out / "lane.txt": vectors, out / "thin.txt": thin}
-    snapshots = [decks.SETTLED] + list(np.linspace(decks.SETTLED + 1.5e-9, stop_s - UI, VCE_SNAPSHOTS))
+    snapshots = [decks.SETTLED] + list(np.linspace(PATTERN_START + 5e-9, stop_s - UI, VCE_SNAPSHOTS))
 
     # A lane can stop on "Timestep too small" after a NaN in the npn13G2
     # self-heating at one instant of one step sequence, with every node in

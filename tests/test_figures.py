@@ -270,15 +270,18 @@ def test_aligned_compare_with_too_few_bits_fails():
 # -----------------------------------------------------------------------------
 # Words and summer samples from waveforms
 # -----------------------------------------------------------------------------
-def word_run(first_ph4, received, stop=33e-9):
+def word_run(first_ph4, received):
     """PH0, PH4 and DATA waves of capture flops that hold received, one word per PH4 from first_ph4."""
-    t = np.arange(0.0, stop, 5e-12)
-    period = WORD_BITS * UI
-    phase = np.mod(t - first_ph4, period)
-    running = t >= first_ph4 - period / 2
+    step, period = 5e-12, WORD_BITS * UI
+    # counted in whole steps, so that no stray PH4 edge appears where the phase rounds
+    ticks = np.arange(int(round((first_ph4 + len(received) // WORD_BITS * period - UI) / step)))
+    t = ticks * step
+    half = int(round(period / 2 / step))
+    phase = np.mod(ticks - int(round(first_ph4 / step)), 2 * half)
+    running = ticks >= int(round(first_ph4 / step)) - half
     data = {"time": t,
-            "v(xlane.ph4)": VDD_CMOS * (running & (phase < period / 2)),
-            "v(ph0)": VDD_CMOS * (running & (phase >= period / 2))}
+            "v(xlane.ph4)": VDD_CMOS * (running & (phase < half)),
+            "v(ph0)": VDD_CMOS * (running & (phase >= half))}
     words = np.reshape(received, (-1, WORD_BITS))
     for index in range(WORD_BITS):
         # flops 0-3 change after PH0, flops 4-7 after PH4
@@ -291,8 +294,8 @@ def word_run(first_ph4, received, stop=33e-9):
 
 
 @pytest.mark.parametrize("first_ph4, latency, count, compared", [
-    (13e-9, -31, 5, 320),
-    (9e-9, 33, 6, 335),
+    (PATTERN_START + 9.5e-9, -31, 5, 320),
+    (PATTERN_START + 5.5e-9, 33, 6, 335),
 ])
 def test_words_from_waveforms_line_up(first_ph4, latency, count, compared):
     sent = prbs.prbs7(473)
@@ -312,7 +315,7 @@ def test_failing_words_from_waveforms_are_no_alignment():
     sent = prbs.prbs7(473)
     received = junk(5 * WORD_BITS)
     received[-20:] = sent[16:36]
-    t, data = word_run(13e-9, received)
+    t, data = word_run(PATTERN_START + 9.5e-9, received)
     bits, reads = figures.read_words(t, data, VDD_CMOS)
     with pytest.raises(SpiceError, match="word bits: no clear alignment"):
         figures.aligned_compare(bits, sent, figures.SETTLE_BITS, figures.shift_range(reads, WORD_BITS),
@@ -320,10 +323,10 @@ def test_failing_words_from_waveforms_are_no_alignment():
 
 
 def test_summer_samples_line_up_with_a_known_eye():
-    # CK8 from 11 ns; the sample taken at 11 ns + n UI holds sent bit n + 60
-    start, latency = 11e-9, -60
+    # CK8 from 7.5 ns after the pattern; the sample taken n UI later holds sent bit n + 60
+    start, latency = PATTERN_START + 7.5e-9, -60
     sent = prbs.prbs7(473)
-    t = np.arange(0.0, 33e-9, 1e-12)
+    t = np.arange(0.0, PATTERN_START + 29.5e-9, 1e-12)
     clock = np.where(t < start - UI / 2, -0.3, 0.3 * np.sin(np.pi * (t - start) / UI))
     index = np.clip(np.rint((t - start) / UI).astype(int) - latency, 0, len(sent) - 1)
     summer = np.where(t < start, 0.0, 0.1 * (2.0 * sent[index] - 1.0))

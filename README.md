@@ -71,7 +71,7 @@ Every range meets 48 mV either way and every step 1.2 mV. The range must also be
 
 The trained offset codes (OFSE 1, OFSO 0 and OFSR 0 at tt, ss_hot and ss_cold, OFSR 1 at ff_cold) drive the lane's DACs. The offset engine calibrates at one GHF code, the link table's offset terms are the writer's defaults and the offset bench is not built, so the three decision_offset rows stay pending. The CTLE's input, shelf and low-frequency pairs are split into separate Nx=1 instances, because the kit draws one area mismatch an instance whatever its Nx. In a scratch deck of 40 tt mismatch draws this cut the chain's offset shift from GHF 3 to GHF 15 at the summer output from 5.9 to 2.1 mV sigma and its offset at GHF 3 from 25.2 to 18.3 mV sigma (design notes, section 8.5). Each sampler's loads are 100 ohm at 3 mA, so that it forgets its last decision before its next sampling edge, and the dfe bench prints each decision's memory split (the threshold after a held 0 less that after a held 1) at its corner: 0.45, 0.37 and 0.96 mV (even, odd, error) at tt, 2.86, 2.84 and 2.42 mV at ss_hot, 0.62, 0.63 and 0.88 mV at ss_cold and 0.55, 0.13 and 0.95 mV at ff_cold.
 
-The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL), and VC drifted 0.007 to 0.104 mV over the compared window with 0.16 to 0.30 mV of ripple (lane, word means and peak to peak). The pads' common mode still climbs by 25.6 to 31.3 mV through the compared window, because the channel's host section charges from 0 V behind the coupling capacitors (pending, pad_common_drift). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
+The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL), and VC drifted 0.007 to 0.104 mV over the compared window with 0.16 to 0.30 mV of ripple (lane, word means and peak to peak). In that run the pads' common mode climbed by 25.6 to 31.3 mV through the compared window, because the lossy cells of the channel's host section return the wave that the pads launch while VTERM ramps with a slow tail. The pattern now starts 8 ns later, and the drift was 0.90 mV at tt and 1.46 mV at ss_hot (lane, schematic, `signoff sim` runs of 2026-12-21, design notes, section 8.11). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
 
 The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 41, 47 and 47 and DLEV 36, 31, 36 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.93, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than at commit 611e889, from the rebuilt error path's preamp and clock stage, the samplers' 3 mA and the offset DACs' bias. The largest Vce over the compared window was 1.30 to 1.42 V. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
 
@@ -79,18 +79,18 @@ The sampling phase is the one at which the model's statistical eye, with h1 and 
 
 ### 2.1 Lane bench
 
-The lane bench first runs everything that the train bench runs at its corner, beside the release deck of its own start, which takes no code, and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 31 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 7.1 ns:
+The lane bench first runs everything that the train bench runs at its corner, beside the release deck of its own start, which takes no code, and then runs the corner's whole transistor lane on the trained codes, with PRBS7 from the bench driver through the emitted channel for 39 ns. The lane never asks ngspice for an operating point, because every CML latch is bistable with its clock still. It starts from zero with bench start aids instead, and every one of them is off before data reaches the pads at about 15.1 ns:
 
 - the supplies and IREF ramp up over 2 ns, and the driver's common level ramps to VTERM with them,
 - the bias block's IREF, PG and PC nodes, its 19 IB outputs, the DFE core's DAC cascode gate VC and its DLEV bias chain (NPL, NPC, VCL and VBL), which carry MIM to their rails, are held through kit NMOS switches, each sized to its net's gate and MIM load, which open between 4.5 and 5.5 ns. The hold levels are set on a release deck of the bias block, term and every device on a held net, started and released as the lane is, so that each net sits at its own operating point 1 ns after the switches open, and the core's bias levels come from an operating point of its own bias devices,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
-- the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 3.5 ns at the driver.
+- the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 11.5 ns at the driver, two words after the lane has settled, because the pads' common mode takes about 15 ns to settle after the supply ramp (design notes, section 8.11).
 
 The lane transient is integrated by gear with a 5 ps largest step. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by trapezoidal steps of at most 5 ps and then of at most 4 ps, because that failure follows the step sequence alone (design notes, section 8.2). The lane prints the run it kept (lane_run) and the CPU of any run that stopped.
 
-The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 31 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
+The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 39 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
 
-The lane prints each held net's drift over the compared window, the largest minus the smallest of its mean over one word, and the ripple (peak to peak) of the DFE core's decoupled bias nodes. VC drifted 0.007 to 0.104 mV with 0.16 to 0.30 mV of ripple, and IBDFE 0.14 to 0.59 mV. IBTERM and IBCTLE drifted up to 2.75 and 2.86 mV while the pads' common mode climbed by 25.6 to 31.3 mV through the window, which stand on the pending list (held_net_drift, pad_common_drift). It also prints thin_vmax_v, the largest voltage of any node of a thin-oxide MOS in the capture row of line 0 and the phase divider over the compared window.
+The lane prints each held net's drift over the compared window, the largest minus the smallest of its mean over one word, and the ripple (peak to peak) of the DFE core's decoupled bias nodes. VC drifted 0.007 to 0.104 mV with 0.16 to 0.30 mV of ripple, and IBDFE 0.14 to 0.59 mV. IBTERM and IBCTLE drifted up to 2.75 and 2.86 mV while the pads' common mode climbed by 25.6 to 31.3 mV through the window. With the later pattern they drifted 0.45 and 0.15 mV at tt and 0.87 and 0.27 mV at ss_hot, and the pads' common mode 0.90 and 1.46 mV (lane, schematic, `signoff sim` runs of 2026-12-21). IBTERM at ss_hot stands on the pending list (held_net_drift). It also prints thin_vmax_v, the largest voltage of any node of a thin-oxide MOS in the capture row of line 0 and the phase divider over the compared window.
 
 ### 2.2 Planted faults
 
