@@ -1733,9 +1733,9 @@ No cut of the lane was kept. Driver and clock written as B sources of time, whic
 
 The lane's pattern now starts at 11.5 ns at the driver instead of 3.5 ns, and the run ends at 39 ns instead of 31 ns, so the compared window (16.23 to 38.98 ns at tt) begins two words later and holds the same bits. The start aids and their instants are unchanged, and every one of them is off before data reaches the pads, now at about 15.1 ns. The driver's common level still ramps to VTERM with VCC over 2 ns, and the channel starts at 0 V. The first npn13G2 snapshot stays at 7.0 ns, and the later snapshots keep their place relative to the data (from 5 ns after the pattern start).
 
-While VCC and VTERM ramp, the pads rise and launch a wave of about half of VTERM into the empty channel. The coupling capacitors hold their voltage for about 10 us (100 nF behind 100 ohm), so the far end of the host section follows the pads. The four lossy cells of the host section sit at the driver's end. Their shunt dielectric branches (1.48 kohm and 1.03 pF in each) charge with a time constant of about 1.5 ns, and their series resistance at DC (about 5.6 ohm) lies above the driver's 50 ohm. The pads' wave therefore returns from the driver's end with a reflection that reaches the pads from about 7.5 ns and still rises for several ns, and the driver's own step is slowed by the same branches. VTERM follows the pads, whose legs load it. On a deck of the channel alone, with 50 ohm at both ends and the pads' side driven by an ideal VTERM ramp (0 to 1.63 V in 2 ns), the pads' common mode drifted by 18.40 mV over the old window. At 8.23 ns the pads' own wave was 29 mV short of its settled level there and the driver's 7 mV (scratch deck, linear channel, ngspice, 2026-12-21).
+While VCC and VTERM ramp, the pads rise and launch a wave of about half of VTERM into the empty channel. The coupling capacitors hold their voltage for about 10 us (100 nF behind 100 ohm), so the far end of the host section follows the pads. The four lossy cells of the host section sit at the driver's end. Their shunt dielectric branches (1.48 kohm and 1.03 pF in each) charge with a time constant of about 1.5 ns, and their series resistance at DC (4.15 ohm) adds to the driver's 50 ohm. The pads' wave therefore returns from the driver's end with a reflection that reaches the pads from about 7.5 ns and still rises for several ns, and the driver's own step is slowed by the same branches. VTERM follows the pads, whose legs load it. On a deck of the channel alone, with 50 ohm at both ends and the pads' side driven by an ideal VTERM ramp (0 to 1.63 V in 2 ns), the pads' common mode drifted by 18.40 mV over the old window. At 8.23 ns the pads' own wave was 29 mV short of its settled level there and the driver's 7 mV (scratch deck, linear channel, ngspice, 2026-12-21).
 
-The channel cannot be started charged. A coupling capacitor keeps its starting voltage through the run, so with the pads at 0 V at the start the host section must start at 0 V too, or the difference stays across the capacitor and offsets the pads (a host section started at 1.63 V would leave the pads near 0.8 V). The pads' side cannot start at its level either, because pads at 1.6 V with VCC at 0 V forward-bias the CTLE input junctions and the ESD diodes (section 8.6). Every start therefore launches the pads' wave while VTERM ramps, and its reflection leaves the driver's end after the pattern has started. A driver common-mode waveform that cancels it would have to run under the data, so it would be a start aid still on when data reaches the pads, and it was not built.
+The channel cannot be started charged. A coupling capacitor keeps its starting voltage through the run, so with the pads at 0 V at the start the host section must start at 0 V too, or the difference stays across the capacitor and offsets the pads (worked out for a host section started at 1.63 V, the pads would sit near 0.8 V, not simulated). The pads' side cannot start at its level either, because pads at 1.6 V with VCC at 0 V forward-bias the CTLE input junctions and the ESD diodes (section 8.6). Every start therefore launches the pads' wave while VTERM ramps, and its reflection leaves the driver's end from about 4 ns on, after the pattern of the committed lane (3.5 ns) had started. A driver common-mode waveform that cancels it would have to run under the data, so it would be a start aid still on when data reaches the pads, and it was not built.
 
 The attempts were made on two scratch decks. The linear deck is the channel alone as described above. The lane-start deck is of the release deck's kind: the bias block, term, every held net's input network and the hold switches at the final release levels of the committed lane run, the CTLE (GHF 11, GLF 7) with its output wire loads, both rx_pad cells with the pads' wire loads, the channel and the bench driver at its mid level, run to 42 ns. Each drift in the following table is the lane's figure (word means over the window 8.23 to 30.98 ns, or that window moved later where stated), and every run is a scratch run of 2026-12-21, schematic where the lane-start deck was used.
 
@@ -1765,7 +1765,7 @@ The attempts were made on two scratch decks. The linear deck is the channel alon
      - Common-mode current into both pads from 2.5 to 7 ns, 19 points fitted by least squares (linear deck).
      - 6.47 at best, with currents of several hundred mA. Not practical.
    * - 5
-     - Driver resistance 44.4 ohm, which matches the host section at DC (linear deck, a diagnostic, because it changes the data path).
+     - Driver resistance 44.4 ohm, so that the driver and the channel's series resistance at DC (5.9 ohm) come to about 50 ohm (linear deck, a diagnostic only, because it changes the data path).
      - 10.65.
    * - 6
      - Driver's common level held the driver's end at 1.63 V while the pads' wave arrived (3.26 V to 3.2 ns, falling to 1.63 V at 5.2 ns), window 2 ns later (linear deck).
@@ -1854,4 +1854,4 @@ word_latency_bits rose by exactly 128 (98 to 226 at tt, 90 to 218 at ss_hot), be
 
 The later pattern costs 128 more bits of transient, about 26% of each lane run (the lane prints cpu_s_per_bit over the whole 39 ns). At tt the gear run stopped at 26.492 ns and the run by trapezoidal steps of at most 5 ps at 20.247 ns, each on the self-heating NaN at xdmxr.xla3.xqc2 (section 8.2), and the run by trapezoidal steps of at most 4 ps ran through, so that lane spent 980 CPU s more. The committed tt lane had run through by gear. That failure follows the step sequence, and the driver's breakpoints now fall at other instants.
 
-drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both corners and IBTERM at tt. IBTERM still drifts 0.87 mV at ss_hot. On the lane-start deck at ss_hot IBTERM settles on its own with a time constant of about 8 ns after the pads have settled (0.7993 V at 8 ns, 0.7961 V at 24 ns, 0.7958 V at 42 ns), so the rest of its drift is not the pads'. The ss_cold and ff_cold lanes were not run with the later pattern for this section.
+drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both corners and IBTERM at tt. IBTERM still drifts 0.87 mV at ss_hot. On the lane-start deck at ss_hot IBTERM stands 3.6 mV above its level at 8 ns and recovers with a time constant of about 8 ns, still after the pads have settled (0.7993 V at 8 ns, 0.7961 V at 24 ns, 0.7958 V at 42 ns). The same deck without the channel and driver, with the pads idle as in the release deck, gave 0.08 mV over the later window, so the rest of IBTERM's drift is its slow recovery from the pads' start. With the hold switches opened from 12.5 to 13.5 ns instead of 4.5 to 5.5 ns (lane-start deck, hold levels not derived again) IBTERM drifted 0.30 mV and IBCTLE 0.17 mV over the later window. A later release was not built, because the window would then begin only 2.7 ns after the switches open, against 10.7 ns now, and the other nets' release residual of up to 2.2 mV would fall into it. It was not run on the lane. The ss_cold and ff_cold lanes were not run with the later pattern for this section.
