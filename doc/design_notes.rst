@@ -1857,3 +1857,5 @@ The later pattern costs 128 more bits of transient, about 26% of each lane run (
 drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both corners and IBTERM at tt. IBTERM still drifts 0.87 mV at ss_hot. On the lane-start deck at ss_hot IBTERM stands 3.6 mV above its level at 8 ns and recovers with a time constant of about 8 ns, still after the pads have settled (0.7993 V at 8 ns, 0.7961 V at 24 ns, 0.7958 V at 42 ns). The same deck without the channel and driver, with the pads idle as in the release deck, gave 0.08 mV over the later window, so the rest of IBTERM's drift is its slow recovery from the pads' start. With the hold switches opened from 12.5 to 13.5 ns instead of 4.5 to 5.5 ns (lane-start deck, hold levels not derived again) IBTERM drifted 0.30 mV and IBCTLE 0.17 mV over the later window. A later release was not built, because the window would then begin only 2.7 ns after the switches open, against 10.7 ns now, and the other nets' release residual of up to 2.2 mV would fall into it. It was not run on the lane.
 
 The ff_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.66 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 326 bits, eye_height_mv 392.44, model_error_pct 4.29, 13.30 pJ/bit, vce_max_v 1.199, error_wrong 0 of 33 and no error flop edges, and thin_vmax_v 1.386 V, which misses as before (pending, thin_oxide_vmax). Its gear run stopped at 18.993 ns on the same NaN, and the run by trapezoidal steps of at most 5 ps ran through (454 CPU s more). No run of the committed ff_cold lane was made on this host for comparison, and the README gives that lane's figures from the CI run.
+
+The ss_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.76 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 334 bits, eye_height_mv 265.10, model_error_pct 10.17, 10.88 pJ/bit, vce_max_v 1.242, thin_vmax_v 1.288 V, error_wrong 0 of 34 and 22 error flop edges, and its gear run ran through. The pads' common mode therefore meets 5 mV at all four corners, and the project's pending item on it is closed. IBTERM at ss_hot stays on the pending list (held_net_drift).
