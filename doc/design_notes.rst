@@ -2198,3 +2198,135 @@ The ss_hot lane on the landed start (gear, lane_run 0, same date) gave drifts of
 At tt the loop's inner nodes drifted 0.084 (OA), 0.19 (OF), 0.061 (OW), 0.054 (OT) and 0.046 mV (VZO). The sign gates that sit at VH drifted 9.9, 9.0 and 13.0 mV (even, odd and error DAC) and the pulled-down gates 1.5 to 2.1 mV, as GA of the scratch deck did, and held_drift_max_mv is now theirs (12.99 mV at tt, 11.73 mV at ss_hot). The effect of GA's drift on the DAC's current was not measured. release_residual_mv rose from 1.80 mV (section 8.6) to 4.91 mV, which is OW 1 ns after the release. Each inner node falls by about 20 mV as its 1 um switch opens, and the release deck's six passes took OW's residual only from 6.6 to 4.9 mV, because the loop rather than its hold level sets it 1 ns after the release. OW is still 0.65 mV low at 8 ns. The VHO, VRO and VRR of the release deck are within 0.08 mV of their levels 1 ns after the release.
 
 The dfe bench at tt (`signoff sim signoff/lane.toml dfe --corner tt --samples 0`, schematic, 2026-12-21) gave every figure of a run of the deck before the MIM on the same day within 0.01 mV (h1_settle 31.02 ps, DAC ranges 64.71 / 64.75, 65.10 / 65.14 and 63.95 / 63.98 mV, steps 1.027, 1.034 and 1.015 mV, error_instant_ps +1.09, icc_ma 27.994 against 27.992), except the memory splits, 0.47, 0.42 and 0.55 mV (even, odd, error) against 0.45, 0.37 and 0.96 mV, a change of one decision of the split ramp's 0.4 mV at the most. The dfe bench was not run at the other corners, and the lane was not run at ss_cold or ff_cold on this start, so the MIM and hold are not checked there.
+
+8.11 Pad common mode
+--------------------
+
+The lane's pattern now starts at 11.5 ns at the driver instead of 3.5 ns, and the run ends at 39 ns instead of 31 ns, so the compared window (16.23 to 38.98 ns at tt) begins two words later and holds the same bits. The start aids and their instants are unchanged, and every one of them is off before data reaches the pads, now at about 15.1 ns. The driver's common level still ramps to VTERM with VCC over 2 ns, and the channel starts at 0 V. The first npn13G2 snapshot stays at 7.0 ns, and the later snapshots keep their place relative to the data (from 5 ns after the pattern start).
+
+While VCC and VTERM ramp, the pads rise and launch a wave of about half of VTERM into the empty channel. The coupling capacitors hold their voltage for about 10 us (100 nF behind 100 ohm), so the far end of the host section follows the pads. The four lossy cells of the host section sit at the driver's end. Their shunt dielectric branches (1.48 kohm and 1.03 pF in each) charge with a time constant of about 1.5 ns, and their series resistance at DC (4.15 ohm) adds to the driver's 50 ohm. The pads' wave therefore returns from the driver's end with a reflection that reaches the pads from about 7.5 ns and still rises for several ns, and the driver's own step is slowed by the same branches. VTERM follows the pads, whose legs load it. On a deck of the channel alone, with 50 ohm at both ends and the pads' side driven by an ideal VTERM ramp (0 to 1.63 V in 2 ns), the pads' common mode drifted by 18.40 mV over the old window. At 8.23 ns the pads' own wave was 29 mV short of its settled level there and the driver's 7 mV (scratch deck, linear channel, ngspice, 2026-12-21).
+
+The channel cannot be started charged. A coupling capacitor keeps its starting voltage through the run, so with the pads at 0 V at the start the host section must start at 0 V too, or the difference stays across the capacitor and offsets the pads (worked out for a host section started at 1.63 V, the pads would sit near 0.8 V, not simulated). The pads' side cannot start at its level either, because pads at 1.6 V with VCC at 0 V forward-bias the CTLE input junctions and the ESD diodes (section 8.6). Every start therefore launches the pads' wave while VTERM ramps, and its reflection leaves the driver's end from about 4 ns on, after the pattern of the committed lane (3.5 ns) had started. A driver common-mode waveform that cancels it would have to run under the data, so it would be a start aid still on when data reaches the pads, and it was not built.
+
+The attempts were made on two scratch decks. The linear deck is the channel alone as described above. The lane-start deck is of the release deck's kind: the bias block, term, every held net's input network and the hold switches at the final release levels of the committed lane run, the CTLE (GHF 11, GLF 7) with its output wire loads, both rx_pad cells with the pads' wire loads, the channel and the bench driver at its mid level, run to 42 ns. Each drift in the following table is the lane's figure (word means over the window 8.23 to 30.98 ns, or that window moved later where stated), and every run is a scratch run of 2026-12-21, schematic where the lane-start deck was used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 42
+
+   * - #
+     - Change
+     - Pad common-mode drift (mV)
+   * - 0
+     - None, lane-start deck at tt and ss_hot.
+     - 30.71 and 33.91 (the lane: 28.37 and 31.30).
+   * - 0
+     - None, linear deck.
+     - 18.40.
+   * - 1
+     - Dielectric branches of the host section started at 1.63 V by .ic (linear deck, p side).
+     - 15.87.
+   * - 2
+     - Driver's open-circuit common level 3.26 V until 1.5, 2.0, 2.5 and 3.3 ns, then 1.63 V (linear deck).
+     - 14.72, 13.33, 11.38 and 6.35, with the pads at 2.30 V from 5 to 7 ns.
+   * - 3
+     - Driver's common level 2.5 V until 3.3 ns, and 4.0 V until 2.0 ns (linear deck).
+     - 11.24 and 11.64.
+   * - 4
+     - Common-mode current into both pads from 2.5 to 7 ns, 19 points fitted by least squares (linear deck).
+     - 6.47 at best, with currents of several hundred mA. Not practical.
+   * - 5
+     - Driver resistance 44.4 ohm, so that the driver and the channel's series resistance at DC (5.9 ohm) come to about 50 ohm (linear deck, a diagnostic only, because it changes the data path).
+     - 10.65.
+   * - 6
+     - Driver's common level held the driver's end at 1.63 V while the pads' wave arrived (3.26 V to 3.2 ns, falling to 1.63 V at 5.2 ns), window 2 ns later (linear deck).
+     - 1.28, with the pads at 2.35 V from 3 to 8 ns. Not built, because the pads would sit 0.7 V above VTERM while the bias nets are released, and the pattern would still have to start later.
+   * - 7
+     - Window later by 3, 4, 5, 6, 7 and 8 ns, lane-start deck at tt.
+     - 10.98, 7.24, 4.63, 2.93, 1.85 and 1.19. IBTERM 0.94 to 0.43, IBCTLE 0.74 to 0.16.
+   * - 8
+     - The same at ss_hot.
+     - 13.82, 9.49, 6.27, 4.09, 2.67 and 1.78. IBTERM 1.64 to 0.77, IBCTLE 1.18 to 0.28.
+
+A shift of 8 ns (128 UI, two words) was kept, because 6 ns left only 0.9 mV of margin at ss_hot on the scratch deck and a whole number of words keeps every bit in its place in the words. A shift of 5 to 6 ns would have met 5 mV at tt alone.
+
+The lane with the later pattern gave the figures of the following table beside the committed lane's, both run on the same host on the same day (`signoff sim signoff/lane.toml lane --corner C`, schematic, 2026-12-21). The training and its codes are unchanged. Of the figures not in the table, the capture flops' setup and hold at tt moved by 0.7 and 0.8 ps (281.51 to 282.21 ps, 210.31 to 209.46 ps), lane_pre_mv at tt by 1.05 mV (14.13 to 13.08 mV), the demux setup and hold times by at most 0.16 ps and pad_mean_mv by 0.007 mV, and the drift of every other held net fell or stayed within 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, pattern 8 ns later
+     - ss_hot, before
+     - ss_hot, pattern 8 ns later
+   * - drift_pad_common_mv
+     - 28.37
+     - 0.90
+     - 31.30
+     - 1.46
+   * - drift_ibterm_mv, drift_ibctle_mv
+     - 1.48, 1.92
+     - 0.45, 0.15
+     - 2.75, 2.86
+     - 0.87, 0.27
+   * - drift_ibdfe_mv, drift_npc_mv, drift_vcl_mv, drift_vbl_mv
+     - 0.17, 0.62, 0.51, 0.11
+     - 0.14, 0.19, 0.25, 0.08
+     - 0.59, 0.92, 1.30, 0.73
+     - 0.24, 0.81, 0.20, 0.14
+   * - ripple_vcl_mv, ripple_vbl_mv
+     - 5.29, 0.62
+     - 5.34, 0.59
+     - 5.89, 1.35
+     - 4.45, 0.64
+   * - errors, bits
+     - 0, 334
+     - 0, 334
+     - 0, 278
+     - 0, 278
+   * - eye_height_mv, model_error_pct
+     - 342.71, 7.92
+     - 348.22, 6.21
+     - 281.96, 7.35
+     - 281.90, 7.37
+   * - lane_main_mv, lane_h1_residue_mv, lane_h1_start_mv
+     - 207.90, 4.04, 1.34
+     - 208.58, 2.77, 0.42
+     - 181.40, 5.52, 2.18
+     - 180.63, 4.81, 0.53
+   * - error_wrong, error_compared, error_flop_edges
+     - 0, 30, 22
+     - 0, 29, 20
+     - 0, 29, 30
+     - 0, 29, 28
+   * - demux_error_setup_ps
+     - 61.02
+     - 73.87
+     - 57.39
+     - 61.18
+   * - energy_pj, vce_max_v, thin_vmax_v
+     - 12.04, 1.195, 1.3160
+     - 12.01, 1.190, 1.3162
+     - 10.93, 1.259, 1.2502
+     - 10.91, 1.261, 1.2502
+   * - lane_run, earlier_runs_cpu_s
+     - 0, 0
+     - 2, 980
+     - 0, 0
+     - 0, 0
+   * - cpu_s_per_bit, lane transient CPU (s)
+     - 1.466, 727
+     - 1.469, 917
+     - 1.299, 644
+     - 1.294, 807
+
+word_latency_bits rose by exactly 128 (98 to 226 at tt, 90 to 218 at ss_hot), because it counts from the first captured word, which the clock frames from 5.5 ns in both runs. error_flop_edges and the error setup time are taken on the edges that occur, and their changes follow the two edges fewer. The eye at tt widened by 5.5 mV and the h1 residue and h1 start figures fell at both corners. Their cause was not traced further, and the likely one is the CTLE input's common mode, which no longer moves through the window.
+
+The later pattern costs 128 more bits of transient, about 26% of each lane run (the lane prints cpu_s_per_bit over the whole 39 ns). At tt the gear run stopped at 26.492 ns and the run by trapezoidal steps of at most 5 ps at 20.247 ns, each on the self-heating NaN at xdmxr.xla3.xqc2 (section 8.2), and the run by trapezoidal steps of at most 4 ps ran through, so that lane spent 980 CPU s more. The committed tt lane had run through by gear. That failure follows the step sequence, and the driver's breakpoints now fall at other instants.
+
+drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both corners and IBTERM at tt. IBTERM still drifts 0.87 mV at ss_hot. On the lane-start deck at ss_hot IBTERM stands 3.6 mV above its level at 8 ns and recovers with a time constant of about 8 ns, still after the pads have settled (0.7993 V at 8 ns, 0.7961 V at 24 ns, 0.7958 V at 42 ns). The same deck without the channel and driver, with the pads idle as in the release deck, gave 0.08 mV over the later window, so the rest of IBTERM's drift is its slow recovery from the pads' start. With the hold switches opened from 12.5 to 13.5 ns instead of 4.5 to 5.5 ns (lane-start deck, hold levels not derived again) IBTERM drifted 0.30 mV and IBCTLE 0.17 mV over the later window. A later release was not built, because the window would then begin only 2.7 ns after the switches open, against 10.7 ns now, and the other nets' release residual of up to 2.2 mV would fall into it. It was not run on the lane.
+
+The ff_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.66 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 326 bits, eye_height_mv 392.44, model_error_pct 4.29, 13.30 pJ/bit, vce_max_v 1.199, error_wrong 0 of 33 and no error flop edges, and thin_vmax_v 1.386 V, which misses as before (pending, thin_oxide_vmax). Its gear run stopped at 18.993 ns on the same NaN, and the run by trapezoidal steps of at most 5 ps ran through (454 CPU s more). No run of the committed ff_cold lane was made on this host for comparison, and the README gives that lane's figures from the CI run.
+
+The ss_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.76 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 334 bits, eye_height_mv 265.10, model_error_pct 10.17, 10.88 pJ/bit, vce_max_v 1.242, thin_vmax_v 1.288 V, error_wrong 0 of 34 and 22 error flop edges, and its gear run ran through. The pads' common mode therefore meets 5 mV at all four corners, and the project's pending item on it is closed. IBTERM at ss_hot stays on the pending list (held_net_drift).
