@@ -26,7 +26,7 @@ XMT   ET    VB    VSS  VSS  sg13_lv_nmos  w=152u  l=1u  ng=19
 *------------------------------------------------------------------------------
 * The error master sits behind the preamp, so its clock is delayed by the same
 * rppd loads. This capacitance sets the delay to the preamp's.
-XCP   OUTP  VSS   cap_cmim  w=5.9u  l=5.9u             $ 52 fF
-XCN   OUTN  VSS   cap_cmim  w=5.9u  l=5.9u
+XCP   OUTP  VSS   cap_cmim  w=7.8u  l=7.8u             $ 92 fF, matched to the twelve-device error master
+XCN   OUTN  VSS   cap_cmim  w=7.8u  l=7.8u
 
 .ends dfe_errclk

@@ -1872,6 +1872,8 @@ The train bench at tt (`--samples 0`) gave vertical_opening 282.54 mV against 29
 
 The dfe bench's nominal run at tt took 142.3 and 140.7 CPU s (142.7 and 141.0 s wall) with the landed sampler against 210.3 and 205.1 CPU s (211.2 and 205.5 s wall) with the committed one, in two pairs of runs side by side on a host shared with other simulations (load about 4 to 7 on 8 cores, 2026-12-21). Most of the saving is in the operating points, of which 10 needed true gmin stepping against 19, so it depends on the path ngspice takes and may not hold for other changes. The run of the 13 tt runs on two cores took 1,166 CPU s against 1,347 CPU s (the landed sampler before the error ramp change, which the samples skip). The train bench's block runs at tt took 68.3 CPU s against 67.3 s (block_cpu_s, consecutive runs, 2026-12-21). The lane bench was not timed.
 
+The larger error master loads the error preamp more, so the preamp's delay grew and the error decision sampled 2.7 to 3.9 ps ahead of the even one. The tt lane on the merged core (sampler, lane sources and offset DAC bias nodes, before the later pattern) then gave error_wrong 1 of 35, a miss of error_decisions, with error_line_edges 2 (lane, tt, schematic, 2026-12-21). The error clock stage's delay load (dfe_errclk) was enlarged from 5.9 to 7.8 um a side (53 to 92 fF) to match the preamp again. On the dfe bench at tt this moved error_instant_ps from -3.91 to +0.16 ps, with 7.3 um giving -1.09 ps, while h1_settle (36.91 ps), even_instant_ps (-22.81 ps) and the even and odd splits stayed as they were, and the error split became 2.22 mV (dfe bench, tt, `--samples 0`, schematic, 2026-12-21).
+
 8.9 Lane sources and cost
 -------------------------
 
