@@ -2332,3 +2332,80 @@ drift_pad_common_mv now meets 5 mV at tt and ss_hot. IBCTLE meets 0.5 mV at both
 The ff_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.66 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 326 bits, eye_height_mv 392.44, model_error_pct 4.29, 13.30 pJ/bit, vce_max_v 1.199, error_wrong 0 of 33 and no error flop edges, and thin_vmax_v 1.386 V, which misses as before (pending, thin_oxide_vmax). Its gear run stopped at 18.993 ns on the same NaN, and the run by trapezoidal steps of at most 5 ps ran through (454 CPU s more). No run of the committed ff_cold lane was made on this host for comparison, and the README gives that lane's figures from the CI run.
 
 The ss_cold lane with the later pattern (same command, 2026-12-21) gave drift_pad_common_mv 0.76 mV, IBTERM and IBCTLE drifts of 0.34 and 0.12 mV, 0 errors in 334 bits, eye_height_mv 265.10, model_error_pct 10.17, 10.88 pJ/bit, vce_max_v 1.242, thin_vmax_v 1.288 V, error_wrong 0 of 34 and 22 error flop edges, and its gear run ran through. The pads' common mode therefore meets 5 mV at all four corners, and the project's pending item on it is closed. IBTERM at ss_hot stays on the pending list (held_net_drift).
+
+8.12 The merged core in CI
+--------------------------
+
+The sampler of section 8.8, the lane's sources of section 8.9, the offset DAC bias nodes of section 8.10, the later pattern of section 8.11 and the error clock stage's 92 fF delay load (section 8.8) were run together in one CI run, `.ci/run` on a fresh clone of commit a38e349 pinned to two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-21. It took 71.9 minutes, of which signoff's spec checks took 65.5 minutes and its fault checks 5.1 minutes, and it ended in SIGNOFF FAIL for one row, error_decisions at ss_cold. Every other row was met or stood on the pending list, latch_offset was met at -4.20 to +4.89 mV, and the three planted faults failed their rows. The lane's first run (trapezoidal steps on B-source driver and clock) ran the tt, ss_cold and ff_cold lanes through, and at ss_hot it stopped after 112 CPU s and gear ran the lane.
+
+The lane gave the figures of the following table (CI run of commit a38e349, lane, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - errors, bits
+     - 0, 334
+     - 0, 278
+     - 0, 334
+     - 0, 326
+   * - eye_height_mv, model_error_pct
+     - 330.9, 7.57
+     - 260.1, 11.01
+     - 262.5, 7.65
+     - 379.2, 5.05
+   * - lane and model main cursor (mV)
+     - 202.5, 212.6
+     - 174.9, 181.9
+     - 170.0, 179.0
+     - 219.9, 233.1
+   * - error_wrong, error_compared
+     - 0, 36
+     - 0, 28
+     - 1, 31
+     - 0, 34
+   * - error_flop_edges, error_line_edges
+     - 24, 0
+     - 31, 2
+     - 27, 0
+     - 4, 0
+   * - drift_pad_common_mv, drift_ibterm_mv
+     - 0.90, 0.45
+     - 1.46, 0.87
+     - 0.76, 0.34
+     - 0.66, 0.34
+   * - drift_vc_mv, ripple_vc_mv
+     - 0.007, 0.20
+     - 0.088, 0.28
+     - 0.013, 0.16
+     - 0.018, 0.24
+   * - energy (pJ/bit), vce_max_v, thin_vmax_v
+     - 12.04, 1.193, 1.316
+     - 10.92, 1.258, 1.250
+     - 10.90, 1.241, 1.288
+     - 13.33, 1.198, 1.386
+   * - cpu_s_per_bit, lane_run
+     - 1.283, 0
+     - 1.608, 1
+     - 1.353, 0
+     - 1.352, 0
+
+The eye fell by 12 to 22 mV from the CI run of commit 3f41ed2, because the twelve-device data pairs load the summer outputs (the model's main cursor at tt fell from 217.6 to 212.6 mV, train bench). The error decision read wrong at ss_cold is a 1 bit after a 0 (word 8, ERR[7], sent bit 342) whose even summer sample lies 15.88 mV above DLEV's 181.40 mV, just outside the 15 mV guard, on an edge that still rises at about 5 mV a ps at the even sampling instant (-4.9 mV 4 ps before it, +25.0 mV 2 ps after it, lane waveforms of that run). The captured error line read 0, so on that edge the error path decides as if it sampled about 3 ps before the even sampler, while the dfe bench, whose error checks step a held input, puts the error instant 1.09 ps after it at ss_cold. Every other compared 1 bit lay below DLEV, because DLEV trains on the model's main cursor, so this was the only 1 that the guard let through at that corner. The attempts on error_decisions are given in the following table (lane, schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Change
+     - Result
+   * - 1
+     - Twelve-device error master, error clock load 53 fF (5.9 um a side) as before.
+     - error_instant_ps -3.91 at tt (dfe bench). tt lane 1 wrong of 35 (merged core before the later pattern, `signoff sim`).
+   * - 2
+     - Error clock load 92 fF (7.8 um a side), landed.
+     - error_instant_ps +0.16, +2.34, +1.09 and -0.16 at tt, ss_hot, ss_cold and ff_cold (dfe bench). Lanes 0 of 36, 0 of 28, 1 of 31 and 0 of 34 (CI run of commit a38e349).

@@ -260,7 +260,7 @@ The work on the error path and offset calibration (the landed logic, firmware an
      - The offset DACs of 42 kit devices each doubled the CPU of every deck that holds the core, and with the offset bench CI on two cores reached about 121 minutes.
      - serious
      - One kit instance a binary weight and the sign steered once: 17 MOS and 2 resistors a DAC (design notes, section 8.3). The DLEV DAC is one instance a weight too. The decks that hold the core still take far more than 10% over commit 611e889, mostly from the dfe bench's error checks and the offset DACs' devices, so the allowance is missed and stays on the pending list.
-     - The CI run pinned to two cores, its time and CPU table in the README.
+     - The CI run of commit a38e349 pinned to two cores, 71.9 minutes, its CPU table in the README.
    * - C3
      - The rebuilt error path's tt lane stopped on too small a time step at the error demux's last latch after the self-heating NaN.
      - serious
@@ -284,8 +284,8 @@ The work on the error path and offset calibration (the landed logic, firmware an
    * - C7
      - The pads' common mode climbs about 50 mV through every lane's compared window.
      - moderate
-     - Not mended. The slow node is the channel's host section, which charges from 0 V to the driver's common level behind the coupling capacitors, and VTERM follows the pads. A precharged channel cannot start the lane (design notes, section 8.6).
-     - The lane's drift_pad_common_mv, pending.
+     - The slow node is the channel's host section, whose lossy cells return the wave that the pads launch while VTERM ramps, and VTERM follows the pads. No start aid that is off before data reaches the pads can cancel it, so the pattern starts 8 ns later, and the drift was 0.66 to 1.46 mV at the four corners (design notes, sections 8.6 and 8.11, CI run of commit a38e349).
+     - The lane's drift_pad_common_mv at every corner.
 
 7 Reading of revision 5
 =======================
@@ -310,7 +310,7 @@ Revision 5 was read by a reviewer who had no part in it, hunting faults at limit
      - The draft's CPU allowances add about 3,900 CPU s to the measured 8,980, about 113 minutes of two cores.
      - serious
      - The allowances are held against the CI run pinned to two cores. The lane's first run takes trapezoidal steps on B-source driver and clock, 29% less CPU a bit where it runs through, and the samplers' smaller device count cut the dfe bench's nominal run by about 31% (design notes, sections 8.8 and 8.9).
-     - The CI run pinned to two cores, recorded in the README.
+     - The CI run of commit a38e349 pinned to two cores, 71.9 minutes, recorded in the README.
    * - Q3
      - After a reset or a retry the far end may already send PRBS7, and the walk stores codes with no offset in them.
      - serious

@@ -23,7 +23,7 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
 
 ## 2 Results
 
-The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit 3f41ed2, on the eight cores of this host, `signoff run signoff/lane.toml`), except the dfe bench's at the four corners, which come from `signoff sim signoff/lane.toml dfe --corner C --samples 0` runs of the deck as committed after that run, because that run's dfe deck lost its operating point at ss_hot in the offset DACs' full-scale points (section 2.3). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
+The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit a38e349, pinned to two cores by `taskset -c 0,1` with an empty HOME, `signoff run signoff/lane.toml`), which ended in SIGNOFF FAIL for error_decisions at ss_cold alone (section 2.3). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
 
 Every locked row at every corner is given in the following table. A row is met only where every corner shown meets its limit.
 
@@ -31,49 +31,49 @@ Every locked row at every corner is given in the following table. A row is met o
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: PRBS7 errors through the channel | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | prbs_bits: bits compared | at least 254 | 334 | 278 | 334 | 326 | schematic, lane |
-| eye_height: inner eye at the summer output (mV) | at least 60 | 342.7 | 282.0 | 264.4 | 394.4 | schematic, lane |
-| model_agreement: model eye against the transistors' (%) | at most 20 | 7.9 | 7.4 | 10.5 | 3.8 | model and schematic, lane |
+| eye_height: inner eye at the summer output (mV) | at least 60 | 330.9 | 260.1 | 262.5 | 379.2 | schematic, lane |
+| model_agreement: model eye against the transistors' (%) | at most 20 | 7.6 | 11.0 | 7.7 | 5.1 | model and schematic, lane |
 | energy: pad to 64-bit word (pJ/bit) | at most 16 | 12.04 | | | | schematic, lane |
 | hbt_vce: largest npn13G2 Vce of the settled lane (V) | at most 1.5 | 1.19 | 1.26 | 1.24 | 1.20 | schematic, lane, at 7.0 ns |
 | thin_oxide_vmax: largest thin-oxide MOS node (V) | at most 1.32 | 1.316 | 1.250 | 1.288 | 1.386 | schematic, lane, missed at ff_cold |
-| error_decisions: error decisions read wrong | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| error_compared: error decisions compared | at least 16 | 30 | 29 | 34 | 32 | schematic, lane |
-| vertical_opening: at 1e-12, 1.5 mV and 0.5 ps rms (mV) | at least 24 | 297.5 | 245.8 | 222.7 | 333.7 | model estimate, train |
-| training: word clocks from reset | at most 100,000 | 28,493 | 29,065 | 29,077 | 29,287 | RTL and firmware on the model, train |
-| h1_ratio: h1 over the main cursor | stretch, no limit | 0.400 | 0.437 | 0.411 | 0.365 | model, train |
+| error_decisions: error decisions read wrong | 0 | 0 | 0 | 1, missed | 0 | schematic, lane |
+| error_compared: error decisions compared | at least 16 | 36 | 28 | 31 | 34 | schematic, lane |
+| vertical_opening: at 1e-12, 1.5 mV and 0.5 ps rms (mV) | at least 24 | 282.6 | 231.2 | 214.6 | 322.9 | model estimate, train |
+| training: word clocks from reset | at most 100,000 | 25,419 | 25,753 | 29,045 | 27,181 | RTL and firmware on the model, train |
+| h1_ratio: h1 over the main cursor | stretch, no limit | 0.423 | 0.463 | 0.423 | 0.378 | model, train |
 | term_p, term_n: legs at the trained TRIM code (ohm) | 46 to 54 | 49.70 | 49.48 | 49.83 | 50.03 | schematic, train |
 | term_p_mismatch, term_n_mismatch (ohm) | 46 to 54 | 49.52 to 50.24, 49.52 to 50.33 | | | | schematic, train, 8 samples |
 | return_loss: 50 MHz to 8 GHz (dB) | at least 8 | 9.56 | 9.01 | 8.98 | 10.06 | schematic, train |
 | return_loss_stretch (dB) | stretch, 10 | 9.56 | 9.01 | 8.98 | 10.06 | schematic, train |
-| ctle_boost: at maximum codes (dB) | at least 11 | 13.47 | 12.68 | 13.29 | 14.02 | schematic, ctle |
+| ctle_boost: at maximum codes (dB) | at least 11 | 13.46 | 12.66 | 13.28 | 14.00 | schematic, ctle |
 | ctle_peak: at maximum codes (GHz) | 4.5 to 7.5 | 5.77 | 5.14 | 6.18 | 6.47 | schematic, ctle |
-| h1_settle: 90% from the launching edge (ps) | at most 62.5 | 31.0 | 39.6 | 32.3 | 25.0 | schematic, dfe |
-| latch_offset: even sampler, mean and 3 sigma (mV) | within 6 | -5.54 to 6.39, missed | | | | schematic, dfe, 12 samples |
+| h1_settle: 90% from the launching edge (ps) | at most 62.5 | 36.9 | 46.5 | 38.0 | 29.5 | schematic, dfe |
+| latch_offset: even sampler, mean and 3 sigma (mV) | within 6 | -4.20 to 4.89 | | | | schematic, dfe, 12 samples |
 | decision_offset_even, _odd, _error (mV) | within 6 | no bench | | | | offset bench not built, see below |
 | logic_bench: failed checks | 0 | 0 | | | | RTL under Verilator, logic |
 | trim_timeout: untrimmable replica status | 1 | 1 | | | | RTL under Verilator, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | | RTL under Icarus, reset |
 | setup_slack, hold_slack, route_clean | | not built | | | | flow script not written |
 
-latch_offset misses at tt and thin_oxide_vmax at ff_cold, and the offset rows and the three flow rows have no bench. Each is on the pending list with its reason. latch_offset covers the even sampler's own offset before calibration, which widened from -2.86 to 4.60 mV when the samplers' loads were cut to 100 ohm at 3 mA to cut their memory split, because the lower track gain refers more of the hold pair's offset to the input. The offset DACs now trim it, and the calibrated decisions are judged by the decision_offset rows, whose bench is not built.
+error_decisions misses at ss_cold and thin_oxide_vmax at ff_cold, and the offset rows and the three flow rows have no bench. Each is on the pending list with its reason. latch_offset covers the even sampler's own offset before calibration. It widened to -5.54 to 6.39 mV when the samplers' loads were cut to 100 ohm at 3 mA to cut their memory split, and is met again with a data pair of twelve Nx=1 instances a side, because the data pair, not the hold pair, sets most of it (design notes, section 8.8).
 
-The DFE core is final in circuit. Its error path has a preamp of 200 ohm loads over 130 ohm with a gain of 1.19 to 1.26 at its crossings (train bench), and its master is a data sampler clocked through a stage that delays CK8 as the preamp delays the summer output. The DLEV DAC is one instance for each binary weight at four times the unit, and DLEV at code 63 reaches 1.52, 1.85, 1.52 and 1.32 times the largest main cursor (tt, ss_hot, ss_cold, ff_cold, train bench). The lane reads the error decisions from ERR[7:0] and compares each with the sign of the even summer sample of its bit less DLEV's level at the trained code, where the two differ by more than 15 mV, and none was read wrong at any corner. The error flop toggled 22 to 30 times a run at tt, ss_hot and ss_cold and not at all at ff_cold, and the captured error line held still at every corner, because DLEV trains on the model's main cursor, which lies about 5% above the lane's (217.6 against 207.9 mV at tt), so the error decision is rarely 1 on the one even bit in four that the line retimes (pending, error_line_still).
+The DFE core is final in circuit. Its error path has a preamp of 200 ohm loads over 130 ohm with a gain of 1.19 to 1.26 at its crossings (train bench), and its master is a data sampler clocked through a stage that delays CK8 as the preamp delays the summer output, with 92 fF of MIM on each output matched to the twelve-device master. The DLEV DAC is one instance for each binary weight at four times the unit, and DLEV at code 63 reaches 1.54, 1.90, 1.55 and 1.34 times the largest main cursor (tt, ss_hot, ss_cold, ff_cold, train bench). The lane reads the error decisions from ERR[7:0] and compares each with the sign of the even summer sample of its bit less DLEV's level at the trained code, where the two differ by more than 15 mV. One of 31 was read wrong at ss_cold and none at the other corners. It is a 1 bit whose sample lies 15.88 mV above DLEV on a steep rising edge, which the error path decides as if it sampled about 3 ps earlier than the even sampler (pending, error_decisions, design notes, section 8.12). The error flop toggled 24, 31, 27 and 4 times a run, and the captured error line toggled only at ss_hot, because DLEV trains on the model's main cursor, which lies 3.4 to 6.0% above the lane's (212.6 against 202.5 mV at tt), so the error decision is rarely 1 on the one even bit in four that the line retimes (pending, error_line_still).
 
-Each decision has a 7-bit sign and magnitude offset DAC in dfe_core (OFSE at the even summer, OFSO at the odd summer, OFSR at the error preamp's outputs). A DAC is six binary cells, each one unit instance with one switch, and the sign is steered once by two thick-oxide cascodes. Its unit current is set across rppd, so that its step follows the loads it works into. The dfe bench prints each DAC's range either way and its step, referred to the summer output, as the following table gives (dfe bench, schematic, runs of the committed deck, 2026-12-21).
+Each decision has a 7-bit sign and magnitude offset DAC in dfe_core (OFSE at the even summer, OFSO at the odd summer, OFSR at the error preamp's outputs). A DAC is six binary cells, each one unit instance with one switch, and the sign is steered once by two thick-oxide cascodes. Its unit current is set across rppd, so that its step follows the loads it works into. The dfe bench prints each DAC's range either way and its step, referred to the summer output, as the following table gives (dfe bench, schematic, CI run of commit a38e349).
 
 | DAC | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | OFSE range + / - (mV), step (mV) | 64.72 / 64.75, 1.028 | 59.01 / 59.07, 0.937 | 59.57 / 59.60, 0.946 | 69.77 / 69.80, 1.108 |
 | OFSO range + / - (mV), step (mV) | 65.10 / 65.14, 1.034 | 59.94 / 59.99, 0.952 | 60.00 / 60.03, 0.953 | 69.93 / 69.97, 1.110 |
-| OFSR range + / - (mV), step (mV) | 63.95 / 63.98, 1.015 | 61.75 / 61.78, 0.980 | 61.14 / 61.17, 0.971 | 67.28 / 67.31, 1.068 |
+| OFSR range + / - (mV), step (mV) | 64.25 / 64.29, 1.020 | 62.18 / 62.21, 0.987 | 61.45 / 61.48, 0.976 | 67.48 / 67.51, 1.071 |
 
 Every range meets 48 mV either way and every step 1.2 mV. The range must also be 1.1 times the largest three-sigma offset of its decision before calibration at any searched GHF code. The offset bench of the history measured 52.7 mV at three sigma for the even decision at GHF 3 with the CTLE's pairs unsplit, which needs 58 mV. The error decision's was estimated, not simulated, and the need at the other searched codes waits for the offset bench (pending, offset_range_other_ghf).
 
-The trained offset codes (OFSE 1, OFSO 0 and OFSR 0 at tt, ss_hot and ss_cold, OFSR 1 at ff_cold) drive the lane's DACs. The offset engine calibrates at one GHF code, the link table's offset terms are the writer's defaults and the offset bench is not built, so the three decision_offset rows stay pending. The CTLE's input, shelf and low-frequency pairs are split into separate Nx=1 instances, because the kit draws one area mismatch an instance whatever its Nx. In a scratch deck of 40 tt mismatch draws this cut the chain's offset shift from GHF 3 to GHF 15 at the summer output from 5.9 to 2.1 mV sigma and its offset at GHF 3 from 25.2 to 18.3 mV sigma (design notes, section 8.5). Each sampler's loads are 100 ohm at 3 mA, so that it forgets its last decision before its next sampling edge, and the dfe bench prints each decision's memory split (the threshold after a held 0 less that after a held 1) at its corner: 0.45, 0.37 and 0.96 mV (even, odd, error) at tt, 2.86, 2.84 and 2.42 mV at ss_hot, 0.62, 0.63 and 0.88 mV at ss_cold and 0.55, 0.13 and 0.95 mV at ff_cold.
+The trained offset codes (OFSE 1, OFSO 0 and OFSR 0 at tt, ss_hot and ss_cold, OFSR 1 at ff_cold) drive the lane's DACs. The offset engine calibrates at one GHF code, the link table's offset terms are the writer's defaults and the offset bench is not built, so the three decision_offset rows stay pending. The CTLE's input, shelf and low-frequency pairs are split into separate Nx=1 instances, because the kit draws one area mismatch an instance whatever its Nx. In a scratch deck of 40 tt mismatch draws this cut the chain's offset shift from GHF 3 to GHF 15 at the summer output from 5.9 to 2.1 mV sigma and its offset at GHF 3 from 25.2 to 18.3 mV sigma (design notes, section 8.5). Each sampler's loads are 100 ohm at 3 mA, so that it forgets its last decision before its next sampling edge, and its data pair is twelve Nx=1 instances a side. The dfe bench prints each decision's memory split (the threshold after a held 0 less that after a held 1) at its corner: 1.49, 1.51 and 2.22 mV (even, odd, error) at tt, 3.90, 3.88 and 3.51 mV at ss_hot, 1.32, 1.34 and 1.88 mV at ss_cold and 0.95, 0.11 and 0.95 mV at ff_cold.
 
 The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL, and 2 pF each on the offset DACs' VRO, VRR and VHO), and VC drifted 0.007 to 0.104 mV over the compared window with 0.16 to 0.30 mV of ripple (lane, word means and peak to peak). VRO, VRR and VHO drifted 0.036 to 0.42 mV with 0.05 to 0.52 mV of ripple at tt and ss_hot (lane, `signoff sim` runs after that CI run, design notes, section 8.10). In that run the pads' common mode climbed by 25.6 to 31.3 mV through the compared window, because the lossy cells of the channel's host section return the wave that the pads launch while VTERM ramps with a slow tail. The pattern now starts 8 ns later, and the drift was 0.90, 1.46, 0.76 and 0.66 mV at tt, ss_hot, ss_cold and ff_cold (lane, schematic, `signoff sim` runs of 2026-12-21, design notes, section 8.11). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
 
-The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 45, 41, 47 and 47 and DLEV 36, 31, 36 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.93, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than at commit 611e889, from the rebuilt error path's preamp and clock stage, the samplers' 3 mA and the offset DACs' bias. The largest Vce over the compared window was 1.30 to 1.42 V. The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
+The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 47, 42, 49 and 48 and DLEV 36, 30, 35 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.92, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than at commit 611e889, from the rebuilt error path's preamp and clock stage, the samplers' 3 mA and the offset DACs' bias. The largest Vce over the compared window was 1.30 to 1.42 V (1.36, 1.30, 1.42 and 1.39 V). The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
 
 The sampling phase is the one at which the model's statistical eye, with h1 and DLEV where LMS settles at that phase, is widest over the pulse's main lobe, and a code whose eye is closed at every phase is reported closed. On the specified channel it lies within 1 ps of the former peak-distortion choice (3728.67, 3734.37, 3729.37 and 3724.56 ps). A scan of the tt lane with the bench clock moved by -10 to +10 ps and the codes fixed gave 0 errors at every phase, with the widest lane eye between 0 and +5 ps (runs at commit 9b3f21f, whose search chose 3729.27 ps on the same block runs, `doc/phase_scan_tt.txt`, written by `make phase_scan`, outside CI, design notes, section 7).
 
@@ -100,7 +100,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 |---|---|---|---|
 | CTLE peaking capacitors' pins swapped | `tests/faults/ctle_peaking_cap_pins.patch` | ctle_boost | 7.54 to 8.83 dB over the four corners (schematic, ctle) |
 | DLEV update sign inverted in the LMS engine | `tests/faults/lms_dlev_sign.patch` | logic_bench | 11 failed checks (RTL under Verilator, logic) |
-| h1 DAC steering pair's bases swapped | `tests/faults/h1dac_steering_swapped.patch` | vertical_opening | -344.0 to -44.1 mV over the four corners (model, train) |
+| h1 DAC steering pair's bases swapped | `tests/faults/h1dac_steering_swapped.patch` | vertical_opening | -362.4 to -159.1 mV over the four corners (model, train) |
 
 ### 2.3 Sign-off time
 
@@ -128,21 +128,21 @@ The lane repeats the train bench's block runs and gets the same cuts. The releas
 
 The train bench's block runs form two chains that share no result (termination, CTLE AC and clock path; DAC sweep and dfe deck), and they run side by side, as do the lane's training and the release deck of its start, which takes no code. Each run's CPU is booked from its own rusage. The CI run of commit 611e889, pinned to two cores, spent about 8,980 CPU s and took 80.1 minutes.
 
-The core made final costs more. The CI run of commit 3f41ed2 named at the head of section 2 ran on all eight cores of this host, because a run pinned to two cores would not have ended within this working session, and for its first 30 minutes an earlier CI run of the same design shared the host. Its CPU went as in the following table, from the benches' printed cpu_s, block_cpu_s, start_cpu_s, cpu_s_per_bit and earlier_runs_cpu_s figures (the ff_cold lane printed that figure under an earlier name). The deck benches print no CPU figure, so the dfe row gives the sum of its runs' wall times on that loaded host.
+The CI run of commit 3f41ed2, before the last changes to the core, ran on all eight cores of this host and spent about 11,900 CPU s, about 106 minutes of two cores. The CI run of commit a38e349 named at the head of section 2 was pinned to two cores (`taskset -c 0,1`) on a fresh clone with an empty HOME and took 71.9 minutes, within the plan of 100 minutes and CI's 120. Signoff's spec checks took 65.5 minutes and its fault checks 5.1 minutes. Its CPU went as in the following table, from the benches' printed cpu_s, block_cpu_s, start_cpu_s, cpu_s_per_bit and earlier_runs_cpu_s figures. The deck benches print no CPU figure, so the dfe and ctle rows give the sum of their runs' wall times, each run on one core.
 
 | Runs | Count | CPU s |
 |---|---|---|
-| lane transients, 496 bits (2.03 to 2.55 s a bit) | 4 | 4,596 |
-| lane transients that ended early (ff_cold, gear and 5 ps trapezoidal steps) | 2 | 1,187 |
-| training and block runs inside the lane benches | 4 | 848 |
-| release deck of the lane's start | 4 | 435 |
-| train bench at the four corners | 4 | 716 |
-| train bench under the 8 mismatch samples, termination and trim engine | 8 | 181 |
-| h1 DAC fault, train bench at four corners | 4 | 393 |
-| dfe bench, four corners and 12 samples | 16 | 3,472 (wall) |
-| total, with the ctle, logic and reset benches and their faults | | about 11,900 |
+| lane transients, 624 bit times (1.28 to 1.61 s a bit) | 4 | 3,491 |
+| lane transient that ended early (ss_hot, first run) | 1 | 112 |
+| training and block runs inside the lane benches | 4 | 618 |
+| release deck of the lane's start | 4 | 372 |
+| train bench at the four corners | 4 | 455 |
+| train bench under the 8 mismatch samples, termination and trim engine | 8 | 170 |
+| dfe bench, four corners and 12 samples | 16 | 2,448 (wall) |
+| ctle bench, four corners | 4 | 23 (wall) |
+| fault checks (h1 DAC fault at four corners, CTLE and LMS faults) | 3 | about 600 (305 s of two cores) |
 
-Signoff's spec checks took 47.4 minutes and its fault checks 3.0 minutes. On two cores, at about 112 CPU s a minute, this is about 106 minutes, beyond the plan of 100 minutes and within CI's 120. The run's dfe bench skipped its error checks and split ramps at the nominal corners, which the deck as committed runs, and these add about 150 s a corner. The decks that hold the core take far more than 10% over commit 611e889 (pending, core_deck_cpu). After that run the lane's first run became trapezoidal steps with B sources (section 2.1). On the decks of this design it runs the ss_cold and ff_cold lanes through, with no ff_cold run ending early, and stops the tt and ss_hot lanes within 9 ns, which gear then runs through with the CI run's figures. Scaled to this run's host, the four lane benches' transients would take about 4,300 CPU s against 5,783, which brings the two-core estimate to about 93 to 99 minutes (design notes, section 8.9). That figure is an estimate from single bench runs of 2026-12-21, and no CI run was made with the new order. The specification's aim of 30 minutes stands on the pending list (ci_time).
+The lane's first run takes trapezoidal steps on B-source driver and clock, which ran the tt, ss_cold and ff_cold lanes through and cost 29% less a bit than gear on the PWL and PULSE sources (section 2.1), and the later pattern added 128 bit times to every lane. The samplers' twelve-device data pairs left the core with 12 fewer npn13G2 and cut the dfe bench's nominal run from about 208 to 142 CPU s at tt (design notes, section 8.8). The decks that hold the core still take far more than 10% over commit 611e889 (pending, core_deck_cpu). The specification's aim of 30 minutes stands on the pending list (ci_time).
 
 ## 3 Set-up
 
