@@ -71,7 +71,7 @@ Every range meets 48 mV either way and every step 1.2 mV. The range must also be
 
 The trained offset codes (OFSE 1, OFSO 0 and OFSR 0 at tt, ss_hot and ss_cold, OFSR 1 at ff_cold) drive the lane's DACs. The offset engine calibrates at one GHF code, the link table's offset terms are the writer's defaults and the offset bench is not built, so the three decision_offset rows stay pending. The CTLE's input, shelf and low-frequency pairs are split into separate Nx=1 instances, because the kit draws one area mismatch an instance whatever its Nx. In a scratch deck of 40 tt mismatch draws this cut the chain's offset shift from GHF 3 to GHF 15 at the summer output from 5.9 to 2.1 mV sigma and its offset at GHF 3 from 25.2 to 18.3 mV sigma (design notes, section 8.5). Each sampler's loads are 100 ohm at 3 mA, so that it forgets its last decision before its next sampling edge, and its data pair is twelve Nx=1 instances a side. The dfe bench prints each decision's memory split (the threshold after a held 0 less that after a held 1) at its corner: 1.49, 1.51 and 2.22 mV (even, odd, error) at tt, 3.90, 3.88 and 3.51 mV at ss_hot, 1.32, 1.34 and 1.88 mV at ss_cold and 0.95, 0.11 and 0.95 mV at ff_cold.
 
-The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL, and 2 pF each on the offset DACs' VRO, VRR and VHO), and VC drifted 0.007 to 0.104 mV over the compared window with 0.16 to 0.30 mV of ripple (lane, word means and peak to peak). VRO, VRR and VHO drifted 0.036 to 0.42 mV with 0.05 to 0.52 mV of ripple at tt and ss_hot (lane, `signoff sim` runs after that CI run, design notes, section 8.10). In that run the pads' common mode climbed by 25.6 to 31.3 mV through the compared window, because the lossy cells of the channel's host section return the wave that the pads launch while VTERM ramps with a slow tail. The pattern now starts 8 ns later, and the drift was 0.90, 1.46, 0.76 and 0.66 mV at tt, ss_hot, ss_cold and ff_cold (lane, schematic, `signoff sim` runs of 2026-12-21, design notes, section 8.11). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
+The core's DAC bias nodes carry MIM to their rails (8 pF on VC, 1 pF on VCL and NPC, 2 pF on VBL, and 2 pF each on the offset DACs' VRO, VRR and VHO). Over the compared window VC drifted 0.007 to 0.088 mV with 0.16 to 0.28 mV of ripple, and VRO, VRR and VHO 0.008 to 0.29 mV with 0.013 to 0.35 mV of ripple (lane, word means and peak to peak). In the CI run of commit 3f41ed2 the pads' common mode climbed by 25.6 to 31.3 mV through the compared window, because the lossy cells of the channel's host section return the wave that the pads launch while VTERM ramps with a slow tail. The pattern now starts 8 ns later, and the drift was 0.90, 1.46, 0.76 and 0.66 mV at tt, ss_hot, ss_cold and ff_cold (design notes, section 8.11). The dfe bench loads the data and error flops with the first latches of their demuxes, clocked as in the lane.
 
 The trained codes were TRIM 27, 47, 17 and 12, GHF 11 and GLF 7 at every corner, H1 47, 42, 49 and 48 and DLEV 36, 30, 35 and 41 (tt, ss_hot, ss_cold, ff_cold). The lane prints "logic on the model" as their source. Energy was 10.92, 10.90 and 13.33 pJ/bit at the other corners, 1.35 pJ/bit more at tt than at commit 611e889, from the rebuilt error path's preamp and clock stage, the samplers' 3 mA and the offset DACs' bias. The largest Vce over the compared window was 1.30 to 1.42 V (1.36, 1.30, 1.42 and 1.39 V). The tt eye at the summer output is plotted in `doc/eye_tt.png`, and the tt training trace (codes against word clocks) in `doc/training_trace.png`, both from runs before the core was made final.
 
@@ -86,11 +86,11 @@ The lane bench first runs everything that the train bench runs at its corner, be
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 11.5 ns at the driver, two words after the lane has settled, because the pads' common mode takes about 15 ns to settle after the supply ramp (design notes, section 8.11).
 
-The lane transient is first integrated by trapezoidal steps of at most 5 ps, with the bench driver and clock written as B sources of time whose raised-cosine edges keep the levels, crossings and 10 to 90% rise times of the PWL and PULSE sources but set no breakpoints. Where it runs through it costs 29% less CPU a bit than gear with the PWL and PULSE sources. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by gear with a 5 ps largest step and then by trapezoidal steps of at most 4 ps, both with the PWL and PULSE sources, because that failure follows the step sequence (design notes, sections 8.2 and 8.9). Gear never takes the B sources, because without their breakpoints its 5 ps steps lower the summer output's main cursor by about 1.3%. The lane prints the run it kept (lane_run) and the CPU of any run that stopped. The CI run of section 2 was made with the earlier order, gear first.
+The lane transient is first integrated by trapezoidal steps of at most 5 ps, with the bench driver and clock written as B sources of time whose raised-cosine edges keep the levels, crossings and 10 to 90% rise times of the PWL and PULSE sources but set no breakpoints. Where it runs through it costs 29% less CPU a bit than gear with the PWL and PULSE sources. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by gear with a 5 ps largest step and then by trapezoidal steps of at most 4 ps, both with the PWL and PULSE sources, because that failure follows the step sequence (design notes, sections 8.2 and 8.9). Gear never takes the B sources, because without their breakpoints its 5 ps steps lower the summer output's main cursor by about 1.3%. The lane prints the run it kept (lane_run) and the CPU of any run that stopped. In the CI run of section 2 it ran the tt, ss_cold and ff_cold lanes through, and gear ran the ss_hot lane.
 
 The words are read from DATA[63:0] on PH4 and PH0, aligned within the pad-to-word delay of 3.0 to 10.5 ns and compared with the bits sent. The 39 ns run compares 278 to 334 bits, one word or more beyond the 254 that prbs_bits needs, and words arrive every 4 ns, so it is not cut shorter.
 
-The lane prints each held net's drift over the compared window, the largest minus the smallest of its mean over one word, and the ripple (peak to peak) of the DFE core's decoupled bias nodes. VC drifted 0.007 to 0.104 mV with 0.16 to 0.30 mV of ripple, and IBDFE 0.14 to 0.59 mV. IBTERM and IBCTLE drifted up to 2.75 and 2.86 mV while the pads' common mode climbed by 25.6 to 31.3 mV through the window. With the later pattern they drifted 0.45 and 0.15 mV at tt, 0.87 and 0.27 mV at ss_hot, and 0.34 and 0.12 mV at ss_cold and ff_cold, and the pads' common mode 0.66 to 1.46 mV (lane, schematic, `signoff sim` runs of 2026-12-21). IBTERM at ss_hot stands on the pending list (held_net_drift). It also prints thin_vmax_v, the largest voltage of any node of a thin-oxide MOS in the capture row of line 0 and the phase divider over the compared window.
+The lane prints each held net's drift over the compared window, the largest minus the smallest of its mean over one word, and the ripple (peak to peak) of the DFE core's decoupled bias nodes. VC drifted 0.007 to 0.088 mV with 0.16 to 0.28 mV of ripple, IBDFE 0.11 to 0.29 mV, IBTERM 0.45, 0.87, 0.34 and 0.34 mV and IBCTLE 0.15, 0.27, 0.12 and 0.12 mV at tt, ss_hot, ss_cold and ff_cold, and the pads' common mode 0.66 to 1.46 mV. IBTERM at ss_hot and the offset DACs' sign gates, which drift 10 to 13 mV behind their 200 kohm, stand on the pending list (held_net_drift). It also prints thin_vmax_v, the largest voltage of any node of a thin-oxide MOS in the capture row of line 0 and the phase divider over the compared window.
 
 ### 2.2 Planted faults
 
