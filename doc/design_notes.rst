@@ -2409,3 +2409,8 @@ The eye fell by 12 to 22 mV from the CI run of commit 3f41ed2, because the twelv
    * - 2
      - Error clock load 92 fF (7.8 um a side), landed.
      - error_instant_ps +0.16, +2.34, +1.09 and -0.16 at tt, ss_hot, ss_cold and ff_cold (dfe bench). Lanes 0 of 36, 0 of 28, 1 of 31 and 0 of 34 (CI run of commit a38e349).
+   * - 3
+     - Error clock load 110 fF (8.5 um a side), not kept.
+     - error_instant_ps +3.59 at ss_cold (dfe bench). ss_cold lane 1 wrong of 31, the same bit at the same 15.88 mV, eye 262.5 mV (`signoff sim`, lane, ss_cold).
+
+A later error clock did not change the decision, so the miss is not the error master's sampling instant. The error flop's output (E) in the CI run's lanes, read at the lag that agrees best with the even summer samples (25 ps at tt, ss_cold and ff_cold, 37.5 ps at ss_hot, scratch script on the saved waveforms), shows that the error decision and the even summer sample less DLEV disagree within a band of about -14 to +20 mV at every corner. At ss_cold samples from +3.2 mV up were decided 1 and samples up to +16.96 mV were decided 0, and at tt a sample at +15.88 mV was decided 0 by the flop on a bit that the captured line does not retime. The preamp's own pole delays a steep edge by more than the clock stage, which is matched to the preamp's delay for a step, so on the edges that the even sampler catches still rising the error path sees less. The band is about as wide as the 15 mV guard, so error_decisions stays on the pending list. A wider preamp bandwidth (lower loads at more current) or a clock stage matched on a PRBS edge rather than a step is the next attempt, and it was not run.
