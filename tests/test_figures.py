@@ -525,7 +525,7 @@ def test_cursor_figures_set_the_model_beside_the_lane():
 # -----------------------------------------------------------------------------
 def divider_corner():
     return Corner(name="ss_hot", header=Path("/kit/header.spice"), netlist=Path("/kit/cells.spice"),
-                  vdd=2.375, vdd_cmos=1.14, temp=105.0, folder=Path("/tmp/unused"))
+                  vdd=2.375, vdd_cmos=1.14, temp=105.0, folder=Path("unused"))
 
 
 CORE_LEVELS = (("vc", 1.616), ("npl", 0.6), ("npc", 1.2), ("vcl", 1.5), ("vbl", 0.47),
