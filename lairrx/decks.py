@@ -174,10 +174,15 @@ def driver_sources(bits, common, start=PATTERN_START):
     for side, sign in (("p", 1), ("n", -1)):
         pairs = " ".join(f"{t:.5e} {c + sign * v:.5f}" for t, c, v in points)
         lines.append(f"VDRV{side} drvs{side} 0 PWL({pairs})")
-        lines.append(f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}")
-        lines.append(f"XDRVPAD{side} drv{side} vbench 0 rx_pad")
+        lines += driver_output(side)
     lines.append("VBENCH vbench 0 {vdd}")
     return lines
+
+
+def driver_output(side):
+    """The driver's 50 ohm and its own pad cell behind one side's source node."""
+    return [f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}",
+            f"XDRVPAD{side} drv{side} vbench 0 rx_pad"]
 
 
 # -----------------------------------------------------------------------------
@@ -229,8 +234,7 @@ def smooth_driver_sources(bits, common, start=PATTERN_START):
     lines = [f"VDRVCM drvcm 0 PWL(0 0 {SUPPLY_RAMP:.5e} {common:.5f})"]
     for side, sign in (("p", 1), ("n", -1)):
         lines.append(f"BDRV{side} drvs{side} drvcm V={sign * amplitude:g}*(\n+ {wave})")
-        lines.append(f"RDRV{side} drvs{side} drv{side} {DRIVER_IMPEDANCE}")
-        lines.append(f"XDRVPAD{side} drv{side} vbench 0 rx_pad")
+        lines += driver_output(side)
     lines.append("VBENCH vbench 0 {vdd}")
     return lines
 
@@ -406,14 +410,11 @@ def lane_deck(corner, subcircuits, codes, bits, clock_delay_s, stop_s, levels, c
         raise SpiceError(f"lane integration {run!r} is not one of {LANE_RUNS}")
     method, step, form = run
     lines += code_sources(codes)
-    if form == "smooth":
-        lines += smooth_driver_sources(bits, common)
-        lines.append("XCH drvp drvn padp padn channel")
-        lines += smooth_clock_source(clock_delay_s, ramp=True)
-    else:
-        lines += driver_sources(bits, common)
-        lines.append("XCH drvp drvn padp padn channel")
-        lines += clock_source(clock_delay_s, ramp=True)
+    driver, clock = ((smooth_driver_sources, smooth_clock_source) if form == "smooth"
+                     else (driver_sources, clock_source))
+    lines += driver(bits, common)
+    lines.append("XCH drvp drvn padp padn channel")
+    lines += clock(clock_delay_s, ramp=True)
     lines.append(lane_instance())
     lines += hold_sources(levels, hold_widths(subcircuits, list(levels)))
     lines += kick_sources(subcircuits)

@@ -120,9 +120,17 @@ def release_levels(corner, subcircuits, targets):
         levels = {net: levels[net] + targets[net] - after[net] for net in targets}
 
 
+def lane_core(subcircuits):
+    """The lane's dfe_core instance."""
+    core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
+    if core is None:
+        raise SpiceError("the lane holds no dfe_core")
+    return core
+
+
 def sign_gates(subcircuits):
     """Each offset DAC of the DFE core as (instance, its code's name, lane nets of GA and GB)."""
-    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    core = lane_core(subcircuits)
     cell = subcircuits[OFFSET_DAC_CELL]
     gates = []
     for dac in (i for i in subcircuits["dfe_core"].instances if i.cell == OFFSET_DAC_CELL):
@@ -161,7 +169,7 @@ def unit_drains(subcircuits):
     carried a third less gate charge, and the hold levels it found left VRO
     0.9 mV high at the release in the tt lane.
     """
-    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    core = lane_core(subcircuits)
     cell = subcircuits[OFFSET_DAC_CELL]
     units = {device.nets[0] for device in cell.instances if device.cell in KIT_CELLS
              and device.nets[1:2] == ["vr"] and device.nets[0] not in cell.ports + ["x"]}
@@ -186,9 +194,7 @@ def core_bias_deck(corner, subcircuits, ib_level):
     apart from the offset DACs' sign gate resistors on VHO. Returns the deck
     lines and the deck node of each held lane net, the sign gates among them.
     """
-    core = next((i for i in subcircuits["lane"].instances if i.cell == "dfe_core"), None)
-    if core is None:
-        raise SpiceError("the lane holds no dfe_core")
+    core = lane_core(subcircuits)
     allowed = set(CORE_HELD_NETS) | {"ib", "vcc", "vss"}
     devices = [(i.name, i.nets, i.cell, i.params) for i in subcircuits["dfe_core"].instances
                if i.cell in KIT_CELLS and set(i.nets) <= allowed]
@@ -215,7 +221,7 @@ def core_bias_levels(corner, subcircuits, bias_levels):
 
     bias_levels holds the bias block's outputs, among them the core's IB net.
     """
-    core = next(i for i in subcircuits["lane"].instances if i.cell == "dfe_core")
+    core = lane_core(subcircuits)
     pin = dict(zip(subcircuits["dfe_core"].ports, core.nets))["ib"]
     if f"xlane.{pin}" not in bias_levels:
         raise SpiceError(f"the bias operating point gave no level of the DFE core's IB net {pin}")
