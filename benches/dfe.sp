@@ -7,10 +7,17 @@ Lair-rx dfe_core testbench: h1 loop settling, data latch offset, DAC steps
 *------------------------------------------------------------------------------
 * Supplies and bias
 *------------------------------------------------------------------------------
-VCC   vcc   0     {vdd}
+* Each source that stands for a supply, IREF's copy or the CTLE's output level
+* holds its DC level, and its PWL serves the power-up run at the end (pup = 1),
+* which ramps it from zero over tpu. With pup = 0 the PWL holds the level to 1 s,
+* so every other transient sees a constant source with no breakpoint. at0 is
+* each level's share at time 0.
+.param pup=0 tpu=1
+.param at0={1-pup}
+VCC   vcc   0     DC {vdd}  PWL(0 {vdd*at0} {tpu} {vdd})
 VCCD  vcc   vccd  0
-VDD   vcmos 0     {vdd_cmos}
-IIB   vcc   ib    100u
+VDD   vcmos 0     DC {vdd_cmos}  PWL(0 {vdd_cmos*at0} {tpu} {vdd_cmos})
+IIB   vcc   ib    DC 100u  PWL(0 {1e-4*at0} {tpu} 1e-4)
 
 * Every operating point starts with IB near the bias diode's gate voltage. From
 * 0 V the first Newton steps give NaN in the npn13G2 self-heating, and at ff,
@@ -35,7 +42,7 @@ IIB   vcc   ib    100u
 *------------------------------------------------------------------------------
 * VOP and VON each carry half of a DC differential offset, VSP and VSN half of a
 * ramp. All four are zero unless the control section sets them.
-VCM   cm    0     {vdd-0.5}
+VCM   cm    0     DC {vdd-0.5}  PWL(0 {vdd*at0-0.5*at0} {tpu} {vdd-0.5})
 VOP   pos   cm    DC 0  AC 0.5
 VON   cm    neg   DC 0  AC 0.5
 VSP   ps    pos   DC 0  PWL(0 0 1n 0)
@@ -125,9 +132,9 @@ XWC4EN ck4en 0    cparasitic  c=30f
 XWC4OP ck4op 0    cparasitic  c=15f
 XWC4ON ck4on 0    cparasitic  c=15f
 
-IIBE  vcc   ibde  100u
-IIBO  vcc   ibdo  100u
-IIBR  vcc   ibdr  100u
+IIBE  vcc   ibde  DC 100u  PWL(0 {1e-4*at0} {tpu} 1e-4)
+IIBO  vcc   ibdo  DC 100u  PWL(0 {1e-4*at0} {tpu} 1e-4)
+IIBR  vcc   ibdr  DC 100u  PWL(0 {1e-4*at0} {tpu} 1e-4)
 XMBE  ibde  ibde  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 +     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u           $ demux bias diode
 XMBO  ibdo  ibdo  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
@@ -155,7 +162,8 @@ XWEP  ep    0     cparasitic  c=15f
 XWEN  en    0     cparasitic  c=15f
 
 * A 1 Gohm shunt on every node lets the operating point converge with several
-* latches held at their balance point.
+* latches held at their balance point. The power-up run at the end takes it
+* off, because its 2 nA out of OW would start the offset DACs' bias loop.
 .option rshunt=1e9
 
 * The h1 step starts from both flops holding a 1 and the even sampler holding
@@ -186,6 +194,8 @@ let yo = v(xdfe.sop) - v(xdfe.son)
 set yodd = "$&yo"
 let zs = v(xdfe.zp) - v(xdfe.zn)
 set zsum = "$&zs"
+let vr = 0.9 * v(xdfe.vro)
+set vro90 = "$&vr"
 
 * A mismatch sample skips the error checks and the split ramps, which no
 * sampled row reads. Only mismatch moves the summer output more than 0.1 mV
@@ -628,6 +638,67 @@ echo "settle_ps = $&settle"
 echo "settled_frac = $&frac"
 echo "h1_step_mv = $&h1"
 echo "clk_q_ps = $&cq"
+
+*------------------------------------------------------------------------------
+* Power-up of the offset DACs' bias loop
+*------------------------------------------------------------------------------
+* The loop of XOP0, XOMS, XOM1 and XOM2 has no start-up device. After a ramp
+* from zero OW sits a junction drop above OA, XOMS is off with VRO near 0, and
+* the loop comes up on leakage alone. Here the supplies, IB, the demux biases,
+* the input level and the clocks, held still with CK8P low, ramp from zero
+* over 1 ns and then over 10 us, every code at 0 (the offset codes' reset
+* value is +0). No .ic, hold or kick acts: each transient starts from the
+* operating point of the unpowered core, whose every node is at 0 V, and the 1
+* Gohm shunt gives way to one of 1e30 ohm, as the option has no off value. A
+* start by uic is no substitute, because its first step drives OW below 0 V
+* and starts the loop at once. The transient's step argument is 1 ps: with 10
+* ns the 1 ns ramp stopped at ss_hot, and with 10 ps at ss_cold, on too small
+* a time step after the npn13G2 self-heating NaN, which follows the step
+* sequence. Each figure is the time from the ramp's end to VRO at 90% of its
+* level at the first operating point, negative where the loop is up before the
+* ramp ends. Each transient stops there, and one whose loop is still down 150
+* us after the ramp leaves the measure failed, which voids the run. Mismatch
+* samples skip it.
+set pwrchecks = 1
+if $sampled > 0
+  set pwrchecks = 0
+end
+if $pwrchecks > 0
+  alterparam icm = 0
+  alterparam pup = 1
+  set ramp = 0
+  while $ramp < 2
+    if $ramp = 0
+      set tpu = 1e-9
+    else
+      set tpu = 1e-5
+    end
+    alterparam tpu = $tpu
+    reset
+    option rshunt = 1e30
+    alter @vckp[pulse] = [ 0 $ckl 0 $tpu $tpu 1 2 ]
+    alter @vckn[pulse] = [ 0 $ckh 0 $tpu $tpu 1 2 ]
+    alter @vc4ep[pulse] = [ 0 $ckl 0 $tpu $tpu 1 2 ]
+    alter @vc4en[pulse] = [ 0 $ckh 0 $tpu $tpu 1 2 ]
+    alter @vc4op[pulse] = [ 0 $ckl 0 $tpu $tpu 1 2 ]
+    alter @vc4on[pulse] = [ 0 $ckh 0 $tpu $tpu 1 2 ]
+    let tstop = $tpu + 150e-6
+    stop when v(xdfe.vro) > $vro90
+    tran 1p $&tstop 0 50n
+    delete all
+    let vr = v(xdfe.vro)
+    meas tran tup when vr=$vro90 rise=1
+    let up = 1e6 * (tup - $tpu)
+    if $ramp = 0
+      echo "vro_up_1ns_ramp_us = $&up"
+    else
+      echo "vro_up_10us_ramp_us = $&up"
+    end
+    destroy $curplot
+    let rn = $ramp + 1
+    set ramp = "$&rn"
+  end
+end
 
 .endc
 .end

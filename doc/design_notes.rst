@@ -2414,3 +2414,44 @@ The eye fell by 12 to 22 mV from the CI run of commit 3f41ed2, because the twelv
      - error_instant_ps +3.59 at ss_cold (dfe bench). ss_cold lane 1 wrong of 31, the same bit at the same 15.88 mV, eye 262.5 mV (`signoff sim`, lane, ss_cold).
 
 A later error clock did not change the decision, so the miss is not the error master's sampling instant. The error flop's output (E) in the CI run's lanes, read at the lag that agrees best with the even summer samples (25 ps at tt, ss_cold and ff_cold, 37.5 ps at ss_hot, scratch script on the saved waveforms), shows that the error decision and the even summer sample less DLEV disagree within a band of about -14 to +20 mV at every corner. At ss_cold samples from +3.2 mV up were decided 1 and samples up to +16.96 mV were decided 0, and at tt a sample at +15.88 mV was decided 0 by the flop on a bit that the captured line does not retime. The preamp's own pole delays a steep edge by more than the clock stage, which is matched to the preamp's delay for a step, so on the edges that the even sampler catches still rising the error path sees less. The band is about as wide as the 15 mV guard, so error_decisions stays on the pending list. A wider preamp bandwidth (lower loads at more current) or a clock stage matched on a PRBS edge rather than a step is the next attempt, and it was not run.
+
+8.13 Power-up of the offset DACs' bias loop
+-------------------------------------------
+
+The offset DACs' bias loop (XOP0, XOMS, XOM1 and XOM2, with VRO and VRR) has no start-up device. After a supply ramp from zero OW stays about a junction drop above OA (1.92 V against 1.35 V at ss_cold), so XOMS is off, VRO sits near 15 mV and the loop comes up on leakage alone. The lane bench holds the loop through its start and the dfe bench's other runs start from an operating point, so neither showed it. The circuit is unchanged. The README (section 1.1) and the register map (offset calibration) state that training must wait 100 us after VCC, VDD and IREF are within range, and the dfe bench now ends with a power-up run that prints vro_up_1ns_ramp_us and vro_up_10us_ramp_us (dfe bench, schematic, `signoff sim` at the four corners with no mismatch sample, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (us after the ramp ends)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VRO at 90%, 1 ns ramp
+     - 0.89
+     - 0.29
+     - 40.60
+     - 0.57
+   * - VRO at 90%, 10 us ramp
+     - -0.29
+     - -2.33
+     - 39.54
+     - -0.64
+
+The bench's own power-up run failed three ways before it gave these figures. Each is listed with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - A start by uic brought VRO to 90% within 0.1 us of a 1 ns ramp at ss_cold (scratch deck of the core from the bench's run folder), because uic's first step drove OW to -0.8 V at 0.15 ns and turned XOM1 on.
+     - The transient starts from the operating point at zero supplies, where every node sits at 0 V, and OW then rises above OA as in a real ramp.
+   * - With the bench's 1 Gohm shunt on every node VRO reached 90% 2.48 us after a 1 ns ramp at ss_cold, and before the end of a 10 us ramp, because about 2 nA out of OW starts the loop.
+     - The power-up run sets the shunt to 1e30 ohm after its reset; an .if around the deck's option did not take it off, because the option set at the first parse stays through a reset.
+   * - The 1 ns ramp stopped on too small a time step after the npn13G2 self-heating NaN, at 0.676 ns in the summer (xdfe.xse.xqa0) at ss_hot with a 10 ns step argument, and at ss_cold with 10 ps, as the lane's stops follow the step sequence (section 8.2).
+     - A 1 ps step argument ran all four corners through, as did 100 ps (scratch decks at the four corners); 1 ps is kept.
+
+The runs print ngspice's note that each source's DC value is used for the operating point, as every source with a DC value and a PWL does. The saved waveform of a scratch run at ss_cold shows VCC at 0 V at time 0 and 2.4 uV at 10 ps on the 10 us ramp, so the PWL's zero set the start. The power-up run costs about 11 CPU s at ss_cold, where the loop is slowest, because each transient stops when VRO reaches 90% (43.7 against 33.1 CPU s for a scratch copy of the bench at ss_cold with its offset search, error checks, DAC points and split ramps left out, with and without the power-up run). The train bench's copy of the deck skips it.

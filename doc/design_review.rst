@@ -326,3 +326,23 @@ Revision 5 was read by a reviewer who had no part in it, hunting faults at limit
      - moderate
      - Not built: the lower searched code on a tie.
      - A logic bench read-back case, pending.
+
+8 Reading of the landed core
+============================
+
+The landed DFE core and clock buffer were run from a plain power-up and at several clock input levels. The finding and its status are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Undocumented: the offset DACs' bias loop needs 40.6 us after power-up at ss_cold, and CKIN needs DC coupling near VCC - 0.4 V.
+     - moderate
+     - The README states both, the register map the 100 us wait.
+     - vro_up figures, dfe bench.

@@ -337,7 +337,7 @@ Every engine starts on its CONTROL bit, whatever it is doing, and counts its tim
 4.1 Offset calibration
 ----------------------
 
-Offset calibration runs first in training, while the far end holds electrical idle, so every decision sees only its own offset. At its start the engine writes H1 and DLEV to 0, GHF to CTLE_CONFIG candidate 0, GLF to 7 and the three offset codes to 0. It then repeats one step until its rule ends it. A step writes the codes, discards the CTLE_CONFIG blanking count of cycles and sums each decision's bits over the OFS_CONFIG window (64 even bits, 64 odd bits and 16 error bits a cycle). A decision reads 1 when more than half of its bits are 1, and a tie reads 0. Its code then steps by one toward zero offset, down after a reading of 1 and up after a reading of 0, clamped at -63 and +63. A positive code raises the decision's input, so it moves the decision toward 1.
+Offset calibration runs first in training, while the far end holds electrical idle, so every decision sees only its own offset. Training must not start until VCC, VDD and IREF have been within range for 100 us, because the offset DACs' bias loop has no start-up device and comes up on leakage alone, slowest at ss_cold, where it took 40.6 us (README, section 1.1). At its start the engine writes H1 and DLEV to 0, GHF to CTLE_CONFIG candidate 0, GLF to 7 and the three offset codes to 0. It then repeats one step until its rule ends it. A step writes the codes, discards the CTLE_CONFIG blanking count of cycles and sums each decision's bits over the OFS_CONFIG window (64 even bits, 64 odd bits and 16 error bits a cycle). A decision reads 1 when more than half of its bits are 1, and a tie reads 0. Its code then steps by one toward zero offset, down after a reading of 1 and up after a reading of 0, clamped at -63 and +63. A positive code raises the decision's input, so it moves the decision toward 1.
 
 A decision is calibrated when its reading has changed twice. Its code is then set to the mean of the two codes at which the reading changed, with a half rounded up (toward +63). A latch that leans toward its previous decision changes its reading at the upper edge of its hysteresis band on the way up and at the lower edge on the way down, so the mean lies in the middle of the band rather than at one edge. The even and odd decisions are calibrated together and the error decision after both, because the error stage samples the even summer output and so sees OFSE too. OFS_DONE is set when the error decision is calibrated, and OFS_RESULT shows which decisions were.
 

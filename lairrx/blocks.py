@@ -193,7 +193,8 @@ EVEN_AT_ZERO   = "v(xdfe.emp)={vdd-0.3} v(xdfe.emn)={vdd} v(dep)={vdd-0.3} v(den
 # is the dfe bench's own latch_offset row, which training does not read, so the
 # copy run here takes no step of it. Its offset_mv is then not a figure. The
 # error decision's checks (both ways and the sampling instant), the offset
-# DACs' full-scale points and the memory split ramps are left out too.
+# DACs' full-scale points, the memory split ramps and the power-up run are left
+# out too.
 OFFSET_SEARCH  = "while $k < 13"
 NO_SEARCH      = "while $k < 0"
 ERROR_CHECKS   = "set errchecks = 1"
@@ -202,14 +203,16 @@ OFFSET_DACS    = "set ofschecks = 1"
 NO_OFFSET_DACS = "set ofschecks = 0"
 SPLIT_CHECKS   = "set splitchecks = 1"
 NO_SPLITS      = "set splitchecks = 0"
+POWER_UP       = "set pwrchecks = 1"
+NO_POWER_UP    = "set pwrchecks = 0"
 TRAIN_FIGURES  = ("settled_frac", "h1_step_mv", "dlev_mv")
 
 
 def measure_dfe(corner, h1_sign=1.0):
     """h1 settling and the h1 and DLEV DAC full scale, from the dfe deck without its offset search,
-    its error decision checks, its offset DAC points and its memory splits."""
+    its error decision checks, its offset DAC points, its memory splits and its power-up run."""
     edits = [(OFFSET_SEARCH, NO_SEARCH), (ERROR_CHECKS, NO_CHECKS), (OFFSET_DACS, NO_OFFSET_DACS),
-             (SPLIT_CHECKS, NO_SPLITS)]
+             (SPLIT_CHECKS, NO_SPLITS), (POWER_UP, NO_POWER_UP)]
     if h1_sign < 0:
         edits.append((EVEN_AT_ONE, EVEN_AT_ZERO))
     values = run_bench_deck(corner, "dfe", TRAIN_FIGURES, edits)

@@ -231,6 +231,12 @@ def test_the_copy_runs_no_split_ramp(corner, monkeypatch):
     assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.SPLIT_CHECKS) == 1
 
 
+def test_the_copy_runs_no_power_up(corner, monkeypatch):
+    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
+    assert blocks.NO_POWER_UP in deck and blocks.POWER_UP not in deck
+    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.POWER_UP) == 1
+
+
 def test_the_copy_returns_no_offset(corner, monkeypatch):
     monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name:
                         "settled_frac = 0.98\nh1_step_mv = 118\ndlev_mv = 298\noffset_mv = 0\n")

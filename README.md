@@ -21,6 +21,12 @@ The lane is built from the blocks below, one subcircuit a file in `circuits/`, j
                           fw/ training code (lairrx_train)
 ```
 
+### 1.1 Inputs and power-up
+
+CKINP and CKINN must be DC-coupled. Their 50 ohm terminations meet at a centre tap with no DC path, so the source sets the common mode. The lane bench drives them at VCC - 0.4 V, with 0.6 Vppd at the pins through 50 ohm a side and 20 ps edges.
+
+Training must not start until VCC, VDD and IREF have been within range for 100 us. The offset DACs' bias loop has no start-up device and comes up on leakage alone, slowest at ss_cold. The dfe bench ramps the core's supplies, bias current, input level and still clock from zero with no start aid, and prints the time from the ramp's end to VRO at 90% of its level: 0.89, 0.29, 40.60 and 0.57 us after a 1 ns ramp and -0.29, -2.33, 39.54 and -0.64 us after a 10 us ramp, where a negative time falls before the ramp's end (tt, ss_hot, ss_cold, ff_cold; vro_up_1ns_ramp_us and vro_up_10us_ramp_us, dfe bench, schematic, `signoff sim` runs of 2026-12-22). 100 us is about 2.5 times the slowest.
+
 ## 2 Results
 
 The figures below were printed by the CI run of 2026-12-21 (`.ci/run` on a fresh clone of main at commit a38e349, pinned to two cores by `taskset -c 0,1` with an empty HOME, `signoff run signoff/lane.toml`), which ended in SIGNOFF FAIL for error_decisions at ss_cold alone (section 2.3). Transistor figures come from the schematic: hand-written subcircuits with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. None comes from an extracted layout. Model figures come from the link model built at each corner from the train bench's transistor block runs and the channel's S21, and the codes come from the RTL and the C training code under Verilator on that model.
@@ -85,6 +91,8 @@ The lane bench first runs everything that the train bench runs at its corner, be
 - the bias block's IREF, PG and PC nodes, its 19 IB outputs, the DFE core's DAC cascode gate VC, its DLEV bias chain (NPL, NPC, VCL and VBL) and the offset DACs' bias loop (OA, OF, OW, OT, VRO, VRR, VHO and VZO), whose DAC bias nodes carry MIM to their rails, are held through kit NMOS switches, each sized to its net's gate and MIM load, which open between 4.5 and 5.5 ns. The hold levels are set on a release deck of the bias block, term and every device on a held net, started and released as the lane is, so that each net sits at its own operating point 1 ns after the switches open, and the core's bias levels come from an operating point of its own bias devices and the offset DACs' sign gate resistors,
 - a current kick on one output of every latch and on the phase counter's state nodes, from 0.5 to 4.5 ns,
 - the bench clock from 5.5 ns, delayed to the model's sampling phase, and the pattern from 11.5 ns at the driver, two words after the lane has settled, because the pads' common mode takes about 15 ns to settle after the supply ramp (design notes, section 8.11).
+
+The held offset DAC bias loop is up at once, so the lane bench does not show the wait after power-up of section 1.1.
 
 The lane transient is first integrated by trapezoidal steps of at most 5 ps, with the bench driver and clock written as B sources of time whose raised-cosine edges keep the levels, crossings and 10 to 90% rise times of the PWL and PULSE sources but set no breakpoints. Where it runs through it costs 29% less CPU a bit than gear with the PWL and PULSE sources. A run that stops on "Timestep too small" after the NaN of the npn13G2 self-heating model is repeated by gear with a 5 ps largest step and then by trapezoidal steps of at most 4 ps, both with the PWL and PULSE sources, because that failure follows the step sequence (design notes, sections 8.2 and 8.9). Gear never takes the B sources, because without their breakpoints its 5 ps steps lower the summer output's main cursor by about 1.3%. The lane prints the run it kept (lane_run) and the CPU of any run that stopped. In the CI run of section 2 it ran the tt, ss_cold and ff_cold lanes through, and gear ran the ss_hot lane.
 
