@@ -213,28 +213,16 @@ def test_a_reversed_h1_dac_starts_the_even_flop_at_zero(corner, monkeypatch):
     assert "v(dop)={vdd} v(don)={vdd-0.3}" in deck
 
 
-def test_the_copy_takes_no_step_of_the_offset_search(corner, monkeypatch):
+@pytest.mark.parametrize("kept, edited", [
+    (blocks.OFFSET_SEARCH, blocks.NO_SEARCH),
+    (blocks.OFFSET_DACS, blocks.NO_OFFSET_DACS),
+    (blocks.SPLIT_CHECKS, blocks.NO_SPLITS),
+    (blocks.POWER_UP, blocks.NO_POWER_UP),
+], ids=["offset_search", "offset_dac_points", "split_ramp", "power_up"])
+def test_the_copy_leaves_out_a_bench_only_step(corner, monkeypatch, kept, edited):
     deck = captured_dfe_deck(corner, monkeypatch, 118.0)
-    assert blocks.NO_SEARCH in deck and blocks.OFFSET_SEARCH not in deck
-    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.OFFSET_SEARCH) == 1
-
-
-def test_the_copy_skips_the_offset_dac_points(corner, monkeypatch):
-    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
-    assert blocks.NO_OFFSET_DACS in deck and blocks.OFFSET_DACS not in deck
-    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.OFFSET_DACS) == 1
-
-
-def test_the_copy_runs_no_split_ramp(corner, monkeypatch):
-    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
-    assert blocks.NO_SPLITS in deck and blocks.SPLIT_CHECKS not in deck
-    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.SPLIT_CHECKS) == 1
-
-
-def test_the_copy_runs_no_power_up(corner, monkeypatch):
-    deck = captured_dfe_deck(corner, monkeypatch, 118.0)
-    assert blocks.NO_POWER_UP in deck and blocks.POWER_UP not in deck
-    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(blocks.POWER_UP) == 1
+    assert edited in deck and kept not in deck
+    assert (blocks.ROOT / "benches" / "dfe.sp").read_text().count(kept) == 1
 
 
 def test_the_copy_returns_no_offset(corner, monkeypatch):
